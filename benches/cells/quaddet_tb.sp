@@ -1,0 +1,108 @@
+quaddet design bench: slope, offset, ripple and step settling of the XOR detector at 2 GHz
+
+.include build/corner/tt.spice
+.include build/spice/quaddet.spice
+
+.param period=500p
+.param edge=40p
+.param quarter={period/4}
+.param tb=45n
+.param tc=80n
+.param jumpb=1.25p
+.param jumpc=-5p
+.option method=trap
+.csparam vsup={vdd}
+.csparam period={period}
+.csparam tb={tb}
+.csparam tc={tc}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* I AND Q SOURCES
+* Q is three pulse trains in series. Its lag behind I is a quarter period until tb, one code
+* step (jumpb) more until tc, and jumpc from a quarter period after that.
+Vi srci 0 pulse(0 {vdd} 200p {edge} {edge} {period/2-edge} {period})
+Vqa srcq qb pulse(0 {vdd} {200p+quarter} {edge} {edge} {period/2-edge} {period} {tb/period})
+Vqb qb qc pulse(0 {vdd} {200p+quarter+tb+jumpb} {edge} {edge} {period/2-edge} {period} {(tc-tb)/period})
+Vqc qc 0 pulse(0 {vdd} {200p+quarter+tc+jumpc} {edge} {edge} {period/2-edge} {period})
+
+* DRIVERS
+* Identical kit inverter pairs stand in for the interpolator output drivers, with 20 fF of
+* wire to the detector taps (estimate).
+Ri srci i0 100
+Xi1p i1 i0 vdrv vdrv sky130_fd_pr__pfet_01v8 W=4 L=0.15
+Xi1n i1 i0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
+Xi2p clki i1 vdrv vdrv sky130_fd_pr__pfet_01v8 W=16 L=0.15
+Xi2n clki i1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15
+Cwi clki 0 20f
+Rq srcq q0 100
+Xq1p q1 q0 vdrv vdrv sky130_fd_pr__pfet_01v8 W=4 L=0.15
+Xq1n q1 q0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
+Xq2p clkq q1 vdrv vdrv sky130_fd_pr__pfet_01v8 W=16 L=0.15
+Xq2n clkq q1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15
+Cwq clkq 0 20f
+
+* DEVICE UNDER TEST
+Xdut vdd 0 clki clkq avgp avgn quaddet
+
+* LOAD
+* Estimate of the clkcomp input gate and its wire.
+Cinp avgp 0 15f
+Cinn avgn 0 15f
+
+.ic v(avgp)=0.85 v(avgn)=0.85 v(xdut.xor_mid)=0.85 v(xdut.xnor_mid)=0.85
+
+.tran 2p 115n
+
+.control
+run
+let diff = v(avgp) - v(avgn)
+let vh = vsup/2
+
+* skew of Q behind I at the cell pins, less a quarter period, near the end of each segment
+let ends = vector(3)
+let ends[0] = tb - 2n
+let ends[1] = tc - 2n
+let ends[2] = 113n
+let skews = vector(3)
+let levels = vector(3)
+let ripples = vector(3)
+let k = 0
+while k < 3
+  let stop = ends[k]
+  meas tran ri when v(clki)=vh rise=last to=$&stop
+  meas tran rq when v(clkq)=vh rise=last to=$&stop
+  meas tran fi when v(clki)=vh fall=last to=$&stop
+  meas tran fq when v(clkq)=vh fall=last to=$&stop
+  let skews[k] = (rq - ri + fq - fi)/2 - period/4
+  let start = stop - 4n
+  meas tran level avg diff from=$&start to=$&stop
+  let start = stop - 1n
+  meas tran ripple pp diff from=$&start to=$&stop
+  let levels[k] = level
+  let ripples[k] = ripple
+  let k = k + 1
+end
+
+let slope = (levels[1] - levels[2])/(skews[1] - skews[2])
+let offset = levels[0] - slope*skews[0]
+let offset_time = offset/slope
+echo "skew at the pins (s): $&skews"
+echo "AVGP-AVGN (V): $&levels"
+echo "ripple peak to peak (V): $&ripples"
+print slope offset offset_time
+
+* settling to 1 mV after the one-code step at tb
+let target = levels[1] - 1m
+let stop = ends[1]
+meas tran settled when diff=$&target cross=last from=$&tb to=$&stop
+let settling = settled - tb
+print settling
+
+meas tran idd avg i(vdd) from=40n to=44n
+let power = -idd*vsup
+print power
+.endc
+.end

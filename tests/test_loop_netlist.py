@@ -1,0 +1,114 @@
+import math  # noqa: F401, used by the evaluated expressions
+import re
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "loop"))
+import loop  # noqa: E402
+
+NETLIST = """
+.subckt chargepump VDD VSS UP UPB DN DNB ICP_REF EN VCTRL VBUF
+XMPSW VCTRL UPB SUP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8
+XMNSW VCTRL DN SDN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3
+XMREV SRC DN VCTRL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3
+XMBUF FP2 VCTRL TN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10
+.ends
+.subckt loopfilter VDD VSS VCTRL PRESET VMID
+XR1 hold VCTRL VSS sky130_fd_pr__res_high_po W=1.41 L=42.215 mult=1 m=1
+XC1 hold VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=64 m=64
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=2 m=2
+.ends
+.subckt lcvco VDD VSS VCTRL B4 B3 B2 B1 B0 ITAIL_REF OUTP OUTN CT
+XMPAIRP OUTP OUTN LIFT VSS sky130_fd_pr__nfet_01v8 L=0.25 W=5
++ nf=1 m=112
+XMPAIRN OUTN OUTP LIFT VSS sky130_fd_pr__nfet_01v8 L=0.25 W=5 nf=1 m=112
+.ends
+.subckt coil_pi P N CT VSS
+L1 P TURN_P 0.5n m=1
+R1 TURN_P CT 1.2565 m=1
+L2 N TURN_N 0.5n m=1
+R2 CT TURN_N 1.2565 m=1
+C1 P VSS 50f m=1
+C2 N VSS 50f m=1
+.ends
+"""
+
+
+class Netlist(unittest.TestCase):
+    def test_pump_output_signs(self):
+        found = dict(loop.pump_outputs(NETLIST))
+        self.assertEqual(found["@m.xdut.xcp.xmpsw.msky130_fd_pr__pfet_01v8[id]"], 1)
+        self.assertEqual(found["@m.xdut.xcp.xmnsw.msky130_fd_pr__nfet_01v8[id]"], -1)
+        self.assertEqual(found["@m.xdut.xcp.xmrev.msky130_fd_pr__nfet_01v8[id]"], 1)
+        self.assertEqual(len(found), 3)
+
+    def test_filter_node_and_pair(self):
+        self.assertEqual(loop.filter_node(NETLIST), "hold")
+        self.assertEqual(loop.pair_devices(NETLIST), ["xmpairp"])
+
+    def test_coil_series_values(self):
+        inductance, resistance = loop.coil_values(NETLIST)
+        self.assertAlmostEqual(inductance, 1e-9)
+        self.assertAlmostEqual(resistance, 2.513)
+
+    def test_missing_parts_fail(self):
+        with self.assertRaises(loop.BenchError):
+            loop.pump_outputs(NETLIST.replace("VCTRL UPB", "OUT UPB").replace("VCTRL DN", "OUT DN").replace("DN VCTRL", "DN OUT"))
+        with self.assertRaises(loop.BenchError):
+            loop.subckt(NETLIST, "pfd")
+        with self.assertRaises(loop.BenchError):
+            loop.spice_number("fast")
+
+    def test_numbers(self):
+        self.assertAlmostEqual(loop.spice_number("0.5n"), 0.5e-9)
+        self.assertAlmostEqual(loop.spice_number("10f"), 10e-15)
+        self.assertAlmostEqual(loop.spice_number("2meg"), 2e6)
+        self.assertAlmostEqual(loop.spice_number("1.2565"), 1.2565)
+
+
+class Fit(unittest.TestCase):
+    def test_lock_voltage_of_a_known_curve(self):
+        fit = np.polyfit([0.5, 0.7, 0.9, 1.1], [3.9e9, 3.95e9, 4.0e9, 4.05e9], 3)
+        self.assertAlmostEqual(loop.lock_voltage(fit, 0.5, 1.1), 0.9, delta=1e-6)
+
+    def test_target_outside_the_band_fails(self):
+        fit = np.polyfit([0.5, 0.7, 0.9, 1.1], [3.7e9, 3.75e9, 3.8e9, 3.85e9], 3)
+        with self.assertRaises(loop.BenchError):
+            loop.lock_voltage(fit, 0.5, 1.1)
+
+    def test_falling_band_fails(self):
+        sweep = [{"vctrl": v, "f": 4e9 - 1e8 * v} for v in (0.5, 0.6, 0.7, 0.8)]
+        with self.assertRaises(loop.BenchError):
+            loop.fit_band(sweep)
+
+    def test_expression_matches_the_fit_and_its_tangents(self):
+        fit = np.polyfit([0.5, 0.7, 0.9, 1.1], [3.9e9, 3.96e9, 4.0e9, 4.02e9], 3)
+        text = loop.frequency_expression(fit, 0.5, 1.1)
+        for volts in (0.3, 0.8, 1.3):
+            value = eval_conditional(text, volts)
+            curve = np.poly1d(fit)
+            if 0.5 <= volts <= 1.1:
+                expected = curve(volts)
+            elif volts < 0.5:
+                expected = curve(0.5) + curve.deriv()(0.5) * (volts - 0.5)
+            else:
+                expected = curve(1.1) + curve.deriv()(1.1) * (volts - 1.1)
+            self.assertAlmostEqual(value / 1e9, expected / 1e9, places=6, msg=f"VCTRL {volts} V")
+
+
+def eval_conditional(text, volts):
+    """Evaluate the B-source expression (a ? b : (c ? d : e)) at one VCTRL."""
+    body = text.replace("v(vctrl)", repr(volts))
+    body = re.sub(r"pwr\(([^,]+),(\d)\)", r"math.pow(\1,\2)", body)
+    outer = re.fullmatch(r"\((.*?) \? (.*?) : \((.*?) \? (.*?) : (.*)\)\)", body)
+    first, second, third, fourth, fifth = outer.groups()
+    if eval(first):
+        return eval(second)
+    return eval(fourth) if eval(third) else eval(fifth)
+
+
+if __name__ == "__main__":
+    unittest.main()

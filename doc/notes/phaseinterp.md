@@ -1,0 +1,80 @@
+# phaseinterp
+
+The unit is five current-starved inverter pairs in cascade. The first inverter of each pair is starved from the flat reference, and its output (the middle node) carries 16 identical unit elements. A unit is a 1 um x 1 um cap_mim_m3_1 (about 2.6 fF) whose bottom plate an nfet switch (W=1.5) grounds. Stage 1 switches 16 of its units with bit 4, stage 5 switches one with bit 0, and the remaining units of each stage are dummies whose switch gate is held at VSS. Every middle node therefore carries the same load at code 0, and a unit is meant to be worth the same in every stage. The cell follows the phase interpolator of *Design of an Integrated Fractional Frequency Divider Circuit* (sections 4.5 and 4.5.2), with switched loads in place of interpolation.
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V |
+| CLKIN | in | 2 GHz CMOS clock from cml2cmos |
+| S4 S3 S2 S1 S0 | in | code, static CMOS levels, set before LOAD toggles |
+| LOAD | in | toggle to take the code |
+| CLKOUT | out | lane clock spine (200 fF plus a clkbuf_8 input) |
+| NFLAT, PFLAT | in | flat bias gates, mirrored at 5 uA/um (nfet) and 2.5 uA/um (pfet) at L=0.5 |
+
+What sets the sizes:
+
+- The starve devices set the step. The nfet (W=270, L=0.5) carries 1.35 mA and the pfet (W=770, L=0.5) 1.9 mA. The pfet is given more current because the pull-up of the middle node was the slower side, and the falling-edge step is still about 8 % larger than the rising one.
+- The series switching devices are small (nfet 5.5, pfet 11) and the restorer is strong (8/4), so that the next stage sees a sharp input edge. In our first trial, with series devices of 10/20 and a 5/2.5 restorer, the restorer edges were 100 to 150 ps long and set the stage delay, which also made the rising delay 75 ps longer than the falling one (CLKOUT at 35 % duty cycle).
+- The input buffer that drives stage 1 is weak (3/1.5) on purpose. Its slower edge makes a stage 1 unit weigh like a unit of the later stages, which see the restorer edges of a loaded stage. This is a trim, and the carry step is sensitive to it.
+- The output driver starts with an inverter of the same size as a stage input, so that stage 5 sees the same load as the others, and drives the spine with a 20/10 inverter.
+- A clock tap (4/2) and its inverter (4/2) sit on every middle node and clock that stage's latches. Each middle node also carries a 3 fF wire estimate.
+
+## Coherent update
+
+Every select changes while its own middle node is low, that is after a rising CLKIN edge has passed the stage and before the following falling edge reaches it. A rising output edge then sees the old code in every stage and the next falling output edge sees the new code in every stage. We change the loads in the low phase because a MIM unit whose switch opens while its node is high leaves the bottom plate to be pushed below ground on the next falling edge.
+
+- LOAD passes two TSPC flip-flops and a third one with a transmission-gate XOR, all clocked by ckf. ckf is taken from the stage 1 input through two inverters, so it rises as mid1 falls. The XOR gives a pulse (take) of one cycle.
+- The capture register is a master-slave pair of dynamic latches per bit. L0 is open while mid1 is high and takes S4..S0 through a mux when take is high, and its own output otherwise. L1 is open while mid1 is low. The word is refreshed every cycle, and its power-up state is some code that stays until LOAD first toggles.
+- Stages 2 to 5 take the word through transmission-gate latches that are open while their own middle node is low. A latch forwards the inverted bit, and each bit reaches its own stage inverted so that the latch node drives the select inverter directly. The inverters and gates that feed a select driver are sized for it.
+
+Because a latch is open for the whole low phase, a hop only has to fit inside the half period that follows the edge, not inside one stage delay, so we did not use edge-triggered forwarding.
+
+## Figures
+
+All runs use the schematic netlist (build/spice/phaseinterp.spice), the emulated flat bias, CLKIN with 30 ps edges behind 300 ohm, and the spine load with the kit's clkbuf_8 netlist, which ngspice reads.
+
+| Figure | tt | Run |
+|---|---|---|
+| Delay CLKIN to CLKOUT, code 16, rising and falling | 583.5 ps, 571.1 ps | pi_bench.py, tt, schematic |
+| Mean step (rising, falling) | 1.21 ps, 1.30 ps | pi_bench.py, tt, schematic |
+| Smallest and largest step, rising | 0.82 ps (7 to 8), 1.49 ps (15 to 16) | pi_bench.py, tt, schematic |
+| Carry step 15 to 16, rising and falling | 1.49 ps, -0.02 ps | pi_bench.py, tt, schematic |
+| Span | 37.5 ps (code 16 to 0: 18.8 ps, to 31: 18.7 ps) | pi_bench.py, tt, schematic |
+| R1 updates run, edges outside the window, worst excess | 96, 688, 1.46 ps | pi_bench.py, tt, schematic |
+| Power of one unit with its driver | 6.0 mW | pi_bench.py, tt, schematic |
+| Bit weights 0 to 4 | 1.01, 2.10, 4.39, 8.86, 18.8 ps | phaseinterp_tb.sp, tt, schematic |
+| Carry step 15 to 16, power | 1.39 ps, 5.97 mW | phaseinterp_tb.sp, tt, schematic |
+
+The two carry figures at tt differ because the delay of a code depends on the codes run before it (see the open problems). The bench took 479 CPU seconds at tt, 510 at ss_hot and 580 at ff_cold. We ran the same bench at the two other corners:
+
+| Figure | ss_hot | ff_cold | Run |
+|---|---|---|---|
+| Mean step, rising | 0.57 ps | 1.00 ps | pi_bench.py, schematic |
+| Smallest and largest step, rising | -19.0 ps, 2.84 ps | 0.71 ps, 2.30 ps | pi_bench.py, schematic |
+| Carry step 15 to 16, rising | -19.0 ps | 2.30 ps | pi_bench.py, schematic |
+| Span | 17.6 ps | 31.0 ps (code 16 to 0: 16.2 ps, to 31: 14.8 ps) | pi_bench.py, schematic |
+| R1 edges outside the window, worst excess | 1048, 14.1 ps | 425, 0.98 ps | pi_bench.py, schematic |
+| Power of one unit with its driver | 5.4 mW | 6.5 mW | pi_bench.py, schematic |
+
+At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken code path rather than the stage. A short trial at ss_hot showed why for bit 4: the take pulse arrives about 200 ps after mid1 rises instead of 40 ps, close to the moment L0 closes, and the mux output is only half way when it does, so the captured bit falls back on the next cycle. We did not find the cause for bit 0. At ff_cold the code path works, and the carry step (2.3 ps) and the 7 to 8 step (0.71 ps) fail the step limits.
+
+## Open problems
+
+- R1 still fails at tt, for two reasons. First, the delay of a code drifts by about 0.3 to 0.8 ps over the run, because an off unit's floating bottom plate settles over many cycles to a low level near -0.43 V, where its switch starts to conduct in reverse. Most of the 688 edges are this drift against a table taken earlier in the run. Second, when the 16 units of stage 1 turn on, their plates are pulled from -0.43 V to ground, and the first falling output edge after the 15 to 16 update is 2.4 ps late at every phase.
+- Rising steps run from 0.82 ps (7 to 8) to 1.49 ps (15 to 16), outside 1.06 to 1.44 ps. The falling carry is -0.02 ps.
+- At ss_hot the path from LOAD to take (TSPC flip-flops, XOR and buffers, about 250 ps at tt) is too slow for the L0 window, and bits 4 and 0 are lost. The take pulse must settle in the low phase of mid1 at every corner, so this path must become much shorter or be retimed.
+- The carry trim through the input buffer does not hold over the corners (1.49 ps at tt, 2.30 ps at ff_cold).
+- The power is at the 6 mW budget for one unit with its driver at tt (6.0 mW) and above it at ff_cold (6.5 mW).
+- We expect a unit without a floating node to remove both R1 effects. The MOS capacitor unit (gate on the middle node, source and drain on a select line) loads only while the node is above its threshold, so alone it would give the rising and falling edges different steps. An nfet and a pfet capacitor in each unit would balance that.
+
+## Failures met on the way
+
+- The first registers were clocked from the stage output through two inverters. The load then changed 250 to 300 ps after the middle node edge, on the next edge. We moved the clock tap to the middle node.
+- With flip-flops in stages 2 to 5, the hop (clock to Q plus setup, about 120 ps) exceeded the stage delay (about 95 ps), so stage 2 took the word one cycle after stage 1. We replaced those flip-flops with latches that open after the edge.
+- ngspice ignored `m=` on a subcircuit instance in the first sizing deck, which made the unit look 16 times weaker. Every unit is now its own instance.
+- Carry: a unit in the 16-unit stage was worth 0.99 ps and in the one-unit stage 1.15 ps, because the middle nodes carried different total loads. Every node now carries 16 units, switched or dummy.
+- A 2/1 clock tap on mid1 could not drive the eight TSPC flip-flops, and the captured word changed during the rising edge of mid1. We moved the synchroniser clock to its own inverter pair on the stage 1 input and made the capture register a pair of latches on the mid1 phases.
+- The take pulse arrived at the end of the L0 window and L0 closed on a half-way level, which left a select driver input at 1 V. We buffered the XOR output and sized the inverters that feed a select driver.
+- With minimum feeds and a two-inverter latch clock, selects changed 200 to 240 ps after the middle node fell, on top of the next rising edge. The sized feeds brought this to 100 to 230 ps, which is still late in stage 1 and stage 2.
+- A replica stage in front of stage 1, to give it the same input edge as later stages, made the carry worse (0.03 ps), because the later stages also slow each other when several are loaded. We trimmed the input buffer instead.
+- Clocking the latch pfets from the middle node directly made the selects about 35 ps earlier, but its gate load, and the padding that kept the nodes equal, spread the steps from 0.54 to 2.34 ps. We did not keep it.
