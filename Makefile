@@ -57,7 +57,7 @@ clean:
 
 # TESTS AND RUNS
 check: netlist
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 sim: all
 	signoff sim signoff/easyquad.toml loop --corner tt

@@ -52,7 +52,9 @@ Cq_sign q_sign 0 5f
 Cv_hi v_hi 0 5f
 Cv_lo v_lo 0 5f
 
-* WARM START: control voltage at the fitted lock point, tank ringing, divider in a defined state
+* WARM START: control voltage at the fitted lock point and the tank ringing. The node sets come from
+* an operating point of this deck without the .ic, because Newton does not find one at every corner.
+@NODESETS@
 .ic @ICS@
 .options method=trap
 .save @SAVES@

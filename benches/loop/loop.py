@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,11 +9,12 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path[:0] = [str(HERE), str(ROOT / "model")]
+sys.path[:0] = [str(HERE), str(HERE.parent), str(ROOT / "model")]
 
-import measure  # noqa: E402
 import loopmodel  # noqa: E402
-from measure import MeasureError  # noqa: E402
+import measure  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, MeasureError, environment, ngspice, printed  # noqa: E402
 
 N = 32
 FREF = 125e6
@@ -34,59 +33,10 @@ HOLD_CYCLES = 10
 TSPC_CLOCKS = ("clk2", "clk3", "clk4")   # inner stage clocks of tspcdiv16
 
 
-class BenchError(Exception):
-    pass
-
-
 # RUNNING NGSPICE
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + " ".join(missing))
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
 def render(template, values):
-    text = (HERE / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise BenchError(f"{template}: no value for {' '.join(sorted(set(left)))}")
-    return text
-
-
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                    r"no such vector|Unable to open|could not find|singular matrix", re.M)
-
-
-def ngspice(env, name, text):
-    deck = env["folder"] / f"{name}.sp"
-    deck.write_text(text)
-    log = env["folder"] / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["folder"], capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
-    return done.stdout
-
-
-def printed(text, name):
-    """Values that ngspice's print wrote for one name, in order."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
-    if not found:
-        raise BenchError(f"ngspice printed no {name}")
-    return [float(value) for value in found]
+    return spicebench.render(HERE / template, values)
 
 
 def bits(code):
@@ -343,25 +293,47 @@ def settling_run(env, osc, pump, well, delay):
 
 # TEN CYCLES ON TRANSISTORS
 
-def hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop):
-    vdd, vlock = env["vdd"], osc["vlock"]
+def hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, nodesets):
+    vdd, vlock, kick = env["vdd"], osc["vlock"], osc["kick"]
     outputs = pump_outputs(env["netlist"].read_text())
-    kick = osc["kick"]
     # The divider and the converters are left to their operating point: an .ic on the divider would
     # charge the converters' coupling capacitors and skew the first cycles.
     ics = [f"v(xdut.vctrl)={vlock:.4f}", f"v(xdut.vco_p)={osc['cm'] + kick:.4f}", f"v(xdut.vco_n)={osc['cm'] - kick:.4f}"]
     vectors = ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(fb)", "v(ref)", "v(xdut.vctrl)", f"v(xdut.xlf.{node_c1})",
                "v(xdut.clk2g_fb)", "v(xdut.xqc.div_ip)", "v(xdut.xqc.div_in)", "i(vdd)",
                *(f"v(xdut.xfbdiv.{node})" for node in TSPC_CLOCKS), *(name for name, _ in outputs)]
-    table = env["folder"] / f"hold_{tag}.txt"
     band_bits = bits(osc["band"])
-    ngspice(env, f"hold_{tag}", render("hold.sp", {
+    text = render("hold.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "LEVELS": ROOT / "build" / "spice",
-        "STDCELLS": Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "STDCELLS": env["stdcells"],
         **{f"B{bit}": f"{value * vdd:.3f}" for bit, value in zip("43210", band_bits)},
         "T_EN": f"{t_en:.4e}", "T_REF0": f"{t_ref0:.4e}", "ICS": " ".join(ics), "SAVES": " ".join(vectors),
-        "T_STOP": f"{t_stop:.4e}", "TABLE": table, "VECTORS": " ".join(vectors)}))
+        "T_STOP": f"{t_stop:.4e}", "TABLE": table, "VECTORS": " ".join(vectors), "NODESETS": nodesets})
+    return text, vectors, outputs
+
+
+def operating_point(env, osc, node_c1):
+    """Node sets for the warm start: the ten-cycle deck's own operating point without its .ic."""
+    text, _, _ = hold_deck(env, osc, node_c1, 1.0, 1.0, 1e-9, env["folder"] / "unused.txt", "")
+    text = re.sub(r"(?m)^\.(ic|save) .*$", "", text)
+    text = re.sub(r"(?s)\.control.*?\.endc", ".control\nop\nprint all\n.endc", text)
+    printed_op = ngspice(env, "hold_op", text)
+    nodes = [f"v({name})={value}" for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", printed_op)]
+    if len(nodes) < 100:
+        raise BenchError(f"the operating point of the ten-cycle deck gave only {len(nodes)} node voltages")
+    return "\n".join(".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+
+
+def hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop):
+    table = env["folder"] / f"hold_{tag}.txt"
+    text, vectors, outputs = hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, osc["nodesets"])
+    ngspice(env, f"hold_{tag}", text)
     wave = measure.read_table(table, vectors)
+    vdd = env["vdd"]
+    differential = wave["v(xdut.vco_p)"][0] - wave["v(xdut.vco_n)"][0]
+    if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3 or abs(differential - 2 * osc["kick"]) > 0.2 * 2 * osc["kick"]:
+        raise BenchError(f"{tag}: the warm start did not take (VCTRL {wave['v(xdut.vctrl)'][0]:.4f} V, "
+                         f"tank {differential * 1e3:.1f} mV at the start)")
     half = vdd / 2
     return {
         "time": wave["time"],
@@ -389,6 +361,7 @@ def find_first_edge(env, osc):
     # equal the steady tank's peak current, so the tank starts near its final amplitude.
     peak_current = osc["amplitude"] / (2 * math.pi * F_TARGET * coil_l)
     osc = dict(osc, kick=peak_current * coil_r / 2)
+    osc["nodesets"] = operating_point(env, osc, node_c1)
     search = hold_run(env, osc, node_c1, "search", HOLD_SEARCH + 1e-9, HOLD_SEARCH + 1e-9, HOLD_SEARCH)
     later = search["feedback"][search["feedback"] > HOLD_SETTLED]
     if later.size == 0:
@@ -447,7 +420,6 @@ def spice_number(word):
 
 def main():
     env = environment()
-    env["folder"].mkdir(parents=True, exist_ok=True)
 
     osc = oscillator(env)
     gain, f_gain, well = startup_gain(env, osc["levels"]["vmid"])

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+sys.path[:0] = [str(HERE), str(HERE.parent)]
 import pi_measure as measure  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, environment, ngspice  # noqa: E402
 
 PERIOD = 500e-12
 CLOCK_DELAY = 200e-12
@@ -31,62 +30,12 @@ WINDOW_FALLING = (0, 6)
 PAIRS = [(15, 16), (7, 8), (23, 24)]
 
 
-class BenchError(Exception):
-    pass
-
-
-# RUNNING NGSPICE
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + " ".join(missing))
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "stdcells": pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        "folder": folder,
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
 def render(template, values):
-    text = (HERE / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise BenchError(f"{template}: no value for {' '.join(sorted(set(left)))}")
-    return text
-
-
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                    r"no such vector|Unable to open|could not find|singular matrix", re.M)
-
-
-def ngspice(env, name, text):
-    deck = env["folder"] / f"{name}.sp"
-    deck.write_text(text)
-    log = env["folder"] / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["folder"], capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name} ({reason}); see {log}")
-    return done.stdout
+    return spicebench.render(HERE / template, values)
 
 
 def printed(text, name):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
-    if not found:
-        raise BenchError(f"ngspice printed no {name}")
-    return float(found[-1])
+    return spicebench.printed(text, name)[-1]
 
 
 # SCHEDULE

@@ -1,39 +1,10 @@
+import sys
 from pathlib import Path
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    """A waveform or table that can't give the figure asked of it."""
-
-
-# TABLES WRITTEN BY NGSPICE
-
-def read_table(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames into named columns."""
-    file = Path(path)
-    if not file.is_file():
-        raise MeasureError(f"{file}: no such table")
-    lines = [line.split() for line in file.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{file}: fewer than two rows")
-    header = [word.lower() for word in lines[0]]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{file}: unreadable row ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{file}: rows do not match the {len(header)} columns of the header")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{file}: a value is not finite")
-    if np.any(np.diff(rows[:, 0]) < 0):
-        raise MeasureError(f"{file}: time runs backwards")
-    table = {"time": rows[:, 0]}
-    for name in names:
-        if name.lower() not in header[1:]:
-            raise MeasureError(f"{file}: no column {name}")
-        table[name] = rows[:, header.index(name.lower())]
-    return table
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from spicebench import MeasureError, read_table  # noqa: E402,F401
 
 
 # EDGES

@@ -34,6 +34,12 @@ XSPICE digital models, whose bridges add their own delays.
   (about 15 mV over the first 20 ns with the pump off). Both runs then showed positive charge (78 fC late,
   343 fC early). Fix: the pump's charge is integrated from the drain currents of its output devices, and
   the filter's charge is printed beside it.
+- No warm start at ff_cold. The operating point of the whole chip did not converge at ff_cold (gmin and
+  source stepping both failed), and ngspice's transient fallback found one that ignores the `.ic`, so
+  the ten-cycle runs started with VCTRL at 0.15 V and the tank at rest, and the late-REF run held only
+  ten FB edges in its window. Fix: the bench first finds the deck's operating point without the `.ic`
+  and passes every node voltage back as `.nodeset`, after which Newton honours the `.ic`. Each run now
+  checks VCTRL and the tank at its first time point and stops if the warm start did not take.
 - `print v(vlo)` printed nothing after an operating point, because `.save` limited the vectors kept. The
   three ladder voltages are now saved too.
 - An `.ic` on the divider outputs charged the converters' coupling capacitors and skewed their first
