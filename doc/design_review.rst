@@ -24,7 +24,8 @@ is not built.
        to stage with the edge
      - ``pi`` bench, updates 15/16, 7/8 and 23/24 at 16 phases of the period, every output edge
        within the old and new delays and half a step (own row ``pi_coherent_update``, every
-       corner). Covered; see the pending list for its result.
+       corner). Covered, and unmet: 66 edges outside at tt in the first cut, so the row is on the
+       pending list.
    * - R2
      - The quadrature budget used half an LSB, while a sign-only loop can stop a whole step off, and
        the step grows at ss_hot. 2.2 degrees at tt, up to 2.7 at ss_hot.
@@ -40,7 +41,8 @@ is not built.
      - small pair overdrive, tank lifted by a source resistor so the varactor sits at its steepest
        slope, divider AC-coupled
      - ``loop`` bench prints ``startup_gain`` in band 31 at each corner (own row ``startup_gain``,
-       at least 2.5). Covered at tt, ss_hot and ff_cold; the nine-point osc bench is not yet built.
+       at least 2.5). Covered at tt, ss_hot and ff_cold: 2.82 at tt, 1.86 at ss_hot (unmet, on the
+       pending list). The nine-point osc bench is not yet built.
    * - R4
      - A constant-gm tail swings the tank amplitude and Kvco over temperature, so bandwidth and
        peaking leave their limits.
@@ -118,4 +120,5 @@ is not built.
        2.03 degrees; one search per point shows only where the null happens to fall.
      - breaks ``quad_trimmed``
      - limit the largest single step to 1.44 ps and measure all 31 steps at every corner
-     - own row ``pi_step_max`` on the ``pi`` bench, every corner. Covered; see the pending list.
+     - own row ``pi_step_max`` on the ``pi`` bench, every corner. Covered, and unmet: the 15 to 16
+       carry is 1.65 ps at tt, so the row is on the pending list.

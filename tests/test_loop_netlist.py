@@ -69,6 +69,24 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(loop.spice_number("1.2565"), 1.2565)
 
 
+class InitialSolution(unittest.TestCase):
+    LOG = ("Doing analysis at TEMP = -40.0\nInitial Transient Solution\n--------------------------\n\n"
+           "Node                                   Voltage\n----                                   -------\n"
+           + "".join(f"xdut.n{index}    {index / 1000:g}\n" for index in range(120))
+           + "vdd#branch   -0.0181\n\nSource  Current\n")
+
+    def test_reads_every_node_and_skips_branches(self):
+        nodes = loop.initial_solution(self.LOG)
+        self.assertEqual(len(nodes), 120)
+        self.assertEqual(nodes[7], ("xdut.n7", 0.007))
+
+    def test_missing_or_short_table_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.initial_solution("Doing analysis at TEMP = 27\n")
+        with self.assertRaises(loop.BenchError):
+            loop.initial_solution(self.LOG.replace("xdut.n1", "xdut.m1").split("xdut.n2")[0])
+
+
 class Fit(unittest.TestCase):
     def test_lock_voltage_of_a_known_curve(self):
         fit = np.polyfit([0.5, 0.7, 0.9, 1.1], [3.9e9, 3.95e9, 4.0e9, 4.05e9], 3)

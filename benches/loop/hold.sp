@@ -52,8 +52,8 @@ Cq_sign q_sign 0 5f
 Cv_hi v_hi 0 5f
 Cv_lo v_lo 0 5f
 
-* WARM START: control voltage at the fitted lock point and the tank ringing. The node sets come from
-* an operating point of this deck without the .ic, because Newton does not find one at every corner.
+* WARM START: control voltage at the fitted lock point and the tank ringing. Where Newton finds no
+* operating point with the .ic, the node sets come from the solution that ngspice found without it.
 @NODESETS@
 .ic @ICS@
 .options method=trap

@@ -312,30 +312,59 @@ def hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, nodesets):
     return text, vectors, outputs
 
 
-def operating_point(env, osc, node_c1):
-    """Node sets for the warm start: the ten-cycle deck's own operating point without its .ic."""
-    text, _, _ = hold_deck(env, osc, node_c1, 1.0, 1.0, 1e-9, env["folder"] / "unused.txt", "")
-    text = re.sub(r"(?m)^\.(ic|save) .*$", "", text)
-    text = re.sub(r"(?s)\.control.*?\.endc", ".control\nop\nprint all\n.endc", text)
-    printed_op = ngspice(env, "hold_op", text)
-    nodes = [f"v({name})={value}" for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", printed_op)]
-    if len(nodes) < 100:
-        raise BenchError(f"the operating point of the ten-cycle deck gave only {len(nodes)} node voltages")
-    return "\n".join(".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+def initial_solution(log):
+    """Node voltages from the 'Initial Transient Solution' table that ngspice prints before a transient."""
+    table = log.split("Initial Transient Solution", 1)
+    if len(table) < 2:
+        raise BenchError("ngspice printed no initial transient solution")
+    lines = table[1].splitlines()
+    header = next((index for index, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]), None)
+    if header is None:
+        raise BenchError("the initial transient solution has no node table")
+    found = []
+    for line in lines[header + 2:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        if "#" not in words[0]:
+            found.append((words[0], float(words[1])))
+    if len(found) < 100:
+        raise BenchError(f"the initial transient solution holds only {len(found)} node voltages")
+    return found
 
 
-def hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop):
+def warm_start(env, osc, node_c1):
+    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help.
+
+    Where the operating point with the .ic does not converge, ngspice falls back to a transient search
+    that drops the .ic. Its solution is then passed back as .nodeset, from which Newton converges with
+    the .ic in place.
+    """
+    nodesets = ""
+    for attempt in range(2):
+        probe = hold_run(env, dict(osc, nodesets=nodesets), node_c1, f"probe{attempt}", 1.0, 1.0, 20e-12, check=False)
+        if probe["warm"]:
+            return nodesets
+        nodes = initial_solution(probe["log"])
+        nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
+                              for index in range(0, len(nodes), 8))
+    raise BenchError("the warm start did not take, even from the node sets of ngspice's own solution")
+
+
+def hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop, check=True):
     table = env["folder"] / f"hold_{tag}.txt"
     text, vectors, outputs = hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, osc["nodesets"])
-    ngspice(env, f"hold_{tag}", text)
+    log = ngspice(env, f"hold_{tag}", text)
     wave = measure.read_table(table, vectors)
     vdd = env["vdd"]
     differential = wave["v(xdut.vco_p)"][0] - wave["v(xdut.vco_n)"][0]
-    if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3 or abs(differential - 2 * osc["kick"]) > 0.2 * 2 * osc["kick"]:
+    warm = abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) < 2e-3 and abs(differential - 2 * osc["kick"]) < 0.2 * 2 * osc["kick"]
+    if check and not warm:
         raise BenchError(f"{tag}: the warm start did not take (VCTRL {wave['v(xdut.vctrl)'][0]:.4f} V, "
                          f"tank {differential * 1e3:.1f} mV at the start)")
     half = vdd / 2
     return {
+        "warm": warm, "log": log,
         "time": wave["time"],
         "oscillator": measure.crossings(wave["time"], wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"], 0.0, 1),
         "oscillator_both": np.sort(np.concatenate([
@@ -361,7 +390,7 @@ def find_first_edge(env, osc):
     # equal the steady tank's peak current, so the tank starts near its final amplitude.
     peak_current = osc["amplitude"] / (2 * math.pi * F_TARGET * coil_l)
     osc = dict(osc, kick=peak_current * coil_r / 2)
-    osc["nodesets"] = operating_point(env, osc, node_c1)
+    osc["nodesets"] = warm_start(env, osc, node_c1)
     search = hold_run(env, osc, node_c1, "search", HOLD_SEARCH + 1e-9, HOLD_SEARCH + 1e-9, HOLD_SEARCH)
     later = search["feedback"][search["feedback"] > HOLD_SETTLED]
     if later.size == 0:

@@ -29,7 +29,23 @@ Each figure names its run. "loop" is the loop bench at the given corner on the s
 runs it at tt); "pi" is the interpolator update bench. Every corner's figures are in the sign-off
 report that `.ci/run` prints, and the rows still open are in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Value | Run |
+|---|---|---|
+| Settling run (row lock_settle_typical) | locks, settles in 0.87 us from a 1 ns error at VMID | loop, tt, transistor PFD, pump and filter with the fitted oscillator and dividers |
+| Ten cycles on transistors (row lock_hold_typical) | 32 oscillator periods in every FB period in both runs; pump charge -50 fC with REF 200 ps late, +270 fC with REF 200 ps early | loop, tt, schematic |
+| Power with the outputs loaded (row power) | 30.9 mW | loop, tt, schematic |
+| Settling run against the linear model (row model_agreement) | 9.2 % (0.87 against 0.79 us) | loop, tt, model and schematic |
+| Band nearest 4.0 GHz | band 17, locks at VCTRL 0.810 V | loop, tt, schematic |
+| Kvco at lock, and over the window | 257 MHz/V, 188 to 259 MHz/V | loop, tt, schematic |
+| Oscillator at the fitted lock voltage | within 0.04 MHz of 4.000 GHz | loop, tt, schematic |
+| Start-up gain gm Rp / 2 in band 31 | 2.82 at tt, 1.86 at ss_hot (unmet, listed) | loop, tt and ss_hot, schematic |
+| Pump current up, down | 148, 150 uA | loop, tt, schematic |
+| Filter R, C1, C2 with the VCTRL node | 10.0 kOhm, 80.4 pF, 3.49 pF | loop, tt, AC fit of the netlist |
+| Divider chain delay, tank to FB | 722 ps | loop, tt, schematic |
+| Interpolator mean step, largest step | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt, schematic |
+| Interpolator coherent update (design review R1) | 66 of the edges of 96 updates outside the window (unmet, listed) | pi, tt, schematic |
+| ss_hot | both lock runs pass, model agreement 4.7 %, 26.6 mW | loop, ss_hot, schematic |
+| ff_cold | both lock runs pass, model agreement 6.0 %, start-up gain 4.01, 36.3 mW | loop, ff_cold, schematic |
 
 ![Settling run](doc/loop_settling.png)
 
