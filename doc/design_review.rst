@@ -92,7 +92,8 @@ is not built.
      - The quad bench alone needs up to 222 CPU minutes.
      - costs CI time
      - per-bench CPU budgets, short quad transient
-     - CI wall time and bench CPU recorded in the README. Covered for the benches that exist.
+     - CI wall time and bench CPU recorded in the README (68 minutes of wall time at the last run,
+       over the aim). Covered for the benches that exist.
    * - R12
      - A one-bit detector reads "too late" on both sides once the null drifts below the settled
        upper code, so a loop that holds that code freezes while the null moves 3.6 steps away.

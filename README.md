@@ -33,7 +33,7 @@ report that `.ci/run` prints, and the rows still open are in `signoff/pending`.
 |---|---|---|
 | Settling run (row lock_settle_typical) | locks, settles in 0.87 us from a 1 ns error at VMID | loop, tt, transistor PFD, pump and filter with the fitted oscillator and dividers |
 | Ten cycles on transistors (row lock_hold_typical) | 32 oscillator periods in every FB period in both runs; pump charge -50 fC with REF 200 ps late, +270 fC with REF 200 ps early | loop, tt, schematic |
-| Power with the outputs loaded (row power) | 30.9 mW | loop, tt, schematic |
+| Power with the outputs loaded (row power) | 31.4 mW | loop, tt, schematic |
 | Settling run against the linear model (row model_agreement) | 9.2 % (0.87 against 0.79 us) | loop, tt, model and schematic |
 | Band nearest 4.0 GHz | band 17, locks at VCTRL 0.810 V | loop, tt, schematic |
 | Kvco at lock, and over the window | 257 MHz/V, 188 to 259 MHz/V | loop, tt, schematic |
@@ -87,4 +87,9 @@ root with `ngspice -b benches/cells/<deck>.sp`.
 
 ## CI time
 
-CI_TIME
+The last run of `.ci/run`, on a clean clone with an empty HOME and nothing else running, took
+4101 s (68 minutes) of wall time, against an aim of 30 minutes. Its spec check ran the loop and pi
+benches at three corners side by side in 2240 s, and the planted fault then ran the loop bench at tt
+again in 1854 s. The loop bench takes 48 to 66 CPU minutes a corner on this machine (measured with
+`signoff sim` at each corner), most of it in the two ten-cycle runs, whose time is dominated by the two
+interpolator units. The pi bench takes 8 to 14 CPU minutes a corner.

@@ -37,9 +37,13 @@ XSPICE digital models, whose bridges add their own delays.
 - No warm start at ff_cold. The operating point of the whole chip did not converge at ff_cold (gmin and
   source stepping both failed), and ngspice's transient fallback found one that ignores the `.ic`, so
   the ten-cycle runs started with VCTRL at 0.15 V and the tank at rest, and the late-REF run held only
-  ten FB edges in its window. Fix: the bench first finds the deck's operating point without the `.ic`
-  and passes every node voltage back as `.nodeset`, after which Newton honours the `.ic`. Each run now
-  checks VCTRL and the tank at its first time point and stops if the warm start did not take.
+  ten FB edges in its window. Fix: a 20 ps probe of the ten-cycle deck checks VCTRL and the tank at its
+  first point. Where the `.ic` was dropped, the node voltages of ngspice's own initial solution are
+  passed back as `.nodeset`, and Newton then converges with the `.ic` in place. Every run checks the
+  warm start again and stops if it did not take.
+- A first version of that fix always ran a plain operating point of the deck without the `.ic`. At
+  ss_hot it had not finished after 35 minutes in CI, while the `.ic` operating point converges there at
+  once, so the node sets are now sought only when the probe needs them.
 - `print v(vlo)` printed nothing after an operating point, because `.save` limited the vectors kept. The
   three ladder voltages are now saved too.
 - An `.ic` on the divider outputs charged the converters' coupling capacitors and skewed their first
