@@ -44,7 +44,7 @@ report that `.ci/run` prints, and the rows still open are in `signoff/pending`.
 | Divider chain delay, tank to FB | 722 ps | loop, tt, schematic |
 | Interpolator mean step, largest step | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt, schematic |
 | Interpolator coherent update (design review R1) | 66 of the edges of 96 updates outside the window (unmet, listed) | pi, tt, schematic |
-| ss_hot | both lock runs pass, model agreement 4.7 %, 26.6 mW | loop, ss_hot, schematic |
+| ss_hot | both lock runs pass, model agreement 4.7 %, 27.1 mW | loop, ss_hot, schematic |
 | ff_cold | both lock runs pass, model agreement 6.0 %, start-up gain 4.01, 36.3 mW | loop, ff_cold, schematic |
 
 ![Settling run](doc/loop_settling.png)
