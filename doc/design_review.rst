@@ -81,8 +81,8 @@ is not built.
      - Window comparators on the filter node kick 12 to 24 fC per strobe into VCTRL.
      - costs jitter margin
      - comparators read VCTRL through the pump's dummy-branch buffer (VBUF)
-     - built in ``easyquad_analog``; the pump's design deck shows a 12 fC kick moving VCTRL by
-       0.12 mV. The spur bench figure (under 0.2 ps) is not yet run.
+     - built in ``easyquad_analog``; a 12 fC kick on VBUF moves VCTRL by 0.12 mV
+       (``chargepump_kick.sp``, tt, schematic). The spur bench figure (under 0.2 ps) is not yet run.
    * - R10
      - Lock from reset takes 25 to 28 us against the 20 us stretch.
      - misses a stretch row

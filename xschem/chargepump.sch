@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 20 1430 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 20 1380 40 1380 {lab=VSS}
 C {devices/lab_pin.sym} 40 1380 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {x10 of MNREF, 150 uA} -40 1442 0 0 0.22 0.22 {}
-C {devices/capa.sym} 960 920 0 0 {name=CVCTRL m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 960 920 0 0 {name=CVCTRL m=1 value=10f}
 N 960 890 960 870 {lab=VCTRL}
 C {devices/lab_pin.sym} 960 870 0 1 {name=l79 sig_type=std_logic lab=VCTRL}
 N 960 950 960 970 {lab=VSS}
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 3840 870 0 1 {name=l161 sig_type=std_logic lab=O2}
 N 3840 950 3840 970 {lab=VBUF}
 C {devices/lab_pin.sym} 3840 970 0 1 {name=l162 sig_type=std_logic lab=VBUF}
 T {Miller, 1 pF, 0.15 dB peaking} 3800 982 0 0 0.22 0.22 {}
-C {devices/capa.sym} 4160 920 0 0 {name=CVBUF m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4160 920 0 0 {name=CVBUF m=1 value=20f}
 N 4160 890 4160 870 {lab=VBUF}
 C {devices/lab_pin.sym} 4160 870 0 1 {name=l163 sig_type=std_logic lab=VBUF}
 N 4160 950 4160 970 {lab=VSS}

@@ -358,19 +358,19 @@ N 3260 140 3280 140 {lab=VSS}
 C {devices/lab_pin.sym} 3280 140 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {M28 1.0/0.15} 3200 200 0 0 0.2 0.2 {}
 T {drives a logic input} 3200 215 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1040 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1040 600 0 0 {name=CW1 m=1 value=2f}
 N 1040 570 1040 550 {lab=outp}
 C {devices/lab_pin.sym} 1040 550 0 0 {name=l125 sig_type=std_logic lab=outp}
 N 1040 630 1040 650 {lab=VSS}
 C {devices/lab_pin.sym} 1040 650 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {wire estimate 2f} 1000 660 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1200 600 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1200 600 0 0 {name=CW2 m=1 value=2f}
 N 1200 570 1200 550 {lab=outn}
 C {devices/lab_pin.sym} 1200 550 0 0 {name=l127 sig_type=std_logic lab=outn}
 N 1200 630 1200 650 {lab=VSS}
 C {devices/lab_pin.sym} 1200 650 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {wire estimate 2f} 1160 660 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1360 600 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1360 600 0 0 {name=CW3 m=1 value=3f}
 N 1360 570 1360 550 {lab=strobe}
 C {devices/lab_pin.sym} 1360 550 0 0 {name=l129 sig_type=std_logic lab=strobe}
 N 1360 630 1360 650 {lab=VSS}

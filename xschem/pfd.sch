@@ -194,13 +194,13 @@ C {devices/lab_pin.sym} 2120 280 0 1 {name=l79 sig_type=std_logic lab=VSS}
 N 2120 230 2140 230 {lab=VSS}
 C {devices/lab_pin.sym} 2140 230 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {min, weak cross-couple} 2060 292 0 0 0.22 0.22 {}
-C {devices/capa.sym} 1350.0 460 0 0 {name=CUP m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1350.0 460 0 0 {name=CUP m=1 value=5f}
 N 1350.0 430 1350.0 410 {lab=UP}
 C {devices/lab_pin.sym} 1350.0 410 0 1 {name=l81 sig_type=std_logic lab=UP}
 N 1350.0 490 1350.0 510 {lab=VSS}
 C {devices/lab_pin.sym} 1350.0 510 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {wire estimate 5 fF} 1310.0 522 0 0 0.22 0.22 {}
-C {devices/capa.sym} 1650.0 460 0 0 {name=CUPB m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1650.0 460 0 0 {name=CUPB m=1 value=5f}
 N 1650.0 430 1650.0 410 {lab=UPB}
 C {devices/lab_pin.sym} 1650.0 410 0 1 {name=l83 sig_type=std_logic lab=UPB}
 N 1650.0 490 1650.0 510 {lab=VSS}
@@ -388,13 +388,13 @@ C {devices/lab_pin.sym} 2120 1200 0 1 {name=l155 sig_type=std_logic lab=VSS}
 N 2120 1150 2140 1150 {lab=VSS}
 C {devices/lab_pin.sym} 2140 1150 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {min, weak cross-couple} 2060 1212 0 0 0.22 0.22 {}
-C {devices/capa.sym} 1350.0 1380 0 0 {name=CDN m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1350.0 1380 0 0 {name=CDN m=1 value=5f}
 N 1350.0 1350 1350.0 1330 {lab=DN}
 C {devices/lab_pin.sym} 1350.0 1330 0 1 {name=l157 sig_type=std_logic lab=DN}
 N 1350.0 1410 1350.0 1430 {lab=VSS}
 C {devices/lab_pin.sym} 1350.0 1430 0 1 {name=l158 sig_type=std_logic lab=VSS}
 T {wire estimate 5 fF} 1310.0 1442 0 0 0.22 0.22 {}
-C {devices/capa.sym} 1650.0 1380 0 0 {name=CDNB m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1650.0 1380 0 0 {name=CDNB m=1 value=5f}
 N 1650.0 1350 1650.0 1330 {lab=DNB}
 C {devices/lab_pin.sym} 1650.0 1330 0 1 {name=l159 sig_type=std_logic lab=DNB}
 N 1650.0 1410 1650.0 1430 {lab=VSS}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 320 2120 0 1 {name=l175 sig_type=std_logic lab=VSS}
 N 320 2070 340 2070 {lab=VSS}
 C {devices/lab_pin.sym} 340 2070 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {as MNR1} 260 2132 0 0 0.22 0.22 {}
-C {devices/capa.sym} 600 1840 0 0 {name=CRST m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 600 1840 0 0 {name=CRST m=1 value=3f}
 N 600 1810 600 1790 {lab=RST}
 C {devices/lab_pin.sym} 600 1790 0 1 {name=l177 sig_type=std_logic lab=RST}
 N 600 1870 600 1890 {lab=VSS}

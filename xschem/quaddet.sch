@@ -346,37 +346,37 @@ N 1280 730 1280 750 {lab=VSS}
 C {devices/lab_pin.sym} 1280 750 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {CXNOR2 9.85x9.85} 1240 760 0 0 0.2 0.2 {}
 T {0.2 pF, bounds comparator kickback} 1240 775 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 700 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1600 700 0 0 {name=CW1 m=1 value=5f}
 N 1600 670 1600 650 {lab=xor}
 C {devices/lab_pin.sym} 1600 650 0 0 {name=l117 sig_type=std_logic lab=xor}
 N 1600 730 1600 750 {lab=VSS}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {wire estimate 5f} 1560 760 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1750 700 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1750 700 0 0 {name=CW2 m=1 value=5f}
 N 1750 670 1750 650 {lab=xnor}
 C {devices/lab_pin.sym} 1750 650 0 0 {name=l119 sig_type=std_logic lab=xnor}
 N 1750 730 1750 750 {lab=VSS}
 C {devices/lab_pin.sym} 1750 750 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {wire estimate 5f} 1710 760 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1600 950 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1600 950 0 0 {name=CW3 m=1 value=3f}
 N 1600 920 1600 900 {lab=clki_b}
 C {devices/lab_pin.sym} 1600 900 0 0 {name=l121 sig_type=std_logic lab=clki_b}
 N 1600 980 1600 1000 {lab=VSS}
 C {devices/lab_pin.sym} 1600 1000 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {wire estimate 3f} 1560 1010 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1750 950 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1750 950 0 0 {name=CW4 m=1 value=3f}
 N 1750 920 1750 900 {lab=clkq_b}
 C {devices/lab_pin.sym} 1750 900 0 0 {name=l123 sig_type=std_logic lab=clkq_b}
 N 1750 980 1750 1000 {lab=VSS}
 C {devices/lab_pin.sym} 1750 1000 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {wire estimate 3f} 1710 1010 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2050 700 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2050 700 0 0 {name=CW7 m=1 value=3f}
 N 2050 670 2050 650 {lab=clki_t}
 C {devices/lab_pin.sym} 2050 650 0 0 {name=l125 sig_type=std_logic lab=clki_t}
 N 2050 730 2050 750 {lab=VSS}
 C {devices/lab_pin.sym} 2050 750 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {wire estimate 3f} 2010 760 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2050 950 0 0 {name=CW8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2050 950 0 0 {name=CW8 m=1 value=3f}
 N 2050 920 2050 900 {lab=clkq_t}
 C {devices/lab_pin.sym} 2050 900 0 0 {name=l127 sig_type=std_logic lab=clkq_t}
 N 2050 980 2050 1000 {lab=VSS}

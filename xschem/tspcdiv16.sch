@@ -496,19 +496,19 @@ N 3380 160 3400 160 {lab=VSS}
 C {devices/lab_pin.sym} 3400 160 0 0 {name=l176 sig_type=std_logic lab=VSS}
 T {M4K 0.42/0.15} 3320 220 0 0 0.2 0.2 {}
 T {buffer, p/n 2 for equal edges} 3320 235 0 0 0.18 0.18 {}
-C {devices/capa.sym} 820 200 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 820 200 0 0 {name=C1 m=1 value=2f}
 N 820 170 820 150 {lab=clk2}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l177 sig_type=std_logic lab=clk2}
 N 820 230 820 250 {lab=VSS}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {wire estimate 2f} 780 260 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1720 200 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1720 200 0 0 {name=C2 m=1 value=2f}
 N 1720 170 1720 150 {lab=clk3}
 C {devices/lab_pin.sym} 1720 150 0 0 {name=l179 sig_type=std_logic lab=clk3}
 N 1720 230 1720 250 {lab=VSS}
 C {devices/lab_pin.sym} 1720 250 0 0 {name=l180 sig_type=std_logic lab=VSS}
 T {wire estimate 2f} 1680 260 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2620 200 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2620 200 0 0 {name=C3 m=1 value=2f}
 N 2620 170 2620 150 {lab=clk4}
 C {devices/lab_pin.sym} 2620 150 0 0 {name=l181 sig_type=std_logic lab=clk4}
 N 2620 230 2620 250 {lab=VSS}

@@ -56,7 +56,7 @@ Both plots are drawn by `tools/plots.py` from the traces of the loop bench at tt
 ## Running
 
 ```
-make sim      # the loop bench at tt through signoff, about 22 minutes on three cores
+make sim      # the loop bench at tt through signoff, about 25 minutes on three cores
 make check    # netlists from xschem and the unit tests of the measurement code and the model
 .ci/run       # everything CI does: build, tests, signoff run on every configuration, the pending list
 ```

@@ -9,7 +9,9 @@ at tt on the schematics.
 
 - Behavioural oscillator and dividers, transistor cgm_bias, pfd, chargepump and loopfilter, started
   1 ns late at VMID: locked. The first run settled in 2.14 us against 2.10 us in the linear model, with
-  the oscillator cut of that hour (band 16 nearest 4.0 GHz).
+  an earlier oscillator cut (band 16 nearest 4.0 GHz). The same run on the final cells settles in
+  0.87 us against 0.79 us. Both runs start at the fitted lock band with the same 1 ns error, so the
+  peak error of both equals the starting error and the agreement figure rests on the settling time.
 - Oscillator on transistors (lcvco, coil_pi, cmldiv2 and four cml2cmos as its load), swept in 50 mV
   steps and fitted: the fitted lock voltage gives 4.000 GHz within 0.04 MHz when run again.
 - Oscillator, divider, converters and tspcdiv16 on transistors with the pump held off (the first pass of
