@@ -14,7 +14,10 @@ FIN = 4.0e9
 PERIOD = 2 / FIN                 # divider output
 TANK_CM = 0.96                   # lcvco output mean while oscillating (lcvco note, tt)
 AMPLITUDE = 0.425                # per side, code 16 at VCTRL 0.8 V (lcvco note, tt)
-SMALLEST = 0.34                  # per side, code 31 at VCTRL 0.35 V (lcvco note, tt)
+
+# The smallest swing of the bank is code 31 at VCTRL 0.35 V: 0.68 V differential peak at tt (lcvco
+# note) and 0.80 V at ff_cold. The lower of the two is used for the ff_cold case.
+SMALLEST = 0.34                  # per side
 SETTLE = 2.0e-9                  # start kick, divider start and the first edges
 CYCLES = 6
 SWAP = 5.0e-9                    # a whole number of input periods
@@ -100,7 +103,7 @@ def main():
         "STOP": f"{stop * 1e9:.3f}n", "MAX_STEP": f"{MAX_STEP * 1e12:g}p", "TABLE": table,
     }))
 
-    data = measure.read_table(table, list(OUTPUTS.values()))
+    data = measure.read_table(table, list(OUTPUTS.values()) + ["i(vconv)"])
     level, band = env["vdd"] / 2, 0.2 * env["vdd"]
     duties = {}
     for name, column in OUTPUTS.items():
@@ -110,10 +113,12 @@ def main():
             duties[f"{name}_smallest"] = measure.duty_cycle(data["time"], data[column], level, band,
                                                             SWAP + SETTLE / 2, CYCLES, PERIOD)
     worst_name, worst = measure.farthest_from_half(duties)
+    power = -measure.average(data["time"], data["i(vconv)"], SETTLE, SETTLE + CYCLES * PERIOD) * env["vdd"]
 
     for name, value in duties.items():
         print(f"duty_{name}_pct = {value:.4f}")
     print(f"duty_pct = {worst:.4f}")
+    print(f"power_four_mw = {power * 1e3:.4f}")
     print(f"worst output: {worst_name}")
 
 

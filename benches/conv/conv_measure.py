@@ -76,3 +76,12 @@ def farthest_from_half(duties):
         raise MeasureError("no duty cycles")
     name = max(duties, key=lambda key: abs(duties[key] - 50.0))
     return name, duties[name]
+
+
+def average(time, value, start, stop):
+    """Time average of value over start..stop; the window must lie inside the record."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
