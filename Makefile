@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots
+.PHONY: all netlist sim check clean corners levels plots crossings-conv
 
 all: netlist corners
 
@@ -64,3 +64,7 @@ sim: all
 
 levels:
 	$(PYTHON) tools/place_levels.py
+
+# divider and converters at the crossings of the ranges, outside CI
+crossings-conv: netlist
+	$(PYTHON) benches/conv/crossings.py

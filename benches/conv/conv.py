@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 from pathlib import Path
@@ -84,12 +85,13 @@ def wire_estimates():
 
 
 def smallest_swing_case(corner):
-    """The oscillator's smallest amplitude is checked where the design review asks for it."""
-    return corner == "ff_cold"
+    """The oscillator's smallest amplitude is checked where the design review asks for it, and at
+    every crossing run."""
+    return corner == "ff_cold" or os.environ.get("CONV_SMALLEST_SWING") == "1"
 
 
 def main():
-    env = spicebench.environment()
+    env = environment()
     small = smallest_swing_case(env["corner"])
     stop = SWAP + SETTLE / 2 + (CYCLES + 1) * PERIOD if small else SETTLE + (CYCLES + 1.5) * PERIOD
     table = env["folder"] / "conv_edges.txt"

@@ -1,10 +1,10 @@
 # cml2cmos
 
-The converter takes the divider's CML pair through two mirror-loaded differential pairs, one for the true output and one with the inputs swapped for the complement. Each pair has its own NBIAS tail and drives a CMOS inverter. The two inverter outputs (swing, swingb) are tied together by a pair of cross-coupled inverters, and a second inverter drives OUT. An identical inverter on swingb keeps the two sides equally loaded.
+The converter takes the divider's CML pair through two mirror-loaded differential pairs, one for the true path and one with the inputs swapped for the complement. Each pair drives a CMOS inverter (swinga, swingb), and a pair of cross-coupled keepers ties the two swing nodes together. An output inverter on each swing node drives OUT and its complement OUTB, and a second pair of keepers ties OUT to OUTB.
 
-The cross-coupled keepers are what hold the duty cycle. A mirror-loaded pair rises through the mirror and falls through the input device, so its rising edge is late by the mirror delay, and that delay moves with the corner. The complement pair has the same late edge on the opposite transition, and the keepers average the two, so the error common to both sides cancels.
+Both keeper pairs serve the duty cycle. A mirror-loaded pair rises through its mirror and falls through its input device, so its rising edge is late by the mirror delay. The complement path has the same late edge on the opposite transition, and the first keepers average the two. The output inverters rise through their pfets and fall through their nfets, so the ratio of the two sets OUT's crossing of VDD/2, and that ratio moves with process and temperature. The output keepers make OUT's rising edge coincide with OUTB's falling edge, so each edge of OUT is set by one pfet and one nfet transition and the ratio cancels to first order.
 
-The inputs are AC-coupled. The divider's outputs sit near 1.5 V, and a pair at that common mode pulls its mirror output down only to about 1.1 V, which no inverter reads reliably. Each input has a 200 fF MIM to the pair gates, biased to about 1.2 V by a res_high_po divider through 20 kOhm.
+The inputs are AC-coupled. The divider's outputs sit near 1.5 V, and a pair at that common mode pulls its mirror output down only to about 1.1 V. Each input has a 200 fF MIM to the pair gates, biased to about 1.2 V by a res_high_po divider through 20 kOhm.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -15,35 +15,47 @@ The inputs are AC-coupled. The divider's outputs sit near 1.5 V, and a pair at t
 
 ## Sizes
 
-- Tails. Two NBIAS units of W = 10 um at L = 0.5 um per pair, 0.2 mA each.
+- Tails. Three NBIAS units of W = 10 um at L = 0.5 um per pair, 0.3 mA each at tt.
 - Pairs W = 4 um and mirrors W = 4 um, two fingers, minimum length.
-- Gate bias. The divider (res_high_po W = 0.35 um, L = 30 and 60 um) draws 20 uA and sets 1.19 V, which leaves the tails 0.28 V of drain voltage at tt. With the first bias of 0.98 V the tails sat at 0.10 V, in triode, and carried 0.21 mA instead of 0.3 mA.
-- First inverters pfet 3.5 um, nfet 1 um. Keepers pfet 3 um, nfet 1 um. Output inverter pfet 6 um, nfet 2.4 um. The pfet of the first inverter and the nfet of the output inverter were trimmed to centre the duty cycle at tt.
-- Estimate placed in the cell: 5 fF of wire on OUT.
+- Gate bias. The divider (res_high_po W = 0.35 um, L = 30 and 60 um) draws 20 uA and sets 1.19 V.
+- First inverters pfet 7 um, nfet 2 um. Keepers on the swing nodes pfet 6 um, nfet 2 um.
+- Output inverters pfet 12 um, nfet 4 um. Keepers on the outputs pfet 6 um, nfet 2 um.
+- Estimates placed in the cell: 5 fF of wire on OUT and 5 fF on OUTB.
 
 ## Figures
 
-All figures are from cml2cmos_tb.sp with the schematic (xschem/cml2cmos.sch). Four converters (I path, feedback path, Q path, Q dummy) are driven by cmldiv2 (xschem/cmldiv2.sch) at 4.0 GHz, with the tank emulated as in the cmldiv2 note (0.5 V peak per side through 100 Ohm). Each OUT is loaded by an estimate of the next stage, 10 fF plus an inverter of pfet W = 2 um and nfet W = 1 um at L = 0.15 um, because the interpolator and TSPC inputs do not exist yet. Duty is measured at VDD/2 on the fourth output period after 12 ns, and delay from the divider's differential zero crossing to OUT at VDD/2.
+The duty figures come from the conv bench (`benches/conv/conv.py`) on the schematics of cmldiv2, cml2cmos and cgm_bias. The divider is driven at 4.0 GHz by two sines of 0.425 V peak per side about 0.96 V, through 100 Ohm per side and the divider's own coupling. NBIAS and VCK come from the cgm_bias cell. The I and Q converters drive the input inverters of phaseinterp, taken from its netlist, the feedback converter drives tspcdiv16, and the dummy drives its 15 fF, each with the wire estimates of quadcore and easyquad_analog. Duty is measured at VDD/2 over six output periods from 2 ns, and every output is printed. `conv.duty_pct` is the output farthest from 50 %.
 
-| Quantity | tt | ss_hot | ff_cold |
+| Corner | −40 C | 27 C | 125 C |
 |---|---|---|---|
-| Duty cycle, I path | 50.24 % | 48.77 % | 51.24 % |
-| Duty cycle, Q path | 50.22 % | 48.73 % | 51.22 % |
-| Delay, rising OUT | 178 ps | 222 ps | 148 ps |
-| Delay, falling OUT | 180 ps | 216 ps | 154 ps |
-| Rise time, 20 to 80 % | 38.9 ps | 46.3 ps | 33.2 ps |
-| Fall time, 80 to 20 % | 31.4 ps | 43.1 ps | 24.8 ps |
-| Current per converter | 0.75 mA | 0.71 mA | 0.79 mA |
-| Power, four converters | 5.40 mW | 4.83 mW | 6.01 mW |
+| tt, 1.8 V | 49.69 to 50.04 % | 49.95 to 50.33 % | 50.39 to 50.77 % |
+| ss, 1.71 V, res and cap high | 49.11 to 49.57 % | 49.52 to 49.97 % | 50.14 to 50.60 % |
+| ff, 1.89 V, res and cap low | 49.77 to 50.06 % | 50.04 to 50.37 % | 50.51 to 50.73 % |
 
-The power budget of 6 mW for the four converters holds at tt. The duty figures have no mismatch in them. The tt duty is within 50 +/- 1 %, and the ss_hot and ff_cold figures are within 48 to 52 % but not within 50 +/- 1 %.
+The nine points span 49.11 to 50.77 %, so every output holds 48 to 52 %. The centre is 49.94 % and the spread ±0.83 %, a little wider than the ±0.7 % that we aimed for. The Q outputs run 0.17 to 0.45 % below the I outputs at every point. I and the feedback path share the divider's I output and differ by 0.1 % or less, so the offset comes from the divider or its start and not from the converters.
+
+With the kit's mismatch models, 20 fixed-seed samples at tt (27 C) give 48.94 to 51.65 % over all four outputs. The standard deviation is 0.49 % (I), 0.63 % (feedback), 0.73 % (Q) and 0.59 % (dummy).
+
+At ff_cold the bench adds the oscillator's smallest swing, 0.34 V peak per side (0.68 V differential). That is code 31 at VCTRL 0.35 V at tt in the lcvco note. The same code gives 0.80 V with `lcvco_tb.sp` at ff, −40 C, 1.89 V with low res and cap, so the lower tt figure is used. The outputs hold 49.89 to 50.56 % there at the three temperatures.
+
+| Quantity | tt | Run |
+|---|---|---|
+| Power, four converters | 10.0 mW (7.6 to 13.8 mW over the nine points) | conv bench, schematic |
+| Delay, rising OUT, falling OUT | 186 ps, 187 ps | cml2cmos_tb.sp, tt, schematic |
+| Rise time 20 to 80 %, fall time 80 to 20 % | 30.7 ps, 28.5 ps | cml2cmos_tb.sp, tt, schematic |
+
+The conv bench takes 7 to 10 CPU seconds a point and 6.6 s a mismatch sample, 3.4 CPU minutes in all for nine points and 20 samples. The design deck `cml2cmos_tb.sp` still uses a stand-in bias and an inverter as the next stage, and it reads 50.15 % (I) and 50.12 % (Q) at tt.
 
 ## Design failures met on the way
 
-- The first version had a single mirror-loaded pair. It reached 50.1 % at tt after trimming the first inverter, but its duty moved from 48.2 % at ss_hot to 51.2 % at ff_cold, because the mirror delay that the trim cancels at tt does not scale like the inverters. Its unequal input loading (diode side against output side) also skewed the divider's own I waveform by 0.3 %. The true and complement pairs with keepers replaced it.
-- With keepers at half the first inverter's strength the corner spread stayed at 2.1 %. Keepers as strong as the first inverter brought it to about 1.3 % before the output inverter was re-centred.
+- The first version had a single mirror-loaded pair. It reached 50.1 % at tt after trimming the first inverter, but its duty moved from 48.2 % at ss_hot to 51.2 % at ff_cold, because the mirror delay that the trim cancels at tt does not scale like the inverters. The true and complement pairs with keepers replaced it.
+- The second version (keepers on the swing nodes only, one output inverter) gave 48.46 to 51.26 % over the corners in the conv bench with the real bias, lowest at ss_hot 125 C and highest at ff_cold −40 C. The spread followed the output inverter's p/n ratio. Keepers on OUT and OUTB brought ss_hot 125 C and ff_cold −40 C to 49.5 to 50.0 %.
+- That version then read 48.4 % at ss −40 C. The keepers make OUT cross OUTB at the same moment, but with a weak pfet that crossing sits below VDD/2. Output inverters of 12/4 instead of 6/2.4 steepen the edges and brought it to 49.4 %.
+- With the first-cut sizes (first inverters 3.5/1, keepers 3/1, 0.2 mA tails) ten mismatch samples at tt spread from 48.6 to 51.6 %, and the version with output keepers still fell to 48.2 % in one of six. I and the feedback converter read the same divider output and still differed by up to 2.2 % in one sample, so the converters were the source. Doubling the first inverters and keepers, and a third tail unit, brought the deviation to 0.5 to 0.7 %. Larger pairs and mirrors (8/0.3) did not help, probably because their larger capacitance slows the stage node.
+- Keepers of 7/2 against first inverters of 3.5/1 latch, and the divider's outputs no longer reach OUT.
 
 ## Open points
 
-- The corner spread is still about 2.5 % from ss_hot to ff_cold. Most of it comes from the output inverter's trip point against the slope of swing, and faster first inverters or a keeper pair on OUT are the next things to try.
-- The 180 ps delay is long, but the four converters are identical, so it cancels between I and Q.
+- The four converters draw 10.0 mW at tt against the 6 mW of the power budget, 4.3 mW of it in the tails. The chip's total stays within its limit, but the budget line must be revised or the tails cut back once the quad bench shows how much mismatch the trim absorbs.
+- The nominal spread is ±0.83 % about 49.94 %, against the ±0.7 % aimed for, and the Q outputs sit 0.17 to 0.45 % below I at every point. The source of the I to Q offset in the divider has not been found.
+- The 186 ps delay is long, but the four converters are identical, so it cancels between I and Q.

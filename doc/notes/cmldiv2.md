@@ -50,6 +50,8 @@ We ran cmldiv2_tb.sp once at each of the other two corners, with no change to th
 
 The divide range was not run at ss_hot or ff_cold.
 
+The conv bench runs the divider from the cgm_bias cell at all nine points of the sign-off, with its converters and their next stages, and fails if any output period strays more than 1 % from 500 ps. It divided at every point and in every mismatch sample (cml2cmos note). The runs at the crossings of the ranges are in crossings.md.
+
 ## Design failures met on the way
 
 - The first sizing (1.4 mA per latch, 360 Ohm loads, hold pair W = 8 um) divided for two output cycles and then settled to IP = IN. We estimate from the operating point that the hold pair ran at about 0.3 V overdrive, so its gain with 360 Ohm was near one, and the slave's next transition leaked into the master during the slow sinusoidal clock crossing. We raised the load to 500 Ohm and doubled the hold pair, and cut the tail to 1.2 mA to stay in budget.
