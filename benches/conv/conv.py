@@ -19,10 +19,12 @@ AMPLITUDE = 0.425                # per side, code 16 at VCTRL 0.8 V (lcvco note,
 # The smallest swing of the bank is code 31 at VCTRL 0.35 V: 0.68 V differential peak at tt (lcvco
 # note) and 0.80 V at ff_cold. The lower of the two is used for the ff_cold case.
 SMALLEST = 0.34                  # per side
-SETTLE = 2.0e-9                  # start kick, divider start and the first edges
+# I and Q start up to 0.5 % apart in duty and meet with a time constant of about 5 ns (20 ns run at
+# ss, -40 C), so the record is measured from 10 ns.
+SETTLE = 10e-9
 CYCLES = 6
-SWAP = 5.0e-9                    # a whole number of input periods
-MAX_STEP = 2e-12
+SWAP = 13e-9                     # a whole number of input periods
+MAX_STEP = 5e-12                 # duty within 0.01 % of a 2 ps run
 
 OUTPUTS = {"i": "v(ci2g)", "fb": "v(clk2g_fb)", "q": "v(cq2g)", "dummy": "v(cd2g)"}
 

@@ -24,29 +24,33 @@ The inputs are AC-coupled. The divider's outputs sit near 1.5 V, and a pair at t
 
 ## Figures
 
-The duty figures come from the conv bench (`benches/conv/conv.py`) on the schematics of cmldiv2, cml2cmos and cgm_bias. The divider is driven at 4.0 GHz by two sines of 0.425 V peak per side about 0.96 V, through 100 Ohm per side and the divider's own coupling. NBIAS and VCK come from the cgm_bias cell. The I and Q converters drive the input inverters of phaseinterp, taken from its netlist, the feedback converter drives tspcdiv16, and the dummy drives its 15 fF, each with the wire estimates of quadcore and easyquad_analog. Duty is measured at VDD/2 over six output periods from 2 ns, and every output is printed. `conv.duty_pct` is the output farthest from 50 %.
+The duty figures come from the conv bench (`benches/conv/conv.py`) on the schematics of cmldiv2, cml2cmos and cgm_bias. The divider is driven at 4.0 GHz by two sines of 0.425 V peak per side about 0.96 V, through 100 Ohm per side and the divider's own coupling. NBIAS and VCK come from the cgm_bias cell. The I and Q converters drive the input inverters of phaseinterp, taken from its netlist, the feedback converter drives tspcdiv16, and the dummy drives its 15 fF, each with the wire estimates of quadcore and easyquad_analog. Duty is measured at VDD/2 over six output periods from 10 ns, and every output is printed. `conv.duty_pct` is the output farthest from 50 %.
 
 | Corner | −40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt, 1.8 V | 49.69 to 50.04 % | 49.95 to 50.33 % | 50.39 to 50.77 % |
-| ss, 1.71 V, res and cap high | 49.11 to 49.57 % | 49.52 to 49.97 % | 50.14 to 50.60 % |
-| ff, 1.89 V, res and cap low | 49.77 to 50.06 % | 50.04 to 50.37 % | 50.51 to 50.73 % |
+| tt, 1.8 V | 49.86 to 49.95 % | 50.07 to 50.20 % | 50.44 to 50.59 % |
+| ss, 1.71 V, res and cap high | 49.32 to 49.44 % | 49.66 to 49.83 % | 50.23 to 50.43 % |
+| ff, 1.89 V, res and cap low | 49.92 to 50.00 % | 50.16 to 50.24 % | 50.48 to 50.56 % |
 
-The nine points span 49.11 to 50.77 %, so every output holds 48 to 52 %. The centre is 49.94 % and the spread ±0.83 %, a little wider than the ±0.7 % that we aimed for. The Q outputs run 0.17 to 0.45 % below the I outputs at every point. I and the feedback path share the divider's I output and differ by 0.1 % or less, so the offset comes from the divider or its start and not from the converters.
+The nine points span 49.32 to 50.59 %, which is 49.96 % ±0.64 %, inside the 50 ±0.7 % that we aimed for. Duty rises with temperature at every corner, by 0.5 to 0.7 % from −40 to 125 C. The Q outputs sit 0.04 to 0.10 % below the I outputs.
 
-With the kit's mismatch models, 20 fixed-seed samples at tt (27 C) give 48.94 to 51.65 % over all four outputs. The standard deviation is 0.49 % (I), 0.63 % (feedback), 0.73 % (Q) and 0.59 % (dummy).
+The divider starts with I and Q up to 0.5 % apart in duty, and they meet with a time constant of about 5 ns (20 ns run at ss, −40 C, 1.71 V). The bench first measured from 2 ns and read 49.11 % at that point, against 49.32 % from 10 ns. We have not found which node holds the start-up offset.
 
-At ff_cold the bench adds the oscillator's smallest swing, 0.34 V peak per side (0.68 V differential). That is code 31 at VCTRL 0.35 V at tt in the lcvco note. The same code gives 0.80 V with `lcvco_tb.sp` at ff, −40 C, 1.89 V with low res and cap, so the lower tt figure is used. The outputs hold 49.89 to 50.56 % there at the three temperatures.
+With the kit's mismatch models, 20 fixed-seed samples at tt (27 C) give 48.92 to 51.60 % over all four outputs. The standard deviation is 0.47 % (I), 0.67 % (feedback), 0.66 % (Q) and 0.51 % (dummy).
+
+At ff_cold the bench adds the oscillator's smallest swing, 0.34 V peak per side (0.68 V differential). That is code 31 at VCTRL 0.35 V at tt in the lcvco note. The same code gives 0.80 V with `lcvco_tb.sp` at ff, −40 C, 1.89 V with low res and cap, so the lower tt figure is used. The outputs hold 49.93 to 50.50 % there at the three temperatures.
 
 | Quantity | tt | Run |
 |---|---|---|
-| Power, four converters | 10.0 mW (7.6 to 13.8 mW over the nine points) | conv bench, schematic |
+| Power, four converters | 10.1 mW (7.6 to 13.8 mW over the nine points) | conv bench, schematic |
 | Delay, rising OUT, falling OUT | 186 ps, 187 ps | cml2cmos_tb.sp, tt, schematic |
 | Rise time 20 to 80 %, fall time 80 to 20 % | 30.7 ps, 28.5 ps | cml2cmos_tb.sp, tt, schematic |
 
-The conv bench takes 7 to 10 CPU seconds a point and 6.6 s a mismatch sample, 3.4 CPU minutes in all for nine points and 20 samples. The design deck `cml2cmos_tb.sp` still uses a stand-in bias and an inverter as the next stage, and it reads 50.15 % (I) and 50.12 % (Q) at tt.
+The conv bench takes 9.4 CPU seconds a point on average (0.16 minutes) and 7.4 s a mismatch sample, 3.9 CPU minutes in all for nine points and 20 samples. The design deck `cml2cmos_tb.sp` still uses a stand-in bias and an inverter as the next stage, and it reads 50.15 % (I) and 50.12 % (Q) at tt.
 
 ## Design failures met on the way
+
+The conv bench figures in this list were measured from 2 ns, before the bench waited out the start-up offset.
 
 - The first version had a single mirror-loaded pair. It reached 50.1 % at tt after trimming the first inverter, but its duty moved from 48.2 % at ss_hot to 51.2 % at ff_cold, because the mirror delay that the trim cancels at tt does not scale like the inverters. The true and complement pairs with keepers replaced it.
 - The second version (keepers on the swing nodes only, one output inverter) gave 48.46 to 51.26 % over the corners in the conv bench with the real bias, lowest at ss_hot 125 C and highest at ff_cold −40 C. The spread followed the output inverter's p/n ratio. Keepers on OUT and OUTB brought ss_hot 125 C and ff_cold −40 C to 49.5 to 50.0 %.
@@ -56,6 +60,6 @@ The conv bench takes 7 to 10 CPU seconds a point and 6.6 s a mismatch sample, 3.
 
 ## Open points
 
-- The four converters draw 10.0 mW at tt against the 6 mW of the power budget, 4.3 mW of it in the tails. The chip's total stays within its limit, but the budget line must be revised or the tails cut back once the quad bench shows how much mismatch the trim absorbs.
-- The nominal spread is ±0.83 % about 49.94 %, against the ±0.7 % aimed for, and the Q outputs sit 0.17 to 0.45 % below I at every point. The source of the I to Q offset in the divider has not been found.
+- The four converters draw 10.1 mW at tt against the 6 mW of the power budget, 4.3 mW of it in the tails. The chip's total stays within its limit, but the budget line must be revised or the tails cut back once the quad bench shows how much mismatch the trim absorbs.
+- The start-up offset between I and Q costs the bench 10 ns of its run. Its source has not been found.
 - The 186 ps delay is long, but the four converters are identical, so it cancels between I and Q.

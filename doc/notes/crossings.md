@@ -15,13 +15,13 @@ Both blocks were run in the conv bench (`make crossings-conv`), which also drive
 
 | Crossing | Figure | Value | Met |
 |---|---|---|---|
-| slow and cold | duty, every output and both swings | 49.02 to 49.53 % | yes (48 to 52 %) |
+| slow and cold | duty, every output and both swings | 49.24 to 49.39 % | yes (48 to 52 %) |
 | slow and cold | divider output, I to Q, IP swing | 2.000 GHz, 89.94 degrees, 0.72 V | yes |
-| fast and hot at low supply | duty, every output and both swings | 50.48 to 50.80 % | yes |
+| fast and hot at low supply | duty, every output and both swings | 50.47 to 50.64 % | yes |
 | fast and hot at low supply | divider output, I to Q, IP swing | 2.000 GHz, 89.93 degrees, 0.65 V | yes |
-| passives low, slow transistors | duty, every output and both swings | 50.08 to 50.48 % | yes |
+| passives low, slow transistors | duty, every output and both swings | 50.05 to 50.26 % | yes |
 | passives low, slow transistors | divider output, I to Q, IP swing | 2.000 GHz, 89.95 degrees, 0.56 V | yes |
-| passives high, fast transistors | duty, every output and both swings | 49.81 to 50.16 % | yes |
+| passives high, fast transistors | duty, every output and both swings | 49.97 to 50.11 % | yes |
 | passives high, fast transistors | divider output, I to Q, IP swing | 2.000 GHz, 89.93 degrees, 0.84 V | yes |
 
-The divider's swing follows its load resistors, so it is smallest with low res and slow transistors (0.56 V against 0.65 V at the fast, hot, low-supply crossing), and it still switches the converters fully. The four converters draw 7.8 to 10.4 mW over the crossings. No block stopped working, so no crossing was added as a row.
+The divider's swing follows its load resistors, so it is smallest with low res and slow transistors (0.56 V against 0.65 V at the fast, hot, low-supply crossing), and it still switches the converters fully. The four converters draw 7.9 to 10.4 mW over the crossings. No block stopped working, so no crossing was added as a row.
