@@ -35,7 +35,7 @@ Xpath_q vdd_conv 0 qp qn nbias clk_q cml2cmos
 Xdummy_q vdd_conv 0 qp qn nbias clk_qd cml2cmos
 
 * NEXT STAGE ESTIMATE
-* 10 fF plus a pfet 2 / nfet 1 inverter, until the interpolator and TSPC inputs exist
+* 10 fF and the interpolator's 2/1 input inverter on every output; the conv bench has the real loads
 .subckt next_estimate vdd in
 Cwire in 0 10f
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
