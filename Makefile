@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots
+.PHONY: all netlist sim check clean corners levels plots logic logic-synth model-params
 
 all: netlist corners
 
@@ -64,3 +64,15 @@ sim: all
 
 levels:
 	$(PYTHON) tools/place_levels.py
+
+# CONTROL LOGIC
+logic:
+	$(PYTHON) benches/logic/logic_bench.py
+
+# synthesis sanity check, fails on any latch
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f); synth -top easyquad_logic; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/logic/synth_stat.txt stat"
+
+model-params:
+	$(PYTHON) rtl/models/make_params.py
