@@ -1,6 +1,8 @@
 // Real-number model of the PFD, charge pump, loop filter, oscillator and feedback divider.
 `timescale 1ps/1fs
-module loop_model (
+module loop_model #(
+  parameter real TIME_STEP = 250.0      // ps; FB edges come exactly one step late
+) (
   input  logic        ref_clk,
   input  logic [4:0]  band,
   input  logic        cp_en,
@@ -13,14 +15,18 @@ module loop_model (
   localparam integer VPOINTS = 23;
   localparam real VCTRL_FIRST = 0.30;
   localparam real VCTRL_STEP = 0.05;
-  localparam real TIME_STEP = 250.0;     // ps; FB edges come exactly one step late
   localparam real RESET_DELAY = 150.0;   // ps, PFD
 
   // PARAMETERS OF THE CORNER
-  integer corner;
-  real    supply, corner_temperature, icp_up, icp_down, r_filter, c1_filter, c2_filter;
-  real    vmid, vlo, vhi, vctrl_min, vctrl_max, tempco, pi_step_ps;
-  real    osc_hz [0:BANDS*VPOINTS-1];
+  // With one table the oscillator follows tempco about it; with three, one for each measured
+  // temperature, everything is interpolated between the two nearest.
+  integer corner, tables;
+  real    supply, corner_temperature, vmid, vlo, vhi, vctrl_min, vctrl_max, tempco, pi_step_ps;
+  real    table_temperature [0:2];
+  real    icp_up_table [0:2], icp_down_table [0:2];
+  real    r_filter_table [0:2], c1_filter_table [0:2], c2_filter_table [0:2];
+  real    osc_hz [0:3*BANDS*VPOINTS-1];
+  real    icp_up, icp_down, r_filter, c1_filter, c2_filter;
 
   // BENCH CONTROLS
   real    temperature;    // C
@@ -34,25 +40,75 @@ module loop_model (
   logic   up, down, pfd_reset, fb_divided;
   logic [4:0] band_tank;
   integer fb_rising, ref_rising;
+  real    row [0:VPOINTS-1];
+  integer row_band;
+  real    row_temperature;
 
   task automatic load_parameters(input integer new_corner);
     corner = new_corner;
+    row_band = -1;
     `include "pll_params.svh"
-    temperature = corner_temperature;
+    set_temperature(corner_temperature);
   endtask
 
+  // lower table and weight of the upper one at the present temperature
+  function automatic integer table_below;
+    if (tables < 2 || temperature <= table_temperature[1]) return 0;
+    return 1;
+  endfunction
+
+  function automatic real table_weight;
+    integer below;
+    real weight;
+    if (tables < 2) return 0.0;
+    below = table_below();
+    weight = (temperature - table_temperature[below]) /
+             (table_temperature[below + 1] - table_temperature[below]);
+    return weight < 0.0 ? 0.0 : (weight > 1.0 ? 1.0 : weight);
+  endfunction
+
+  // one band's row at the present temperature, rebuilt when either changes
   function automatic real band_frequency(input integer code, input real v);
-    integer index;
-    real    position, low, high;
+    integer below, i, index;
+    real weight, position;
+    if (code !== row_band || temperature != row_temperature) begin
+      below = table_below();
+      weight = table_weight();
+      for (i = 0; i < VPOINTS; i = i + 1)
+        if (tables < 2)
+          row[i] = osc_hz[code * VPOINTS + i] * (1.0 + tempco * (temperature - table_temperature[0]));
+        else
+          row[i] = (1.0 - weight) * osc_hz[below * BANDS * VPOINTS + code * VPOINTS + i]
+                   + weight * osc_hz[(below + 1) * BANDS * VPOINTS + code * VPOINTS + i];
+      row_band = code;
+      row_temperature = temperature;
+    end
     position = (v - VCTRL_FIRST) / VCTRL_STEP;
     if (position < 0.0) position = 0.0;
     if (position > VPOINTS - 1.001) position = VPOINTS - 1.001;
     index = $rtoi(position);
-    low = osc_hz[code * VPOINTS + index];
-    high = osc_hz[code * VPOINTS + index + 1];
-    return (low + (high - low) * (position - index)) * (1.0 + tempco * (temperature - corner_temperature))
-           + offset_hz;
+    return row[index] + (row[index + 1] - row[index]) * (position - index) + offset_hz;
   endfunction
+
+  function automatic real between(input real low, input real high);
+    return low + (high - low) * table_weight();
+  endfunction
+
+  task automatic set_temperature(input real value);
+    integer below;
+    if (state_time > 0.0) advance();
+    temperature = value;
+    below = table_below();
+    if (tables < 2) below = 0;
+    icp_up = tables < 2 ? icp_up_table[0] : between(icp_up_table[below], icp_up_table[below + 1]);
+    icp_down = tables < 2 ? icp_down_table[0] : between(icp_down_table[below], icp_down_table[below + 1]);
+    r_filter = tables < 2 ? r_filter_table[0] : between(r_filter_table[below], r_filter_table[below + 1]);
+    c1_filter = tables < 2 ? c1_filter_table[0] : between(c1_filter_table[below], c1_filter_table[below + 1]);
+    c2_filter = tables < 2 ? c2_filter_table[0] : between(c2_filter_table[below], c2_filter_table[below + 1]);
+    current = 0.0;
+    if (cp_en && up) current = current + icp_up;
+    if (cp_en && down) current = current - icp_down;
+  endtask
 
   // FILTER, EXACT BETWEEN EVENTS
   task automatic advance;
@@ -101,6 +157,7 @@ module loop_model (
 
   // OSCILLATOR AND DIVIDE BY 32
   initial begin
+    state_time = 0.0;
     load_parameters(0);
     offset_hz = 0.0;
     bank_delay = 0.0;

@@ -104,6 +104,26 @@ def corner_map(figures, corner, table):
     return low + gain * (table - tt_low)
 
 
+def corner_block(index, label, scalars, tables):
+    """Statements that load one corner: scalars, then per temperature the pump, filter and bands."""
+    lines = [f"if (corner == {index}) begin  // {label}", f"  tables = {len(tables)};"]
+    for name, value in scalars.items():
+        lines.append(f"  {name} = {value:.6g};")
+    for slot, (temperature, pump, table) in enumerate(tables):
+        lines.append(f"  table_temperature[{slot}] = {temperature:.6g};")
+        for name, key in (("icp_up", "icp_up_a"), ("icp_down", "icp_down_a"), ("r_filter", "r_ohm"),
+                          ("c1_filter", "c1_f"), ("c2_filter", "c2_f")):
+            lines.append(f"  {name}_table[{slot}] = {need(pump, key):.6g};")
+        if table.shape != (BANDS, VCTRL_POINTS) or not np.all(np.isfinite(table)):
+            raise FigureError("band table is garbled")
+        base = slot * BANDS * VCTRL_POINTS
+        for band, row in enumerate(table):
+            values = " ".join(f"osc_hz[{base + band * VCTRL_POINTS + i}] = {f:.7e};" for i, f in enumerate(row))
+            lines.append(f"  {values}")
+    lines.append("end")
+    return lines
+
+
 def render(figures):
     table = band_table(figures)
     pump = need(figures, "pump_and_filter_tt")
@@ -117,33 +137,26 @@ def render(figures):
     ]
     tempco = temperature_coefficient(figures)
     for index, corner in enumerate(CORNERS):
-        scale = SUPPLY[corner] / 1.8
         step = need(figures, "interpolator_" + corner, "mean_step_ps") \
             if "interpolator_" + corner in figures else need(figures, "interpolator_tt", "mean_step_ps")
-        scalars = {
-            "supply": SUPPLY[corner],
-            "corner_temperature": TEMPERATURE[corner],
-            "icp_up": need(pump, "icp_up_a"),
-            "icp_down": need(pump, "icp_down_a"),
-            "r_filter": need(pump, "r_ohm"),
-            "c1_filter": need(pump, "c1_f"),
-            "c2_filter": need(pump, "c2_f"),
-            "vmid": 0.80 * scale,
-            "vlo": 0.55 * scale,
-            "vhi": 1.05 * scale,
-            "vctrl_min": 0.35,
-            "vctrl_max": 1.35,
-            "tempco": tempco,
-            "pi_step_ps": step,
-        }
-        lines.append(f"if (corner == {index}) begin  // {corner}")
-        for name, value in scalars.items():
-            lines.append(f"  {name} = {value:.6g};")
-        for band, row in enumerate(corner_map(figures, corner, table)):
-            values = " ".join(f"osc_hz[{band * VCTRL_POINTS + i}] = {f:.7e};" for i, f in enumerate(row))
-            lines.append(f"  {values}")
-        lines.append("end")
+        lines += corner_block(index, corner, scalars(SUPPLY[corner], TEMPERATURE[corner], tempco, step),
+                              [(TEMPERATURE[corner], pump, corner_map(figures, corner, table))])
     return "\n".join(lines) + "\n"
+
+
+def scalars(supply, temperature, tempco, step):
+    scale = supply / 1.8
+    return {
+        "supply": supply,
+        "corner_temperature": temperature,
+        "vmid": 0.80 * scale,
+        "vlo": 0.55 * scale,
+        "vhi": 1.05 * scale,
+        "vctrl_min": 0.35,
+        "vctrl_max": 1.35,
+        "tempco": tempco,
+        "pi_step_ps": step,
+    }
 
 
 def main(argv=None):
