@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots logic logic-synth model-params
+.PHONY: all netlist sim check clean corners levels plots logic logic-lint logic-synth model-params ramp
 
 all: netlist corners
 
@@ -69,6 +69,9 @@ levels:
 logic:
 	$(PYTHON) benches/logic/logic_bench.py
 
+logic-lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module easyquad_logic $$(cat rtl/files.f)
+
 # synthesis sanity check, fails on any latch
 logic-synth:
 	@mkdir -p build/logic
@@ -76,3 +79,6 @@ logic-synth:
 
 model-params:
 	$(PYTHON) rtl/models/make_params.py
+
+ramp: all
+	signoff sim signoff/easyquad.toml ramp --corner tt

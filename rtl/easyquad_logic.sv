@@ -130,7 +130,7 @@ module easyquad_logic (
       track_run_length    <= 4'd3;
       track_hold_off      <= 16'd1250;
       quad_run_length     <= 4'd4;
-      quad_settle         <= 8'd16;
+      quad_settle         <= 8'd4;
       quad_trial_interval <= 16'd256;
       lock_lost_sticky    <= 1'b0;
       track_limit_sticky  <= 1'b0;

@@ -226,7 +226,7 @@ module sequencer (
               end
               if ((tie_magnitude_previous < tie_magnitude_current ? tie_magnitude_previous
                                                                   : tie_magnitude_current)
-                  <= {6'd0, tolerance, 1'b0}) begin
+                  <= {7'd0, tolerance, 1'b0}) begin
                 state        <= LOCKING;
                 calibrated   <= 1'b1;
                 good_windows <= '0;

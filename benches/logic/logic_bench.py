@@ -30,7 +30,7 @@ def rtl_files():
 
 def run(command, work):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (work / (Path(command[-1]).stem + ".log")).write_text(result.stdout + result.stderr)
+    (work / f"{Path(command[-1]).stem}_{command[0]}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ResultError(f"{' '.join(command[:2])} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout

@@ -1,33 +1,219 @@
 # Control logic
 
-The logic is not written yet. This page holds the rules that it must keep, found while the analog
-loop was built, so that they are in place when the RTL is written. The signal names are those of
-`easyquad_analog`.
+The control logic (`rtl/easyquad_logic.sv`) runs on clk_sys, the 62.5 MHz REF / 2 from tspcdiv2, which
+runs before the loop locks. It brings the analog part up, searches the oscillator bank, declares and
+watches lock, steps the band as the control voltage drifts, and trims the Q interpolator with a
+sign-sign loop. A few registers of the band counter run on fb_clk. Everything else is one clock
+domain, with an APB slave on clk_sys for the registers.
 
-## Start-up
+| File | Contents |
+|---|---|
+| `rtl/easyquad_logic.sv` | top level, reset release, input synchronisers, APB registers |
+| `rtl/sequencer.sv` | start-up sequence, band search, lock detection, the band register |
+| `rtl/window_counter.sv` | FB counting windows, the FB-domain registers and the count crossing |
+| `rtl/tracking.sv` | window comparator strobe and band tracking |
+| `rtl/quad_loop.sv` | quadrature comparator strobe, sign-sign loop, qcode and qload |
+| `rtl/sync_bit.sv` | two-flop synchroniser |
+| `rtl/files.f` | the file list in compile order |
 
-- After reset the bias settles for 2 us with PRESET high and EN low. Band search counts FB against
-  REF, bits 4 to 2 in 64-cycle windows and bits 1 and 0, with the check of the chosen code and its
-  neighbours, in 256-cycle windows.
-- FB is counted on its falling edge and the window gate is launched half an FB period away from the
-  counted edge, so a locked window reads exactly its length. Any window that is off by one or more
-  flags loss of lock.
-- Every window has a clk_sys time-out of twice its length. A missing FB counts as zero, and
-  calibration ends with its own "no feedback clock" status.
-- Once the 2 GHz clocks run, QLOAD is toggled once with the Q code at 16, before the quadrature loop
-  starts. Both interpolator units take their code only on a QLOAD toggle, and the I unit's inputs
-  are tied to code 16, so this first toggle is what loads code 16 into the I unit. Until then
-  either unit may hold any code from power-up.
+Yosys with read_slang synthesises the block without a latch (`make logic-synth`, about 270 flip-flops
+before mapping to sky130_fd_sc_hd).
 
-## Quadrature loop
+## Ports
 
-- The comparator is strobed every 12 ns and the code moves only after a run of equal signs.
-- A one-bit detector gives the same sign on both sides of a code that lies past the null, so a loop
-  that holds the upper code of its dither pair can't see the null drift away. From the settled code
-  the loop therefore tries the code below at a fixed interval, returns if the sign reverses, and
-  otherwise keeps stepping. Both codes of the pair must hold quadrature within 2 degrees.
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_sys | in | 62.5 MHz, REF / 2 |
+| rst_n | in | asynchronous reset, released on clk_sys |
+| fb_clk | in | 125 MHz feedback clock from tspcdiv16 |
+| band[4:0] | out | bank code, a higher code adds capacitance |
+| qcode[4:0], qload | out | Q unit code and its load toggle |
+| cp_en, preset, pd | out | pump enable, filter preset to VMID, analog power-down |
+| strobe_q, strobe_w | out | clocks of the quadrature and window comparators |
+| q_sign | in | high when Q lags I by more than a quarter period |
+| v_hi, v_lo | in | VCTRL above VHI, VCTRL below VLO |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB |
+| prdata[31:0], pready, pslverr | out | APB, always ready, never an error |
+
+q_sign, v_hi and v_lo are latched comparator outputs and pass through two-flop synchronisers.
+
+## Start-up and band search
+
+After reset pd is low, preset is high and the pump is off for 2 us (125 cycles) while the bias settles.
+Band search then counts FB against REF with the filter held at VMID:
+
+- Bits 4 to 2 are set in turn and kept when a 64-cycle window counts 64 or more (the band runs fast
+  or on target, so it needs the capacitance).
+- Bits 1 and 0 do the same with 256-cycle windows.
+- The chosen code is counted again in a 256-cycle window, and the logic steps one code at a time
+  toward the target until the count error changes sign or is zero, at most three steps. It keeps the
+  nearer of the last two codes. Equal and opposite errors (+1 and -1) are common because a count is
+  uncertain by one, so both codes are counted once more and the sums decide.
+- If the kept code is more than the tolerance (2 counts, 31 MHz at the oscillator) from the target,
+  the search ends with the "band search failed" status, the pump stays off and preset stays high.
+
+Every window has a clk_sys time-out of twice its length, and a window that times out counts zero.
+During the search that ends calibration with the "no feedback clock" status. After lock it counts as
+a wrong window. Both failure states hold until a recalibration is written.
+
+The search takes 10.3 to 16.8 us from the end of reset, and lock follows a few windows later.
+
+## Lock and loss of lock
+
+When the search succeeds, preset is released and the pump is enabled. Lock is declared after four
+64-cycle windows in a row that each count exactly 64. Once locked, back-to-back 256-cycle windows
+watch the loop, and any window off by one or more flags loss of lock, which sets the sticky status bit
+and returns to the four-window lock declaration with the band kept.
+
+The window counter counts FB on its falling edge. The window gate is launched on a clk_sys rising
+edge, which lies near the REF and FB rising edges in lock, so the gate changes half an FB period
+(4 ns) away from every counted edge and a locked window reads exactly its length. The loop can then
+take a phase excursion of about 3 ns at the detector without a wrong count. The gate passes two FB
+flip-flops before it enables the counter, which delays both ends of the window equally. When the gate
+falls, the FB side toggles a flag that crosses into clk_sys through two flip-flops, and clk_sys reads
+the count only after that, so the count is frozen when it is read.
+
+The FB registers are reset with the rest of the block. Their gate is low when reset is released, so
+an FB edge near the release changes nothing.
+
+A loop held 5 MHz off the target slides its FB edge by 0.32 of a period in every 256-cycle window,
+so a locked loop that is pinned off by the band override is flagged within two windows.
 
 ## Tracking
 
-- VCTRL is compared with the window every microsecond through V_HI and V_LO. The band steps by one
-  code after a run of equal flags, with a hold-off of 20 us after each step.
+Tracking runs while the loop is locked, is enabled, and no band override is set. strobe_w is high
+for four cycles every 62 cycles (0.992 us), and the flags are sampled five cycles after its rising
+edge. After three equal flags in a row the band steps by one code: down (less capacitance) for v_hi
+and up for v_lo. No flags are counted for 20 us (1250 cycles) after a step. A step past either end of
+the bank sets the sticky "tracking limit" status instead.
+
+A bank step of about 23 MHz moves the detector phase by 0.46 to 0.65 rad in the model (ramp bench),
+well inside the 3 ns that the lock windows tolerate.
+
+## Quadrature loop
+
+The loop starts once the loop is first locked. It sets qcode to 16 and toggles qload once before
+any decision counts. Both interpolator units take their code only on a qload toggle, and the I unit's
+code inputs are tied to 16, so this first toggle is what loads code 16 into the I unit. Until then
+either unit may hold any code from power-up.
+
+The sign-sign loop then works as follows:
+
+- A run of four equal signs moves qcode by one (down when Q lags). The code changes one cycle before
+  qload toggles, so the units capture a settled word. Four decisions after each toggle are ignored
+  while the detector settles.
+- When a move reverses the previous one, the loop holds the upper code of the pair, which makes the
+  result repeatable.
+- At the upper code the comparator says "lags" whether the null sits just below the code or several
+  codes below it, so a null that drifts down can't be seen from there. Every 256 decisions the loop
+  therefore tries the code below. It returns if the sign reverses, and otherwise keeps stepping
+  down. A null that drifts up shows directly as a run of "leads" and moves the code up.
+- An override of qcode through the registers goes through the same qload toggle and pauses the loop.
+
+strobe_q toggles on every clk_sys edge, so the comparator is strobed every 32 ns rather than the
+12 ns that the quad bench uses. 12 ns is not a whole number of clk_sys or fb_clk periods, and a strobe
+made by a clk_sys register lets the loop sample each decision exactly once, three cycles after its
+strobe edge. The rate only sets how fast the loop can move. The detector settles to 1 mV within 24 to
+28 ns of a code step (quaddet notes), and the null drifts with temperature over hundreds of
+microseconds. The quad bench keeps its 12 ns strobe to keep its transient short.
+
+Both codes of the final pair must hold quadrature within 2 degrees, which the quad bench judges.
+
+## Registers
+
+| Address | Name | Bits |
+|---|---|---|
+| 0x00 | CONTROL | 0 run (reset 1), 1 recalibrate (write 1, reads 0), 2 tracking enable (1), 3 quadrature loop enable (1) |
+| 0x04 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 calibrated, 3 band search failed, 4 no feedback clock, 5 quadrature settled, 6 tracking limit (sticky, write 1 to clear), 7 lock time-out, 11:8 sequencer state |
+| 0x08 | BAND | 4:0 band driven (read only), 12:8 override code (16), 16 override enable (0) |
+| 0x0c | QCODE | 4:0 qcode driven (read only), 12:8 override code (16), 16 override enable (0) |
+| 0x10 | SEARCH_CONFIG | 3:0 search tolerance in counts (2), 25:16 last window count (read only) |
+| 0x14 | TRACK_CONFIG | 7:0 strobe period in cycles (62), 11:8 run length (3), 31:16 hold-off in cycles (1250) |
+| 0x18 | QUAD_CONFIG | 3:0 run length (4), 15:8 settle decisions (4), 31:16 trial interval in decisions (256) |
+
+Lock time-out is set when 63 lock-declaration windows pass without lock. The logic keeps trying, and
+the bring-up code decides. Writing run low holds the analog part powered down. Sequencer states are
+0 off, 1 bias, 2 coarse bits, 3 fine bits, 4 steps, 5 locking, 6 locked, 7 search failed,
+8 no feedback clock, 9 tie count.
+
+## Real-number models
+
+The models under `rtl/models/` are for simulation only:
+
+- `loop_model.sv` holds the PFD (150 ps reset delay), the pump currents up and down with a compliance
+  of 0.35 to 1.35 V, the filter's R, C1 and C2 solved exactly between events, and an oscillator that
+  integrates its phase every time step (250 ps in the logic bench, 1 ns in the ramp bench) from a
+  table of every band against VCTRL. FB toggles every 16 oscillator cycles, placed within the step,
+  one step late. The bench can offset every band, delay the bank code and stop FB.
+- `window_model.sv` compares VCTRL with VLO and VHI on each strobe_w edge.
+- `quad_model.sv` holds the captured codes of both units (any value from power-up), captures on each
+  qload toggle, and gives the comparator's sign of (Q code less I code) times the step plus a skew
+  that the bench drifts, with a small uniform noise.
+
+The logic bench takes its parameters from `rtl/models/pll_params.svh`, which
+`rtl/models/make_params.py` writes from `rtl/models/first_cut_figures.json` (`make model-params`).
+Those are the first cut's recorded figures, not a run at each corner: the lcvco bank table and the
+band 16 to 18 sweep at tt, a straight-line map through each corner's recorded band ends for ss_hot
+and ff_cold, the pump and filter of the loop bench at tt for every corner, and a temperature
+coefficient of -18 ppm/K from `benches/ramp/osc_temperature.sp` (band 17 at tt, with the deck's
+stand-in bias). The ramp bench writes its own include from its own runs.
+
+## Benches
+
+The `logic` bench (`benches/logic/logic_bench.py`, Icarus) runs `benches/logic/logic_tb.sv` and the
+reset test `benches/logic/reset_tb.sv`. It prints `failures` (row logic_bench) and `unknown_outputs`
+(row logic_reset). The cases are:
+
+| Case | Check |
+|---|---|
+| every band 600 MHz fast, and 600 MHz slow | search failed status, pump off, preset high |
+| FB absent from reset | no feedback clock status within 30 us |
+| FB stopping 4.1 us and 9.3 us after reset | no feedback clock status within 30 us of the stop |
+| band search from eight FB phases at each of tt, ss_hot and ff_cold | the band nearest 4.0 GHz at VMID, or one no more than a 256-cycle count (15.6 MHz) further |
+| lock from reset at tt | lock declared |
+| band override steps at 16 phases of REF, alternately up and down | no loss of lock |
+| both units starting at wrong codes (I 3, Q 28) | first qload toggle at code 16, I at 16, Q on the upper code of the null's pair |
+| quadrature null drifting 0.1 code/us down for 20 us, then up for 40 us | Q code within 1.5 codes of the null at every microsecond |
+| oscillator drifting 80 MHz slow over 80 us | band stepped down, VCTRL back in the window, no loss of lock |
+| band override to a band whose top is 5 MHz short of the target | loss of lock within two windows after the one running |
+
+The reset test holds fb_clk low and the comparator outputs unknown, and counts every output bit that
+is X or Z at any falling clk_sys edge from inside reset to 48 us after it.
+
+The `ramp` bench (`benches/ramp/ramp.py`) runs at each corner's process and supply. It finds the band
+nearest 4.0 GHz at VMID, measures that band at VLO, VMID and VHI and the next band at VMID, and the
+pump and filter, at -40, 27 and 125 C, on the schematics with cgm_bias. The models interpolate between
+the three temperatures. The logic runs from reset at -40 C, then the temperature ramps to 125 C in
+1 ms and back while the quadrature null moves three codes with it. At both ends the band is stepped
+one code each way through the override. It prints lol_flags, cycle_slips (an FB edge more than half a
+period from where the previous one stood against REF), band_step_phase_rad (largest detector phase
+change within 3 us of any band step) and lock_time_us.
+
+## Results
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Logic bench failures | 0 of 36 | | | logic bench, models from the first-cut figures |
+| Searches on the nearest band | 24 of 24 | | | logic bench |
+| Unknown outputs after reset | 0 | | | reset test, Icarus |
+| Loss of lock with 5 MHz pinned | 2.93 us after the override | | | logic bench |
+| Lock from reset | 13.4 us | 14.9 us | 19.2 us | ramp bench, models fitted on the schematics |
+| Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
+| Cycle slips over the ramp | 0 | 0 | 0 | ramp bench |
+| Largest phase change after a band step | 0.65 rad | 0.64 rad | 0.46 rad | ramp bench |
+| Band nearest 4.0 GHz at VMID | 17 | 11 | 22 | ramp bench, schematic |
+| Band at VMID, -40 / 27 / 125 C | 3999.6 / 3996.6 / 3992.2 MHz | 3995.6 / 3999.1 / 4004.6 MHz | 4004.1 / 4001.0 / 3997.6 MHz | ramp bench, schematic |
+
+The oscillator moves by less than half a band step over the whole temperature range at every corner,
+so tracking took no step during the ramp, and every band step counted above is one of the four forced
+through the override. The logic bench takes about 21 CPU seconds. The ramp bench takes 91 to 115 CPU
+seconds a corner, of which about 30 are the Icarus run.
+
+## Open points
+
+- The logic bench's models come from the first cut's recorded figures. Once the osc and model benches
+  write their tables, `make_params.py` should read them.
+- The ramp bench measures one band over the tracking window only and extends it by tangents, and it
+  places the other bands by the measured step. That is enough while VCTRL stays in the window, which
+  it did at every corner.
+- The window strobe is 62 cycles, 8 ns short of 1 us, because 1 us is 62.5 cycles.
