@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Logic bench: the control logic closed around the real-number models, and the reset test, in Icarus."""
-
 import os
 import resource
 import subprocess

@@ -1,5 +1,3 @@
-"""Reading of the logic and reset testbench output."""
-
 import re
 
 CHECK = re.compile(r"^check (\S+): (pass|FAIL) \((.*)\)$")

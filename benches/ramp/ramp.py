@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Ramp bench: blocks measured at three temperatures, the models fitted, and the logic run over the ramp."""
-
-import math
 import resource
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]

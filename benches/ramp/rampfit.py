@@ -1,5 +1,3 @@
-"""Fits and output reading of the ramp bench."""
-
 import math
 import re
 

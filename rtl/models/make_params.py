@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write the parameter include of the real-number models from measured figures."""
-
 import argparse
 import json
 import math
@@ -160,7 +158,7 @@ def scalars(supply, temperature, tempco, step):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="parameter include of the real-number models")
     parser.add_argument("--figures", default="rtl/models/first_cut_figures.json")
     parser.add_argument("--out", default="rtl/models/pll_params.svh")
     args = parser.parse_args(argv)

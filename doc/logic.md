@@ -206,8 +206,9 @@ change within 3 us of any band step) and lock_time_us.
 
 The oscillator moves by less than half a band step over the whole temperature range at every corner,
 so tracking took no step during the ramp, and every band step counted above is one of the four forced
-through the override. The logic bench takes about 21 CPU seconds. The ramp bench takes 91 to 115 CPU
-seconds a corner, of which about 30 are the Icarus run.
+through the override. The logic bench takes about 21 CPU seconds. The ramp bench takes 79 s at tt,
+92 s at ss_hot and 94 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
+the Icarus run.
 
 ## Open points
 
