@@ -112,7 +112,13 @@ module easyquad_logic (
     .strobe_q, .qcode, .qload, .settled(quad_settled)
   );
 
-  assign band = band_override ? band_override_code : search_band;
+  // registered, so the bank sees no mux glitch when the override changes
+  always_ff @(posedge clk_sys or negedge rst_sys_n) begin
+    if (!rst_sys_n)
+      band <= 5'd16;
+    else
+      band <= band_override ? band_override_code : search_band;
+  end
 
   // REGISTER WRITES
   always_ff @(posedge clk_sys or negedge rst_sys_n) begin

@@ -44,6 +44,7 @@ module sequencer (
 
   localparam logic [6:0] BIAS_CYCLES = 7'd125;  // 2 us
   localparam logic [5:0] LOCK_WINDOW_LIMIT = 6'd63;
+  localparam logic [2:0] BAND_SETTLE = 3'd5;    // cycles from a code change to the next window
 
   state_t             state;
   logic [6:0]         bias_timer;
@@ -56,6 +57,11 @@ module sequencer (
   logic [4:0]         previous_band;
   logic [2:0]         good_windows;
   logic [5:0]         lock_windows;
+  logic [4:0]         band_before;
+  logic               reuse;          // the last fine count belongs to the code that search kept
+  logic [9:0]         reused_count;
+  logic [9:0]         count;
+  logic [2:0]         band_settle;
   logic               tie_second;
   logic signed [11:0] tie_sum_previous, tie_sum_current;
   logic [4:0]         tie_band;
@@ -67,7 +73,8 @@ module sequencer (
   logic               within_tolerance;
 
   assign target = window_long ? 10'd256 : 10'd64;
-  assign error = $signed({1'b0, window_count}) - $signed({1'b0, target});
+  assign count = reuse ? reused_count : window_count;
+  assign error = $signed({1'b0, count}) - $signed({1'b0, target});
   assign error_magnitude = error[10] ? 11'(-error) : 11'(error);
   assign previous_magnitude = previous_error[10] ? 11'(-previous_error) : 11'(previous_error);
 
@@ -80,12 +87,22 @@ module sequencer (
 
   // OUTPUTS OF EACH STATE
   assign state_code = state;
-  assign pd = (state == OFF);
-  assign preset = !(state == LOCKING || state == LOCKED);
-  assign cp_en = (state == LOCKING || state == LOCKED);
+  // The analog controls come from flip-flops, because a decode of several changing state bits
+  // could pulse preset and short the filter to VMID.
+  always_ff @(posedge clk_sys or negedge rst_n) begin
+    if (!rst_n) begin
+      pd     <= 1'b1;
+      preset <= 1'b1;
+      cp_en  <= 1'b0;
+    end else begin
+      pd     <= (state == OFF);
+      preset <= !(state == LOCKING || state == LOCKED);
+      cp_en  <= (state == LOCKING || state == LOCKED);
+    end
+  end
   assign locked = (state == LOCKED);
   assign window_long = (state == FINE || state == STEP || state == TIE || state == LOCKED);
-  assign window_start = !window_busy && !measuring &&
+  assign window_start = !window_busy && !measuring && !reuse && band_settle == 0 && band == band_before &&
                         (state == COARSE || state == FINE || state == STEP || state == TIE ||
                          state == LOCKING || state == LOCKED);
 
@@ -112,6 +129,10 @@ module sequencer (
       previous_band  <= '0;
       good_windows   <= '0;
       lock_windows   <= '0;
+      band_before    <= 5'd16;
+      reuse          <= 1'b0;
+      reused_count   <= '0;
+      band_settle    <= '0;
       tie_second     <= 1'b0;
       tie_sum_previous <= '0;
       tie_sum_current  <= '0;
@@ -127,6 +148,14 @@ module sequencer (
     end else begin
       lock_lost   <= 1'b0;
       track_limit <= 1'b0;
+
+      // the output register and the bank take a few cycles after every code change
+      band_before <= band;
+      if (band != band_before)
+        band_settle <= BAND_SETTLE;
+      else if (band_settle != 0)
+        band_settle <= band_settle - 3'd1;
+
       if (window_start)
         measuring <= 1'b1;
       if (window_done) begin
@@ -136,8 +165,10 @@ module sequencer (
 
       if (!run) begin
         state <= OFF;
+        reuse <= 1'b0;
       end else if (recalibrate || state == OFF) begin
         state         <= BIAS;
+        reuse         <= 1'b0;
         bias_timer    <= '0;
         calibrated    <= 1'b0;
         search_failed <= 1'b0;
@@ -164,7 +195,9 @@ module sequencer (
               if (error[10])
                 band[bit_index] <= 1'b0;
               if (bit_index == 3'd0) begin
-                state <= STEP;
+                state        <= STEP;
+                reuse        <= !error[10];
+                reused_count <= window_count;
               end else begin
                 band[bit_index - 3'd1] <= 1'b1;
                 bit_index <= bit_index - 3'd1;
@@ -175,8 +208,9 @@ module sequencer (
           end
 
           // one code at a time until the count error changes sign, at most three steps
-          STEP: if (window_done) begin
-            if (window_timed_out) begin
+          STEP: if (window_done || reuse) begin
+            reuse <= 1'b0;
+            if (window_timed_out && !reuse) begin
               state       <= NO_FB;
               no_feedback <= 1'b1;
             end else if (!step_first && previous_error[10] != error[10] && error != 0 &&

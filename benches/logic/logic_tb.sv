@@ -123,6 +123,7 @@ module logic_tb;
     integer code, best_code;
     start_run(corner, cycles, 0.0, 1'b0);
     wait_status(32'h1 << CALIBRATED | 32'h1 << SEARCH_FAILED | 32'h1 << NO_FEEDBACK, 40.0, waited);
+    repeat (2) @(posedge clk_sys);  // the band output is registered
     best_code = 0;
     for (code = 1; code < 32; code = code + 1)
       if (magnitude(error_hz(code)) < magnitude(error_hz(best_code))) best_code = code;
@@ -158,7 +159,7 @@ module logic_tb;
     #(stop_us * 1e6);
     loop.fb_stop = 1'b1;
     wait_status(32'h1 << NO_FEEDBACK | 32'h1 << SEARCH_FAILED, 30.0, waited);
-    check(status_bit(NO_FEEDBACK) && waited < 30.0 && (dut.counter.busy || dut.counter.gate == 1'b0),
+    check(status_bit(NO_FEEDBACK) && waited < 30.0 && dut.control.state_code == 4'd8,
           $sformatf("no_feedback_stop_at_%0.2fus", stop_us),
           $sformatf("status %03x %0.2f us after the stop, state %0d", status_now(), waited,
                     dut.control.state_code));
