@@ -58,8 +58,10 @@ module sequencer (
   logic [2:0]         good_windows;
   logic [5:0]         lock_windows;
   logic [4:0]         band_before;
-  logic               reuse;          // the last fine count belongs to the code that search kept
+  logic               reuse;          // a fine window already counted the code that search kept
   logic [9:0]         reused_count;
+  logic               fine_kept;
+  logic [9:0]         fine_count;
   logic [9:0]         count;
   logic [2:0]         band_settle;
   logic               tie_second;
@@ -132,6 +134,8 @@ module sequencer (
       band_before    <= 5'd16;
       reuse          <= 1'b0;
       reused_count   <= '0;
+      fine_kept      <= 1'b0;
+      fine_count     <= '0;
       band_settle    <= '0;
       tie_second     <= 1'b0;
       tie_sum_previous <= '0;
@@ -180,6 +184,7 @@ module sequencer (
             bias_timer <= bias_timer + 7'd1;
             if (bias_timer == BIAS_CYCLES - 7'd1) begin
               state      <= COARSE;
+              fine_kept  <= 1'b0;
               bit_index  <= 3'd4;
               band       <= 5'b10000;
               step_first <= 1'b1;
@@ -192,12 +197,17 @@ module sequencer (
               state       <= NO_FB;
               no_feedback <= 1'b1;
             end else begin
-              if (error[10])
+              if (error[10]) begin
                 band[bit_index] <= 1'b0;
+              end else if (state == FINE) begin
+                fine_kept  <= 1'b1;
+                fine_count <= window_count;
+              end
               if (bit_index == 3'd0) begin
+                // the code kept is the last fine trial that was kept
                 state        <= STEP;
-                reuse        <= !error[10];
-                reused_count <= window_count;
+                reuse        <= !error[10] || fine_kept;
+                reused_count <= !error[10] ? window_count : fine_count;
               end else begin
                 band[bit_index - 3'd1] <= 1'b1;
                 bit_index <= bit_index - 3'd1;

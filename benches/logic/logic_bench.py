@@ -14,7 +14,7 @@ MODELS = ["rtl/models/loop_model.sv", "rtl/models/window_model.sv", "rtl/models/
 # one entry per check line that logic_tb.sv prints
 EXPECTED = (
     ["search_fails_offset600mhz", "search_fails_offset-600mhz", "no_feedback_from_reset",
-     "no_feedback_stop_at_4.10us", "no_feedback_stop_at_9.30us", "lock_from_reset",
+     "no_feedback_stop_at_3.00us", "no_feedback_stop_at_6.50us", "lock_from_reset",
      "band_steps_16_phases", "quad_start_from_wrong_codes", "quad_null_drift_both_ways",
      "tracking_follows_drift", "relock_before_override", "override_5mhz_off_flags"]
     + [f"search_corner{corner}_phase{32.0 * index / 8.0 + 0.37 * corner:.1f}"

@@ -155,13 +155,17 @@ module logic_tb;
 
   task automatic no_feedback_mid_window_case(input real stop_us);
     real waited;
+    integer stopped_in, stopped_long;
     start_run(0, 5.0, 0.0, 1'b0);
     #(stop_us * 1e6);
     loop.fb_stop = 1'b1;
+    stopped_in = dut.control.state_code;
+    stopped_long = dut.counter.long_window;
     wait_status(32'h1 << NO_FEEDBACK | 32'h1 << SEARCH_FAILED, 30.0, waited);
     check(status_bit(NO_FEEDBACK) && waited < 30.0 && dut.control.state_code == 4'd8,
           $sformatf("no_feedback_stop_at_%0.2fus", stop_us),
-          $sformatf("status %03x %0.2f us after the stop, state %0d", status_now(), waited,
+          $sformatf("stopped in state %0d, %0s window; status %03x %0.2f us after the stop, state %0d",
+                    stopped_in, stopped_long ? "256-cycle" : "64-cycle", status_now(), waited,
                     dut.control.state_code));
   endtask
 
@@ -276,8 +280,8 @@ module logic_tb;
     search_fails_case(600.0e6);
     search_fails_case(-600.0e6);
     no_feedback_from_reset_case();
-    no_feedback_mid_window_case(4.1);
-    no_feedback_mid_window_case(9.3);
+    no_feedback_mid_window_case(3.0);
+    no_feedback_mid_window_case(6.5);
     for (corner = 0; corner < 3; corner = corner + 1)
       for (index = 0; index < 8; index = index + 1)
         search_case(corner, 32.0 * index / 8.0 + 0.37 * corner);

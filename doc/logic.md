@@ -16,8 +16,9 @@ domain, with an APB slave on clk_sys for the registers.
 | `rtl/sync_bit.sv` | two-flop synchroniser |
 | `rtl/files.f` | the file list in compile order |
 
-Yosys with read_slang synthesises the block without a latch (`make logic-synth`, about 270 flip-flops
-before mapping to sky130_fd_sc_hd).
+Yosys with read_slang synthesises the block without a latch (`make logic-synth`, 326 flip-flops
+and 2090 generic cells before mapping to sky130_fd_sc_hd). Verilator lints it clean with -Wall
+(`make logic-lint`).
 
 ## Ports
 
@@ -36,6 +37,8 @@ before mapping to sky130_fd_sc_hd).
 | prdata[31:0], pready, pslverr | out | APB, always ready, never an error |
 
 q_sign, v_hi and v_lo are latched comparator outputs and pass through two-flop synchronisers.
+Every output comes from a flip-flop. A decode of the sequencer state could otherwise pulse preset
+while two state bits change, which would short the filter to VMID for a moment.
 
 ## Start-up and band search
 
@@ -45,18 +48,22 @@ Band search then counts FB against REF with the filter held at VMID:
 - Bits 4 to 2 are set in turn and kept when a 64-cycle window counts 64 or more (the band runs fast
   or on target, so it needs the capacitance).
 - Bits 1 and 0 do the same with 256-cycle windows.
-- The chosen code is counted again in a 256-cycle window, and the logic steps one code at a time
-  toward the target until the count error changes sign or is zero, at most three steps. It keeps the
-  nearer of the last two codes. Equal and opposite errors (+1 and -1) are common because a count is
-  uncertain by one, so both codes are counted once more and the sums decide.
+- The logic then steps one code at a time toward the target, with a 256-cycle window at each code,
+  until the count error changes sign or is zero, at most three steps. It keeps the nearer of the last
+  two codes. The first error is taken from the window of the last fine trial that was kept, because
+  that window counted the same code, and the code is counted anew only when neither fine bit was
+  kept. Equal and opposite errors (+1 and
+  -1) are common because a count is uncertain by one, so both codes are then counted once more and
+  the sums decide.
 - If the kept code is more than the tolerance (2 counts, 31 MHz at the oscillator) from the target,
   the search ends with the "band search failed" status, the pump stays off and preset stays high.
 
-Every window has a clk_sys time-out of twice its length, and a window that times out counts zero.
+No window opens until five cycles after a band change, so the registered band output and the bank
+have settled. Every window has a clk_sys time-out of twice its length, and a window that times out counts zero.
 During the search that ends calibration with the "no feedback clock" status. After lock it counts as
 a wrong window. Both failure states hold until a recalibration is written.
 
-The search takes 10.3 to 16.8 us from the end of reset, and lock follows a few windows later.
+The search takes 8.6 to 17.5 us from the end of reset, and lock follows a few windows later.
 
 ## Lock and loss of lock
 
@@ -168,7 +175,7 @@ reset test `benches/logic/reset_tb.sv`. It prints `failures` (row logic_bench) a
 |---|---|
 | every band 600 MHz fast, and 600 MHz slow | search failed status, pump off, preset high |
 | FB absent from reset | no feedback clock status within 30 us |
-| FB stopping 4.1 us and 9.3 us after reset | no feedback clock status within 30 us of the stop |
+| FB stopping 3.0 us and 6.5 us after reset, in a 64-cycle and a 256-cycle window | no feedback clock status within 30 us of the stop |
 | band search from eight FB phases at each of tt, ss_hot and ff_cold | the band nearest 4.0 GHz at VMID, or one no more than a 256-cycle count (15.6 MHz) further |
 | lock from reset at tt | lock declared |
 | band override steps at 16 phases of REF, alternately up and down | no loss of lock |
