@@ -16,8 +16,8 @@ domain, with an APB slave on clk_sys for the registers.
 | `rtl/sync_bit.sv` | two-flop synchroniser |
 | `rtl/files.f` | the file list in compile order |
 
-Yosys with read_slang synthesises the block without a latch (`make logic-synth`, 326 flip-flops
-and 2090 generic cells before mapping to sky130_fd_sc_hd). Verilator lints it clean with -Wall
+Yosys with read_slang synthesises the block without a latch (`make logic-synth`, 337 flip-flops
+and 2114 generic cells before mapping to sky130_fd_sc_hd). Verilator lints it clean with -Wall
 (`make logic-lint`).
 
 ## Ports
@@ -49,19 +49,18 @@ Band search then counts FB against REF with the filter held at VMID:
   or on target, so it needs the capacitance).
 - Bits 1 and 0 do the same with 256-cycle windows.
 - The logic then steps one code at a time toward the target, with a 256-cycle window at each code,
-  until the count error changes sign or is zero, at most three steps. It keeps the nearer of the last
-  two codes. The first error is taken from the window of the last fine trial that was kept, because
-  that window counted the same code, and the code is counted anew only when neither fine bit was
-  kept. Equal and opposite errors (+1 and
-  -1) are common because a count is uncertain by one, so both codes are then counted once more and
-  the sums decide.
+  until the count error changes sign or is zero, at most three steps. It keeps the nearer of the
+  last two codes. The first error is taken from the window of the last fine trial that was kept,
+  because that window counted the same code, and the code is counted anew only when neither fine
+  bit was kept. Equal and opposite errors (+1 and -1) are common because a count is uncertain by
+  one, so both codes are then counted once more and the sums decide.
 - If the kept code is more than the tolerance (2 counts, 31 MHz at the oscillator) from the target,
   the search ends with the "band search failed" status, the pump stays off and preset stays high.
 
 No window opens until five cycles after a band change, so the registered band output and the bank
-have settled. Every window has a clk_sys time-out of twice its length, and a window that times out counts zero.
-During the search that ends calibration with the "no feedback clock" status. After lock it counts as
-a wrong window. Both failure states hold until a recalibration is written.
+have settled. Every window has a clk_sys time-out of twice its length, and a window that times out
+counts zero. During the search that ends calibration with the "no feedback clock" status. After lock
+it counts as a wrong window. Both failure states hold until a recalibration is written.
 
 The search takes 8.6 to 17.5 us from the end of reset, and lock follows a few windows later.
 
@@ -99,8 +98,8 @@ well inside the 3 ns that the lock windows tolerate.
 
 ## Quadrature loop
 
-The loop starts once the loop is first locked. It sets qcode to 16 and toggles qload once before
-any decision counts. Both interpolator units take their code only on a qload toggle, and the I unit's
+The quadrature loop runs while the PLL is locked and the loop is enabled. When it first starts, and
+after every recalibration, it sets qcode to 16 and toggles qload once before any decision counts. Both interpolator units take their code only on a qload toggle, and the I unit's
 code inputs are tied to 16, so this first toggle is what loads code 16 into the I unit. Until then
 either unit may hold any code from power-up.
 
@@ -203,8 +202,10 @@ change within 3 us of any band step) and lock_time_us.
 | Logic bench failures | 0 of 36 | | | logic bench, models from the first-cut figures |
 | Searches on the nearest band | 24 of 24 | | | logic bench |
 | Unknown outputs after reset | 0 | | | reset test, Icarus |
+| Lock from reset | 11.1 us | | | logic bench |
 | Loss of lock with 5 MHz pinned | 2.93 us after the override | | | logic bench |
-| Lock from reset | 13.4 us | 14.9 us | 19.2 us | ramp bench, models fitted on the schematics |
+| Worst Q code distance from a drifting null | 1.00 code | | | logic bench |
+| Lock from reset | 11.6 us | 11.0 us | 11.1 us | ramp bench, models fitted on the schematics |
 | Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
 | Cycle slips over the ramp | 0 | 0 | 0 | ramp bench |
 | Largest phase change after a band step | 0.65 rad | 0.64 rad | 0.46 rad | ramp bench |
@@ -213,8 +214,8 @@ change within 3 us of any band step) and lock_time_us.
 
 The oscillator moves by less than half a band step over the whole temperature range at every corner,
 so tracking took no step during the ramp, and every band step counted above is one of the four forced
-through the override. The logic bench takes about 21 CPU seconds. The ramp bench takes 79 s at tt,
-92 s at ss_hot and 94 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
+through the override. The logic bench takes 16 to 24 CPU seconds. The ramp bench takes 78 s at tt,
+82 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
 the Icarus run.
 
 ## Open points
