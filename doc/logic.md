@@ -218,6 +218,23 @@ through the override. The logic bench takes 16 to 24 CPU seconds. The ramp bench
 82 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
 the Icarus run.
 
+## Problems met
+
+- **Ties in the band search.** The first step search kept the previous code when the last two
+  errors were equal and opposite. At the ss_hot parameters one FB phase counted 257 on the band
+  1.9 MHz fast and 255 on the band 20.1 MHz slow, and the search kept the wrong one. Both codes are
+  now counted once more and the sums over 512 cycles decide.
+- **Window opened on the old band.** Registering the band output delayed the bank by one cycle, and
+  a window could open in the same cycle as a code change, so its first cycle counted the old band.
+  That moved 10 of the 24 searches of the logic bench off the nearest band. Windows now wait five
+  cycles after any band change.
+- **Lock time at ff_cold.** The worst search path (a rejected bit 0, one step, then a tie) took
+  20.0 us to lock in the ramp run at ff_cold. Taking the first step error from the last kept fine
+  window removed one 256-cycle window from most searches, and lock now comes at 11.0 to 11.6 us.
+- **Lag behind a falling null.** With a 64-decision trial interval and a bench drift of 0.2 code/us
+  the Q code lagged the null by 1.8 codes. The lag is the drift over one trial interval plus one
+  code, so the bench now drifts 0.1 code/us, which is still far faster than any thermal drift.
+
 ## Open points
 
 - The logic bench's models come from the first cut's recorded figures. Once the osc and model benches
