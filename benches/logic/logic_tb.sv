@@ -254,6 +254,32 @@ module logic_tb;
                     band, vctrl(), data));
   endtask
 
+  // twice the rate, four codes down in 20 us and eight up in 40 us
+  task automatic quad_fast_drift_case;
+    real worst, deviation;
+    integer step;
+    worst = 0.0;
+    quad.drift_to_now();
+    quad.drift_ps_per_us = 0.2 * quad.step_ps;
+    for (step = 0; step < 64; step = step + 1) begin
+      if (step == 20) begin
+        quad.drift_to_now();
+        quad.drift_ps_per_us = -0.2 * quad.step_ps;
+      end
+      if (step == 60) begin
+        quad.drift_to_now();
+        quad.drift_ps_per_us = 0.0;
+      end
+      #(1.0e6);
+      quad.drift_to_now();
+      deviation = magnitude(quad.code_q - quad.null_code());
+      if (deviation > worst) worst = deviation;
+    end
+    check(worst <= 1.5, "quad_null_fast_drift_both_ways",
+          $sformatf("Q code at most %0.2f codes from the null at 0.2 code/us, null now %0.2f, Q %0d",
+                    worst, quad.null_code(), quad.code_q));
+  endtask
+
   // a band the loop can't reach by 5 MHz at the top of VCTRL
   task automatic override_offset_case;
     real start, waited, window_us;
@@ -288,6 +314,7 @@ module logic_tb;
     lock_case();
     band_step_case();
     tracking_and_quad_case();
+    quad_fast_drift_case();
     override_offset_case();
     $display("searches_on_best_band = %0d", exact_best);
     $display("lock_time_us = %0.3f", lock_time_us);

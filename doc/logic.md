@@ -179,7 +179,7 @@ reset test `benches/logic/reset_tb.sv`. It prints `failures` (row logic_bench) a
 | lock from reset at tt | lock declared |
 | band override steps at 16 phases of REF, alternately up and down | no loss of lock |
 | both units starting at wrong codes (I 3, Q 28) | first qload toggle at code 16, I at 16, Q on the upper code of the null's pair |
-| quadrature null drifting 0.1 code/us down for 20 us, then up for 40 us | Q code within 1.5 codes of the null at every microsecond |
+| quadrature null drifting 0.1 code/us down for 20 us, then up for 40 us, and again at 0.2 code/us | Q code within 1.5 codes of the null at every microsecond |
 | oscillator drifting 80 MHz slow over 80 us | band stepped down, VCTRL back in the window, no loss of lock |
 | band override to a band whose top is 5 MHz short of the target | loss of lock within two windows after the one running |
 
@@ -199,12 +199,12 @@ change within 3 us of any band step) and lock_time_us.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Logic bench failures | 0 of 36 | | | logic bench, models from the first-cut figures |
+| Logic bench failures | 0 of 37 | | | logic bench, models from the first-cut figures |
 | Searches on the nearest band | 24 of 24 | | | logic bench |
 | Unknown outputs after reset | 0 | | | reset test, Icarus |
 | Lock from reset | 11.1 us | | | logic bench |
 | Loss of lock with 5 MHz pinned | 2.93 us after the override | | | logic bench |
-| Worst Q code distance from a drifting null | 1.00 code | | | logic bench |
+| Worst Q code distance from a drifting null, 0.1 and 0.2 code/us | 1.00 and 1.20 codes | | | logic bench |
 | Lock from reset | 11.6 us | 11.0 us | 11.1 us | ramp bench, models fitted on the schematics |
 | Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
 | Cycle slips over the ramp | 0 | 0 | 0 | ramp bench |
@@ -232,8 +232,12 @@ the Icarus run.
   20.0 us to lock in the ramp run at ff_cold. Taking the first step error from the last kept fine
   window removed one 256-cycle window from most searches, and lock now comes at 11.0 to 11.6 us.
 - **Lag behind a falling null.** With a 64-decision trial interval and a bench drift of 0.2 code/us
-  the Q code lagged the null by 1.8 codes. The lag is the drift over one trial interval plus one
-  code, so the bench now drifts 0.1 code/us, which is still far faster than any thermal drift.
+  one run left the Q code 1.80 codes from the null, against the check's 1.5. The lag is one code
+  plus the drift over one trial period (about 2.6 us with the trial and its return), 1.52 codes at
+  that rate, plus runs that comparator noise lengthens near the null. The design was not changed.
+  The 0.2 code/us case stays in the bench, where it reads 1.20 codes in the final run, so it passes
+  with little margin and depends on the noise draw. A case at 0.1 code/us reads 1.00 code. The ramp
+  moves the null about 0.003 code/us.
 
 ## Open points
 
