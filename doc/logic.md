@@ -214,7 +214,7 @@ change within 3 us of any band step) and lock_time_us.
 
 The oscillator moves by less than half a band step over the whole temperature range at every corner,
 so tracking took no step during the ramp, and every band step counted above is one of the four forced
-through the override. The logic bench takes 16 to 24 CPU seconds. The ramp bench takes 78 s at tt,
+through the override. The logic bench takes 16 to 28 CPU seconds. The ramp bench takes 78 s at tt,
 82 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
 the Icarus run.
 
