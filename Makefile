@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots crossings-conv
+.PHONY: all netlist sim check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params ramp
 
 all: netlist corners
 
@@ -68,3 +68,21 @@ levels:
 # divider and converters at the crossings of the ranges, outside CI
 crossings-conv: netlist
 	$(PYTHON) benches/conv/crossings.py
+
+# CONTROL LOGIC
+logic:
+	$(PYTHON) benches/logic/logic_bench.py
+
+logic-lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module easyquad_logic $$(cat rtl/files.f)
+
+# synthesis sanity check, fails on any latch
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f); synth -top easyquad_logic; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/logic/synth_stat.txt stat"
+
+model-params:
+	$(PYTHON) rtl/models/make_params.py
+
+ramp: all
+	signoff sim signoff/easyquad.toml ramp --corner tt
