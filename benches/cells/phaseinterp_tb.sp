@@ -66,7 +66,7 @@ Cbranch spine 0 20f
 .meas tran idut avg i(vdut) from=3.715n to=22.715n
 .meas tran power_mw param='-idut*vdd*1e3'
 
-.options method=trap
+.options method=trap klu
 .save v(clkin) v(clkout) i(vdut)
 .tran 1p 22.715n 0 5p
 .end

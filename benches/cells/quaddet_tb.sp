@@ -54,6 +54,7 @@ Cinn avgn 0 15f
 
 .ic v(avgp)=0.85 v(avgn)=0.85 v(xdut.xor_mid)=0.85 v(xdut.xnor_mid)=0.85
 
+.options klu
 .tran 2p 115n
 
 .control

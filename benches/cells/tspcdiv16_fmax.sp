@@ -31,6 +31,7 @@ Cfb out 0 10f
 Xlp fbb out vload vload sky130_fd_pr__pfet_01v8 W=1 L=0.15
 Xln fbb out 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 
+.options klu
 .tran 3p 30n
 
 .control

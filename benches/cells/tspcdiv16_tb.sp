@@ -32,6 +32,7 @@ Cfb out 0 10f
 Xlp fbb out vload vload sky130_fd_pr__pfet_01v8 W=1 L=0.15
 Xln fbb out 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 
+.options klu
 .tran 5p 40n
 
 .control

@@ -27,6 +27,7 @@ Xdut vdd 0 clk out tspcdiv2
 * Estimate of the clk_sys tree input and its wire.
 Cload out 0 20f
 
+.options klu
 .tran 20p 70n
 
 .control

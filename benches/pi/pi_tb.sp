@@ -27,7 +27,7 @@ Cspine clkout 0 200f
 Xspine clkout 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_8
 Cbranch spine 0 20f
 
-.options method=trap
+.options method=trap klu
 .save v(clkin) v(clkout) i(vdut)
 .tran 1p @STOP@ 0 @MAX_STEP@
 
