@@ -2,6 +2,8 @@
 
 The unit is five current-starved inverter pairs in cascade. The first inverter of each pair is starved from the flat reference, and its output (the middle node) carries 16 identical unit elements. A unit is a 1 um x 1 um cap_mim_m3_1 (about 2.6 fF) whose bottom plate an nfet switch (W=1.5) grounds when the unit is on. When the unit is off, a minimum nfet clamp (W=0.42, L=0.15) between the bottom plate and the middle node holds the plate at the middle node level during the low phase. Stage 1 switches 16 of its units with bit 4, stage 5 switches one with bit 0, and the remaining units of each stage are dummies held off, with the switch gate at VSS and the clamp gate at vbleed. Every middle node therefore carries the same load at code 0, and a unit is meant to be worth the same in every stage. The cell follows the phase interpolator of *Design of an Integrated Fractional Frequency Divider Circuit* (sections 4.5 and 4.5.2), with switched loads in place of interpolation.
 
+The units of one bit share one bottom-plate net, one switch and one clamp, so the schematic draws them as one element: a MIM, a switch and a clamp, each with mult = 2^k (CUk, MUk, MTk). The dummies of a stage are a second element with mult = 16 - 2^k (CDk, MDk, MEk). The MIM instance passes its count as mult as well as m, because the kit scales the MIM's mismatch with mult and the symbol alone would pass only m. The layout will draw separate unit capacitors on the shared net, so the extracted netlist stays about as small.
+
 | Port | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V |
@@ -60,6 +62,19 @@ With the clamp, the delay of a code no longer depends on the codes run before it
 
 At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken code path rather than the stage. A short trial at ss_hot showed why for bit 4: the take pulse arrives about 200 ps after mid1 rises instead of 40 ps, close to the moment L0 closes, and the mux output is only half way when it does, so the captured bit falls back on the next cycle. We did not find the cause for bit 0. At ff_cold the code path works, and the carry step (2.3 ps) and the 7 to 8 step (0.71 ps) fail the step limits.
 
+### Merged units and KLU
+
+We ran the pi bench at tt (`signoff sim signoff/easyquad.toml pi --corner tt -j 1`, schematic) on the schematic with separate units and the default solver, and again on the merged schematic with `.options klu`. Every figure the bench prints is the same to its last digit (step mean 1.1483 ps, largest step 1.6534 ps, span 35.596 ps, code 16 at 604.88 ps, 66 of 96 updates outside the window, 6.2079 mW). Reading both edge records with the bench's own code:
+
+| Figure | Separate units, default solver | Merged units, KLU |
+|---|---|---|
+| Device instances in the netlist (counted with mult) | 469 (469) | 256 (469) |
+| Largest difference of a code's delay, rising and falling | | 1.7e-6 ps, 3.0e-6 ps |
+| Largest difference of any of the 665 rising and 665 falling edges | | 1.2e-5 ps |
+| Bench CPU time, user and system | 347 s | 200 s |
+
+The two runs took the same 76226 time steps. We did not run the merge and KLU apart, so the 1.7 times speed-up is not split between them. Both were taken back to back on the same machine, with other simulations running beside them. The 836 s in the table above came from an earlier run of the separate units, and we did not repeat it.
+
 ## Open problems
 
 - R1 fails at tt on exactly one edge per update. The first falling output edge after the update is 3.0 to 3.5 ps late against the old code, at every LOAD phase, in the updates that turn off the units of stage 1 or stage 2 (15 to 16, 16 to 15, 8 to 7, 24 to 23). The two that turn off only stages 3 to 5 (7 to 8, 23 to 24) pass, and all other edges, rising and falling, lie inside the window. We have not found the cause. Stages 1 and 2 have the latest selects, and the select-bar inverter, whose pfet source is vbleed, turns the clamps on slowly, so these are the first things to check.
@@ -67,13 +82,13 @@ At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken 
 - At ss_hot the path from LOAD to take (TSPC flip-flops, XOR and buffers, about 250 ps at tt) is too slow for the L0 window, and bits 4 and 0 are lost. The take pulse must settle in the low phase of mid1 at every corner. Its arrival moves by about 160 ps between tt and ss_hot, so shifting its phase alone will not hold over the corners and the path must also become shorter. A short trial of the clamped schematic at ss_hot (code 16 loaded once) shows a second cause for bit 4. Take rises 170 ps before L0 closes, but the mux node (d1_4) is slow and the L0 output (a0_4) has not moved when L0 closes. That output carries the large feed inverter that drives the select latch of stage 1, behind two minimum transmission gates. Wider capture gates for bit 4 (1/2 instead of 0.42/0.84) alone did not help in the same trial. A take pulse two cycles long (a fourth TSPC flip-flop, take = ld2 XOR ld4) did: bit 4 was taken in both directions at ss_hot, because the second L0 window sees a settled mux. The first window can then close on a half-way level, which the feed inverter rejected in that trial (a0_4 reached 0.6 V). This change has not been run on the bench. At tt the design deck gives the same bit weights with it and 6.27 mW, and at ss_hot sel1 then changed only 60 ps before mid1 rose.
 - The carry trim through the input buffer does not hold over the corners (1.49 ps at tt, 2.30 ps at ff_cold, floating-plate schematic).
 - The power is above the 6 mW budget for one unit with its driver at tt (6.21 mW).
-- The bench takes 836 CPU seconds at tt with the clamped schematic, above the 10 minute budget.
+- With merged units and KLU the bench takes 200 CPU seconds at tt, inside its budget of 7 minutes a point, but it has not been timed at ss_hot or ff_cold.
 
 ## Failures met on the way
 
 - The first registers were clocked from the stage output through two inverters. The load then changed 250 to 300 ps after the middle node edge, on the next edge. We moved the clock tap to the middle node.
 - With flip-flops in stages 2 to 5, the hop (clock to Q plus setup, about 120 ps) exceeded the stage delay (about 95 ps), so stage 2 took the word one cycle after stage 1. We replaced those flip-flops with latches that open after the edge.
-- ngspice ignored `m=` on a subcircuit instance in the first sizing deck, which made the unit look 16 times weaker. Every unit is now its own instance.
+- ngspice ignored `m=` on a subcircuit instance in the first sizing deck, which made the unit look 16 times weaker, so every unit was drawn as its own instance (80 MIMs with 160 devices in a unit, most of the chip's transistors). We did not keep that deck and did not find the cause again. A small deck with four separate kit MIM and switch instances against one of each with m = 4 gives the same delay to the femtosecond, and the pi bench gives the same edges (see Merged units and KLU), so the units are merged again.
 - Carry: a unit in the 16-unit stage was worth 0.99 ps and in the one-unit stage 1.15 ps, because the middle nodes carried different total loads. Every node now carries 16 units, switched or dummy.
 - A 2/1 clock tap on mid1 could not drive the eight TSPC flip-flops, and the captured word changed during the rising edge of mid1. We moved the synchroniser clock to its own inverter pair on the stage 1 input and made the capture register a pair of latches on the mid1 phases.
 - The take pulse arrived at the end of the L0 window and L0 closed on a half-way level, which left a select driver input at 1 V. We buffered the XOR output and sized the inverters that feed a select driver.
