@@ -64,3 +64,48 @@ sim: all
 
 levels:
 	$(PYTHON) tools/place_levels.py
+
+# CROSSINGS OF THE RANGES
+# Design decks of the quadrature path at the crossings that the sign-off corners leave out. Each deck
+# runs with its corner include swapped for a crossing header; logs go to build/crossing/.
+# name, kit section, temperature, supply, resistors, capacitors
+CROSSING_ss_cold := ss -40 1.71 high high
+CROSSING_ff_hot_low := ff 125 1.71 low low
+CROSSING_ss_low_rc := ss 125 1.71 low low
+CROSSING_ff_high_rc := ff -40 1.89 high high
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_DECKS := phaseinterp_tb tspcdiv16_tb tspcdiv2_tb quaddet_tb
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+
+.PHONY: crossings
+crossings: netlist $(CROSSINGS:%=build/crossing/%.spice) build/crossing/.spiceinit
+	@for corner in $(CROSSINGS); do for deck in $(CROSSING_DECKS); do \
+		sed 's|^\.include build/corner/[a-z_]*\.spice|.include build/crossing/'$$corner'.spice|' \
+			benches/cells/$$deck.sp > build/crossing/$${deck}_$$corner.sp; \
+		echo "$$deck at $$corner"; \
+		HOME=$(CURDIR)/build/crossing ngspice -b build/crossing/$${deck}_$$corner.sp \
+			> build/crossing/$${deck}_$$corner.log 2>&1 || exit 1; \
+	done; done
+
+build/crossing/.spiceinit:
+	@mkdir -p $(@D)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $@
+
+# Assembled like the kit's own sections, with the fets and the passives chosen apart.
+build/crossing/%.spice:
+	@mkdir -p $(@D)
+	@set -- $(CROSSING_$*) && { \
+		printf '* crossing $*: %s fets, %s C, %s V, %s resistors, %s capacitors\n' "$$1" "$$2" "$$3" "$$4" "$$5"; \
+		printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n'; \
+		printf '.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
+		printf '.include $(COMBINED)/continuous/parameters_fet_%s.spice\n' "$$1"; \
+		printf '.include $(COMBINED)/continuous/parameters_res_%s.spice\n' "$$4"; \
+		printf '.include $(COMBINED)/continuous/parameters_cap_%s.spice\n' "$$5"; \
+		for part in global fet bjt diodes resistors capacitors; do \
+			printf '.include $(COMBINED)/continuous/models_%s.spice\n' "$$part"; done; \
+		printf '.include $(COMBINED)/corners/%s.spice\n' "$$1"; \
+		printf '.include $(COMBINED)/corners/%s/specialized_cells.spice\n' "$$1"; \
+		printf '.include $(COMBINED)/rescap/res_%s__cap_%s.spice\n' "$$4" "$$5"; \
+		printf '.include $(COMBINED)/rescap/res_%s__cap_%s__lin.spice\n' "$$4" "$$5"; \
+		printf '.temp %s\n.param vdd=%s\n' "$$2" "$$3"; \
+	} > $@

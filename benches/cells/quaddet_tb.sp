@@ -102,6 +102,10 @@ meas tran settled when diff=$&target cross=last from=$&tb to=$&stop
 let settling = settled - tb
 print settling
 
+* common mode of the averages at 90 degrees, for the comparator's input range
+let common = (v(avgp) + v(avgn))/2
+meas tran common_mode avg common from=39n to=43n
+
 meas tran idd avg i(vdd) from=40n to=44n
 let power = -idd*vsup
 print power

@@ -1,0 +1,79 @@
+# Crossings
+
+A crossing run takes a block's shortest bench to a combination of process, temperature, supply and passives that the three sign-off corners (tt, ss_hot and ff_cold) do not visit, to find a block that works at every corner but stops working, or misses a row, where the ranges cross. These runs are made once by hand, outside CI, and the results below are recorded with their failures.
+
+## How the quadrature path was run
+
+`make crossings` writes one header for each crossing into build/crossing/, assembled from the kit sections of the combined SKY130 library in the way the kit's own corner sections are, but with the transistor section and the resistor and capacitor sections chosen apart. It then runs the design decks phaseinterp_tb, tspcdiv16_tb, tspcdiv2_tb and quaddet_tb on the schematic netlists with their corner include replaced, one ngspice process at a time, with signoff's .spiceinit flags for the ss models. The 16 runs took 134 s of CPU together (user and system).
+
+| Crossing | Transistors | Temperature | Supply | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | -40 C | 1.71 V | high, as signoff moves them with ss |
+| ff_hot_low | ff | 125 C | 1.71 V | low, as signoff moves them with ff |
+| ss_low_rc | ss | 125 C | 1.71 V | low, against the transistors |
+| ff_high_rc | ff | -40 C | 1.89 V | high, against the transistors |
+
+The tt figures come from the same decks as committed (tt, 27 C, 1.8 V, schematic). Each figure is judged against the row or design target named in its line.
+
+## phaseinterp
+
+The deck loads codes 0, 1, 2, 4, 8, 15, 16 and 31 in turn and measures the delay of each, so it gives the two single steps 0 to 1 and 15 to 16 and the mean step (span over 31), not all 31 steps. To see whether a code was taken, we also ran the deck once with the five selects probed at each code (same crossing headers).
+
+| Crossing | Figure | Value | Met |
+|---|---|---|---|
+| tt | steps 0 to 1 and 15 to 16, mean step | 1.06, 1.60, 1.14 ps | no, the carry is over 1.44 ps (pi_step_max, already pending) |
+| ss_cold | code taken | bits 4, 2 and 0 are never taken, and bits 3 and 1 only on some updates (codes 0, 1, 2, 4, 8, 15, 16, 31 read as 0, 0, 2, 0, 8, 8, 0, 0) | no, the code path stops working |
+| ss_cold | span, code 0 to 31 | 0.9 ps | no |
+| ss_low_rc | code taken | the same codes as at ss_cold | no, the code path stops working |
+| ss_low_rc | span, code 0 to 31 | -1.1 ps | no |
+| ff_hot_low | code taken | every code | yes |
+| ff_hot_low | step 15 to 16 (carry) | 1.58 ps, 1.93 times the mean step of 0.82 ps | no, over 1.44 ps (pi_step_max) and outside 0.75 to 1.25 of the mean |
+| ff_hot_low | step 0 to 1 | 0.72 ps, 0.89 of the mean | yes |
+| ff_hot_low | span around code 16 | 13.4 ps below, 11.9 ps above | no, under the 12 ps above code 16 that the architecture asks at ff_cold |
+| ff_high_rc | code taken | every code | yes |
+| ff_high_rc | step 15 to 16 (carry) | 2.56 ps, 1.96 times the mean step of 1.31 ps | no, over 1.44 ps (pi_step_max) and outside 0.75 to 1.25 of the mean |
+| ff_high_rc | step 0 to 1 | 1.14 ps, 0.87 of the mean | yes |
+| ff_high_rc | span around code 16 | 21.4 ps below, 19.0 ps above | yes |
+| ff_high_rc | power of one unit with its driver | 6.78 mW | over the 6 mW budget, no row at this point |
+
+Delay at code 16 is 746, 593, 719 and 474 ps at the four crossings (605 ps at tt). Power is 5.4, 5.7 and 5.5 mW at ss_cold, ff_hot_low and ss_low_rc. At ff_high_rc the operating point needed true gmin stepping after dynamic gmin stepping failed, and the transient then ran normally.
+
+Both slow crossings fail the same way as ss_hot (design review R22): the path from LOAD to the capture latch is too slow, so the captured word loses bits. The trim range then collapses to one or two bits, so the quadrature loop cannot work there. Both fast crossings show the carry step of the trim through the input buffer growing with fast transistors, as at ff_cold. Neither is a small change, and both belong to the rework of the code path and the carry (rows pi_coherent_update and pi_step_max), so we left the cell as it is.
+
+## tspcdiv16
+
+| Crossing | Divide ratio | CLK to OUT rising, falling (ps) | Power (uW) | Met |
+|---|---|---|---|---|
+| tt | 16 | 475, 508 | 155 | yes |
+| ss_cold | 16 | 624, 660 | 135 | yes |
+| ff_hot_low | 16 | 439, 475 | 144 | yes |
+| ss_low_rc | 16 | 612, 683 | 145 | yes |
+| ff_high_rc | 16 | 379, 393 | 165 | yes |
+
+The divider contains no resistor or capacitor of the kit, so ss_low_rc gives the ss_hot figures of its notes and ff_high_rc those of ff_cold. Its delay enters the loop model, which must take it at the corner it runs.
+
+## tspcdiv2
+
+| Crossing | Divide ratio | CLK to OUT rising, falling (ps) | Power (uW) | Met |
+|---|---|---|---|---|
+| tt | 2 | 221, 243 | 6.3 | yes |
+| ss_cold | 2 | 297, 306 | 5.7 | yes |
+| ff_hot_low | 2 | 198, 227 | 5.8 | yes |
+| ss_low_rc | 2 | 271, 346 | 5.8 | yes |
+| ff_high_rc | 2 | 186, 182 | 6.8 | yes |
+
+It divides correctly at both hot crossings, so its dynamic nodes hold through the 4 ns half period there.
+
+## quaddet
+
+The deck now also prints the common mode of AVGP and AVGN at 90 degrees (common_mode), which the comparator sees. The offset is judged against the 0.2 degree (0.28 ps) share of ripple and XOR/XNOR asymmetry in the quadrature budget, and the common mode against the comparator input range of 0.45 to 1.1 V of design review R23.
+
+| Crossing | Slope (mV/ps) | Offset (ps) | Ripple at 90 degrees, 5 ps away (mV pp) | Settling to 1 mV (ns) | Common mode (V) | Power (mW) | Met |
+|---|---|---|---|---|---|---|---|
+| tt | 19.6 | +0.08 | 0.60, 0.90 | 25.2 | 0.78 | 0.79 | yes |
+| ss_cold | 19.6 | +0.04 | 0.46, 1.15 | 27.5 | 0.61 | 0.61 | yes, see below |
+| ff_hot_low | 18.8 | +0.00 | 0.71, 0.86 | 23.2 | 0.83 | 0.77 | yes |
+| ss_low_rc | 25.3 | +0.03 | 0.67, 1.08 | 26.5 | 0.82 | 0.68 | yes |
+| ff_high_rc | 17.4 | -0.01 | 0.44, 0.83 | 25.7 | 0.82 | 0.92 | yes |
+
+At ss_cold the common mode is 0.61 V, 0.24 V under VDD/2, which is the case of design review R26. It lies inside the range that R23 asks of the comparator, but the comparator as it stands has not been run there. The slope varies from 17.4 to 25.3 mV/ps over the crossings, so the model must take it from the corner it runs.
