@@ -49,7 +49,7 @@ All runs use the schematic netlist (build/spice/phaseinterp.spice), the emulated
 | Bit weights 0 to 4, rising | 1.06, 2.11, 4.31, 8.78, 18.33 ps | 1.01, 2.10, 4.39, 8.86, 18.8 ps | phaseinterp_tb.sp |
 | Carry step 15 to 16, power | 1.60 ps, 6.18 mW | 1.39 ps, 5.97 mW | phaseinterp_tb.sp |
 
-With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The bench was not run at ss_hot or ff_cold with the clamped schematic. The figures below are from the floating-plate schematic:
+With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The figures below are from the floating-plate schematic, and those of the present schematic at these corners follow in the next section:
 
 | Figure | ss_hot | ff_cold | Run |
 |---|---|---|---|
@@ -64,16 +64,32 @@ At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken 
 
 ### Merged units and KLU
 
-We ran the pi bench at tt (`signoff sim signoff/easyquad.toml pi --corner tt -j 1`, schematic) on the schematic with separate units and the default solver, and again on the merged schematic with `.options klu`. Every figure the bench prints is the same to its last digit (step mean 1.1483 ps, largest step 1.6534 ps, span 35.596 ps, code 16 at 604.88 ps, 66 of 96 updates outside the window, 6.2079 mW). Reading both edge records with the bench's own code:
+We ran the pi bench (`signoff sim signoff/easyquad.toml pi --corner C -j 1`, schematic) on the schematic with separate units, on the merged schematic with the default solver, and on the merged schematic with `.options klu` as committed. The runs were made one after another on the same machine, with other simulations beside them, so their CPU times carry some spread. The edge records were read with the bench's own code.
 
-| Figure | Separate units, default solver | Merged units, KLU |
+| Figure | tt | ss_hot |
 |---|---|---|
-| Device instances in the netlist (counted with mult) | 469 (469) | 256 (469) |
-| Largest difference of a code's delay, rising and falling | | 1.7e-6 ps, 3.0e-6 ps |
-| Largest difference of any of the 665 rising and 665 falling edges | | 1.2e-5 ps |
-| Bench CPU time, user and system | 347 s | 200 s |
+| Device instances in the netlist, separate and merged (both 469 counted with mult) | 469, 256 | 469, 256 |
+| Merged against separate, default solver: largest difference of any edge | 3.1e-6 ps | 2.1e-9 ps |
+| Merged with KLU against separate: largest difference of a code's delay | 3.0e-6 ps | 1.50 ps (code 0) |
+| Bench CPU time, separate units, default solver | 347 s | 337 s |
+| Bench CPU time, merged units, default solver | 215 s | 203 s |
+| Bench CPU time, merged units, KLU | 200 s | 174 s, 166 s (two runs) |
 
-The two runs took the same 76226 time steps. We did not run the merge and KLU apart, so the 1.7 times speed-up is not split between them. Both were taken back to back on the same machine, with other simulations running beside them. The 836 s in the table above came from an earlier run of the separate units, and we did not repeat it.
+At tt every figure the bench prints is the same to its last digit in all three runs. Merging the units changes no edge at either corner, so the merge is exact.
+
+KLU changes the ss_hot figures, because the operating point at time zero differs, and with it the power-up state of the capture latches. The first edges, before the first LOAD is taken, come about 25 ps later with KLU, as if bit 4 were set, and at ss_hot the unit then settles slowly from its power-up state. Code 0, the first entry of the code table, is 1.50 ps later with KLU, code 1 0.73 ps, and the difference halves about every slot to under 0.02 ps from code 15 on. That gives 864 edges outside the window instead of 865, a span of 23.6 ps instead of 25.1 ps and a mean step of 0.76 ps instead of 0.81 ps. The largest step (3.71 ps) and the carry (-24.1 ps) are the same. The code table at ss_hot therefore depends on the power-up word for its first 15 codes (about 40 ns). At tt each slot settles within 0.1 ps, so the two cycles of lead suffice there. We left the bench as it is.
+
+The merged schematic with KLU gives these figures at the other corners:
+
+| Figure | ss_hot | ff_cold | Run |
+|---|---|---|---|
+| Mean step, rising | 0.76 ps | 0.66 ps | pi_bench.py, merged schematic |
+| Smallest and largest step, rising | -24.1 ps, 3.71 ps | 0.50 ps, 1.89 ps (15 to 16) | pi_bench.py, merged schematic |
+| Span, rising | 23.6 ps | 20.5 ps | pi_bench.py, merged schematic |
+| Delay at code 16, rising | 732.3 ps | 457.6 ps | pi_bench.py, merged schematic |
+| R1 edges outside the window, worst excess | 864, 15.7 ps | 2, 0.0003 ps | pi_bench.py, merged schematic |
+| Power of one unit with its driver | 5.69 mW | 6.62 mW | pi_bench.py, merged schematic |
+| Bench CPU time, user and system | 174 s | 182 s | pi_bench.py, merged schematic |
 
 ## Open problems
 
