@@ -75,7 +75,7 @@ We ran the pi bench (`signoff sim signoff/easyquad.toml pi --corner C -j 1`, sch
 | Bench CPU time, merged units, default solver | 215 s | 203 s |
 | Bench CPU time, merged units, KLU | 200 s | 174 s, 166 s (two runs) |
 
-At tt every figure the bench prints is the same to its last digit in all three runs. Merging the units changes no edge at either corner, so the merge is exact.
+At tt every figure the bench prints is the same to its last digit in all three runs. Merging the units changes no edge at either corner, so the merge is exact. After the wires got their net names back, a last run of the merged schematic with KLU gave the same edges again, in 184 s at tt and 168 s at ss_hot.
 
 KLU changes the ss_hot figures, because the operating point at time zero differs, and with it the power-up state of the capture latches. The first edges, before the first LOAD is taken, come about 25 ps later with KLU, as if bit 4 were set, and at ss_hot the unit then settles slowly from its power-up state. Code 0, the first entry of the code table, is 1.50 ps later with KLU, code 1 0.73 ps, and the difference halves about every slot to under 0.02 ps from code 15 on. That gives 864 edges outside the window instead of 865, a span of 23.6 ps instead of 25.1 ps and a mean step of 0.76 ps instead of 0.81 ps. The largest step (3.71 ps) and the carry (-24.1 ps) are the same. The code table at ss_hot therefore depends on the power-up word for its first 15 codes (about 40 ns). At tt each slot settles within 0.1 ps, so the two cycles of lead suffice there. We left the bench as it is.
 
