@@ -54,6 +54,7 @@ Cinn avgn 0 15f
 
 .ic v(avgp)=0.85 v(avgn)=0.85 v(xdut.xor_mid)=0.85 v(xdut.xnor_mid)=0.85
 
+.options klu
 .tran 2p 115n
 
 .control
@@ -100,6 +101,10 @@ let stop = ends[1]
 meas tran settled when diff=$&target cross=last from=$&tb to=$&stop
 let settling = settled - tb
 print settling
+
+* common mode of the averages at 90 degrees, for the comparator's input range
+let common = (v(avgp) + v(avgn))/2
+meas tran common_mode avg common from=39n to=43n
 
 meas tran idd avg i(vdd) from=40n to=44n
 let power = -idd*vsup

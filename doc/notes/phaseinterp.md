@@ -2,6 +2,8 @@
 
 The unit is five current-starved inverter pairs in cascade. The first inverter of each pair is starved from the flat reference, and its output (the middle node) carries 16 identical unit elements. A unit is a 1 um x 1 um cap_mim_m3_1 (about 2.6 fF) whose bottom plate an nfet switch (W=1.5) grounds when the unit is on. When the unit is off, a minimum nfet clamp (W=0.42, L=0.15) between the bottom plate and the middle node holds the plate at the middle node level during the low phase. Stage 1 switches 16 of its units with bit 4, stage 5 switches one with bit 0, and the remaining units of each stage are dummies held off, with the switch gate at VSS and the clamp gate at vbleed. Every middle node therefore carries the same load at code 0, and a unit is meant to be worth the same in every stage. The cell follows the phase interpolator of *Design of an Integrated Fractional Frequency Divider Circuit* (sections 4.5 and 4.5.2), with switched loads in place of interpolation.
 
+The units of one bit share one bottom-plate net, one switch and one clamp, so the schematic draws them as one element: a MIM, a switch and a clamp, each with mult = 2^k (CUk, MUk, MTk). The dummies of a stage are a second element with mult = 16 - 2^k (CDk, MDk, MEk). The MIM instance passes its count as mult as well as m, because the kit scales the MIM's mismatch with mult and the symbol alone would pass only m. The layout will draw separate unit capacitors on the shared net, so the extracted netlist stays about as small.
+
 | Port | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V |
@@ -47,7 +49,7 @@ All runs use the schematic netlist (build/spice/phaseinterp.spice), the emulated
 | Bit weights 0 to 4, rising | 1.06, 2.11, 4.31, 8.78, 18.33 ps | 1.01, 2.10, 4.39, 8.86, 18.8 ps | phaseinterp_tb.sp |
 | Carry step 15 to 16, power | 1.60 ps, 6.18 mW | 1.39 ps, 5.97 mW | phaseinterp_tb.sp |
 
-With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The bench was not run at ss_hot or ff_cold with the clamped schematic. The figures below are from the floating-plate schematic:
+With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The figures below are from the floating-plate schematic, and those of the present schematic at these corners follow in the next section:
 
 | Figure | ss_hot | ff_cold | Run |
 |---|---|---|---|
@@ -60,6 +62,35 @@ With the clamp, the delay of a code no longer depends on the codes run before it
 
 At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken code path rather than the stage. A short trial at ss_hot showed why for bit 4: the take pulse arrives about 200 ps after mid1 rises instead of 40 ps, close to the moment L0 closes, and the mux output is only half way when it does, so the captured bit falls back on the next cycle. We did not find the cause for bit 0. At ff_cold the code path works, and the carry step (2.3 ps) and the 7 to 8 step (0.71 ps) fail the step limits.
 
+### Merged units and KLU
+
+We ran the pi bench (`signoff sim signoff/easyquad.toml pi --corner C -j 1`, schematic) on the schematic with separate units, on the merged schematic with the default solver, and on the merged schematic with `.options klu` as committed. The runs were made one after another on the same machine, with other simulations beside them, so their CPU times carry some spread. The edge records were read with the bench's own code.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Device instances in the netlist, separate and merged (both 469 counted with mult) | 469, 256 | 469, 256 |
+| Merged against separate, default solver: largest difference of any edge | 3.1e-6 ps | 2.1e-9 ps |
+| Merged with KLU against separate: largest difference of a code's delay | 3.0e-6 ps | 1.50 ps (code 0) |
+| Bench CPU time, separate units, default solver | 347 s | 337 s |
+| Bench CPU time, merged units, default solver | 215 s | 203 s |
+| Bench CPU time, merged units, KLU | 200 s | 174 s, 166 s (two runs) |
+
+At tt every figure the bench prints is the same to its last digit in all three runs. Merging the units changes no edge at either corner, so the merge is exact. After the wires got their net names back, a last run of the merged schematic with KLU gave the same edges again, in 184 s at tt and 168 s at ss_hot.
+
+KLU changes the ss_hot figures, because the operating point at time zero differs, and with it the power-up state of the capture latches. The first edges, before the first LOAD is taken, come about 25 ps later with KLU, as if bit 4 were set, and at ss_hot the unit then settles slowly from its power-up state. Code 0, the first entry of the code table, is 1.50 ps later with KLU, code 1 0.73 ps, and the difference halves about every slot to under 0.02 ps from code 15 on. That gives 864 edges outside the window instead of 865, a span of 23.6 ps instead of 25.1 ps and a mean step of 0.76 ps instead of 0.81 ps. The largest step (3.71 ps) and the carry (-24.1 ps) are the same. The code table at ss_hot therefore depends on the power-up word for its first 15 codes (about 40 ns). At tt each slot settles within 0.1 ps, so the two cycles of lead suffice there. We left the bench as it is.
+
+The merged schematic with KLU gives these figures at the other corners:
+
+| Figure | ss_hot | ff_cold | Run |
+|---|---|---|---|
+| Mean step, rising | 0.76 ps | 0.66 ps | pi_bench.py, merged schematic |
+| Smallest and largest step, rising | -24.1 ps, 3.71 ps | 0.50 ps, 1.89 ps (15 to 16) | pi_bench.py, merged schematic |
+| Span, rising | 23.6 ps | 20.5 ps | pi_bench.py, merged schematic |
+| Delay at code 16, rising | 732.3 ps | 457.6 ps | pi_bench.py, merged schematic |
+| R1 edges outside the window, worst excess | 864, 15.7 ps | 2, 0.0003 ps | pi_bench.py, merged schematic |
+| Power of one unit with its driver | 5.69 mW | 6.62 mW | pi_bench.py, merged schematic |
+| Bench CPU time, user and system | 174 s | 182 s | pi_bench.py, merged schematic |
+
 ## Open problems
 
 - R1 fails at tt on exactly one edge per update. The first falling output edge after the update is 3.0 to 3.5 ps late against the old code, at every LOAD phase, in the updates that turn off the units of stage 1 or stage 2 (15 to 16, 16 to 15, 8 to 7, 24 to 23). The two that turn off only stages 3 to 5 (7 to 8, 23 to 24) pass, and all other edges, rising and falling, lie inside the window. We have not found the cause. Stages 1 and 2 have the latest selects, and the select-bar inverter, whose pfet source is vbleed, turns the clamps on slowly, so these are the first things to check.
@@ -67,13 +98,13 @@ At ss_hot bits 4 and 0 are never taken, so the ss_hot figures describe a broken 
 - At ss_hot the path from LOAD to take (TSPC flip-flops, XOR and buffers, about 250 ps at tt) is too slow for the L0 window, and bits 4 and 0 are lost. The take pulse must settle in the low phase of mid1 at every corner. Its arrival moves by about 160 ps between tt and ss_hot, so shifting its phase alone will not hold over the corners and the path must also become shorter. A short trial of the clamped schematic at ss_hot (code 16 loaded once) shows a second cause for bit 4. Take rises 170 ps before L0 closes, but the mux node (d1_4) is slow and the L0 output (a0_4) has not moved when L0 closes. That output carries the large feed inverter that drives the select latch of stage 1, behind two minimum transmission gates. Wider capture gates for bit 4 (1/2 instead of 0.42/0.84) alone did not help in the same trial. A take pulse two cycles long (a fourth TSPC flip-flop, take = ld2 XOR ld4) did: bit 4 was taken in both directions at ss_hot, because the second L0 window sees a settled mux. The first window can then close on a half-way level, which the feed inverter rejected in that trial (a0_4 reached 0.6 V). This change has not been run on the bench. At tt the design deck gives the same bit weights with it and 6.27 mW, and at ss_hot sel1 then changed only 60 ps before mid1 rose.
 - The carry trim through the input buffer does not hold over the corners (1.49 ps at tt, 2.30 ps at ff_cold, floating-plate schematic).
 - The power is above the 6 mW budget for one unit with its driver at tt (6.21 mW).
-- The bench takes 836 CPU seconds at tt with the clamped schematic, above the 10 minute budget.
+- With merged units and KLU the bench takes 200 CPU seconds at tt, inside its budget of 7 minutes a point, but it has not been timed at ss_hot or ff_cold.
 
 ## Failures met on the way
 
 - The first registers were clocked from the stage output through two inverters. The load then changed 250 to 300 ps after the middle node edge, on the next edge. We moved the clock tap to the middle node.
 - With flip-flops in stages 2 to 5, the hop (clock to Q plus setup, about 120 ps) exceeded the stage delay (about 95 ps), so stage 2 took the word one cycle after stage 1. We replaced those flip-flops with latches that open after the edge.
-- ngspice ignored `m=` on a subcircuit instance in the first sizing deck, which made the unit look 16 times weaker. Every unit is now its own instance.
+- ngspice ignored `m=` on a subcircuit instance in the first sizing deck, which made the unit look 16 times weaker, so every unit was drawn as its own instance (80 MIMs with 160 devices in a unit, most of the chip's transistors). We did not keep that deck and did not find the cause again. A small deck with four separate kit MIM and switch instances against one of each with m = 4 gives the same delay to the femtosecond, and the pi bench gives the same edges (see Merged units and KLU), so the units are merged again.
 - Carry: a unit in the 16-unit stage was worth 0.99 ps and in the one-unit stage 1.15 ps, because the middle nodes carried different total loads. Every node now carries 16 units, switched or dummy.
 - A 2/1 clock tap on mid1 could not drive the eight TSPC flip-flops, and the captured word changed during the rising edge of mid1. We moved the synchroniser clock to its own inverter pair on the stage 1 input and made the capture register a pair of latches on the mid1 phases.
 - The take pulse arrived at the end of the L0 window and L0 closed on a half-way level, which left a select driver input at 1 V. We buffered the XOR output and sized the inverters that feed a select driver.
