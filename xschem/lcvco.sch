@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} -320 -600 0 0 {name=l14 lab=ITAIL_REF}
 C {devices/lab_pin.sym} -280 -570 0 1 {name=l15 lab=ITAIL_REF}
 C {devices/lab_pin.sym} -280 -600 0 1 {name=l16 lab=VDD}
 T {100 uA diode, L 1 for flicker} -255 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTAIL W=10 L=1 nf=1 mult=160 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTAIL W=10 L=1 nf=1 mult=280 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l18 lab=ITAIL_REF}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l19 lab=CT}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l20 lab=VDD}
-T {x40 of MREF, 4 mA, Vdsat 0.25 V} 45 -620 0 0 0.15 0.15 {}
+T {x70 of MREF, 7 mA flat, start-up gain 2.5 at ss_hot} 45 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CREF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l22 lab=ITAIL_REF}
@@ -46,10 +46,10 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l28 lab=OUTP}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l29 lab=PAIRSRC}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l30 lab=VSS}
 T {matches MPAIRP} 45 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -150 0 0 {name=RLIFT W=20 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 -150 0 0 {name=RLIFT W=34 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -180 0 1 {name=l31 lab=PAIRSRC}
 C {devices/lab_pin.sym} -300 -120 0 1 {name=l32 lab=VSS}
-T {100 ohm, 0.4 V at 4 mA, 20 um wide for the current} -255 -170 0 0 0.15 0.15 {}
+T {59 ohm, 0.4 V at 7 mA} -255 -170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -320 -150 0 0 {name=l33 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=CLIFT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 1 {name=l34 lab=PAIRSRC}
@@ -58,13 +58,13 @@ T {2 pF, shorts the 8 GHz ripple} 45 -170 0 0 0.15 0.15 {}
 T {RLIFT raises the tank common mode by about 0.4 V, so the varactor's steep slope} -300 -60 0 0 0.15 0.15 {}
 T {lands near VCTRL 0.8 V. With the sources at VSS it sat near VCTRL 0.45 V} -300 -40 0 0 0.15 0.15 {}
 T {VARACTORS} 300 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MVARP W=10.8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MVARP W=15 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l39 lab=VCTRL}
 T {Kvco 180 to 240 MHz/V over VCTRL 0.55 to 1.05 V} 345 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MVARN W=10.8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MVARN W=15 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l41 lab=OUTN}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l42 lab=VSS}
@@ -73,10 +73,6 @@ T {matches MVARP} 645 -320 0 0 0.15 0.15 {}
 T {Source and drain sit at VSS, so the channel never inverts and C falls steadily} 300 -220 0 0 0.15 0.15 {}
 T {as VCTRL raises the well} 300 -200 0 0 0.15 0.15 {}
 T {FIXED TANK CAPACITANCE} 900 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=CFIX model=cap_mim_m3_1 W=7.95 L=7.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -330 0 1 {name=l44 lab=OUTP}
-C {devices/lab_pin.sym} 900 -270 0 1 {name=l45 lab=OUTN}
-T {0.13 pF, trims the bank to 3.63 to 4.54 GHz} 945 -320 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1200 -300 0 0 {name=CWP m=1 value=20f}
 C {devices/lab_pin.sym} 1200 -330 0 1 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1200 -270 0 1 {name=l47 lab=VSS}
@@ -87,11 +83,11 @@ C {devices/lab_pin.sym} 1500 -270 0 1 {name=l49 lab=VSS}
 T {wire estimate 20 fF} 1545 -320 0 0 0.15 0.15 {}
 T {SWITCHED MIM BANK} -300 200 0 0 0.3 0.3 {}
 T {BIT 0, WEIGHT 1} 1380 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 300 0 0 {name=CB0P model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 300 0 0 {name=CB0P model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 270 0 1 {name=l50 lab=OUTP}
 C {devices/lab_pin.sym} 1380 330 0 1 {name=l51 lab=SW0P}
 T {unit 50 fF, step near 23 MHz at 4 GHz} 1425 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 400 0 0 {name=CB0N model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 400 0 0 {name=CB0N model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 370 0 1 {name=l52 lab=OUTN}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l53 lab=SW0N}
 T {matches CB0P} 1425 380 0 0 0.15 0.15 {}
@@ -124,11 +120,11 @@ C {devices/lab_pin.sym} 1400 990 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1400 960 0 1 {name=l71 lab=VSS}
 T {drives the plate bias only} 1425 940 0 0 0.15 0.15 {}
 T {BIT 1, WEIGHT 2} 960 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=CB1P model=cap_mim_m3_1 W=4.85 L=4.85 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=CB1P model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 960 270 0 1 {name=l72 lab=OUTP}
 C {devices/lab_pin.sym} 960 330 0 1 {name=l73 lab=SW1P}
 T {2 units} 1005 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=CB1N model=cap_mim_m3_1 W=4.85 L=4.85 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=CB1N model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 1 {name=l74 lab=OUTN}
 C {devices/lab_pin.sym} 960 430 0 1 {name=l75 lab=SW1N}
 T {matches CB1P} 1005 380 0 0 0.15 0.15 {}
@@ -161,11 +157,11 @@ C {devices/lab_pin.sym} 980 990 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 980 960 0 1 {name=l93 lab=VSS}
 T {drives the plate bias only} 1005 940 0 0 0.15 0.15 {}
 T {BIT 2, WEIGHT 4} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 300 0 0 {name=CB2P model=cap_mim_m3_1 W=4.85 L=4.85 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 300 0 0 {name=CB2P model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l94 lab=OUTP}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l95 lab=SW2P}
 T {4 units} 585 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 400 0 0 {name=CB2N model=cap_mim_m3_1 W=4.85 L=4.85 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 400 0 0 {name=CB2N model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l96 lab=OUTN}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l97 lab=SW2N}
 T {matches CB2P} 585 380 0 0 0.15 0.15 {}
@@ -198,11 +194,11 @@ C {devices/lab_pin.sym} 560 990 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 560 960 0 1 {name=l115 lab=VSS}
 T {drives the plate bias only} 585 940 0 0 0.15 0.15 {}
 T {BIT 3, WEIGHT 8} 120 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 300 0 0 {name=CB3P model=cap_mim_m3_1 W=4.85 L=4.85 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 300 0 0 {name=CB3P model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l116 lab=OUTP}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l117 lab=SW3P}
 T {8 units} 165 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=CB3N model=cap_mim_m3_1 W=4.85 L=4.85 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=CB3N model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l118 lab=OUTN}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l119 lab=SW3N}
 T {matches CB3P} 165 380 0 0 0.15 0.15 {}
@@ -235,11 +231,11 @@ C {devices/lab_pin.sym} 140 990 0 1 {name=l136 lab=VSS}
 C {devices/lab_pin.sym} 140 960 0 1 {name=l137 lab=VSS}
 T {drives the plate bias only} 165 940 0 0 0.15 0.15 {}
 T {BIT 4, WEIGHT 16} -300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 300 0 0 {name=CB4P model=cap_mim_m3_1 W=4.85 L=4.85 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 300 0 0 {name=CB4P model=cap_mim_m3_1 W=5 L=5 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} -300 270 0 1 {name=l138 lab=OUTP}
 C {devices/lab_pin.sym} -300 330 0 1 {name=l139 lab=SW4P}
 T {16 units} -255 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=CB4N model=cap_mim_m3_1 W=4.85 L=4.85 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=CB4N model=cap_mim_m3_1 W=5 L=5 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} -300 370 0 1 {name=l140 lab=OUTN}
 C {devices/lab_pin.sym} -300 430 0 1 {name=l141 lab=SW4N}
 T {matches CB4P} -255 380 0 0 0.15 0.15 {}
