@@ -94,15 +94,15 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l12 lab=VCTRL}
 T {gate on the tank, well on VCTRL, source and drain on VSS,} 940 -380 0 0 0.15 0.15 {}
 T {so the channel never inverts. 15 um fingers set Kvco near 200 MHz/V} 940 -360 0 0 0.15 0.15 {}
 T {SWITCHED MIM BANK, BIT k IS 2^k UNITS} 1110 -460 0 0 0.3 0.3 {}
-T {unit: 2 x 50 fF MIM, 24/0.15 switch (37 ohm), 51 kohm plate bias from the inverted bit} 1110 -420 0 0 0.15 0.15 {}
+T {unit: 2 x 55 fF MIM for a 20 to 27 MHz step, 24/0.15 switch (37 ohm), 51 kohm plate bias from the inverted bit} 1110 -420 0 0 0.15 0.15 {}
 T {B4, 16 units} 1110 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -240 0 0 {name=CB4P model=cap_mim_m3_1 W=5 L=5 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -240 0 0 {name=CB4P model=cap_mim_m3_1 W=5.25 L=5.25 MF=16 spiceprefix=X}
 N 1150 -270 1150 -300 {lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 -150 0 0 {name=MSW4 W=24 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1110 -150 0 0 {name=l13 lab=B4}
 C {devices/lab_pin.sym} 1150 -150 0 1 {name=l14 lab=VSS}
 N 1150 -210 1150 -180 {lab=SW4P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -60 2 0 {name=CB4N model=cap_mim_m3_1 W=5 L=5 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -60 2 0 {name=CB4N model=cap_mim_m3_1 W=5.25 L=5.25 MF=16 spiceprefix=X}
 N 1150 -120 1150 -90 {lab=SW4N}
 N 1150 -30 1150 100 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 1210 -240 2 0 {name=RB4P W=0.35 L=54 model=res_high_po spiceprefix=X mult=16}
@@ -130,13 +130,13 @@ N 1170 250 1170 270 {lab=B4_B}
 N 1170 270 1170 290 {lab=B4_B}
 C {devices/lab_pin.sym} 1170 270 0 1 {name=l26 lab=B4_B}
 T {B3, 8 units} 1250 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1290 -240 0 0 {name=CB3P model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1290 -240 0 0 {name=CB3P model=cap_mim_m3_1 W=5.25 L=5.25 MF=8 spiceprefix=X}
 N 1290 -270 1290 -300 {lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 1270 -150 0 0 {name=MSW3 W=24 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -150 0 0 {name=l27 lab=B3}
 C {devices/lab_pin.sym} 1290 -150 0 1 {name=l28 lab=VSS}
 N 1290 -210 1290 -180 {lab=SW3P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1290 -60 2 0 {name=CB3N model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1290 -60 2 0 {name=CB3N model=cap_mim_m3_1 W=5.25 L=5.25 MF=8 spiceprefix=X}
 N 1290 -120 1290 -90 {lab=SW3N}
 N 1290 -30 1290 100 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 1350 -240 2 0 {name=RB3P W=0.35 L=54 model=res_high_po spiceprefix=X mult=8}
@@ -164,13 +164,13 @@ N 1310 250 1310 270 {lab=B3_B}
 N 1310 270 1310 290 {lab=B3_B}
 C {devices/lab_pin.sym} 1310 270 0 1 {name=l40 lab=B3_B}
 T {B2, 4 units} 1390 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1430 -240 0 0 {name=CB2P model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1430 -240 0 0 {name=CB2P model=cap_mim_m3_1 W=5.25 L=5.25 MF=4 spiceprefix=X}
 N 1430 -270 1430 -300 {lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 1410 -150 0 0 {name=MSW2 W=24 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1390 -150 0 0 {name=l41 lab=B2}
 C {devices/lab_pin.sym} 1430 -150 0 1 {name=l42 lab=VSS}
 N 1430 -210 1430 -180 {lab=SW2P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1430 -60 2 0 {name=CB2N model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1430 -60 2 0 {name=CB2N model=cap_mim_m3_1 W=5.25 L=5.25 MF=4 spiceprefix=X}
 N 1430 -120 1430 -90 {lab=SW2N}
 N 1430 -30 1430 100 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 1490 -240 2 0 {name=RB2P W=0.35 L=54 model=res_high_po spiceprefix=X mult=4}
@@ -198,13 +198,13 @@ N 1450 250 1450 270 {lab=B2_B}
 N 1450 270 1450 290 {lab=B2_B}
 C {devices/lab_pin.sym} 1450 270 0 1 {name=l54 lab=B2_B}
 T {B1, 2 units} 1530 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 -240 0 0 {name=CB1P model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 -240 0 0 {name=CB1P model=cap_mim_m3_1 W=5.25 L=5.25 MF=2 spiceprefix=X}
 N 1570 -270 1570 -300 {lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -150 0 0 {name=MSW1 W=24 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1530 -150 0 0 {name=l55 lab=B1}
 C {devices/lab_pin.sym} 1570 -150 0 1 {name=l56 lab=VSS}
 N 1570 -210 1570 -180 {lab=SW1P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 -60 2 0 {name=CB1N model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1570 -60 2 0 {name=CB1N model=cap_mim_m3_1 W=5.25 L=5.25 MF=2 spiceprefix=X}
 N 1570 -120 1570 -90 {lab=SW1N}
 N 1570 -30 1570 100 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 1630 -240 2 0 {name=RB1P W=0.35 L=54 model=res_high_po spiceprefix=X mult=2}
@@ -232,13 +232,13 @@ N 1590 250 1590 270 {lab=B1_B}
 N 1590 270 1590 290 {lab=B1_B}
 C {devices/lab_pin.sym} 1590 270 0 1 {name=l68 lab=B1_B}
 T {B0, 1 unit} 1670 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1710 -240 0 0 {name=CB0P model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1710 -240 0 0 {name=CB0P model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
 N 1710 -270 1710 -300 {lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 1690 -150 0 0 {name=MSW0 W=24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -150 0 0 {name=l69 lab=B0}
 C {devices/lab_pin.sym} 1710 -150 0 1 {name=l70 lab=VSS}
 N 1710 -210 1710 -180 {lab=SW0P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1710 -60 2 0 {name=CB0N model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1710 -60 2 0 {name=CB0N model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
 N 1710 -120 1710 -90 {lab=SW0N}
 N 1710 -30 1710 100 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 1770 -240 2 0 {name=RB0P W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}

@@ -19,14 +19,14 @@ from spicebench import BenchError, MeasureError, environment, ngspice, printed, 
 F_TARGET = 4.0e9
 CONTROL_LOW = 0.35        # V, the pump's control range at 1.71 V, used at every supply
 CONTROL_HIGH = 1.35
-RUN = 2.8e-9                # s, each point
-MEASURE_FROM = 1.4e-9     # s, the tank has reached its amplitude by then
+RUN = 2.5e-9                # s, each point
+MEASURE_FROM = 1.3e-9     # s, the tank has reached its amplitude by then
 STEP = 5e-12
-CYCLES = 4                # fewest whole periods measured
+CYCLES = 3                # fewest whole periods measured
 SWEEP_STEP = 0.050        # V, largest step of the Kvco sweep
 KICK = 20e-3              # A, start pulse across the tank, 40 ps long
 KICK_AT = 3e-9            # s, band step in the kick run
-KICK_RUN = 9e-9
+KICK_RUN = 7e-9
 FILTER_C = 80e-12 + 2.5e-12   # F, C1 + C2 of the loop filter, into which the wells draw their charge
 CODES = range(32)
 
@@ -68,7 +68,7 @@ def bank_session(env):
     # highest capacitance: every bit set, the low end of the control range
     lines = set_band(31, vdd) + [f"alter vctrl dc={CONTROL_LOW}", "op"]
     lines += [f"print {name}" for name in gm_names]
-    lines += ["alter @iprobe[acmag]=1", "ac lin 401 2e9 6e9",
+    lines += ["alter @iprobe[acmag]=1", "ac lin 201 2e9 6e9",
               f"wrdata {folder}/gain_ac.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn))",
               "alter @iprobe[acmag]=0", "destroy all"]
 
@@ -129,7 +129,11 @@ def sweep_session(env, levels, band):
     if band < 31:
         for bit, old, new in zip("43210", bits(band), bits(band + 1)):
             lines.append(f"alter @vs{bit}[pulse] = [ 0 {(new - old) * vdd:.4f} {KICK_AT:.4g} 50p 50p 1 2 ]")
-        lines += [f"tran {STEP:.3g} {KICK_RUN:.4g} 0 {STEP:.3g}", f"wrdata {folder}/kick.txt v(outp) v(outn) i(vwell)"]
+        lines += [f"tran {STEP:.3g} {KICK_RUN:.4g} 0 {STEP:.3g}", f"wrdata {folder}/kick.txt v(outp) v(outn) i(vwell)",
+                  "destroy all"]
+        # the same run without the step, because the tail's gate is still settling
+        lines += [f"alter @vs{bit}[pulse] = [ 0 0 {KICK_AT:.4g} 50p 50p 1 2 ]" for bit in "43210"]
+        lines += [f"tran {STEP:.3g} {KICK_RUN:.4g} 0 {STEP:.3g}", f"wrdata {folder}/base.txt v(outp) v(outn) i(vwell)"]
     ngspice(env, "sweep", deck(env, lines))
 
     freqs = np.array([measure_point(folder, f"sweep{index}")["f"] for index in range(volts.size)])
@@ -147,10 +151,13 @@ def sweep_session(env, levels, band):
 
     charge = float("nan")
     if band < 31:
-        kick = read_table(folder / "kick.txt", ["v(outp)", "v(outn)", "i(vwell)"])
-        period = 1 / bank.oscillation(kick["time"], kick["v(outp)"] - kick["v(outn)"], KICK_RUN - 2e-9, CYCLES)["f"]
         # i(vwell) flows from the filter into the wells
-        charge = bank.well_charge(kick["time"], kick["i(vwell)"], KICK_AT, KICK_RUN, 4 * period)
+        charges = []
+        for name in ("kick", "base"):
+            run = read_table(folder / f"{name}.txt", ["v(outp)", "v(outn)", "i(vwell)"])
+            period = 1 / bank.oscillation(run["time"], run["v(outp)"] - run["v(outn)"], KICK_RUN - 2e-9, CYCLES)["f"]
+            charges.append(bank.well_charge(run["time"], run["i(vwell)"], KICK_AT, KICK_RUN, 4 * period))
+        charge = charges[0] - charges[1]
     return {"volts": volts, "freqs": freqs, "local": local, "kvco": kvco, "window": window,
             "well": capacitance, "charge": charge}
 
