@@ -39,8 +39,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -690 0 0 {name=CREF model=cap_mim_m3_1 W=20 
 T {0.8 pF, gate filter} -150 -700 0 0 0.15 0.15 {}
 N 0 -720 0 -800 {lab=VDD}
 N 0 -660 0 -620 {lab=ITAIL_REF}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MTAIL W=10 L=1 nf=1 mult=280 model=pfet_01v8 spiceprefix=X}
-T {x70 of MREF, 7 mA flat: gm Rp / 2 of 2.5 at ss_hot needs it} 340 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MTAIL W=10 L=1 nf=1 mult=300 model=pfet_01v8 spiceprefix=X}
+T {x75 of MREF, 7.5 mA flat, for gm Rp / 2 of 2.5 at ss_hot} 340 -760 0 0 0.15 0.15 {}
 N 320 -730 320 -800 {lab=VDD}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l2 lab=VDD}
 N 320 -670 320 -560 {lab=CT}
@@ -69,8 +69,8 @@ N 650 260 780 260 {lab=PAIRSRC}
 N 780 260 780 230 {lab=PAIRSRC}
 N 780 260 900 260 {lab=PAIRSRC}
 N 900 260 900 290 {lab=PAIRSRC}
-C {sky130_fd_pr/res_high_po.sym} 650 320 0 0 {name=RLIFT W=34 L=5 model=res_high_po spiceprefix=X mult=1}
-T {59 ohm lift} 540 330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 650 320 0 0 {name=RLIFT W=36 L=5 model=res_high_po spiceprefix=X mult=1}
+T {56 ohm lift} 540 330 0 0 0.15 0.15 {}
 N 650 260 650 290 {lab=PAIRSRC}
 C {devices/lab_wire.sym} 650 260 0 0 {name=l5 lab=PAIRSRC}
 N 650 350 650 420 {lab=VSS}

@@ -54,9 +54,9 @@ Ikick outp outn pulse(0 200u 50p 20p 20p 100p 1)
 set num_threads=1
 let level = @vsupply[dc]
 
-* Code 17 is the band nearest 4.0 GHz at VCTRL 0.8 V at tt. Each point ends with destroy all,
+* Code 14 is the band nearest 4.0 GHz at VCTRL 0.8 V at tt. Each point ends with destroy all,
 * so a failed measure cannot pass on the previous point's value.
-foreach code 16 17 18
+foreach code 13 14 15
   let c = $code
   let v4 = level*floor(c/16)
   let v3 = level*(floor(c/8) - 2*floor(c/16))
