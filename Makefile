@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots
+.PHONY: all netlist sim sim-osc check clean corners levels plots
 
 all: netlist corners
 
@@ -61,6 +61,11 @@ check: netlist
 
 sim: all
 	signoff sim signoff/easyquad.toml loop --corner tt
+
+# the oscillator bench at one corner, all three temperatures
+OSC_CORNER ?= tt
+sim-osc: all
+	signoff sim signoff/easyquad.toml osc --corner $(OSC_CORNER) -j 2
 
 levels:
 	$(PYTHON) tools/place_levels.py
