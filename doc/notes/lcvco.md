@@ -81,6 +81,7 @@ Even at VMID alone the slope spans 175 to 253 MHz/V over the nine points, a rati
 ## Open points
 
 - Kvco over the window misses 170 to 250 MHz/V at the corners listed above (design review R14 and R4). A window that follows the varactor's temperature shift, or a varactor bias with the opposite temperature coefficient, would be needed to close it. The bandwidth rows of the model must judge the extremes that the osc bench prints.
+- At the crossing of slow transistors with low passives (125 C, 1.71 V) the band step near 4.0 GHz is 19.6 to 19.8 MHz, just under 20 MHz, and Kvco misses at the slow, cold crossing and with high passives on fast transistors (doc/notes/crossings.md).
 - The cell draws 7.3 mA at the DC point at tt (13.2 mW, design deck with the real bias), 3.2 mW over the 10 mW budget. The power row has room for it.
 - The tail's gate settles over tens of nanoseconds after a change of the tank, which moves the frequency by about 2 MHz over the first 12 ns. The loop bench's warm start covers this (design review R28). The kick of a band step through the wells is below 0.3 mV at every point.
 - An open bank plate rests at VDD and swings with the tank, so the gate-drain voltage of an open switch reaches an estimated 2.2 V at the largest swing.
