@@ -83,8 +83,7 @@ At ss_hot the settled currents are NBIAS 50.5 uA, NFLAT 18.4 uA, ICP_REF 13.47 u
 
 ## Open points
 
-- ITAIL_REF now feeds the 75-unit tail mirror of lcvco (7.2 mA at tt), so any error of this sink is 75 times larger in the tank current. The crossing runs of this cell are in doc/notes/crossings.md.
-
+- ITAIL_REF now feeds the 75-unit tail mirror of lcvco (7.2 mA at tt), so the tank current carries every relative error of this sink. The crossing runs of this cell are in doc/notes/crossings.md.
 - ICP_REF is 1.4 % low at tt because its node sits 0.16 V below the nsink diode. There is no headroom for a cascode at the receiver's Vsg.
 - The VMID buffer takes 0.16 mW all the time, about a third of the cell. A PRESET-gated tail would need one more port.
 - Kickback from the window comparators on VLO and VHI, supply rejection, noise and mismatch have not been simulated.
