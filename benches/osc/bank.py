@@ -22,21 +22,19 @@ def rising_crossings(time, value):
 
 
 def oscillation(time, differential, start, cycles_min=6):
-    """Frequency, peak amplitude and spread of the periods of a differential tank voltage after start."""
+    """Frequency and peak amplitude of a differential tank voltage over whole periods after start."""
     time, differential = np.asarray(time, float), np.asarray(differential, float)
     late = time >= start
     edges = rising_crossings(time[late], differential[late])
     if edges.size < cycles_min + 1:
         raise MeasureError(f"only {edges.size} rising crossings after {start:.3g} s")
-    periods = np.diff(edges)
     whole = (time >= edges[0]) & (time <= edges[-1])
     swing = differential[whole]
     amplitude = (swing.max() - swing.min()) / 2
     if amplitude <= 0:
         raise MeasureError("the tank does not swing")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    return {"f": float(frequency), "amplitude": float(amplitude),
-            "spread": float((periods.max() - periods.min()) * frequency)}
+    return {"f": float(frequency), "amplitude": float(amplitude)}
 
 
 # BANK TABLE

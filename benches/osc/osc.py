@@ -19,7 +19,7 @@ from spicebench import BenchError, MeasureError, environment, ngspice, printed, 
 F_TARGET = 4.0e9
 CONTROL_LOW = 0.35        # V, the pump's control range at 1.71 V, used at every supply
 CONTROL_HIGH = 1.35
-RUN = 2.5e-9                # s, each point
+RUN = 2.5e-9              # s, each point
 MEASURE_FROM = 1.3e-9     # s, the tank has reached its amplitude by then
 STEP = 5e-12
 CYCLES = 3                # fewest whole periods measured
