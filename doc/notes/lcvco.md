@@ -66,7 +66,7 @@ Kvco over the tracking window spans 139 to 255 MHz/V over the nine points, again
 - The varactor's C-V transition moves down in VCTRL by about 2 mV/K, while the tank's common mode moves by only 21 mV between −40 and 125 C (design deck at tt). At −40 C the slope still rises at VHI, and at 125 C it has passed its peak before VHI. No window that stays inside the pump's range and the comparators' input range holds the slope at both ends.
 - The slope falls as the amplitude rises, because a swing wider than the C-V transition averages it. The flat tail makes the amplitude follow VDD / R of the reference resistor. At 27 C the differential peak over the bank is 1.04 to 1.32 V at tt, 0.89 to 1.23 V at ss_hot and 1.19 to 1.44 V at ff_cold.
 
-Even at VMID alone the slope spans 175 to 253 MHz/V over the nine points, a ratio of 1.45 against the 1.47 that the allowance spans, so a narrower window cannot close the gap with any margin. The window was left at VLO 0.55 V and VHI 1.05 V (ratiometric to VDD), which holds 3.4 to 5.0 band steps.
+Even at VMID alone the slope spans 175 to 253 MHz/V over the nine points, a ratio of 1.45 against the 1.47 that the allowance spans. We searched the nine sweeps of the osc bench for the ratiometric window with the smallest spread of its 50 mV slopes. The best 0.25 V window lies at 0.425 to 0.565 VDD (0.77 to 1.02 V at 1.8 V) and holds 174 to 251 MHz/V. On the ladder's own taps, 15 and 20 of 36 units (0.75 to 1.00 V), it holds 174 to 253 MHz/V, which a 2 % narrower varactor would move to about 170 to 248 MHz/V, with no margin left and 1.5 to 2.5 band steps in the window. Wider windows spread more (0.36 V gives 164 to 255 MHz/V). We did not make that change, because it has no margin and needs a new cgm_bias ladder. The window stays at VLO 0.55 V and VHI 1.05 V (ratiometric to VDD), which holds 3.4 to 5.0 band steps.
 
 ## Failures met on the way
 
