@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params ramp
+.PHONY: all netlist sim sim-osc check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params ramp
 
 all: netlist corners
 
@@ -62,6 +62,11 @@ check: netlist
 sim: all
 	signoff sim signoff/easyquad.toml loop --corner tt
 
+# the oscillator bench at one corner, all three temperatures
+OSC_CORNER ?= tt
+sim-osc: all
+	signoff sim signoff/easyquad.toml osc --corner $(OSC_CORNER) -j 2
+
 levels:
 	$(PYTHON) tools/place_levels.py
 
@@ -86,6 +91,7 @@ model-params:
 
 ramp: all
 	signoff sim signoff/easyquad.toml ramp --corner tt
+
 # CROSSINGS OF THE RANGES
 # Design decks of the quadrature path at the crossings that the sign-off corners leave out. Each deck
 # runs with its corner include swapped for a crossing header; logs go to build/crossing/.
