@@ -41,7 +41,7 @@ Cout out 0 5f
 
 .control
 let vh = vsup/2
-foreach level 0.5 0.55 0.9 1.05 1.3
+foreach level 0.45 0.6 0.9 1.1 1.3
   alterparam cm=$level
   reset
   run
