@@ -64,3 +64,44 @@ sim: all
 
 levels:
 	$(PYTHON) tools/place_levels.py
+
+# CROSSINGS OF THE RANGES
+# Headers that move the passives as signoff does (its [[corner]] res and cap), at the crossings of the
+# specification's ranges. Each block's shortest design deck runs once at each, outside CI, and its log
+# lands in build/crossings/<crossing>/.
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+# crossing name, transistors, passives, temperature, supply
+CROSSING_ss_cold := ss high -40 1.71
+CROSSING_ff_hot_low := ff low 125 1.71
+CROSSING_ss_rc_low := ss low 125 1.71
+CROSSING_ff_rc_high := ff high -40 1.89
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_DECKS := pfd_tb chargepump_tb loopfilter_tb clkcomp_tb
+
+.PHONY: crossings crossing-headers
+crossing-headers: $(CROSSINGS:%=build/corner/cross_%.spice)
+
+build/corner/cross_%.spice:
+	@mkdir -p $(@D)
+	set -- $(CROSSING_$*) && { \
+	printf '* crossing %s: %s transistors, res and cap %s, %s C, %s V\n' $* "$$1" "$$2" "$$3" "$$4"; \
+	printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
+	printf '.include $(COMBINED)/continuous/%s\n' parameters_fet_$$1.spice parameters_res_$$2.spice parameters_cap_$$2.spice \
+		models_global.spice models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice; \
+	printf '.include $(COMBINED)/corners/%s\n' $$1.spice $$1/specialized_cells.spice; \
+	printf '.include $(COMBINED)/rescap/%s\n' res_$$2__cap_$$2.spice res_$$2__cap_$$2__lin.spice; \
+	printf '.temp %s\n.param vdd=%s\n' "$$3" "$$4"; } > $@
+
+# The decks include the tt header by name; each crossing runs a copy with its own header. The ss
+# models need the hsa flags, so every run gets its own .spiceinit.
+crossings: netlist corners crossing-headers
+	@for crossing in $(CROSSINGS); do \
+	  mkdir -p build/crossings/$$crossing; \
+	  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/crossings/$$crossing/.spiceinit; \
+	  for deck in $(CROSSING_DECKS); do \
+	    sed "s#build/corner/tt.spice#build/corner/cross_$$crossing.spice#; s#build/#$(CURDIR)/build/#g" benches/cells/$$deck.sp \
+	      > build/crossings/$$crossing/$$deck.sp; \
+	    echo "$$crossing $$deck"; \
+	    (cd build/crossings/$$crossing && ngspice -b $$deck.sp > $$deck.log 2>&1) || echo "$$crossing $$deck: ngspice failed"; \
+	  done; \
+	done
