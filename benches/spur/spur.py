@@ -18,7 +18,7 @@ from spicebench import BenchError, MeasureError, environment, ngspice, read_tabl
 FREF = loop.FREF
 F_OSC = loop.F_TARGET
 DIVIDE = 2                    # oscillator to the 2 GHz outputs
-COARSE_CODES = (0, 31)
+COARSE_CODES = (0, 16, 31)
 KVCO_STEP = 0.050             # V, either side of VMID for the local slope
 T_REF0 = 1e-9
 T_STROBE = 1.5e-9             # REF edge to strobe, tspcdiv2 and a flip-flop
@@ -36,7 +36,7 @@ def oscillator_gain(env):
     freqs = np.array([point["f"] for point in coarse])
     if np.any(np.diff(freqs) >= 0):
         raise BenchError("the coarse bands do not fall in frequency as the code rises")
-    # the bank adds equal capacitance per code, so 1/f^2 is close to linear in the code
+    # the bank adds equal capacitance per code, so 1/f^2 is nearly linear in the code between the points
     code = int(round(float(np.interp(F_OSC ** -2, freqs ** -2.0, COARSE_CODES))))
     vmid = levels["vmid"]
 
@@ -79,33 +79,17 @@ def well_capacitance(env, osc):
 
 # PUMP AND FILTER IN LOCK
 
-QUIET_COPY = """
-* QUIET COPY, its window comparators never strobed
-Rrefb refs refb 200
-Rfbb fbs fbb 200
-Rsqb sqs sqb 200
-Rswb idle swb 200
-Xb vdd refb fbb sqb swb core"""
-
-
-def lock_run(env, osc, well, node_c1, tag, terr, t_w, t_stop, quiet):
-    """One transient of the locked core; with quiet, a second copy whose window strobe never fires."""
+def lock_run(env, osc, well, node_c1, tag, terr, t_w, t_stop):
     table = env["folder"] / f"lock_{tag}.txt"
-    copies = ("xa", "xb") if quiet else ("xa",)
-    vectors = [f"{name}({copy}{node})" for copy in copies
-               for name, node in (("v", ".vctrl"), ("i", ".vmeas"), ("v", f".xlf.{node_c1}"))]
-    vectors = [vector.replace("i(xa.vmeas)", "i(v.xa.vmeas)").replace("i(xb.vmeas)", "i(v.xb.vmeas)") for vector in vectors]
-    ics = " ".join(f"v({copy}{node})={osc['vlock']:.4f}" for copy in copies for node in (".vctrl", f".xlf.{node_c1}"))
+    vectors = ["v(xa.vctrl)", "i(v.xa.vmeas)", f"v(xa.xlf.{node_c1})"]
+    ics = f"v(xa.vctrl)={osc['vlock']:.4f} v(xa.xlf.{node_c1})={osc['vlock']:.4f}"
     ngspice(env, f"lock_{tag}", spicebench.render(HERE / "lock.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "T_REF0": f"{T_REF0:.4g}", "TERR": f"{terr:.4e}",
         "T_STROBE": f"{T_STROBE:.4g}", "T_W": f"{t_w:.4e}", "T_STOP": f"{t_stop:.4e}", "CWELL": f"{well:.4e}",
-        "QUIET_COPY": QUIET_COPY if quiet else "", "ICS": ics, "VECTORS": " ".join(vectors), "TABLE": table}))
+        "ICS": ics, "VECTORS": " ".join(vectors), "TABLE": table}))
     wave = read_table(table, vectors)
-    result = []
-    for copy in copies:
-        result.append({"time": wave["time"], "vctrl": wave[f"v({copy}.vctrl)"], "pump": wave[f"i(v.{copy}.vmeas)"],
-                       "c1": wave[f"v({copy}.xlf.{node_c1})"]})
-    return result
+    return {"time": wave["time"], "vctrl": wave["v(xa.vctrl)"], "pump": wave["i(v.xa.vmeas)"],
+            "c1": wave[f"v(xa.xlf.{node_c1})"]}
 
 
 def window_charge(wave, start, stop):
@@ -157,20 +141,25 @@ def main():
     # grows by Icp for every second of FB lag in each REF cycle. Windows run from mid-cycle to
     # mid-cycle, away from the pump's pulses.
     window = (T_REF0 + 1.5 / FREF, T_REF0 + 1.5 / FREF + PERIOD)
-    first = lock_run(env, osc, well, node_c1, "offset", 0.0, 1.0, window[1] + 0.2e-9, quiet=False)[0]
+    first = lock_run(env, osc, well, node_c1, "offset", 0.0, 1.0, window[1] + 0.2e-9)
     charge = window_charge(first, *window)
     slope = pump["icp"] * PERIOD * FREF
     terr = spur_measure.zero_charge_offset((0.0, 10e-12), (charge, charge + slope * 10e-12))
     if abs(terr) > 30e-12:
         raise BenchError(f"the static phase offset {terr * 1e12:.1f} ps is out of the range the pump slope holds for")
 
-    # In lock, one copy strobes its window comparators once after the ripple window and one stays quiet.
-    # The run ends 4 ns after the strobe falls, so both of its edges are in.
+    # In lock, one run strobes the window comparators once after the ripple window and one stays quiet.
+    # The runs end 4 ns after the strobe falls, so both of its edges are in. They are separate runs of
+    # the same deck, so that a mismatch sample gives both the same devices.
     t_w = window[1] + 0.5 / FREF + T_STROBE
     t_stop = t_w + 0.75 * PERIOD
-    strobed, quiet = lock_run(env, osc, well, node_c1, "lock", terr, t_w, t_stop, quiet=True)
+    strobed = lock_run(env, osc, well, node_c1, "strobed", terr, t_w, t_stop)
+    quiet = lock_run(env, osc, well, node_c1, "quiet", terr, 1.0, t_stop)
     ripple = spur_measure.tone_amplitude(quiet["time"], quiet["vctrl"], FREF, *window)
     half = spur_measure.tone_amplitude(quiet["time"], quiet["vctrl"], FREF / 2, *window)
+    if strobed["time"].size != quiet["time"].size or np.any(strobed["time"] != quiet["time"]):
+        quiet = {name: np.interp(strobed["time"], quiet["time"], values) if name != "time" else strobed["time"]
+                 for name, values in quiet.items()}
     spur = spur_measure.spur_dbc(ripple, osc["kvco"], FREF, DIVIDE)
     half_spur = spur_measure.spur_dbc(half, osc["kvco"], FREF / 2, DIVIDE)
     left = loop.measure.net_charge(

@@ -66,7 +66,8 @@ A negative offset means that the loop settles with FB about 1 ps ahead of REF. T
 
 ## Notes
 
-- The comparator inputs on VBUF are an estimate (40 fF for two) in every deck until clkcomp exists.
+- The design decks keep an estimate of the two comparator inputs on VBUF (40 fF). The spur bench runs the pump with the comparators themselves, strobed as in operation, and its figures are in the spur note.
+- The crossings of the ranges are in the crossings note. At ss, -40 C and 1.71 V the down current at 0.35 V is 139.4 uA, just beyond -7 %, and at ff, 125 C and 1.71 V VBUF sits 29 mV above VCTRL at 0.35 V with DN on.
 - The up current falls by 1.7 % from 0.8 to 1.35 V at tt and by 3.3 % at ss_hot, where only 0.36 V remains between VCTRL and the 1.71 V supply. The down current falls by 5.4 % from 0.8 to 0.35 V because of channel-length modulation in MNDN.
 - The ss_hot and ff_cold columns come from the same decks with the corner header swapped. They were a quick check and nothing was changed for them. The kick deck was run at tt only.
 
