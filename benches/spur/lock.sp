@@ -61,15 +61,13 @@ Vrefs refs 0 pulse(0 {vdd} @T_REF0@ 100p 100p 3.9n 8n)
 Vfbs fbs 0 pulse(0 {vdd} {@T_REF0@ + @TERR@} 100p 100p 3.9n 8n)
 Vsqs sqs 0 pulse({vdd} 0 {@T_REF0@ + @T_STROBE@} 100p 100p 7.9n 16n)
 Vsws sws 0 pwl(0 {vdd} {@T_W@} {vdd} {@T_W@ + 100p} 0 {@T_W@ + 8n} 0 {@T_W@ + 8.1n} {vdd})
-Vidle idle 0 {vdd}
 
-* STROBED COPY
+* LOCKED CORE
 Rref refs refa 200
 Rfb fbs fba 200
 Rsq sqs sqa 200
 Rsw sws swa 200
 Xa vdd refa fba sqa swa core
-@QUIET_COPY@
 
 .ic @ICS@
 .options method=trap klu
