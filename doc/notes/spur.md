@@ -46,7 +46,7 @@ The ripple is a spike of about 0.5 mV peak to peak, a few hundred picoseconds lo
 
 ## CPU time
 
-The whole run took 873 CPU seconds for the nine points and ten samples, 46 s (0.77 CPU minutes) a point against the 0.7 of the plan. Most of it is the five oscillator points (about 15 s), the three lock runs (about 18 s, two of them 46 ns long) and the comparator range (about 6 s). A point where the 1/f² guess misses the band pays three more oscillator points.
+The whole run took 873 CPU seconds for the nine points and ten samples, 46 s (0.77 CPU minutes) a point against the 0.7 of the plan. At tt and 27 C the six oscillator points took about 17 s, the three lock runs about 20 s (two of them 46 ns long) and the comparator range about 5 s. A point where the 1/f² guess misses the band pays three more oscillator points, which none of the nineteen did.
 
 ## Problems met
 
