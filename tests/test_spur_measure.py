@@ -132,7 +132,6 @@ class Decisions(unittest.TestCase):
         time = np.linspace(0, (len(signs) + 1) * 16e-9 + 4e-9, 20001)
         strobe = np.where(((time - 2e-9) % 16e-9 < 8e-9) & (time >= 2e-9), 1.8, 0.0)
         output = np.zeros_like(time)
-        level = 0.0
         for index, sign in enumerate(signs):
             if index in late:
                 continue

@@ -13,7 +13,7 @@ The spur bench (`benches/spur/spur.py`, bench `spur`) holds the reference spur r
 
 ## Figures
 
-- `ref_spur_dbc`. The 125 MHz component of VCTRL (peak amplitude A) over one strobe period of the quiet run, after the line through the window's end points is taken off. The oscillator's peak phase deviation is Kvco A / fref, and at the 2 GHz outputs it is halved, so beta = Kvco A / (2 fref). Each sideband is 20 log10(beta / 2) below the carrier (narrowband FM). `half_ref_spur_dbc` is the same at 62.5 MHz, which the STROBE_Q kicks bring in, and is printed only.
+- `ref_spur_dbc`. The 125 MHz component of VCTRL (peak amplitude A) over one strobe period of the quiet run, after the line through the window's end points is taken off. The oscillator's peak phase deviation is Kvco A / fref, and at the 2 GHz outputs it is halved, so beta = Kvco A / (2 fref). Each sideband is 20 log10(beta / 2) below the carrier (narrowband FM). `half_ref_spur_dbc` is the same at 62.5 MHz, the rate of the strobes, and is printed only.
 - `window_strobe_time_ps` (design review R9). Kvco / f times the running integral of the difference between the strobed and the quiet VCTRL after the strobe, at its largest, plus the peak timing error that the loop model gives for the charge that the strobe leaves on C1 and C2.
 - `decision_failures`. Decisions of the three comparators that are wrong or missing, over the five common modes and both signs (30 in all).
 
