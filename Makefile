@@ -93,7 +93,7 @@ ramp: all
 	signoff sim signoff/easyquad.toml ramp --corner tt
 
 # CROSSINGS OF THE RANGES
-# Design decks of the quadrature path at the crossings that the sign-off corners leave out. Each deck
+# Design decks of the cells at the crossings that the sign-off corners leave out. Each deck
 # runs with its corner include swapped for a crossing header; logs go to build/crossing/.
 # name, kit section, temperature, supply, resistors, capacitors
 CROSSING_ss_cold := ss -40 1.71 high high
@@ -101,7 +101,7 @@ CROSSING_ff_hot_low := ff 125 1.71 low low
 CROSSING_ss_low_rc := ss 125 1.71 low low
 CROSSING_ff_high_rc := ff -40 1.89 high high
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
-CROSSING_DECKS := phaseinterp_tb tspcdiv16_tb tspcdiv2_tb quaddet_tb
+CROSSING_DECKS := phaseinterp_tb tspcdiv16_tb tspcdiv2_tb quaddet_tb pfd_tb chargepump_tb loopfilter_tb clkcomp_tb
 COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 
 .PHONY: crossings

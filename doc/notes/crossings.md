@@ -2,7 +2,7 @@
 
 A crossing run takes a block's shortest bench to a combination of process, temperature, supply and passives that the three sign-off corners (tt, ss_hot and ff_cold) do not visit, to find a block that works at every corner but stops working, or misses a row, where the ranges cross. These runs are made once, outside CI, and the results below are recorded with their failures.
 
-The two groups of runs below put the passives differently at the first two crossings. The divider and converters were run with typical resistors and capacitors there, and the quadrature path, the oscillator and the bias with the passives moved the way signoff moves them with the transistors (high with ss, low with ff). Both groups put the passives against the transistors at the last two crossings. Each section names its own headers.
+The two groups of runs below put the passives differently at the first two crossings. The divider and converters were run with typical resistors and capacitors there, and the other blocks with the passives moved the way signoff moves them with the transistors (high with ss, low with ff). Both groups put the passives against the transistors at the last two crossings. Each section names its own headers.
 
 ## How the divider and converters were run
 
@@ -145,3 +145,59 @@ The bank rows and the start-up gain hold at every crossing. The band step follow
 | passives high, fast transistors | 93.5, 13.93 | 0.8373 | 0.08 / 1.16 / 1.01 | 0.07 / 1.17 / 1.01 | yes |
 
 The cell starts in every case. The flat currents follow VDD over the resistor corner as designed (83.5 uA with high resistors at 1.71 V, 105.9 uA with low ones), and the slow ramp leaves ITAIL_REF settled within 0.23 us of the ramp's end. The slowest settling, 1.56 us for ITAIL_REF after PD at ss and −40 C, is inside the 2 us wait. VMID stays 1.4 to 3.5 mV below its ladder tap, and ITAIL_REF sits at 0.39 V at ss and −40 C, above the 0.25 V at which its sink leaves saturation.
+
+## How the pump, detector, filter and comparator were run
+
+`make crossings` ran each design deck (pfd_tb, chargepump_tb, loopfilter_tb and clkcomp_tb) with the same headers as the quadrature path above (passives moved with the transistors at the first two crossings, against them at the last two). The four decks took 206 CPU seconds for all four crossings together. In the tables below ss_rc_low and ff_rc_high are the crossings named ss_low_rc and ff_high_rc above.
+
+## pfd
+
+Deck `benches/cells/pfd_tb.sp` (pfd loaded by chargepump and loopfilter). The detector works if both pulses at zero error lie between 80 and 400 ps, so there is no dead zone and the pump's switches settle, and if it detects frequency (UP high over half the time and DN under 5 % with FB at 100 MHz).
+
+| Crossing | UP / DN width at zero error (ps) | Reset delay (ps) | UP / DN high, FB at 100 MHz (%) | Met |
+|---|---|---|---|---|
+| ss_cold | 175 / 271 | 146 | 55.3 / 2.5 | yes |
+| ff_hot_low | 124 / 202 | 118 | 54.8 / 1.8 | yes |
+| ss_rc_low | 164 / 269 | 154 | 55.1 / 2.4 | yes |
+| ff_rc_high | 99 / 162 | 93 | 54.7 / 1.4 | yes |
+
+## chargepump
+
+Deck `benches/cells/chargepump_tb.sp` (static currents, VCTRL held by a source, an ideal 15 uA reference). We hold Icp up and down to the ±7 % that the architecture allows for Icp·R (140 to 160 µA around 150 µA) over the pump's control range of 0.35 to 1.35 V.
+
+| Crossing | Icp up over 0.35 to 1.35 V (µA) | Icp down over 0.35 to 1.35 V (µA) | Worst VBUF minus VCTRL (mV) | Met |
+|---|---|---|---|---|
+| ss_cold | 142.7 to 146.0 | 139.4 to 147.1 | -3.0 | no: Icp down 139.4 µA at 0.35 V |
+| ff_hot_low | 143.2 to 148.6 | 142.0 to 151.8 | 29.4 at 0.35 V, DN on | yes for Icp; offset listed |
+| ss_rc_low | 142.8 to 148.2 | 140.9 to 150.0 | 6.0 at 0.35 V | yes |
+| ff_rc_high | 145.8 to 148.0 | 141.2 to 152.7 | 10.4 at 0.35 V | yes |
+
+Listed, not mended:
+
+- At ss_cold the down current is 139.4 µA at 0.35 V, 0.4 % beyond -7 %, from channel-length modulation in MNDN at the bottom of the range. The loop locks at 0.74 to 0.85 V at every corner (spur bench), where it is 146.3 µA.
+- At ff_hot_low the buffer's VBUF sits 29.4 mV above VCTRL at 0.35 V with DN on, against 10.4 mV at the corners, and 4.7 mV at 0.8 V. The n-input half of the folded buffer is starved there. It shifts the window comparators' threshold at VLO by about 12 mV (3 MHz of oscillator frequency).
+- Leakage into VCTRL with EN low is -650 to -883 pA at ff_hot_low. EN is low only while the filter is preset.
+
+## loopfilter
+
+Deck `benches/cells/loopfilter_tb.sp` (with a real cgm_bias as the VMID source). The passives move with their own corner here.
+
+| Crossing | Preset settling to 1 mV from 0.3 / 1.4 V (µs) | R (kOhm) | C1 (pF) | VCTRL node (pF) | Droop bound over 1 µs (µV) | Met |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.90 / 2.35 | 10.98 | 89.9 | 2.84 | 0.84 | yes, settling listed |
+| ff_hot_low | 0.74 / 0.77 | 9.11 | 70.7 | 2.23 | 22 | yes |
+| ss_rc_low | 0.85 / 0.89 | 8.97 | 70.7 | 2.23 | 22 | yes |
+| ff_rc_high | 1.41 / 1.36 | 11.15 | 89.9 | 2.84 | 1.1 | yes |
+
+The preset takes 2.35 µs to settle within 1 mV at ss_cold, against 1.05 to 1.17 µs at the corners, because the high resistors and capacitors and the cold cgm_bias buffer slow it together. No row holds it. Band search counts in windows of 62.5 MHz at the oscillator, and 1 mV is 0.25 MHz, so the search does not see it. The spread of R and C1 is the kit's and is left to the model bench's bandwidth rows.
+
+## clkcomp
+
+Deck `benches/cells/clkcomp_tb.sp` (1 mV changing sign on every strobe, 1 kohm from each input source, 62.5 MHz). The comparator must follow the sign within the 8 ns high phase at every input level from 0.45 to 1.3 V. Kickback is the net charge into INP over 4 ns after the rising strobe.
+
+| Crossing | Decisions at 0.45, 0.6, 0.9, 1.1, 1.3 V | Slowest CLK to OUT (ns) | Net kickback per strobe (fC) | Met |
+|---|---|---|---|---|
+| ss_cold | all correct | 3.23 at 1.3 V | -2.0 to 5.4 | yes |
+| ff_hot_low | all correct | 3.28 at 1.3 V | -2.4 to 2.0 | yes |
+| ss_rc_low | all correct | 4.07 at 1.3 V | -4.2 to -0.6 | yes |
+| ff_rc_high | all correct | 2.49 at 0.45 V | 0.5 to 11.3 | yes |
