@@ -14,7 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim sim-osc check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params ramp
+.PHONY: all netlist sim sim-osc check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params model-figures ramp
 
 all: netlist corners
 
@@ -87,6 +87,18 @@ logic-synth:
 	yosys -q -l build/logic/yosys.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f); synth -top easyquad_logic; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/logic/synth_stat.txt stat"
 
 model-params:
+	$(PYTHON) rtl/models/make_params.py
+
+# osc at three temperatures and ramp at each corner, then the include; about 25 CPU minutes
+model-figures: all
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/easyquad.toml osc --corner $$corner --at temp=-40,27,125 -j 2 || exit 1; \
+	  $(PYTHON) rtl/models/make_params.py \
+	    --collect build/signoff/easyquad.sim.osc/spec/osc/$${corner}_temp_* || exit 1; \
+	  signoff sim signoff/easyquad.toml ramp --corner $$corner -j 1 || exit 1; \
+	  $(PYTHON) rtl/models/make_params.py \
+	    --collect build/signoff/easyquad.sim.ramp/spec/ramp/$${corner}* || exit 1; \
+	done
 	$(PYTHON) rtl/models/make_params.py
 
 ramp: all

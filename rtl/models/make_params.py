@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
-TEMPERATURE = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+SIGNOFF_TEMPERATURE = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+TEMPERATURES = (-40.0, 27.0, 125.0)
 BANDS = 32
 VCTRL_FIRST = 0.30
 VCTRL_STEP = 0.05
 VCTRL_POINTS = 23
+VCTRL_MIN = 0.35
+VCTRL_MAX = 1.35
+FIGURES = Path("rtl/models/figures")
+PUMP_KEYS = ("icp_up_a", "icp_down_a", "r_ohm", "c1_f", "c2_f")
 
 
 class FigureError(Exception):
@@ -29,78 +32,83 @@ def need(table, *keys):
     return value
 
 
-def tuning_shape(figures):
-    """Tuning curve of band 16 about 0.8 V as tanh plus a line, normalised to its 0.35 to 1.35 V span."""
-    osc = need(figures, "oscillator_tt")
-    f16 = [need(osc, key)[2] * 1e3 for key in ("ghz_at_0v35", "ghz_at_0v8", "ghz_at_1v35")]
-    values = [(0.35, f16[0] - f16[1]), (0.8, 0.0), (1.35, f16[2] - f16[1]),
-              (need(osc, "band_16_4ghz_at_v"), 4000.0 - f16[1])]
-    slopes = [(float(v), float(k)) for v, k in need(osc, "band_16_kvco_mhz_per_v").items()]
-    best = None
-    for centre in np.arange(0.6, 1.0, 0.01):
-        for width in np.arange(0.1, 0.8, 0.01):
-            rows = [[math.tanh((v - centre) / width), v - 0.8, 1.0] for v, _ in values]
-            rows += [[(1 - math.tanh((v - centre) / width) ** 2) / width, 1.0, 0.0] for v, _ in slopes]
-            targets = [t for _, t in values] + [k for _, k in slopes]
-            coefficients, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-            residual = float(np.sum((np.array(rows) @ coefficients - np.array(targets)) ** 2))
-            if best is None or residual < best[0]:
-                best = (residual, centre, width, coefficients)
-    _, centre, width, (amplitude, line, _) = best
-
-    def shape(v):
-        return amplitude * (math.tanh((v - centre) / width) - math.tanh((0.8 - centre) / width)) + \
-            line * (v - 0.8)
-    span = shape(1.35) - shape(0.35)
-    return lambda v: shape(v) / span
+def number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise FigureError(f"{name} is not a number")
+    return float(value)
 
 
-def temperature_coefficient(figures):
-    """Relative frequency change per kelvin, least-squares line through the recorded points."""
-    points = need(figures, "oscillator_temperature_tt", "ghz_at_0v8")
-    if len(points) < 2:
-        raise FigureError("temperature points are missing")
-    temperatures = np.array([float(t) for t in points])
-    frequencies = np.array([float(f) for f in points.values()])
-    slope = np.polyfit(temperatures, frequencies, 1)[0]
-    return float(slope / np.mean(frequencies))
+def temperature_label(temperature):
+    return f"m{-temperature:.0f}" if temperature < 0 else f"{temperature:.0f}"
 
 
-def band_table(figures):
-    """Frequency in Hz of every band at every grid voltage, tt."""
-    osc = need(figures, "oscillator_tt")
-    codes = need(osc, "codes")
-    low, mid, high = (need(osc, key) for key in ("ghz_at_0v35", "ghz_at_0v8", "ghz_at_1v35"))
-    if not (len(codes) == len(low) == len(mid) == len(high)) or len(codes) < 2:
-        raise FigureError("oscillator table is garbled")
-    known = dict(zip(codes, mid))
-    known[17] = need(osc, "code_17_ghz_at_0v8")
-    known[18] = need(osc, "code_18_ghz_at_0v8")
-    order = sorted(known)
-    inverse_square = np.interp(range(BANDS), order, [1.0 / known[c] ** 2 for c in order])
-    span = np.interp(range(BANDS), codes, [h - lo for h, lo in zip(high, low)])
-    shape = tuning_shape(figures)
+# OSCILLATOR
+
+def sweep_curve(osc):
+    """Voltages and frequencies of the swept band from 0.35 to 1.35 V: its own table points at the
+    ends of the control range and the sweep between them."""
+    band = int(number(need(osc, "sweep", "band"), "sweep.band"))
+    volts = [number(v, "sweep.vctrl") for v in need(osc, "sweep", "vctrl")]
+    freqs = [number(f, "sweep.f") for f in need(osc, "sweep", "f")]
+    if len(volts) != len(freqs) or len(volts) < 3:
+        raise FigureError("the sweep is garbled")
+    low, _, high = band_points(osc, band)
+    volts, freqs = [VCTRL_MIN] + volts + [VCTRL_MAX], [low] + freqs + [high]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise FigureError(f"band {band} does not rise with VCTRL over its sweep and table points")
+    return np.array(volts), np.array(freqs)
+
+
+def band_points(osc, code):
+    points = need(osc, "bands", str(code))
+    if not isinstance(points, list) or len(points) != 3:
+        raise FigureError(f"band {code} needs three points")
+    return [number(f, f"bands.{code}") for f in points]
+
+
+def extend(volts, freqs, grid):
+    """Linear interpolation, continued beyond the ends by the end segments."""
+    inside = np.interp(grid, volts, freqs)
+    below = freqs[0] + (grid - volts[0]) * (freqs[1] - freqs[0]) / (volts[1] - volts[0])
+    above = freqs[-1] + (grid - volts[-1]) * (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+    return np.where(grid < volts[0], below, np.where(grid > volts[-1], above, inside))
+
+
+def band_table(osc):
+    """Frequency in Hz of every band at every grid voltage. Each band holds its own three points
+    (0.35 V, VMID, 1.35 V) and follows the swept band's shape between them, scaled on each side of
+    VMID by the ratio of its own span to the swept band's."""
+    vmid = number(need(osc, "levels", "vmid"), "levels.vmid")
+    volts, freqs = sweep_curve(osc)
+    if not VCTRL_MIN < vmid < VCTRL_MAX:
+        raise FigureError(f"VMID {vmid:.3f} V lies outside the control range")
+    grid = VCTRL_FIRST + VCTRL_STEP * np.arange(VCTRL_POINTS)
+    shape = extend(volts, freqs, grid) - np.interp(vmid, volts, freqs)
+    shape_low = np.interp(vmid, volts, freqs) - freqs[0]
+    shape_high = freqs[-1] - np.interp(vmid, volts, freqs)
     table = np.zeros((BANDS, VCTRL_POINTS))
-    for band in range(BANDS):
-        centre = 1.0 / math.sqrt(inverse_square[band])
-        for i in range(VCTRL_POINTS):
-            v = VCTRL_FIRST + i * VCTRL_STEP
-            table[band, i] = (centre + span[band] * shape(v)) * 1e9
+    for code in range(BANDS):
+        low, mid, high = band_points(osc, code)
+        if not low < mid < high:
+            raise FigureError(f"band {code} does not rise with VCTRL")
+        scale = np.where(grid < vmid, (mid - low) / shape_low, (high - mid) / shape_high)
+        table[code] = mid + shape * scale
+    if np.any(np.diff(table[:, 1:-1], axis=0) >= 0):
+        raise FigureError("the bank does not fall with the code at every voltage")
     return table
 
 
-def corner_map(figures, corner, table):
-    """Straight line through the corner's two recorded band ends, applied to the tt table."""
-    if corner == "tt":
-        return table
-    ends = need(figures, "oscillator_corners", corner)
-    index_low = int(round((0.35 - VCTRL_FIRST) / VCTRL_STEP))
-    index_high = int(round((1.35 - VCTRL_FIRST) / VCTRL_STEP))
-    tt_low, tt_high = table[31, index_low], table[0, index_high]
-    low, high = need(ends, "code_31_ghz_at_0v35") * 1e9, need(ends, "code_0_ghz_at_1v35") * 1e9
-    gain = (high - low) / (tt_high - tt_low)
-    return low + gain * (table - tt_low)
+# PUMP, FILTER AND INTERPOLATOR
 
+def pump_at(pump, temperature):
+    values = need(pump, "temperatures", f"{temperature:g}")
+    result = {key: number(need(values, key), key) for key in PUMP_KEYS}
+    if min(result.values()) <= 0:
+        raise FigureError(f"a pump or filter figure at {temperature:g} C is not positive")
+    return result
+
+
+# INCLUDE
 
 def corner_block(index, label, scalars, tables):
     """Statements that load one corner: scalars, then per temperature the pump, filter and bands."""
@@ -122,50 +130,105 @@ def corner_block(index, label, scalars, tables):
     return lines
 
 
-def render(figures):
-    table = band_table(figures)
-    pump = need(figures, "pump_and_filter_tt")
+def corner_text(index, corner, oscs, pump, interpolator):
+    """One corner from its three oscillator tables, its pump file and the interpolator step."""
+    by_temperature = {}
+    for osc in oscs:
+        if need(osc, "corner") != corner:
+            raise FigureError(f"an oscillator table of {need(osc, 'corner')} was given for {corner}")
+        by_temperature[number(need(osc, "temp"), "temp")] = osc
+    if sorted(by_temperature) != list(TEMPERATURES):
+        raise FigureError(f"{corner} needs oscillator tables at exactly " +
+                          ", ".join(f"{t:g}" for t in TEMPERATURES) + " C")
+    if need(pump, "corner") != corner:
+        raise FigureError(f"the pump figures of {need(pump, 'corner')} were given for {corner}")
+    own = by_temperature[SIGNOFF_TEMPERATURE[corner]]
+    scalars = {
+        "supply": number(need(own, "vdd"), "vdd"),
+        "corner_temperature": SIGNOFF_TEMPERATURE[corner],
+        "vmid": number(need(own, "levels", "vmid"), "levels.vmid"),
+        "vlo": number(need(own, "levels", "vlo"), "levels.vlo"),
+        "vhi": number(need(own, "levels", "vhi"), "levels.vhi"),
+        "vctrl_min": VCTRL_MIN,
+        "vctrl_max": VCTRL_MAX,
+        "tempco": 0.0,
+        "pi_step_ps": number(need(interpolator, corner, "mean_step_ps"), f"{corner}.mean_step_ps"),
+    }
+    tables = [(t, pump_at(pump, t), band_table(by_temperature[t])) for t in TEMPERATURES]
+    lines = [f"// {corner}: {need(own, 'run')} and the same at the other temperatures; "
+             f"pump and filter from {need(pump, 'run')}; interpolator step from "
+             f"{need(interpolator, corner, 'run')}."]
+    return lines + corner_block(index, corner, scalars, tables)
+
+
+def render(folder):
+    """The whole include from the figure files in folder."""
+    interpolator = read(folder / "interpolator.json")
     lines = [
-        "// GENERATED by rtl/models/make_params.py from rtl/models/first_cut_figures.json; do not edit.",
-        "// Oscillator: " + need(figures, "oscillator_tt", "run") + "; other corners: " +
-        need(figures, "oscillator_corners", "run") + ", mapped by a line through each corner's band ends.",
-        "// Pump and filter: " + need(pump, "run") + ", used at every corner.",
-        "// Temperature coefficient: " + need(figures, "oscillator_temperature_tt", "run") + ", at every corner.",
+        f"// GENERATED by rtl/models/make_params.py from {FIGURES}/*.json; do not edit.",
+        "// Three tables a corner, at -40, 27 and 125 C, so tempco is unused.",
         "// Corner index: 0 tt, 1 ss_hot, 2 ff_cold.",
     ]
-    tempco = temperature_coefficient(figures)
     for index, corner in enumerate(CORNERS):
-        step = need(figures, "interpolator_" + corner, "mean_step_ps") \
-            if "interpolator_" + corner in figures else need(figures, "interpolator_tt", "mean_step_ps")
-        lines += corner_block(index, corner, scalars(SUPPLY[corner], TEMPERATURE[corner], tempco, step),
-                              [(TEMPERATURE[corner], pump, corner_map(figures, corner, table))])
+        oscs = [read(folder / f"osc_{corner}_{temperature_label(t)}.json") for t in TEMPERATURES]
+        lines += corner_text(index, corner, oscs, read(folder / f"pump_{corner}.json"), interpolator)
     return "\n".join(lines) + "\n"
 
 
-def scalars(supply, temperature, tempco, step):
-    scale = supply / 1.8
-    return {
-        "supply": supply,
-        "corner_temperature": temperature,
-        "vmid": 0.80 * scale,
-        "vlo": 0.55 * scale,
-        "vhi": 1.05 * scale,
-        "vctrl_min": 0.35,
-        "vctrl_max": 1.35,
-        "tempco": tempco,
-        "pi_step_ps": step,
-    }
+def read(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise FigureError(f"{path} is not JSON: {error}") from None
+
+
+# COLLECTION FROM BENCH RUNS
+
+def collect(run_folder, folder):
+    """Copies an osc bench table or a ramp bench pump file into the figure folder, with its run."""
+    run_folder = Path(run_folder)
+    if (run_folder / "osc_table.json").exists():
+        table = read(run_folder / "osc_table.json")
+        corner, temperature = need(table, "corner"), number(need(table, "temp"), "temp")
+        table = {"run": f"osc bench (benches/osc/osc.py), {corner}, {temperature:g} C, schematic",
+                 "command": f"signoff sim signoff/easyquad.toml osc --corner {corner} --at temp={temperature:g}",
+                 "generated_by": "rtl/models/make_params.py collect",
+                 **{key: value for key, value in table.items() if key != "run"}}
+        name = f"osc_{corner}_{temperature_label(temperature)}.json"
+    elif (run_folder / "pump_table.json").exists():
+        table = read(run_folder / "pump_table.json")
+        corner = need(table, "corner")
+        table = {"run": f"ramp bench (benches/ramp/ramp.py) block runs, {corner}, schematic",
+                 "command": f"signoff sim signoff/easyquad.toml ramp --corner {corner}",
+                 "generated_by": "rtl/models/make_params.py collect",
+                 **{key: value for key, value in table.items() if key != "run"}}
+        for temperature in TEMPERATURES:
+            pump_at(table, temperature)
+        name = f"pump_{corner}.json"
+    else:
+        raise FigureError(f"{run_folder} holds neither osc_table.json nor pump_table.json")
+    if corner not in CORNERS:
+        raise FigureError(f"unknown corner {corner}")
+    (Path(folder) / name).write_text(json.dumps(table, indent=1) + "\n")
+    return name
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="parameter include of the real-number models")
-    parser.add_argument("--figures", default="rtl/models/first_cut_figures.json")
+    parser.add_argument("--figures", default=str(FIGURES))
     parser.add_argument("--out", default="rtl/models/pll_params.svh")
+    parser.add_argument("--collect", nargs="+", metavar="RUN_FOLDER",
+                        help="only copy the tables of these signoff sim run folders into the figure folder")
     args = parser.parse_args(argv)
     try:
-        figures = json.loads(Path(args.figures).read_text())
-        text = render(figures)
-    except (OSError, ValueError, FigureError) as error:
+        if args.collect:
+            for run_folder in args.collect:
+                print(f"make_params: {collect(run_folder, args.figures)}")
+            return 0
+        text = render(Path(args.figures))
+    except (OSError, FigureError) as error:
         print(f"make_params: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
