@@ -93,7 +93,7 @@ edge. After three equal flags in a row the band steps by one code: down (less ca
 and up for v_lo. No flags are counted for 20 us (1250 cycles) after a step. A step past either end of
 the bank sets the sticky "tracking limit" status instead.
 
-A bank step of about 23 MHz moves the detector phase by 0.46 to 0.65 rad in the model (ramp bench),
+A bank step of 20 to 29 MHz moves the detector phase by 0.41 to 0.59 rad in the model (ramp bench),
 well inside the 3 ns that the lock windows tolerate.
 
 ## Quadrature loop
@@ -157,12 +157,21 @@ The models under `rtl/models/` are for simulation only:
   that the bench drifts, with a small uniform noise.
 
 The logic bench takes its parameters from `rtl/models/pll_params.svh`, which
-`rtl/models/make_params.py` writes from `rtl/models/first_cut_figures.json` (`make model-params`).
-Those are the first cut's recorded figures, not a run at each corner: the lcvco bank table and the
-band 16 to 18 sweep at tt, a straight-line map through each corner's recorded band ends for ss_hot
-and ff_cold, the pump and filter of the loop bench at tt for every corner, and a temperature
-coefficient of -18 ppm/K from `benches/ramp/osc_temperature.sp` (band 17 at tt, with the deck's
-stand-in bias). The ramp bench writes its own include from its own runs.
+`rtl/models/make_params.py` writes from the bench tables in `rtl/models/figures/` (`make model-params`).
+Each corner (tt, ss_hot, ff_cold) has three tables, at -40, 27 and 125 C, and the model interpolates
+between them. The bench runs each corner at its own temperature.
+
+| File | Contents | Run |
+|---|---|---|
+| `osc_<corner>_<temperature>.json` | every band at 0.35 V, VMID and 1.35 V, the sweep of the band nearest 4.0 GHz, VLO, VMID, VHI | osc bench, schematic, one file per corner and temperature |
+| `pump_<corner>.json` | pump currents up and down, filter R, C1 and C2 at the three temperatures | ramp bench block runs (`loop.pump_and_filter`), schematic |
+| `interpolator.json` | mean rising step of the interpolator | pi bench figures recorded in doc/notes/phaseinterp.md, not rerun |
+
+Between its three points a band follows the swept band's shape, scaled on each side of VMID so that
+it holds its own three points. `make model-figures` reruns the osc bench at the three temperatures
+and the ramp bench at each corner, copies their tables into `rtl/models/figures/` with the run that
+made them (`make_params.py --collect`), and regenerates the include, in about 25 CPU minutes. The
+ramp bench still writes its own include from its own runs.
 
 ## Benches
 
@@ -197,26 +206,40 @@ change within 3 us of any band step) and lock_time_us.
 
 ## Results
 
+The logic bench ran on the include of `rtl/models/figures/` (osc bench and ramp bench block runs on
+the schematics with the repaired oscillator), and the ramp bench on its own block runs of the same
+schematics.
+
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Logic bench failures | 0 of 37 | | | logic bench, models from the first-cut figures |
-| Searches on the nearest band | 24 of 24 | | | logic bench |
+| Logic bench failures | 0 of 37 | | | logic bench |
+| Searches on the nearest band | 8 of 8 | 8 of 8 | 0 of 8, all one band further (band 11 at -12.1 MHz for band 10 at +8.2 MHz) | logic bench, corner's own temperature |
+| Search time from reset | 8.6 to 17.5 us | 8.6 to 13.0 us | 8.6 to 15.3 us | logic bench |
 | Unknown outputs after reset | 0 | | | reset test, Icarus |
-| Lock from reset | 11.1 us | | | logic bench |
-| Loss of lock with 5 MHz pinned | 2.93 us after the override | | | logic bench |
+| Lock from reset | 17.9 us | | | logic bench |
+| Loss of lock with 5 MHz pinned | 1.10 us after the override | | | logic bench |
 | Worst Q code distance from a drifting null, 0.1 and 0.2 code/us | 1.00 and 1.20 codes | | | logic bench |
-| Lock from reset | 11.6 us | 11.0 us | 11.1 us | ramp bench, models fitted on the schematics |
+| Band after an 80 MHz slow drift | 11 to 10, VCTRL 1.015 V | | | logic bench |
+| Lock from reset | 15.6 us | 17.8 us | 13.2 us | ramp bench |
 | Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
 | Cycle slips over the ramp | 0 | 0 | 0 | ramp bench |
-| Largest phase change after a band step | 0.65 rad | 0.64 rad | 0.46 rad | ramp bench |
-| Band nearest 4.0 GHz at VMID | 17 | 11 | 22 | ramp bench, schematic |
-| Band at VMID, -40 / 27 / 125 C | 3999.6 / 3996.6 / 3992.2 MHz | 3995.6 / 3999.1 / 4004.6 MHz | 4004.1 / 4001.0 / 3997.6 MHz | ramp bench, schematic |
+| Largest phase change after a band step | 0.48 rad | 0.59 rad | 0.41 rad | ramp bench |
+| VCTRL over the ramp | 0.654 to 0.902 V | 0.639 to 0.848 V | 0.668 to 1.003 V | ramp bench |
+| Band nearest 4.0 GHz at VMID | 13 | 12 | 12 | ramp bench, schematic, 8 ns points |
+| Band at VMID, -40 / 27 / 125 C | 3981.6 / 3986.9 / 4002.9 MHz | 3981.5 / 3982.9 / 3994.9 MHz | 3994.1 / 4006.1 / 4029.9 MHz | ramp bench, schematic, 8 ns points |
+| Pump up current, -40 / 27 / 125 C | 149.0 / 148.0 / 142.8 uA | 123.1 / 122.7 / 119.0 uA | 184.8 / 182.9 / 175.5 uA | ramp bench, schematic |
+| Filter R, -40 / 27 / 125 C | 9.73 / 10.00 / 10.60 kohm | 10.98 / 11.30 / 11.98 kohm | 8.36 / 8.60 / 9.12 kohm | ramp bench, schematic |
 
-The oscillator moves by less than half a band step over the whole temperature range at every corner,
-so tracking took no step during the ramp, and every band step counted above is one of the four forced
-through the override. The logic bench takes 16 to 28 CPU seconds. The ramp bench takes 78 s at tt,
-82 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
+The oscillator moves by 13 to 36 MHz at VMID over the temperature range, less than the 3.4 to 4.9
+band steps that the window holds, so VCTRL stayed inside the window, tracking took no step during the
+ramp, and every band step counted above is one of the four forced through the override. The lock
+case of the logic bench starts at one FB phase. Two more phases, run with the same bench cut down to
+that case, locked in 15.5 us. The logic bench takes 22 CPU seconds. The ramp bench takes 98 s at tt,
+95 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
 the Icarus run.
+
+On the first-cut oscillator the logic bench put 24 of 24 searches on the nearest band and locked in
+11.1 us, and the ramp bench locked in 11.0 to 11.6 us with band steps of 0.46 to 0.65 rad.
 
 ## Problems met
 
@@ -230,7 +253,8 @@ the Icarus run.
   cycles after any band change.
 - **Lock time at ff_cold.** The worst search path (a rejected bit 0, one step, then a tie) took
   20.0 us to lock in the ramp run at ff_cold. Taking the first step error from the last kept fine
-  window removed one 256-cycle window from most searches, and lock now comes at 11.0 to 11.6 us.
+  window removed one 256-cycle window from most searches, and lock then came at 11.0 to 11.6 us on
+  the first-cut oscillator.
 - **Lag behind a falling null.** With a 64-decision trial interval and a bench drift of 0.2 code/us
   one run left the Q code 1.80 codes from the null, against the check's 1.5. The lag is one code
   plus the drift over one trial period (about 2.6 us with the trial and its return), 1.52 codes at
@@ -241,8 +265,22 @@ the Icarus run.
 
 ## Open points
 
-- The logic bench's models come from the first cut's recorded figures. Once the osc and model benches
-  write their tables, `make_params.py` should read them.
+- The repaired oscillator's steps (20 to 29 MHz) are larger than one count of a 256-cycle window
+  (15.6 MHz), so two neighbouring bands can count the same. At ff_cold and -40 C band 10 runs 8.2 MHz
+  fast and band 11 12.1 MHz slow, every search counted both within one count of the target, and on
+  equal sums the tie keeps the code counted last, band 11. The check allows one count, so it passes,
+  but the nearer band was found in none of the eight searches. We did not change the tie rule.
+- The slowest search path (a coarse bit kept on a band 17 MHz slow, both fine bits rejected, one step,
+  then a tie) takes 17.5 us to calibration at tt in two of the eight searches. With the four lock
+  windows (about 2.3 us) lock would then come close to the 20 us of lock from reset. This path was
+  not run as a lock case. The ramp run at ss_hot kept a fine bit, took one step and a tie, and locked
+  in 17.8 us.
+- The osc bench reads each point from 1.3 to 2.5 ns after a kick, and the ramp bench's block runs from
+  4 to 8 ns after a start from a small imbalance, while the tail's gate settles over about 100 ns. At tt,
+  27 C, band 13 and VMID, both decks run for 150 ns settle at 3969.3 MHz, against 3959.2 MHz on the osc
+  bench and 3986.9 MHz on the ramp bench (design decks copied from the two benches' runs, 150 ns,
+  read over the last 10 ns). The two benches' models therefore sit about one band apart at tt. Steps
+  and slopes are differences of runs of equal length, where most of this shift cancels.
 - The ramp bench measures one band over the tracking window only and extends it by tangents, and it
   places the other bands by the measured step. That is enough while VCTRL stays in the window, which
   it did at every corner.
