@@ -233,8 +233,9 @@ schematics.
 The oscillator moves by 13 to 36 MHz at VMID over the temperature range, less than the 3.4 to 4.9
 band steps that the window holds, so VCTRL stayed inside the window, tracking took no step during the
 ramp, and every band step counted above is one of the four forced through the override. The lock
-case of the logic bench starts at one FB phase. Two more phases, run with the same bench cut down to
-that case, locked in 15.5 us. The logic bench takes 22 CPU seconds. The ramp bench takes 98 s at tt,
+case of the logic bench starts at one FB phase at tt. The same bench cut down to that case and run
+from 16 FB phases at each corner (a design run, not committed) locked in 11.7 to 17.9 us at tt,
+11.1 to 15.5 us at ss_hot and 11.1 to 17.8 us at ff_cold. The logic bench takes 22 CPU seconds. The ramp bench takes 98 s at tt,
 95 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
 the Icarus run.
 
@@ -272,9 +273,9 @@ On the first-cut oscillator the logic bench put 24 of 24 searches on the nearest
   but the nearer band was found in none of the eight searches. We did not change the tie rule.
 - The slowest search path (a coarse bit kept on a band 17 MHz slow, both fine bits rejected, one step,
   then a tie) takes 17.5 us to calibration at tt in two of the eight searches. With the four lock
-  windows (about 2.3 us) lock would then come close to the 20 us of lock from reset. This path was
-  not run as a lock case. The ramp run at ss_hot kept a fine bit, took one step and a tie, and locked
-  in 17.8 us.
+  windows (about 2.3 us) lock would then come close to the 20 us of lock from reset. None of the 48
+  lock runs above took this path. The ramp run at ss_hot kept a fine bit, took one step and a tie,
+  and locked in 17.8 us.
 - The osc bench reads each point from 1.3 to 2.5 ns after a kick, and the ramp bench's block runs from
   4 to 8 ns after a start from a small imbalance, while the tail's gate settles over about 100 ns. At tt,
   27 C, band 13 and VMID, both decks run for 150 ns settle at 3969.3 MHz, against 3959.2 MHz on the osc
