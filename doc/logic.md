@@ -230,14 +230,16 @@ schematics.
 | Pump up current, -40 / 27 / 125 C | 149.0 / 148.0 / 142.8 uA | 123.1 / 122.7 / 119.0 uA | 184.8 / 182.9 / 175.5 uA | ramp bench, schematic |
 | Filter R, -40 / 27 / 125 C | 9.73 / 10.00 / 10.60 kohm | 10.98 / 11.30 / 11.98 kohm | 8.36 / 8.60 / 9.12 kohm | ramp bench, schematic |
 
-The oscillator moves by 13 to 36 MHz at VMID over the temperature range, less than the 3.4 to 4.9
-band steps that the window holds, so VCTRL stayed inside the window, tracking took no step during the
-ramp, and every band step counted above is one of the four forced through the override. The lock
-case of the logic bench starts at one FB phase at tt. The same bench cut down to that case and run
-from 16 FB phases at each corner (a design run, not committed) locked in 11.7 to 17.9 us at tt,
-11.1 to 15.5 us at ss_hot and 11.1 to 17.8 us at ff_cold. The logic bench takes 22 CPU seconds. The ramp bench takes 98 s at tt,
-95 s at ss_hot and 96 s at ff_cold (user and system time of `signoff sim`), of which about 30 s are
-the Icarus run.
+The oscillator moves by 13 to 36 MHz at VMID over the temperature range (at most 1.8 band steps, at
+ff_cold), less than the 3.4 to 4.9 band steps that the window holds. VCTRL therefore stayed inside the
+window, tracking took no step during the ramp, and every band step counted above is one of the four
+forced through the override.
+
+The lock case of the logic bench starts at one FB phase at tt. The same bench cut down to that case
+and run from 16 FB phases at each corner (a design run, not committed) locked in 11.7 to 17.9 us at
+tt, 11.1 to 15.5 us at ss_hot and 11.1 to 17.8 us at ff_cold. The logic bench takes 22 CPU seconds.
+The ramp bench takes 98 s at tt, 95 s at ss_hot and 96 s at ff_cold (user and system time of
+`signoff sim`), of which about 30 s are the Icarus run.
 
 On the first-cut oscillator the logic bench put 24 of 24 searches on the nearest band and locked in
 11.1 us, and the ramp bench locked in 11.0 to 11.6 us with band steps of 0.46 to 0.65 rad.
