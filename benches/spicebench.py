@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -32,6 +33,15 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
     }
+
+
+def print_cpu():
+    """CPU seconds of the bench and every simulator it waited for, printed for the README's budget table."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    print(f"cpu_s = {total:.1f}")
 
 
 # DECKS

@@ -124,6 +124,7 @@ def main():
     print(f"duty_pct = {worst:.4f}")
     print(f"power_four_mw = {power * 1e3:.4f}")
     print(f"worst output: {worst_name}")
+    spicebench.print_cpu()
 
 
 if __name__ == "__main__":

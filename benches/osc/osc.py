@@ -196,6 +196,7 @@ def main():
         figures["kick_mv"] = -sweep["charge"] / (FILTER_C + sweep["well"]) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicebench.print_cpu()
 
     (env["folder"] / "osc_table.json").write_text(json.dumps({
         "corner": env["corner"], "vdd": env["vdd"], "temp": float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None,

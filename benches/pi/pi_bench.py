@@ -153,6 +153,7 @@ def main():
     result["power_mw"] = power * 1e3
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    spicebench.print_cpu()
 
 
 if __name__ == "__main__":

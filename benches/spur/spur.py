@@ -187,6 +187,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicebench.print_cpu()
 
 
 if __name__ == "__main__":
