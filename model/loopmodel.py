@@ -162,7 +162,7 @@ def control_voltage(loop, freqs, psd):
     """Open-loop voltage noise on VCTRL (V^2/Hz), band-pass through Kvco/s and 1/(1+G)."""
     freqs = np.asarray(freqs, float)
     fvco = loop.n * loop.fref
-    shaping = (loop.kvco / (freqs * fvco)) ** 2 / np.abs(1 + open_loop(loop, freqs)) ** 2
+    shaping = (loop.kvco / (2 * math.pi * freqs * fvco)) ** 2 / np.abs(1 + open_loop(loop, freqs)) ** 2
     return shaping * np.asarray(psd, float)
 
 

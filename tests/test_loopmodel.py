@@ -121,6 +121,14 @@ class NoiseShaping(unittest.TestCase):
         shaped = loopmodel.pump_current(self.loop, np.array([1e3]), [1e-12])[0]
         self.assertAlmostEqual(math.sqrt(shaped) / (1e-6 / 150e-6 / 125e6), 1, delta=0.01)
 
+    def test_control_voltage_above_the_loop(self):
+        # 1 uV/rtHz on VCTRL moves the phase by Kvco/f rad/rtHz, one oscillator period per 2 pi rad
+        freqs = np.array([200e6])
+        shaped = loopmodel.control_voltage(self.loop, freqs, [1e-12])[0]
+        phase = 200e6 / 200e6 * 1e-6
+        self.assertAlmostEqual(math.sqrt(shaped) / (phase / (2 * math.pi * 4e9)), 1, delta=0.02)
+        self.assertLess(loopmodel.control_voltage(self.loop, np.array([1e3]), [1e-12])[0], shaped)
+
     def test_garbled_spectrum_fails(self):
         freqs = np.logspace(3, 9, 61)
         for bad in (np.full(61, np.nan), -np.ones(61), np.ones(60)):
