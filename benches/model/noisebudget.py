@@ -10,7 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE.parents[1] / "model")]
 import loopmodel  # noqa: E402
 from spicebench import MeasureError  # noqa: E402
 
-BEFORE = 1.3e-9           # s, crossings before a kick that set the free-running line
+BEFORE = 1.05e-9          # s, crossings before a kick that set the free-running line, as long as AFTER
 AFTER = (0.9e-9, 1.9e-9)  # s, crossings after a kick that give its phase step
 
 
@@ -43,11 +43,12 @@ def kick_response(wave, centres, baselines, charge, spacing):
         after = (crossings > centre + AFTER[0]) & (crossings < centre + AFTER[1])
         if before.sum() < 6 or after.sum() < 4:
             raise MeasureError(f"too few tank crossings around the kick at {centre * 1e9:.3f} ns")
-        # each side's own line, both taken at the kick, so a slow drift of the frequency cancels
+        # Each side gets its own line, and both are compared midway between the two windows, where a
+        # slow drift of the frequency bends both lines by the same amount.
         half, start = np.polyfit(np.arange(before.sum()), crossings[before], 1)
         count = np.round((crossings[after] - start) / half)
         half_after, start_after = np.polyfit(count, crossings[after], 1)
-        at = (centre - start) / half
+        at = ((crossings[before].mean() + crossings[after].mean()) / 2 - start) / half
         late = float(start_after + half_after * at - (start + half * at))
         period = 2 * half
         steps.append(late)
