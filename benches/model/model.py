@@ -31,7 +31,7 @@ KICKS = 20
 KICK_CHARGE = 20e-15      # C, differential, about 1.5 % of the tank's charge swing
 KICK_WIDTH = 10e-12       # s, triangle base
 KICK_SPACING = 2.0e-9     # s, the tank settles between kicks
-KICK_START = 12e-9        # s, the tank's bias network has nearly settled by then
+KICK_START = 8e-9         # s, the tank's bias network has nearly settled by then
 BASELINES = 3             # slots without a kick, for the measurement floor
 REFERENCE_FLOOR = -150.0  # dBc/Hz, the stated 125 MHz source
 JITTER_BAND = (1e4, 1e8)  # Hz
@@ -117,6 +117,11 @@ def divider_delay(wave):
     return measure.chain_delay([feedback, *stages, cross("v(cf)", 1), divider, tank], float(feedback[-1]))
 
 
+def nearest_band(swept, vmid):
+    at_vmid = {code: float(np.interp(vmid, *np.transpose(points))) for code, points in swept.items()}
+    return min(at_vmid, key=lambda code: abs(at_vmid[code] - F_TARGET))
+
+
 def oscillator(env):
     vmid_guess = 0.8 * env["vdd"] / 1.8
     levels, coarse, _ = band_runs(env, "coarse", COARSE_CODES, vmid_guess, [vmid_guess])
@@ -126,17 +131,23 @@ def oscillator(env):
         raise BenchError("the coarse bands do not fall in frequency as the code rises")
     guess = int(round(float(np.interp(-F_TARGET, -freqs, COARSE_CODES))))
 
-    # the guessed band's neighbours too, then the nearest band and its neighbours over the window
+    # the guessed band and its neighbours over the window, and a step beyond either end
     steps = int(math.ceil((vhi - vlo) / STEP - 1e-9))
     volts = np.linspace(vlo, vhi, steps + 1)
     step = volts[1] - volts[0]
     volts = np.concatenate([[vlo - step], volts, [vhi + step]])
-    codes = [code for code in range(guess - 2, guess + 3) if 0 <= code <= 31]
+    codes = [code for code in range(guess - 1, guess + 2) if 0 <= code <= 31]
     _, swept, well = band_runs(env, "sweep", codes, vmid, volts, wells=guess)
-    near = {code: float(np.interp(vmid, *np.transpose(swept[code]))) for code in codes}
-    band = min(near, key=lambda code: abs(near[code] - F_TARGET))
-    if band in (codes[0], codes[-1]) and band not in (0, 31):
-        raise BenchError(f"band {band} is nearest 4.0 GHz, at the edge of the swept codes")
+
+    # a nearest band at the edge of those swept needs its other neighbour as well
+    for attempt in range(3):
+        band = nearest_band(swept, vmid)
+        missing = [code for code in (band - 1, band + 1) if 0 <= code <= 31 and code not in swept]
+        if not missing:
+            break
+        swept.update(band_runs(env, f"sweep_more{attempt}", missing, vmid, volts)[1])
+    else:
+        raise BenchError(f"the band nearest 4.0 GHz lies more than three codes from the coarse guess {guess}")
     bands = {code: swept[code] for code in (band - 1, band, band + 1) if code in swept}
 
     fit, low, high = loop.fit_band([{"vctrl": v, "f": f} for v, f in bands[band]])
