@@ -105,11 +105,9 @@ class OscillatorPhaseNoise(unittest.TestCase):
         spectra = [(self.freqs, 1e-24 + flicker)] * 2
         _, low_mean = noisebudget.oscillator_phase_noise(self.response([1e10, 1e10]), spectra, 1e-9, 1e-9, F0, 27)
         _, high_mean = noisebudget.oscillator_phase_noise(self.response([1e10, 3e10]), spectra, 1e-9, 1e-9, F0, 27)
-        at = 1e4 * (2 * math.pi * self.freqs[5]) ** 2
         self.assertAlmostEqual(self.freqs[5], 1e4)
         self.assertAlmostEqual(low_mean[5] * (2 * math.pi * 1e4) ** 2 / (1e20 * (1e-24 + 1e-21)), 1, delta=0.01)
         self.assertGreater(high_mean[5], 3.9 * low_mean[5])
-        self.assertGreater(at, 0)
 
     def test_mismatched_input_fails(self):
         with self.assertRaises(MeasureError):
