@@ -24,9 +24,10 @@ FREF = loop.FREF
 F_TARGET = loop.F_TARGET
 STEP = 0.050              # V, VCTRL step of the band sweep
 COARSE_CODES = (0, 8, 16, 24, 31)
-START = 3e-9              # s, first segment, tank start-up
-SEGMENT = 1.4e-9          # s, each later point
-MEASURED = 1.0e-9         # s, end of each point used for the frequency
+START = 3e-9              # s, tank start-up before a coarse point
+SWEEP_START = 20e-9       # s, before a band's sweep
+SEGMENT = 1.2e-9          # s, each later point
+MEASURED = 0.9e-9         # s, end of each point used for the frequency
 KICKS = 20
 KICK_CHARGE = 20e-15      # C, differential, about 1.5 % of the tank's charge swing
 KICK_WIDTH = 10e-12       # s, triangle base
@@ -60,14 +61,14 @@ def pwl(points):
 
 # OSCILLATOR SWEEPS, one transient each
 
-def band_runs(env, tag, codes, vstart, volts, wells=None):
+def band_runs(env, tag, codes, vstart, volts, wells=None, start=START):
     """One transient for each band code: VCTRL at vstart while the tank starts, then each of volts in turn.
 
     Returns the ladder levels, the frequency at each (code, vctrl), and the VCTRL capacitance of the
     band given as wells, at vstart.
     """
     edge = 50e-12
-    controls, starts, time = [(0.0, vstart), (START, vstart)], [], START
+    controls, starts, time = [(0.0, vstart), (start, vstart)], [], start
     for vctrl in volts:
         controls.append((time + edge, vctrl))
         starts.append(time)
@@ -137,7 +138,10 @@ def oscillator(env):
     step = volts[1] - volts[0]
     volts = np.concatenate([[vlo - step], volts, [vhi + step]])
     codes = [code for code in range(guess - 1, guess + 2) if 0 <= code <= 31]
-    _, swept, well = band_runs(env, "sweep", codes, vmid, volts, wells=guess)
+    # The divider's coupling nodes and the bank's open plates settle with the tank's amplitude for
+    # about 7 ns, and a sweep from 12 ns still read the window's lowest slope 5 % high, so each sweep
+    # starts at 20 ns.
+    _, swept, well = band_runs(env, "sweep", codes, vmid, volts, wells=guess, start=SWEEP_START)
 
     # a nearest band at the edge of those swept needs its other neighbour as well
     for attempt in range(3):
@@ -145,7 +149,7 @@ def oscillator(env):
         missing = [code for code in (band - 1, band + 1) if 0 <= code <= 31 and code not in swept]
         if not missing:
             break
-        swept.update(band_runs(env, f"sweep_more{attempt}", missing, vmid, volts)[1])
+        swept.update(band_runs(env, f"sweep_more{attempt}", missing, vmid, volts, start=SWEEP_START)[1])
     else:
         raise BenchError(f"the band nearest 4.0 GHz lies more than three codes from the coarse guess {guess}")
     bands = {code: swept[code] for code in (band - 1, band, band + 1) if code in swept}
