@@ -47,7 +47,7 @@ Ikick outn outp pwl(@KICKS@)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p @T_STOP@ 0 3p
+tran 2.5p @T_STOP@ 0 2.5p
 wrdata @TABLE@ v(outp) v(outn) v(ct)
 destroy all
 alter ikick pwl=[ 0 0 1n 0 ]

@@ -46,13 +46,14 @@ The bench runs these steps at each point, all on schematics with the corner's mo
 temperature:
 
 - **Bands.** lcvco with coil_pi, the levels' wire estimates, cmldiv2, four cml2cmos and tspcdiv16 as
-  its load. One transient for each band: codes 0, 8, 16, 24 and 31 at VMID for a first guess, then the
-  guessed band and its neighbours with VCTRL stepped from VLO − 50 mV to VHI + 50 mV in steps of 50 mV
-  or less (1.4 ns each, the last 1.0 ns measured). A band at the edge of those swept gets its other
-  neighbour in a further run. The lock voltage comes from a cubic fit of the nearest band. Kvco at
-  lock is the fit's slope there, and the window's smallest and largest Kvco are central differences at
-  every swept point from VLO to VHI in all three bands. The VCTRL capacitance of the varactor wells
-  comes from an AC run at VMID.
+  its load (the TSPC divider unpowered). One transient for each band: codes 0, 8, 16, 24 and 31 at
+  VMID for a first guess, then the guessed band and its neighbours with VCTRL held at VMID for 20 ns
+  and then stepped from VLO − 50 mV to VHI + 50 mV in steps of 50 mV or less (1.2 ns each, the last
+  0.9 ns measured). A band at the edge of those swept gets its other neighbour in a further run. The
+  lock voltage comes from a cubic fit of the nearest band. Kvco at lock is the fit's slope there, and
+  the window's smallest and largest Kvco are central differences at every swept point from VLO to VHI
+  in all three bands. The VCTRL capacitance of the varactor wells comes from an AC run of the guessed
+  band at VMID.
 - **Pump and filter.** The loop bench's pump deck (`pump_and_filter` in `benches/loop/loop.py`): Icp up
   and down into VCTRL held at the lock voltage, and R, C1 and C2 from an AC fit of the filter with the
   idle pump and the well capacitance.
@@ -84,7 +85,7 @@ ngspice devices are silent in transient, so the oscillator's phase noise is an e
 impulse sensitivity h(φ) (rad/C) of the kicks and the device noise S_k(f) at each kick's bias point.
 White noise counts through the mean of h² times the current noise at the carrier, with the coil's
 loss added to every point. Flicker noise is the excess of S_k(f) over its value at the carrier and
-counts through the mean of h √S_k, with every point's share taken in phase. That bounds the flicker
+counts through the mean of |h| √S_k, with every point's share taken in phase. That bounds the flicker
 upconversion from above, because the .noise spectra carry no sign. The free-running phase noise is
 then (mean(h² S_white) + mean(|h| √S_flicker)²) / (2π f)².
 
@@ -170,11 +171,7 @@ running side by side:
 | ff_cold, 27 °C | 12 | 30 | 44 | 1 | 5 | 1 | 94 |
 | ff_cold, 125 °C | 11 | 26 | 48 | 1 | 4 | 1 | 91 |
 
-The whole run, with the pump fit, Python and signoff's own work, took 864 CPU seconds for the nine
-points (`/usr/bin/time`, user and system), 96 s a point against 120. The kick run and the band sweep
-are most of it. The loop bench's own band sweep (`oscillator` in `benches/loop/loop.py`: 46 points of
-8 ns at 5 ps, one session for each group) is not imported, because the first cut of this bench, with
-five bands at 4 ps, already took 126 s a point.
+CPU_PARAGRAPH
 
 ## Failures met
 
@@ -193,5 +190,11 @@ five bands at 4 ps, already took 126 s a point.
 - **Pump noise weighted by duty alone.** With the both-on spectrum weighted by the duty, the mirror
   and bias noise below 10 MHz, which stays correlated over each 200 ps pulse, was counted as if white.
   It now keeps the square of the duty.
+- **Sweep before the tank settled.** The divider's coupling nodes and the bank's open plates settle
+  with the tank's amplitude, and with the sweep starting at 12 ns the first points still ran about
+  1 MHz fast, so the window's smallest Kvco at tt, −40 °C read 174 MHz/V against 166 MHz/V from a
+  start at 30 ns. The sweep now starts at 20 ns (168 MHz/V). Note that the same deck run without
+  signoff's `.spiceinit` (`ngbehavior=hsa` and others) reads the band about 5 MHz lower, so design decks that
+  are compared with this bench need the same lines.
 - **CPU over budget.** Five bands swept at 4 ps and kicks from 20 ns took 126 CPU seconds at tt,
   −40 °C. Three bands at 5 ps and kicks from 8 ns take 94.
