@@ -99,44 +99,46 @@ pulse, keeps its square. The white level is the floor of the current spectrum ab
 ## Results
 
 Model bench (`signoff sim signoff/easyquad.toml model -j 2`), schematics, each point as corner and
-temperature. Bandwidth and peaking are judged at the window's smallest and largest Kvco.
+temperature. Bandwidth and peaking are judged at the window's smallest and largest Kvco. The rows
+`bandwidth_low`, `bandwidth_high` and `peaking` are missed where the window's Kvco spreads beyond
+about 2 to 1, because lcvco's varactor slope falls at the window's ends, most of all when hot.
 
 | Point | Band | VLOCK (V) | Kvco at lock / window min / max (MHz/V) | Icp up / down (uA) | R (kOhm) | C1 / C2 (pF) | Delay (ps) | Bandwidth at min / max Kvco (MHz) | Peaking (dB) | Phase margin at lock (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 °C | 17 | 0.800 | 237 / 199 / 243 | 149.0 / 150.9 | 9.73 | 80.4 / 3.53 | 651 | 2.05 / 2.52 | 1.01 | 64.2 |
-| tt, 27 °C | 17 | 0.814 | 243 / 173 / 253 | 148.0 / 150.0 | 10.00 | 80.4 / 3.49 | 654 | 1.80 / 2.69 | 1.07 | 63.7 |
-| tt, 125 °C | 17 | 0.844 | 179 / 88 / 279 | 142.7 / 145.3 | 10.60 | 80.3 / 3.24 | 683 | 0.94 / 3.03 | 1.58 | 66.5 |
-| ss_hot, -40 °C | 11 | 0.750 | 281 / 180 / 322 | 123.1 / 123.7 | 10.98 | 90.5 / 3.87 | 835 | 1.72 / 3.07 | 0.96 | 60.8 |
-| ss_hot, 27 °C | 11 | 0.746 | 317 / 250 / 325 | 122.7 / 123.5 | 11.30 | 90.6 / 3.83 | 818 | 2.47 / 3.16 | 0.76 | 58.5 |
-| ss_hot, 125 °C | 11 | 0.734 | 280 / 123 / 378 | 119.0 / 119.9 | 11.98 | 90.4 / 3.61 | 834 | 1.22 / 3.69 | 1.11 | 60.1 |
-| ff_cold, -40 °C | 22 | 0.842 | 186 / 93 / 189 | 184.8 / 188.1 | 8.36 | 70.9 / 3.22 | 530 | 1.05 / 2.06 | 1.97 | 66.2 |
-| ff_cold, 27 °C | 22 | 0.855 | 194 / 132 / 194 | 182.8 / 186.3 | 8.60 | 70.9 / 3.16 | 541 | 1.46 / 2.16 | 1.50 | 66.2 |
-| ff_cold, 125 °C | 22 | 0.878 | 149 / 72 / 193 | 175.3 / 179.4 | 9.12 | 70.9 / 2.90 | 565 | 0.85 / 2.17 | 2.13 | 67.3 |
+| tt, -40 °C | 17 | 0.804 | 235 / 168 / 242 | 149.0 / 150.9 | 9.73 | 80.4 / 3.53 | 655 | 1.71 / 2.51 | 1.13 | 64.3 |
+| tt, 27 °C | 17 | 0.820 | 243 / 176 / 246 | 147.9 / 150.1 | 10.00 | 80.4 / 3.49 | 654 | 1.84 / 2.61 | 1.05 | 63.7 |
+| tt, 125 °C | 17 | 0.850 | 183 / 89 / 256 | 142.7 / 145.3 | 10.60 | 80.3 / 3.24 | 684 | 0.94 / 2.79 | 1.58 | 66.4 |
+| ss_hot, -40 °C | 11 | 0.739 | 266 / 163 / 312 | 123.1 / 123.6 | 10.98 | 90.5 / 3.87 | 833 | 1.55 / 2.98 | 1.02 | 61.6 |
+| ss_hot, 27 °C | 11 | 0.741 | 308 / 227 / 314 | 122.7 / 123.5 | 11.30 | 90.6 / 3.83 | 818 | 2.25 / 3.06 | 0.80 | 58.9 |
+| ss_hot, 125 °C | 11 | 0.732 | 279 / 123 / 331 | 119.0 / 119.8 | 11.98 | 90.4 / 3.61 | 834 | 1.21 / 3.30 | 1.11 | 60.2 |
+| ff_cold, -40 °C | 22 | 0.858 | 195 / 99 / 197 | 184.8 / 188.3 | 8.36 | 70.9 / 3.22 | 531 | 1.11 / 2.15 | 1.89 | 66.1 |
+| ff_cold, 27 °C | 22 | 0.869 | 199 / 134 / 202 | 182.8 / 186.5 | 8.60 | 70.9 / 3.16 | 541 | 1.49 / 2.25 | 1.48 | 66.1 |
+| ff_cold, 125 °C | 22 | 0.892 | 152 / 75 / 202 | 175.3 / 179.6 | 9.12 | 70.9 / 2.90 | 565 | 0.89 / 2.27 | 2.06 | 67.3 |
 
 Noise budget at tt, 27 °C (model bench, schematic, at the slope that gives more jitter):
 
 | Source | Budget in the plan (ps rms) | Estimate (ps rms) |
 |---|---|---|
-| Oscillator | 0.3 | 0.085 |
-| Pump and filter resistor | 0.6 | 0.213 (pump 0.177, resistor 0.119) |
+| Oscillator | 0.3 | 0.081 |
+| Pump and filter resistor | 0.6 | 0.211 (pump 0.175, resistor 0.117) |
 | PFD, TSPC divider, REF buffer | 0.4 | not estimated yet |
-| Reference (a 125 MHz source at −150 dBc/Hz floor, stated) | 0.3 | 0.103 |
+| Reference (a 125 MHz source at −150 dBc/Hz floor, stated) | 0.3 | 0.102 |
 | CML divider, converters, PI unit | 0.4 | not estimated yet |
-| Root sum of squares of the estimated sources | | 0.252 |
+| Root sum of squares of the estimated sources | | 0.248 |
 
-Over the nine points the estimated sources add up to 0.189 to 0.379 ps:
+Over the nine points the estimated sources add up to 0.191 to 0.362 ps:
 
 | Point | Oscillator | Filter resistor | Pump | Reference floor | Root sum of squares (ps rms) | Kick floor / largest step (ps) |
 |---|---|---|---|---|---|---|
-| tt, -40 °C | 0.077 | 0.102 | 0.170 | 0.100 | 0.236 | 0.0111 / 0.601 |
-| tt, 27 °C | 0.085 | 0.119 | 0.177 | 0.103 | 0.252 | 0.0121 / 0.615 |
-| tt, 125 °C | 0.097 | 0.146 | 0.198 | 0.109 | 0.286 | 0.0052 / 0.680 |
-| ss_hot, -40 °C | 0.113 | 0.130 | 0.251 | 0.110 | 0.324 | 0.0132 / 0.954 |
-| ss_hot, 27 °C | 0.122 | 0.148 | 0.248 | 0.111 | 0.333 | 0.0105 / 0.950 |
-| ss_hot, 125 °C | 0.130 | 0.187 | 0.278 | 0.121 | 0.379 | 0.0082 / 0.956 |
-| ff_cold, -40 °C | 0.071 | 0.081 | 0.123 | 0.094 | 0.189 | 0.0176 / 0.618 |
-| ff_cold, 27 °C | 0.080 | 0.093 | 0.129 | 0.096 | 0.203 | 0.0143 / 0.631 |
-| ff_cold, 125 °C | 0.094 | 0.109 | 0.140 | 0.096 | 0.223 | 0.0079 / 0.652 |
+| tt, -40 °C | 0.071 | 0.102 | 0.170 | 0.100 | 0.233 | 0.0058 / 0.588 |
+| tt, 27 °C | 0.081 | 0.117 | 0.175 | 0.102 | 0.248 | 0.0086 / 0.615 |
+| tt, 125 °C | 0.097 | 0.140 | 0.192 | 0.105 | 0.277 | 0.0053 / 0.670 |
+| ss_hot, -40 °C | 0.105 | 0.128 | 0.248 | 0.108 | 0.317 | 0.0172 / 0.944 |
+| ss_hot, 27 °C | 0.122 | 0.146 | 0.244 | 0.109 | 0.328 | 0.0109 / 0.951 |
+| ss_hot, 125 °C | 0.136 | 0.175 | 0.263 | 0.113 | 0.362 | 0.0080 / 0.965 |
+| ff_cold, -40 °C | 0.070 | 0.082 | 0.124 | 0.096 | 0.191 | 0.0165 / 0.624 |
+| ff_cold, 27 °C | 0.079 | 0.095 | 0.131 | 0.098 | 0.205 | 0.0193 / 0.631 |
+| ff_cold, 125 °C | 0.089 | 0.112 | 0.142 | 0.098 | 0.224 | 0.0084 / 0.648 |
 
 ![Phase noise by source](../phase_noise.png)
 
@@ -161,17 +163,24 @@ running side by side:
 
 | Point | Bands | Band sweep | Kicks and delay | Tank noise | Detector pulses | Pump noise | ngspice total (CPU s) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 12 | 30 | 51 | 7 | 3 | 1 | 106 |
-| tt, 27 °C | 11 | 30 | 49 | 1 | 4 | 1 | 96 |
-| tt, 125 °C | 9 | 24 | 48 | 1 | 3 | 1 | 87 |
-| ss_hot, -40 °C | 9 | 24 | 45 | 4 | 3 | 1 | 87 |
-| ss_hot, 27 °C | 8 | 22 | 47 | 1 | 3 | 1 | 84 |
-| ss_hot, 125 °C | 9 | 22 | 48 | 1 | 6 | 1 | 87 |
-| ff_cold, -40 °C | 12 | 32 | 46 | 6 | 4 | 1 | 102 |
-| ff_cold, 27 °C | 12 | 30 | 44 | 1 | 5 | 1 | 94 |
-| ff_cold, 125 °C | 11 | 26 | 48 | 1 | 4 | 1 | 91 |
+| tt, -40 °C | 10 | 40 | 49 | 8 | 5 | 1 | 112 |
+| tt, 27 °C | 9 | 40 | 46 | 1 | 5 | 1 | 102 |
+| tt, 125 °C | 10 | 42 | 43 | 1 | 5 | 1 | 103 |
+| ss_hot, -40 °C | 11 | 38 | 42 | 4 | 4 | 1 | 101 |
+| ss_hot, 27 °C | 10 | 43 | 46 | 1 | 4 | 1 | 106 |
+| ss_hot, 125 °C | 12 | 49 | 44 | 1 | 4 | 1 | 111 |
+| ff_cold, -40 °C | 10 | 41 | 44 | 6 | 3 | 1 | 105 |
+| ff_cold, 27 °C | 10 | 40 | 40 | 1 | 4 | 1 | 96 |
+| ff_cold, 125 °C | 10 | 38 | 41 | 1 | 4 | 1 | 95 |
 
-CPU_PARAGRAPH
+The run took 1260 CPU seconds (`/usr/bin/time`, user and system) for twelve points, the nine above
+and the three corners at their own temperature for the `phase_margin_lock` row, with the pump fit,
+Python and signoff's own work, so 105 s a point against 120. The kick run and the band sweep are most
+of it. The loop bench's own band sweep (`oscillator` in `benches/loop/loop.py`, 46 points of 8 ns
+each from a fresh start) took 127 CPU seconds alone at tt, −40 °C with signoff's `.spiceinit`, more
+than a whole point of this bench may take, so it is not imported. Its Kvco at lock read 251 MHz/V
+and its window 174 to 256 MHz/V there, against 235 and 168 to 242 MHz/V from the settled sweep
+here.
 
 ## Failures met
 
@@ -197,4 +206,6 @@ CPU_PARAGRAPH
   signoff's `.spiceinit` (`ngbehavior=hsa` and others) reads the band about 5 MHz lower, so design decks that
   are compared with this bench need the same lines.
 - **CPU over budget.** Five bands swept at 4 ps and kicks from 20 ns took 126 CPU seconds at tt,
-  −40 °C. Three bands at 5 ps and kicks from 8 ns take 94.
+  −40 °C. Three bands at 5 ps and kicks from 8 ns took 94, and 106 once the sweeps started at 20 ns.
+- **Kick run at 3 ps.** A larger time step in the kick run stopped on "Timestep too small" at six of
+  the nine points, so the kick run keeps 2.5 ps.
