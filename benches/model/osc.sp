@@ -20,8 +20,8 @@ Xci vdd 0 ip in nbias ci cml2cmos
 Xcf vdd 0 ip in nbias cf cml2cmos
 Xcq vdd 0 qp qn nbias cq cml2cmos
 Xcd vdd 0 qp qn nbias cd cml2cmos
-* The feedback divider has its own supply, off in the sweeps: its kickback at the FB rate moves
-* the tank's frequency by up to 2 MHz within an FB period, which a short window would read as gain.
+* The feedback divider has its own supply, off in the sweeps: with it running, short windows at one
+* point scattered by 2 MHz, which a 50 mV step would read as gain.
 Vddfb vddfb 0 0
 Xfb vddfb 0 cf fb tspcdiv16
 * converter loads, estimates of the interpolator inputs; FB drives the PFD

@@ -185,15 +185,16 @@ here.
 ## Failures met
 
 - **Band switched within one transient.** The bank's open plates are biased from the inverted bit
-  through 51 kΩ, so a band change took over 10 ns to reach the tank, and every point of a first
-  coarse run read band 0. Fix: one transient for each band, each from its own operating point.
-- **Feedback divider kickback.** With tspcdiv16 running, 0.8 ns windows read the same point 2 MHz
-  apart within one FB period, which is 10 % of a 50 mV step. Fix: the divider has its own supply,
-  off in the sweeps and in the kick run and on in the delay run.
+  through 51 kΩ, so a band change took over 10 ns to reach the tank, and the first points of a coarse
+  run all read band 0. Fix: one transient for each band, each from its own operating point.
+- **Scatter with the feedback divider running.** With tspcdiv16 running, 0.8 ns windows at one point
+  scattered by ±2 MHz, 10 % of a 50 mV step. We took its kickback at the FB rate as the cause and did
+  not isolate it further. Fix: the divider has its own supply, off in the sweeps and in the kick run
+  and on in the delay run, and the sweep's steps now agree within 1 %.
 - **Drift in the kick run.** The tank's bias network settles for about 20 ns after the start. With the
   kicks from 5 ns, each compared with the line before it, the empty slots showed 0.13 ps against kicks
-  of 0.74 ps. Fix: both lines compared midway between their windows of equal length, which cancels a steady
-  drift (unit test with a drift of 1.5e-5 per ns), and the kicks start at 8 ns.
+  of 0.74 ps. Fix: both lines compared midway between their windows of equal length, which cancels a
+  steady drift (unit test with a drift of 1.5e-5 per ns), and the kicks start at 8 ns.
 - **Open-loop VCTRL shaping.** The first cut left out 1/(2π)² in the VCTRL shaping and gave 4.6 ps
   for the pump and filter. A unit test now checks that shaping against the phase of Kvco/f.
 - **Pump noise weighted by duty alone.** With the both-on spectrum weighted by the duty, the mirror
