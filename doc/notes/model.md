@@ -152,8 +152,9 @@ is the root sum of squares of the four sources above and is not the row's figure
 
 `tests/faults/short_filter_resistor.patch` draws the filter resistor a tenth as long, as a slip in the
 length field would. R falls to 1.25 kΩ and, at tt, 27 °C, the phase margin at lock falls from
-63.7° to 19.8° and the peaking rises from 1.07 dB to 11.05 dB (model bench, scratch copy with the
-patch). The fault is aimed at the own row `phase_margin_lock`, which the clean design meets at every
+63.7° to 19.8° and the peaking rises from 1.05 dB to 10.97 dB (`signoff sim` of the model bench at
+tt, 27 °C in a scratch copy with the patch, which misses `phase_margin_lock`, `peaking` and
+`bandwidth_low`). The fault was not run at the other corners. The fault is aimed at the own row `phase_margin_lock`, which the clean design meets at every
 point, because peaking is not met everywhere yet.
 
 ## CPU time
@@ -175,7 +176,8 @@ running side by side:
 
 The run took 1260 CPU seconds (`/usr/bin/time`, user and system) for twelve points, the nine above
 and the three corners at their own temperature for the `phase_margin_lock` row, with the pump fit,
-Python and signoff's own work, so 105 s a point against 120. The kick run and the band sweep are most
+Python and signoff's own work, so 105 s a point against 120. A single point run alone took 106 to
+122 s (tt, −40 °C and the fault run at tt, 27 °C), so the bench sits at the edge of its budget. The kick run and the band sweep are most
 of it. The loop bench's own band sweep (`oscillator` in `benches/loop/loop.py`, 46 points of 8 ns
 each from a fresh start) took 127 CPU seconds alone at tt, −40 °C with signoff's `.spiceinit`, more
 than a whole point of this bench may take, so it is not imported. Its Kvco at lock read 251 MHz/V
