@@ -292,6 +292,7 @@ def main():
     for name, value in figures.items():
         for item in value if isinstance(value, list) else [value]:
             print(f"{name} = {item:.6g}")
+    spicebench.print_cpu()
 
     fit = {
         "corner": env["corner"], "temp_c": temp, "vdd": env["vdd"],
