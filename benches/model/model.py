@@ -104,9 +104,18 @@ def band_runs(env, tag, codes, vstart, volts, wells=None, start=START):
     return levels, results, well
 
 
+def midpoint(values):
+    """Threshold halfway between a logic signal's rails. A median lands on a rail when the duty is
+    off 50 % by a sample, so it is never used here."""
+    low, high = float(np.min(values)), float(np.max(values))
+    if not high - low > 0.1:
+        raise BenchError(f"the signal does not switch (from {low:.3f} to {high:.3f} V)")
+    return (low + high) / 2
+
+
 def divider_delay(wave):
     """Tank edge to FB edge, stepped back from the last FB edge through every stage."""
-    half = float(np.median(wave["v(cf)"]))
+    half = midpoint(wave["v(cf)"])
     time = wave["time"]
     cross = lambda name, direction: measure.crossings(time, wave[name], half, direction)  # noqa: E731
     feedback = cross("v(fb)", 1)
