@@ -47,6 +47,7 @@ class Netlist(unittest.TestCase):
 
     def test_filter_node_and_pair(self):
         self.assertEqual(loop.filter_node(NETLIST), "hold")
+        self.assertEqual(loop.filter_resistors(NETLIST), ["xr1"])
         self.assertEqual(loop.pair_devices(NETLIST), ["xmpairp"])
 
     def test_coil_series_values(self):
@@ -69,22 +70,54 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(loop.spice_number("1.2565"), 1.2565)
 
 
-class InitialSolution(unittest.TestCase):
+class Snapshot(unittest.TestCase):
     LOG = ("Doing analysis at TEMP = -40.0\nInitial Transient Solution\n--------------------------\n\n"
            "Node                                   Voltage\n----                                   -------\n"
            + "".join(f"xdut.n{index}    {index / 1000:g}\n" for index in range(120))
-           + "vdd#branch   -0.0181\n\nSource  Current\n")
+           + "l.xdut.xcoil.l1#branch   0.0298\nvdd#branch   -0.0181\n\nSource  Current\n")
 
-    def test_reads_every_node_and_skips_branches(self):
-        nodes = loop.initial_solution(self.LOG)
-        self.assertEqual(len(nodes), 120)
-        self.assertEqual(nodes[7], ("xdut.n7", 0.007))
+    def test_reads_every_node_and_branch(self):
+        names = loop.solution_names(self.LOG)
+        self.assertEqual(len(names), 122)
+        self.assertEqual(names[7], ("xdut.n7", 0.007))
+        self.assertEqual(names[120], ("l.xdut.xcoil.l1#branch", 0.0298))
 
     def test_missing_or_short_table_fails(self):
         with self.assertRaises(loop.BenchError):
-            loop.initial_solution("Doing analysis at TEMP = 27\n")
+            loop.solution_names("Doing analysis at TEMP = 27\n")
         with self.assertRaises(loop.BenchError):
-            loop.initial_solution(self.LOG.replace("xdut.n1", "xdut.m1").split("xdut.n2")[0])
+            loop.solution_names(self.LOG.split("xdut.n2")[0])
+
+    def test_last_point_by_name(self):
+        log = "v(xdut.a)[last] = 1.250000e-01\nl.xdut.xcoil.l1#branch[last] = -3.1e-02\n"
+        found = loop.last_point(log, ["xdut.a", "l.xdut.xcoil.l1#branch"])
+        self.assertEqual(found, {"xdut.a": 0.125, "l.xdut.xcoil.l1#branch": -0.031})
+        with self.assertRaises(loop.BenchError):
+            loop.last_point(log, ["xdut.b"])
+
+
+class Clocks(unittest.TestCase):
+    def test_edges_and_levels(self):
+        points = loop.clock_points([1e-9, 9e-9], 3.9e-9, 1.8)
+        expected = [(1e-9, 0.0), (1.1e-9, 1.8), (5e-9, 1.8), (5.1e-9, 0.0), (9e-9, 0.0), (9.1e-9, 1.8)]
+        for (time, value), (time_expected, value_expected) in zip(points[1:7], expected):
+            self.assertAlmostEqual(time, time_expected, delta=1e-18)
+            self.assertEqual(value, value_expected)
+
+    def test_restart_shifts_time_and_keeps_the_level(self):
+        points = loop.clock_points([1e-9, 9e-9], 3.9e-9, 1.8)
+        words = loop.pwl(points, 3e-9, 20e-9)[4:-1].split()
+        pairs = [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
+        self.assertEqual(pairs[0], (0.0, 1.8))
+        self.assertEqual(pairs[1], (2e-9, 1.8))
+        self.assertEqual(pairs[2], (2.1e-9, 0.0))
+        self.assertEqual(pairs[3], (6e-9, 0.0))
+        self.assertEqual(pairs[-1], (17e-9, 0.0))
+        middle = loop.pwl(points, 1.05e-9, 2e-9)[4:-1].split()
+        self.assertAlmostEqual(float(middle[1]), 0.9, places=4)
+
+    def test_no_edges_stays_low(self):
+        self.assertEqual(loop.pwl(loop.clock_points([], 1e-9, 1.8), 0.0, 5e-9), "pwl(0.000000e+00 0.0000 5.000000e-09 0.0000)")
 
 
 class Fit(unittest.TestCase):

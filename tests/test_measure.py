@@ -119,6 +119,76 @@ class Charge(unittest.TestCase):
             measure.net_charge([1e-12], [])
 
 
+class Windows(unittest.TestCase):
+    def test_mean_over_whole_periods(self):
+        time = np.linspace(0, 4e-9, 4001)
+        value = 0.8 + 0.05 * np.sin(2 * math.pi * 2e9 * time) + 0.01 * (time > 2e-9)
+        self.assertAlmostEqual(measure.window_mean(time, value, 0.5e-9, 1.5e-9), 0.8, delta=1e-6)
+        self.assertAlmostEqual(measure.window_mean(time, value, 2.5e-9, 3.5e-9), 0.81, delta=1e-6)
+        self.assertAlmostEqual(measure.window_mean(time, time, 1e-9, 3e-9), 2e-9, delta=1e-15)
+
+    def test_window_outside_or_backwards_fails(self):
+        time = np.linspace(0, 1e-9, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean(time, time, 0.5e-9, 2e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean(time, time, 0.6e-9, 0.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean(time, time[:5], 0.1e-9, 0.2e-9)
+
+
+class Edges(unittest.TestCase):
+    def test_nearest_edge_each_side(self):
+        edges = [1e-9, 9e-9, 17e-9]
+        found = measure.nearest_edges(edges, [1.2e-9, 8.7e-9, 17.1e-9], 0.5e-9)
+        self.assertTrue(np.allclose(found, [1e-9, 9e-9, 17e-9]))
+        with self.assertRaises(measure.MeasureError):
+            measure.nearest_edges(edges, [5e-9], 0.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.nearest_edges([], [5e-9], 0.5e-9)
+
+    def test_prediction_from_the_last_periods(self):
+        edges = 0.3e-9 + 8.01e-9 * np.arange(6)
+        predicted = measure.next_edges(edges, 45e-9, 2)
+        self.assertTrue(np.allclose(predicted, [0.3e-9 + 8.01e-9 * 6, 0.3e-9 + 8.01e-9 * 7]))
+        predicted = measure.next_edges(edges, 40.36e-9, 1)
+        self.assertAlmostEqual(float(predicted[0]), 0.3e-9 + 8.01e-9 * 6, delta=1e-15)
+        with self.assertRaises(measure.MeasureError):
+            measure.next_edges(edges[:3], 45e-9, 2)
+
+
+class FilterCharge(unittest.TestCase):
+    def test_net_of_the_baseline(self):
+        run = [(0.800, 0.801), (0.810, 0.812)]
+        baseline = [(0.800, 0.800), (0.810, 0.8105)]
+        self.assertAlmostEqual(measure.filter_charge(80e-12, 3.5e-12, run, baseline), 80e-15 + 3.5e-12 * 1.5e-3)
+        self.assertAlmostEqual(measure.filter_charge(80e-12, 3.5e-12, baseline, run), -(80e-15 + 3.5e-12 * 1.5e-3))
+
+    def test_ratio_sign_and_size(self):
+        errors = [-200e-12, -180e-12]
+        self.assertAlmostEqual(measure.charge_ratio(-57e-15, 150e-6, errors), 1.0)
+        self.assertAlmostEqual(measure.charge_ratio(57e-15, 150e-6, errors), -1.0)
+        self.assertAlmostEqual(measure.charge_ratio(28.5e-15, 150e-6, [200e-12, 180e-12]), 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.charge_ratio(1e-15, 150e-6, [1e-12, -1e-12])
+
+
+class Trajectory(unittest.TestCase):
+    def test_largest_gap_in_either_order(self):
+        run, model = [1e-9, 0.5e-9, 0.1e-9], [1e-9, 0.6e-9, 0.05e-9]
+        self.assertAlmostEqual(measure.trajectory_gap(run, model, 1e-9), 10.0)
+        self.assertAlmostEqual(measure.trajectory_gap(model, run, 1e-9), 10.0)
+        self.assertAlmostEqual(measure.trajectory_gap(run, model, 0.5e-9), 20.0)
+
+    def test_unequal_or_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trajectory_gap([1, 2], [1, 2, 3], 1)
+        with self.assertRaises(measure.MeasureError):
+            measure.trajectory_gap([1, float("nan")], [1, 2], 1)
+        with self.assertRaises(measure.MeasureError):
+            measure.trajectory_gap([1, 2], [1, 2], 0)
+
+
 class Table(unittest.TestCase):
     def write(self, text):
         folder = tempfile.mkdtemp()

@@ -1,4 +1,4 @@
-ten reference cycles with every analog block as transistors
+whole chip on transistors around the lock point
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@LEVELS@/quadcore.spice"
@@ -12,33 +12,44 @@ Vlane vlane 0 {vdd}
 Xdut vdd 0 ref pd en preset b4 b3 b2 b1 b0 qs4 qs3 qs2 qs1 qs0 qload strobe_q strobe_w
 + clk_i clk_q clk_sys fb q_sign v_hi v_lo easyquad_analog
 
-* LOGIC OUTPUTS, held at the fitted band and code 16
-Vpd pd 0 0
-Vpreset preset 0 0
-Vqload qload 0 0
-Vstrobe_q strobe_q 0 0
-Vstrobe_w strobe_w 0 0
+* STATIC LOGIC OUTPUTS: the fitted band, Q code 16, no power-down, preset or load
+Vpd pds 0 0
+Vpreset presets 0 0
+Vqload qloads 0 0
 Vb4 b4s 0 @B4@
 Vb3 b3s 0 @B3@
 Vb2 b2s 0 @B2@
 Vb1 b1s 0 @B1@
 Vb0 b0s 0 @B0@
+Vqs4 qs4s 0 {vdd}
+Vqs3 qs3s 0 0
+Vqs2 qs2s 0 0
+Vqs1 qs1s 0 0
+Vqs0 qs0s 0 0
+Rpd pds pd 1k
+Rpreset presets preset 1k
+Rqload qloads qload 1k
 Rb4 b4s b4 1k
 Rb3 b3s b3 1k
 Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
-Vqs4 qs4 0 {vdd}
-Vqs3 qs3 0 0
-Vqs2 qs2 0 0
-Vqs1 qs1 0 0
-Vqs0 qs0 0 0
-* pump enable, low while the first feedback edge is found
-Vens ens 0 pwl(0 0 @T_EN@ 0 '@T_EN@+100p' {vdd})
+Rqs4 qs4s qs4 1k
+Rqs3 qs3s qs3 1k
+Rqs2 qs2s qs2 1k
+Rqs1 qs1s qs1 1k
+Rqs0 qs0s qs0 1k
+
+* LOGIC CLOCKS AND PUMP ENABLE: quadrature strobe every 12 ns, window strobe once a microsecond
+Vstrobe_q strobe_qs 0 @STROBE_Q@
+Vstrobe_w strobe_ws 0 @STROBE_W@
+Vens ens 0 @EN@
+Rstrobe_q strobe_qs strobe_q 1k
+Rstrobe_w strobe_ws strobe_w 1k
 Ren ens en 1k
 
-* REFERENCE, 125 MHz with 100 ps edges
-Vref refs 0 pulse(0 {vdd} @T_REF0@ 100p 100p 3.9n 8n)
+* REFERENCE, 100 ps edges through 50 ohm
+Vref refs 0 @REF@
 Rref refs ref 50
 
 * LANE CLOCK SPINE LOADS: 200 fF and a kit clkbuf_8 each
@@ -52,17 +63,17 @@ Cq_sign q_sign 0 5f
 Cv_hi v_hi 0 5f
 Cv_lo v_lo 0 5f
 
-* WARM START: control voltage at the fitted lock point and the tank ringing. Where Newton finds no
-* operating point with the .ic, the node sets come from the solution that ngspice found without it.
-@NODESETS@
-.ic @ICS@
-.options method=trap
-.save @SAVES@
+* INITIAL STATE
+@INITIAL@
+.options method=trap klu
+@SAVES@
 
 .control
-tran 5p @T_STOP@ 0 5p
+@ALTERS@
+tran 5p @T_STOP@ 0 5p @UIC@
 set wr_singlescale
 set wr_vecnames
 wrdata @TABLE@ @VECTORS@
+@SNAPSHOT@
 .endc
 .end

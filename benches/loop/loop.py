@@ -20,16 +20,32 @@ N = 32
 FREF = 125e6
 F_TARGET = N * FREF
 STEP_MAX = 0.050          # V, the largest VCTRL step of a band sweep
+WAKE_STEP = 0.100         # V, the wake bench's coarser sweep of the one band
 OSC_RUN = 8e-9            # s, each oscillator point
 OSC_WINDOW = 4e-9         # s, measured at the end of each point
 SETTLE_RUN = 4.5e-6
-SETTLE_ERROR0 = 1e-9      # s, feedback edge late against REF at the start
-SETTLE_BAND = 0.02        # of the starting error
+SETTLE_ERROR0 = 1e-9      # s, feedback edge late against REF at the start of the phase step
+SETTLE_OFFSET = -0.060    # V, VCTRL against the lock voltage at the start of the frequency step
+SETTLE_BAND = 0.02        # of the step's size
 SETTLE_HOLD = 1e-6
-HOLD_OFFSET = 200e-12     # s, REF placed either side of the first feedback edge
-HOLD_SEARCH = 18e-9       # s, first pass with the pump off
-HOLD_SETTLED = 8e-9       # s, the tank and dividers have settled by then
+SETTLE_FINAL_ERROR = 20e-12
+SETTLE_FINAL_VCTRL = 2e-3
+HOLD_OFFSET = 200e-12     # s, REF placed either side of a feedback edge
 HOLD_CYCLES = 10
+HOLD_SPAN_ERROR = 60e-12  # s, pump-off span of ten FB periods against 80 ns
+HOLD_AGREEMENT = 20       # %, span change against the model
+HOLD_CHARGE_RATIO = 0.5   # of Icp times the summed error
+HOLD_FLAT = 2e-3          # V, VCTRL drift before the snapshot and step at the pump enable
+WARM_RUN = 32e-9          # s, pump-off warm-up before the snapshot
+WAKE_CYCLES = 3
+WAKE_WARM = 16e-9
+RUNS = (("late_ref", +1), ("early_ref", -1))
+REF_HIGH = 3.9e-9
+REF_EDGE = 100e-12
+STROBE_Q_FIRST = 2e-9
+STROBE_Q_PERIOD = 12e-9
+STROBE_HIGH = 5.9e-9
+ENABLE_RAMP = 1e-9
 TSPC_CLOCKS = ("clk2", "clk3", "clk4")   # inner stage clocks of tspcdiv16
 
 
@@ -104,6 +120,15 @@ def filter_node(netlist):
     if len(inner) != 1:
         raise BenchError(f"can't tell the C1 node of loopfilter among {inner}")
     return inner[0].lower()
+
+
+def filter_resistors(netlist):
+    """Instance names of the loopfilter's resistors, whose kit model has inner nodes."""
+    _, devices = subckt(netlist, "loopfilter")
+    found = [words[0].lower() for words in devices if "res_high_po" in " ".join(words).lower()]
+    if not found:
+        raise BenchError("loopfilter has no res_high_po")
+    return found
 
 
 # OSCILLATOR
@@ -192,7 +217,7 @@ def startup_gain(env, vmid):
     return gm / 2 / tank, float(resonance[0]), float(np.median(capacitance))
 
 
-def oscillator(env):
+def oscillator(env, neighbours=True, step=STEP_MAX):
     guess = {"cm": 0.6}
     coarse = [(code, 0.8 * env["vdd"] / 1.8) for code in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
     levels, found = oscillator_points(env, "coarse", coarse, guess)
@@ -209,9 +234,9 @@ def oscillator(env):
     band = min(around, key=lambda point: abs(point["f"] - F_TARGET))["code"]
 
     # the band and its neighbours over the window
-    steps = int(math.ceil((vhi - vlo) / STEP_MAX - 1e-9))
+    steps = int(math.ceil((vhi - vlo) / step - 1e-9))
     volts = np.linspace(vlo, vhi, steps + 1)
-    sweep_codes = [code for code in (band - 1, band, band + 1) if 0 <= code <= 31]
+    sweep_codes = [code for code in ((band - 1, band, band + 1) if neighbours else (band,)) if 0 <= code <= 31]
     points = [(code, float(v)) for code in sweep_codes for v in volts]
     _, swept = oscillator_points(env, "sweep", points, guess)
     bands = {code: [point for point in swept if point["code"] == code] for code in sweep_codes}
@@ -256,64 +281,116 @@ def pump_and_filter(env, vlock, well):
             "r": r, "c1": c1, "c2": c2}
 
 
-# SETTLING RUN
+# SETTLING RUNS
 
-def settling_run(env, osc, pump, well, delay):
+def settling_run(env, osc, pump, well, tag, error0, offset):
+    """Transistor detector, pump and filter around the fitted oscillator, from a phase error and a VCTRL
+    offset, against the linear model from the same start."""
     t_ref0 = 2e-9
-    fb_first = t_ref0 + 50e-12 + SETTLE_ERROR0
-    dev0 = -((FREF * (fb_first - delay)) % 1.0)
-    vstart = osc["levels"]["vmid"]
-    table = env["folder"] / "settle.txt"
-    ngspice(env, "settle", render("settle.sp", {
+    fb_first = t_ref0 + 50e-12 + error0
+    vstart = osc["vlock"] + offset
+    table = env["folder"] / f"settle_{tag}.txt"
+    ngspice(env, f"settle_{tag}", render("settle.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "T_REF0": f"{t_ref0:.4g}",
         "FREQ": frequency_expression(osc["fit"], *osc["fit_range"]), "N": N, "FREF": f"{FREF:.6g}",
-        "SHARP": 40, "TD": f"{delay:.4e}", "CWELL": f"{well:.4e}", "DEV0": f"{dev0:.6f}",
+        "SHARP": 40, "CWELL": f"{well:.4e}", "DEV0": f"{-((FREF * fb_first) % 1.0):.6f}",
         "VSTART": f"{vstart:.4f}", "T_STOP": f"{SETTLE_RUN:.4g}", "TABLE": table}))
     wave = measure.read_table(table, ["v(ref)", "v(fb)", "v(vctrl)"])
     half = env["vdd"] / 2
     reference = measure.crossings(wave["time"], wave["v(ref)"], half, 1)
     feedback = measure.crossings(wave["time"], wave["v(fb)"], half, 1)
     times, errors = measure.phase_errors(reference, feedback, 1 / FREF)
-    if times.size < 0.9 * SETTLE_RUN * FREF:
-        raise BenchError(f"only {times.size} reference edges found a feedback edge within half a period")
-    band = SETTLE_BAND * abs(errors[0])
-    settled, settle_time, final = measure.settling(times, errors, band, SETTLE_HOLD)
+    if times.size < 0.9 * SETTLE_RUN * FREF or np.any(np.abs(np.diff(times) * FREF - 1) > 0.01):
+        raise BenchError(f"settle_{tag}: a reference edge found no feedback edge within half a period")
 
     # the same start in the linear model
     loop = loopmodel.Loop(icp=pump["icp"], r=pump["r"], c1=pump["c1"], c2=pump["c2"], kvco=osc["kvco"], n=N, fref=FREF)
     model_times, model_errors = loopmodel.error_response(loop, errors[0], vstart - osc["vlock"], 1 / FREF, times.size - 1)
-    _, model_time, _ = measure.settling(model_times, model_errors, band, SETTLE_HOLD)
-    peak, model_peak = float(np.max(np.abs(errors))), float(np.max(np.abs(model_errors)))
+    # a phase step is measured against its size, a frequency step against the largest error it causes
+    scale = abs(error0) if error0 else float(np.max(np.abs(model_errors)))
+    settled, settle_time, final = measure.settling(times, errors, SETTLE_BAND * scale, SETTLE_HOLD)
+    vfinal = measure.window_mean(wave["time"], wave["v(vctrl)"], SETTLE_RUN - 100e-9, SETTLE_RUN)
+    locked = settled and abs(final) <= SETTLE_FINAL_ERROR and abs(vfinal - osc["vlock"]) <= SETTLE_FINAL_VCTRL
     return {
-        "locked": settled, "time": settle_time, "final": final, "peak": peak, "model_peak": model_peak,
-        "model_time": model_time, "agreement": measure.agreement_pct([peak, settle_time], [model_peak, model_time]),
+        "locked": locked, "time": settle_time, "final": final, "vctrl_offset": vfinal - osc["vlock"],
+        "peak": float(np.max(np.abs(errors))), "start": errors[0], "vstart": vstart,
+        "agreement": measure.trajectory_gap(errors, model_errors, scale),
         "trace": (times, errors, model_times + times[0], model_errors),
     }
 
 
-# TEN CYCLES ON TRANSISTORS
+# WHOLE CHIP ON TRANSISTORS
 
-def hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, nodesets):
-    vdd, vlock, kick = env["vdd"], osc["vlock"], osc["kick"]
+def clock_points(rises, high, vdd, edge=100e-12):
+    """Corner points of a clock whose edges start at rises and which stays high for high between them."""
+    points = [(0.0, 0.0)]
+    for rise in sorted(rises):
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + edge + high, vdd), (rise + 2 * edge + high, 0.0)]
+    return points
+
+
+def pwl(points, start, stop):
+    """A PWL source from start to stop, with the deck's time zero at start."""
+    times = np.array([time for time, _ in points] + [max(stop, points[-1][0]) + 1e-9])
+    values = np.array([value for _, value in points] + [points[-1][1]])
+    if np.any(np.diff(times) < 0):
+        raise BenchError("the clock's corner points overlap")
+    inside = (times > start) & (times < stop)
+    words = [(0.0, float(np.interp(start, times, values)))]
+    words += [(time - start, value) for time, value in zip(times[inside], values[inside])]
+    words.append((stop - start, float(np.interp(stop, times, values))))
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in words) + ")"
+
+
+def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", uic="", snapshot=None):
+    """The whole chip with the given sources; with snapshot, every node and coil current is printed at the end."""
+    vdd = env["vdd"]
     outputs = pump_outputs(env["netlist"].read_text())
-    # The divider and the converters are left to their operating point: an .ic on the divider would
-    # charge the converters' coupling capacitors and skew the first cycles.
-    ics = [f"v(xdut.vctrl)={vlock:.4f}", f"v(xdut.vco_p)={osc['cm'] + kick:.4f}", f"v(xdut.vco_n)={osc['cm'] - kick:.4f}"]
     vectors = ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(fb)", "v(ref)", "v(xdut.vctrl)", f"v(xdut.xlf.{node_c1})",
-               "v(xdut.clk2g_fb)", "v(xdut.xqc.div_ip)", "v(xdut.xqc.div_in)", "i(vdd)",
-               *(f"v(xdut.xfbdiv.{node})" for node in TSPC_CLOCKS), *(name for name, _ in outputs)]
-    band_bits = bits(osc["band"])
+               "v(xdut.up)", "v(xdut.dn)", "v(xdut.clk2g_fb)", "v(xdut.xqc.div_ip)", "v(xdut.xqc.div_in)", "i(vdd)",
+               *(f"v(xdut.xfbdiv.{node})" for node in TSPC_CLOCKS)]
+    if snapshot is None:
+        vectors += [name for name, _ in outputs]
+        saves = ".save " + " ".join(vectors)
+        prints = ""
+    else:
+        # every node is kept, so that the last point can be printed
+        saves = ""
+        prints = "let last = length(time) - 1\n" + "\n".join(
+            f"print v({name})[last]" if "#" not in name else f"print {name}[last]" for name in snapshot)
+    table = env["folder"] / f"chip_{tag}.txt"
     text = render("hold.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "LEVELS": ROOT / "build" / "spice",
         "STDCELLS": env["stdcells"],
-        **{f"B{bit}": f"{value * vdd:.3f}" for bit, value in zip("43210", band_bits)},
-        "T_EN": f"{t_en:.4e}", "T_REF0": f"{t_ref0:.4e}", "ICS": " ".join(ics), "SAVES": " ".join(vectors),
-        "T_STOP": f"{t_stop:.4e}", "TABLE": table, "VECTORS": " ".join(vectors), "NODESETS": nodesets})
-    return text, vectors, outputs
+        **{f"B{bit}": f"{value * vdd:.3f}" for bit, value in zip("43210", bits(osc["band"]))},
+        **sources, "INITIAL": initial, "SAVES": saves, "ALTERS": alters, "UIC": uic,
+        "T_STOP": f"{t_stop:.6e}", "TABLE": table, "VECTORS": " ".join(vectors), "SNAPSHOT": prints})
+    log = ngspice(env, f"chip_{tag}", text)
+    wave = measure.read_table(table, vectors)
+    wave["log"] = log
+    wave["pump"] = sum(sign * wave[name] for name, sign in outputs) if snapshot is None else None
+    return wave
 
 
-def initial_solution(log):
-    """Node voltages from the 'Initial Transient Solution' table that ngspice prints before a transient."""
+def edges_of(wave, vdd):
+    half = vdd / 2
+    tank = wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"]
+    return {
+        "oscillator": measure.crossings(wave["time"], tank, 0.0, 1),
+        "oscillator_both": np.sort(np.concatenate([measure.crossings(wave["time"], tank, 0.0, 1),
+                                                   measure.crossings(wave["time"], tank, 0.0, -1)])),
+        "feedback": measure.crossings(wave["time"], wave["v(fb)"], half, 1),
+        "reference": measure.crossings(wave["time"], wave["v(ref)"], half, 1),
+        "clock": measure.crossings(wave["time"], wave["v(xdut.clk2g_fb)"], half, 1),
+        "stages": [measure.crossings(wave["time"], wave[f"v(xdut.xfbdiv.{node})"], half, 1) for node in TSPC_CLOCKS],
+        "divider": np.sort(np.concatenate([
+            measure.crossings(wave["time"], wave["v(xdut.xqc.div_ip)"] - wave["v(xdut.xqc.div_in)"], 0.0, 1),
+            measure.crossings(wave["time"], wave["v(xdut.xqc.div_ip)"] - wave["v(xdut.xqc.div_in)"], 0.0, -1)])),
+    }
+
+
+def solution_names(log):
+    """Node and branch names of the 'Initial Transient Solution' table that ngspice prints before a transient."""
     table = log.split("Initial Transient Solution", 1)
     if len(table) < 2:
         raise BenchError("ngspice printed no initial transient solution")
@@ -326,15 +403,25 @@ def initial_solution(log):
         words = line.split()
         if len(words) != 2:
             break
-        if "#" not in words[0]:
-            found.append((words[0], float(words[1])))
+        float(words[1])
+        found.append((words[0], float(words[1])))
     if len(found) < 100:
-        raise BenchError(f"the initial transient solution holds only {len(found)} node voltages")
+        raise BenchError(f"the initial transient solution holds only {len(found)} entries")
     return found
 
 
-def warm_start(env, osc, node_c1):
-    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help.
+def last_point(log, names):
+    """Every node voltage and coil current that the snapshot prints, by name."""
+    found = {}
+    for name in names:
+        printed_name = f"v({name})[last]" if "#" not in name else f"{name}[last]"
+        found[name] = printed(log, printed_name)[-1]
+    return found
+
+
+def warm_start(env, osc, node_c1, sources):
+    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help, and the
+    names of every node and branch.
 
     Where the operating point with the .ic does not converge, ngspice falls back to a transient search
     that drops the .ic. Its solution is then passed back as .nodeset, from which Newton converges with
@@ -342,88 +429,156 @@ def warm_start(env, osc, node_c1):
     """
     nodesets = ""
     for attempt in range(2):
-        probe = hold_run(env, dict(osc, nodesets=nodesets), node_c1, f"probe{attempt}", 1.0, 1.0, 20e-12, check=False)
-        if probe["warm"]:
-            return nodesets
-        nodes = initial_solution(probe["log"])
+        probe = chip_deck(env, osc, node_c1, f"probe{attempt}", sources, 20e-12, initial=nodesets + "\n" + osc["ics"])
+        differential = probe["v(xdut.vco_p)"][0] - probe["v(xdut.vco_n)"][0]
+        if abs(probe["v(xdut.vctrl)"][0] - osc["vlock"]) < 2e-3 and abs(differential - 2 * osc["kick"]) < 0.4 * osc["kick"]:
+            return nodesets, [name for name, _ in solution_names(probe["log"])]
+        nodes = [(name, value) for name, value in solution_names(probe["log"]) if "#" not in name]
         nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
                               for index in range(0, len(nodes), 8))
     raise BenchError("the warm start did not take, even from the node sets of ngspice's own solution")
 
 
-def hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop, check=True):
-    table = env["folder"] / f"hold_{tag}.txt"
-    text, vectors, outputs = hold_deck(env, osc, node_c1, t_en, t_ref0, t_stop, table, osc["nodesets"])
-    log = ngspice(env, f"hold_{tag}", text)
-    wave = measure.read_table(table, vectors)
+def warm_up(env, osc, node_c1, run, strobe_w):
+    """Pump-off run from the .ic start, and the snapshot of every node at its end."""
     vdd = env["vdd"]
-    differential = wave["v(xdut.vco_p)"][0] - wave["v(xdut.vco_n)"][0]
-    warm = abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) < 2e-3 and abs(differential - 2 * osc["kick"]) < 0.2 * 2 * osc["kick"]
-    if check and not warm:
-        raise BenchError(f"{tag}: the warm start did not take (VCTRL {wave['v(xdut.vctrl)'][0]:.4f} V, "
-                         f"tank {differential * 1e3:.1f} mV at the start)")
-    half = vdd / 2
-    return {
-        "warm": warm, "log": log,
-        "time": wave["time"],
-        "oscillator": measure.crossings(wave["time"], wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"], 0.0, 1),
-        "oscillator_both": np.sort(np.concatenate([
-            measure.crossings(wave["time"], wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"], 0.0, 1),
-            measure.crossings(wave["time"], wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"], 0.0, -1)])),
-        "feedback": measure.crossings(wave["time"], wave["v(fb)"], half, 1),
-        "reference": measure.crossings(wave["time"], wave["v(ref)"], half, 1),
-        "clock": measure.crossings(wave["time"], wave["v(xdut.clk2g_fb)"], half, 1),
-        "stages": [measure.crossings(wave["time"], wave[f"v(xdut.xfbdiv.{node})"], half, 1) for node in TSPC_CLOCKS],
-        "divider": np.sort(np.concatenate([
-            measure.crossings(wave["time"], wave["v(xdut.xqc.div_ip)"] - wave["v(xdut.xqc.div_in)"], 0.0, 1),
-            measure.crossings(wave["time"], wave["v(xdut.xqc.div_ip)"] - wave["v(xdut.xqc.div_in)"], 0.0, -1)])),
-        "vctrl": wave["v(xdut.vctrl)"], "c1": wave[f"v(xdut.xlf.{node_c1})"], "supply": -wave["i(vdd)"],
-        "pump": sum(sign * wave[name] for name, sign in outputs),
-    }
-
-
-def find_first_edge(env, osc):
-    """First pass, pump off: the warm start's first settled feedback edge and the divider chain's delay."""
-    node_c1 = filter_node(env["netlist"].read_text())
     coil_l, coil_r = coil_values(env["netlist"].read_text())
     # A differential step at the operating point leaves the coil carrying a DC current; choose it to
     # equal the steady tank's peak current, so the tank starts near its final amplitude.
     peak_current = osc["amplitude"] / (2 * math.pi * F_TARGET * coil_l)
-    osc = dict(osc, kick=peak_current * coil_r / 2)
-    osc["nodesets"] = warm_start(env, osc, node_c1)
-    search = hold_run(env, osc, node_c1, "search", HOLD_SEARCH + 1e-9, HOLD_SEARCH + 1e-9, HOLD_SEARCH)
-    later = search["feedback"][search["feedback"] > HOLD_SETTLED]
-    if later.size == 0:
-        raise BenchError("no feedback edge in the search run after the tank settled")
-    t_fb = float(later[0])
-    # feedback edge back through each TSPC stage, the 2 GHz clock and the CML divider to the tank
-    chain = [search["feedback"], *search["stages"][::-1], search["clock"], search["divider"], search["oscillator_both"]]
-    delay = measure.chain_delay(chain, t_fb)
-    return osc, node_c1, t_fb, delay
+    kick = peak_current * coil_r / 2
+    osc = dict(osc, kick=kick, ics=f".ic v(xdut.vctrl)={osc['vlock']:.4f} v(xdut.vco_p)={osc['cm'] + kick:.4f} "
+                                   f"v(xdut.vco_n)={osc['cm'] - kick:.4f}")
+    sources = logic_sources(vdd, 0.0, run, strobe_w)
+    nodesets, names = warm_start(env, osc, node_c1, sources)
+    wave = chip_deck(env, osc, node_c1, "warm", sources, run, initial=nodesets + "\n" + osc["ics"], snapshot=names)
+    state = last_point(wave["log"], names)
+    snapshot = {"vctrl": state["xdut.vctrl"], "c1": state[f"xdut.xlf.{node_c1}"]}
+
+    # The filter is placed at rest at the lock voltage; the tank's common mode steps the wells' charge
+    # onto C2 as the tank starts, and C2 would share it with C1 over several R C2 time constants.
+    resistors = tuple(f"xdut.xlf.{name}." for name in filter_resistors(env["netlist"].read_text()))
+    for name in state:
+        if name in ("xdut.vctrl", f"xdut.xlf.{node_c1}") or name.startswith(resistors):
+            state[name] = osc["vlock"]
+    edges = edges_of(wave, vdd)
+    vctrl = wave["v(xdut.vctrl)"]
+    drift = abs(measure.window_mean(wave["time"], vctrl, run - 1e-9, run)
+                - measure.window_mean(wave["time"], vctrl, run - 9e-9, run - 8e-9))
+    return {"state": state, "wave": wave, "edges": edges, "drift": drift, "run": run, "snapshot": snapshot}
 
 
-def ten_cycles(env, osc, pump, node_c1, t_fb, sign, tag):
-    """Second pass: the same start with REF placed HOLD_OFFSET after (sign +1) or before the edge."""
-    t_ref = t_fb + sign * HOLD_OFFSET - 50e-12
-    t_ref0 = t_ref - FREF ** -1 * math.floor((t_ref - 2e-9) * FREF)
-    t_en = t_fb - 4e-9
-    t_stop = t_fb + HOLD_CYCLES / FREF + 1e-9
-    run = hold_run(env, osc, node_c1, tag, t_en, t_ref0, t_stop)
-    edges = measure.edges_in(run["feedback"], t_fb - 1e-9, t_stop)
-    if edges.size < HOLD_CYCLES + 1:
-        raise BenchError(f"{tag}: {edges.size} feedback edges in the ten-cycle window")
-    counts = measure.cycles_per_period(run["oscillator"], edges[:HOLD_CYCLES + 1])
-    # The pump's own charge, from its output devices: the filter's charge also holds what the tank's
-    # common mode couples in through the varactor wells as the warm start settles.
-    enabled = run["time"] >= t_en
-    charge = float(np.trapezoid(run["pump"][enabled], run["time"][enabled]))
-    start, end = np.searchsorted(run["time"], t_en), -1
-    filter_charge = measure.net_charge([pump["c1"], pump["c2"]], [run["c1"][end] - run["c1"][start],
-                                                                  run["vctrl"][end] - run["vctrl"][start]])
-    window = run["time"] >= t_fb
-    power = env["vdd"] * float(np.trapezoid(run["supply"][window], run["time"][window]) /
-                               (run["time"][window][-1] - run["time"][window][0]))
-    return {"counts": counts, "charge": charge, "filter_charge": filter_charge, "power": power, "sign": sign}
+def logic_sources(vdd, start, stop, strobe_w, reference=(), enable=None):
+    """Sources of the logic clocks, the pump enable and REF, from start to stop of the warm-up's time."""
+    strobe_q = clock_points(np.arange(STROBE_Q_FIRST, stop + STROBE_Q_PERIOD, STROBE_Q_PERIOD), STROBE_HIGH, vdd)
+    window = clock_points([strobe_w], STROBE_HIGH, vdd)
+    enable_points = [(0.0, 0.0)] if enable is None else [(0.0, 0.0), (enable, 0.0), (enable + ENABLE_RAMP, vdd)]
+    return {"STROBE_Q": pwl(strobe_q, start, stop), "STROBE_W": pwl(window, start, stop),
+            "EN": pwl(enable_points, start, stop), "REF": pwl(clock_points(reference, REF_HIGH, vdd), start, stop)}
+
+
+def restart_deck(env, osc, node_c1, warm, tag, stop, strobe_w, reference=(), enable=None):
+    """The chip from the warm-up's snapshot, times in the warm-up's time; returns a restart-time waveform."""
+    start = warm["run"]
+    nodes = [(name, value) for name, value in warm["state"].items() if "#" not in name]
+    coils = [(name.split("#")[0], value) for name, value in warm["state"].items() if name.startswith("l.")]
+    initial = "\n".join(".ic " + " ".join(f"v({name})={value:.10g}" for name, value in nodes[index:index + 8])
+                        for index in range(0, len(nodes), 8))
+    alters = "\n".join(f"alter @{name}[ic] = {value:.10g}" for name, value in coils)
+    sources = logic_sources(env["vdd"], start, stop, strobe_w, reference, enable)
+    wave = chip_deck(env, osc, node_c1, tag, sources, stop - start, initial=initial, alters=alters, uic="uic")
+    wave["time"] = wave["time"] + start
+    jump = abs(wave["v(xdut.vctrl)"][0] - warm["state"]["xdut.vctrl"])
+    if jump > 0.2e-3:
+        raise BenchError(f"{tag}: VCTRL starts {jump * 1e3:.2f} mV away from the snapshot")
+    return wave
+
+
+def plan_cycles(warm, cycles, sign):
+    """REF edges placed HOLD_OFFSET after (sign +1) or before the feedback edges that follow the snapshot,
+    a clearing REF edge half a period earlier, and the pump enable between the two."""
+    predicted = measure.next_edges(warm["edges"]["feedback"], warm["run"] + 4.8e-9, cycles + 1)
+    first = predicted[0]
+    # REF has been low through the warm-up, so the detector holds DN. One REF edge half a period
+    # ahead clears it, and EN rises only after that, while UP and DN are both low.
+    clearing = first - 4e-9
+    regular = first + sign * HOLD_OFFSET + np.arange(cycles + 1) / FREF
+    return {"reference": [clearing - REF_EDGE / 2, *(regular - REF_EDGE / 2)], "enable": first - 2.6e-9,
+            "first": first, "stop": first + cycles / FREF + 0.8e-9}
+
+
+def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles):
+    """Figures of one pump-on run against the pump-off baseline from the same snapshot."""
+    vdd, period = env["vdd"], 1 / FREF
+    edges = edges_of(wave, vdd)
+    reference = measure.edges_in(edges["reference"], plan["first"] - 1e-9, plan["stop"])[:cycles + 1]
+    if reference.size != cycles + 1:
+        raise BenchError(f"{tag}: {reference.size} REF edges in the window instead of {cycles + 1}")
+    feedback = measure.nearest_edges(edges["feedback"], reference, period / 2)
+    base_feedback = measure.nearest_edges(baseline["edges"]["feedback"], feedback, period / 4)
+    errors = feedback - reference
+    counts = measure.cycles_per_period(edges["oscillator"], feedback)
+
+    # the span of the feedback edges against the baseline, and the model's for the same start
+    loop = loopmodel.Loop(icp=pump["icp"], r=pump["r"], c1=pump["c1"], c2=pump["c2"], kvco=osc["kvco"], n=N, fref=FREF)
+    _, model = loopmodel.error_response(loop, errors[0], 0.0, period, cycles)
+    change = (feedback[-1] - feedback[0]) - (base_feedback[-1] - base_feedback[0])
+    predicted = model[-1] - model[0]
+
+    # filter voltages averaged over two 2 GHz periods before the first and the last comparison
+    begin = min(reference[0], feedback[0]) - 0.3e-9
+    end = min(reference[-1], feedback[-1]) - 0.3e-9
+    means = {}
+    for name, source in (("run", wave), ("base", baseline["wave"])):
+        means[name] = [tuple(measure.window_mean(source["time"], source[vector], moment - 1e-9, moment)
+                             for moment in (begin, end))
+                       for vector in (f"v(xdut.xlf.{node_c1})", "v(xdut.vctrl)")]
+    charge = measure.filter_charge(pump["c1"], pump["c2"], means["run"], means["base"])
+    ratio = measure.charge_ratio(charge, pump["icp"], errors[:-1])
+    step = means["run"][1][0] - means["base"][1][0]
+
+    # the detector must be idle while EN rises
+    rising = (wave["time"] >= plan["enable"]) & (wave["time"] <= plan["enable"] + ENABLE_RAMP)
+    idle = bool(np.all(wave["v(xdut.up)"][rising] < vdd / 2) and np.all(wave["v(xdut.dn)"][rising] < vdd / 2))
+
+    # the pump's own charge from its output devices, and the supply
+    window = (wave["time"] >= begin) & (wave["time"] <= end)
+    pump_charge = float(np.trapezoid(wave["pump"][window], wave["time"][window]))
+    power = -vdd * measure.window_mean(wave["time"], wave["i(vdd)"], begin, end)
+    return {"errors": errors, "counts": counts, "change": change, "predicted": predicted, "charge": charge,
+            "ratio": ratio, "step": step, "idle": idle, "pump_charge": pump_charge, "power": power}
+
+
+def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
+    """Warm-up, then a pump-off baseline and the pump-on runs, all from its snapshot at once."""
+    # one window strobe in the middle of the cycles, as the logic gives once a microsecond
+    strobe_w = warm_run + 5e-9 + cycles / 2 / FREF
+    warm = warm_up(env, osc, node_c1, warm_run, strobe_w)
+    plans = {tag: plan_cycles(warm, cycles, sign) for tag, sign in signs}
+    stop = max(plan["stop"] for plan in plans.values())
+    for plan in plans.values():
+        plan["stop"] = stop
+    with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
+        jobs = {"baseline": pool.submit(restart_deck, env, osc, node_c1, warm, "baseline", stop, strobe_w)}
+        for tag, plan in plans.items():
+            jobs[tag] = pool.submit(restart_deck, env, osc, node_c1, warm, tag, stop, strobe_w,
+                                    plan["reference"], plan["enable"])
+        waves = {tag: job.result() for tag, job in jobs.items()}
+    baseline = {"wave": waves["baseline"], "edges": edges_of(waves["baseline"], env["vdd"])}
+    runs = {tag: cycle_run(env, osc, pump, node_c1, waves[tag], baseline, plan, tag, cycles)
+            for tag, plan in plans.items()}
+
+    # the baseline's span and its own VCTRL drift over the window
+    first = min(plan["first"] for plan in plans.values())
+    feedback = measure.edges_in(baseline["edges"]["feedback"], first - 1e-9, stop)[:cycles + 1]
+    if feedback.size != cycles + 1:
+        raise BenchError(f"baseline: {feedback.size} feedback edges in the window instead of {cycles + 1}")
+    wave = baseline["wave"]
+    means = [measure.window_mean(wave["time"], wave["v(xdut.vctrl)"], moment - 1e-9, moment)
+             for moment in np.arange(first, feedback[-1], 1 / FREF)]
+    base = {"span": feedback[-1] - feedback[0], "drift": max(means) - min(means),
+            "counts": measure.cycles_per_period(baseline["edges"]["oscillator"], feedback)}
+    return warm, base, runs
 
 
 def coil_values(netlist):
@@ -447,23 +602,64 @@ def spice_number(word):
 
 # MAIN
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def wake(env, osc, pump, node_c1):
+    """Three reference cycles from the warm start with REF late, judged at VCTRL and at FB."""
+    _, _, runs = cycles_from_snapshot(env, osc, pump, node_c1, WAKE_CYCLES, WAKE_WARM, RUNS[:1])
+    run = runs["late_ref"]
+    moved = run["change"] * run["predicted"] > 0 and abs(run["change"]) >= 0.5 * abs(run["predicted"])
+    wired = run["ratio"] >= HOLD_CHARGE_RATIO and moved and run["idle"]
+    figures = {"band": osc["band"], "vlock_v": osc["vlock"], "kvco_mhz_per_v": osc["kvco"] / 1e6,
+               "icp_ua": pump["icp"] * 1e6}
+    figures.update({f"wake_error_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
+    figures.update({
+        "wake_filter_charge_fc": run["charge"] * 1e15, "wake_charge_ratio": run["ratio"],
+        "wake_pump_charge_fc": run["pump_charge"] * 1e15, "wake_enable_step_mv": run["step"] * 1e3,
+        "wake_fb_shift_ps": run["change"] * 1e12, "wake_model_fb_shift_ps": run["predicted"] * 1e12,
+        "wake_wired": int(wired)})
+    print_figures(figures)
+
+
 def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if bench not in ("loop", "wake"):
+        raise BenchError(f"no bench {bench}; loop or wake")
     env = environment()
+    node_c1 = filter_node(env["netlist"].read_text())
+
+    if bench == "wake":
+        osc = oscillator(env, neighbours=False, step=WAKE_STEP)
+        _, _, well = startup_gain(env, osc["levels"]["vmid"])
+        wake(env, osc, pump_and_filter(env, osc["vlock"], well), node_c1)
+        return
 
     osc = oscillator(env)
     gain, f_gain, well = startup_gain(env, osc["levels"]["vmid"])
     pump = pump_and_filter(env, osc["vlock"], well)
-    osc, node_c1, t_fb, delay = find_first_edge(env, osc)
 
-    # the two ten-cycle runs and the settling run are independent, one ngspice each
+    # the settling runs and the whole chip's runs are independent, one ngspice each
     with ThreadPoolExecutor(max_workers=3) as pool:
-        late = pool.submit(ten_cycles, env, osc, pump, node_c1, t_fb, +1, "late_ref")
-        early = pool.submit(ten_cycles, env, osc, pump, node_c1, t_fb, -1, "early_ref")
-        settling = pool.submit(settling_run, env, osc, pump, well, delay)
-        runs = {"late_ref": late.result(), "early_ref": early.result()}
-        settle = settling.result()
+        jobs = {"phase": pool.submit(settling_run, env, osc, pump, well, "phase", SETTLE_ERROR0, 0.0),
+                "frequency": pool.submit(settling_run, env, osc, pump, well, "frequency", 0.0, SETTLE_OFFSET)}
+        warm, base, runs = cycles_from_snapshot(env, osc, pump, node_c1, HOLD_CYCLES, WARM_RUN, RUNS)
+        settles = {tag: job.result() for tag, job in jobs.items()}
 
-    hold = all(run["counts"] == [N] * HOLD_CYCLES and run["charge"] * run["sign"] < 0 for run in runs.values())
+    edges = warm["edges"]
+    chain = [edges["feedback"], *edges["stages"][::-1], edges["clock"], edges["divider"], edges["oscillator_both"]]
+    delay = measure.chain_delay(chain, float(edges["feedback"][-1]))
+    span_error = base["span"] - HOLD_CYCLES / FREF
+    judged = {tag: {
+        "agrees": run["change"] * run["predicted"] > 0
+        and abs(run["change"] - run["predicted"]) <= HOLD_AGREEMENT / 100 * abs(run["predicted"]),
+        "charge": run["ratio"] >= HOLD_CHARGE_RATIO, "quiet": abs(run["step"]) <= HOLD_FLAT and run["idle"],
+        "counts": run["counts"] == [N] * HOLD_CYCLES} for tag, run in runs.items()}
+    hold = (all(all(parts.values()) for parts in judged.values()) and abs(span_error) <= HOLD_SPAN_ERROR
+            and warm["drift"] <= HOLD_FLAT and base["counts"] == [N] * HOLD_CYCLES)
+
     figures = {
         "band": osc["band"], "vlock_v": osc["vlock"], "kvco_mhz_per_v": osc["kvco"] / 1e6,
         "kvco_window_min_mhz_per_v": osc["kvco_window"][0] / 1e6, "kvco_window_max_mhz_per_v": osc["kvco_window"][1] / 1e6,
@@ -472,20 +668,35 @@ def main():
         "icp_up_ua": pump["icp_up"] * 1e6, "icp_down_ua": pump["icp_down"] * 1e6,
         "filter_r_kohm": pump["r"] / 1e3, "filter_c1_pf": pump["c1"] * 1e12, "filter_c2_pf": pump["c2"] * 1e12,
         "divider_delay_ps": delay * 1e12,
-        "settle_locked": int(settle["locked"]), "settle_time_us": settle["time"] * 1e6,
-        "settle_peak_error_ps": settle["peak"] * 1e12, "settle_final_error_ps": settle["final"] * 1e12,
-        "model_settle_time_us": settle["model_time"] * 1e6, "model_peak_error_ps": settle["model_peak"] * 1e12,
-        "step_agreement_pct": settle["agreement"],
-        "hold_charge_late_ref_fc": runs["late_ref"]["charge"] * 1e15,
-        "hold_charge_early_ref_fc": runs["early_ref"]["charge"] * 1e15,
-        "hold_filter_charge_late_ref_fc": runs["late_ref"]["filter_charge"] * 1e15,
-        "hold_filter_charge_early_ref_fc": runs["early_ref"]["filter_charge"] * 1e15,
-        "hold_worst_count": max((count for run in runs.values() for count in run["counts"]), key=lambda count: abs(count - N)),
-        "hold_locked": int(hold), "power_mw": runs["late_ref"]["power"] * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    times, errors, model_times, model_errors = settle["trace"]
+    for tag, settle in settles.items():
+        figures.update({
+            f"settle_{tag}_locked": int(settle["locked"]), f"settle_{tag}_time_us": settle["time"] * 1e6,
+            f"settle_{tag}_start_error_ps": settle["start"] * 1e12, f"settle_{tag}_start_vctrl_v": settle["vstart"],
+            f"settle_{tag}_peak_error_ps": settle["peak"] * 1e12, f"settle_{tag}_final_error_ps": settle["final"] * 1e12,
+            f"settle_{tag}_final_vctrl_offset_mv": settle["vctrl_offset"] * 1e3,
+            f"settle_{tag}_model_gap_pct": settle["agreement"]})
+    figures.update({
+        "settle_locked": int(all(settle["locked"] for settle in settles.values())),
+        "step_agreement_pct": max(settle["agreement"] for settle in settles.values()),
+        "hold_warm_vctrl_drift_mv": warm["drift"] * 1e3, "hold_baseline_vctrl_drift_mv": base["drift"] * 1e3,
+        "hold_baseline_span_error_ps": span_error * 1e12,
+        "hold_baseline_frequency_error_mhz": -span_error / (HOLD_CYCLES / FREF) * F_TARGET / 1e6})
+    for tag, run in runs.items():
+        figures.update({f"hold_error_{tag}_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
+        figures.update({
+            f"hold_enable_step_{tag}_mv": run["step"] * 1e3, f"hold_detector_idle_at_enable_{tag}": int(run["idle"]),
+            f"hold_span_change_{tag}_ps": run["change"] * 1e12, f"hold_model_span_change_{tag}_ps": run["predicted"] * 1e12,
+            f"hold_span_agrees_{tag}": int(judged[tag]["agrees"]),
+            f"hold_filter_charge_{tag}_fc": run["charge"] * 1e15, f"hold_charge_ratio_{tag}": run["ratio"],
+            f"hold_pump_charge_{tag}_fc": run["pump_charge"] * 1e15,
+            f"hold_counts_right_{tag}": int(judged[tag]["counts"])})
+    figures.update({
+        "hold_worst_count": max((count for run in runs.values() for count in run["counts"]), key=lambda count: abs(count - N)),
+        "hold_locked": int(hold), "power_mw": runs["late_ref"]["power"] * 1e3})
+    print_figures(figures)
+
+    times, errors, model_times, model_errors = settles["phase"]["trace"]
     codes = sorted(osc["bands"])
     np.savez(env["folder"] / "loop_traces.npz", settle_time=times, settle_error=errors, model_time=model_times,
              model_error=model_errors, band_codes=np.array(codes), lock_band=osc["band"], vlock=osc["vlock"],

@@ -108,3 +108,69 @@ def net_charge(capacitances, voltage_changes):
     if len(capacitances) != len(voltage_changes) or not capacitances:
         raise MeasureError("one voltage change is needed for each capacitor")
     return float(sum(c * dv for c, dv in zip(capacitances, voltage_changes)))
+
+
+# TEN-CYCLE RUN
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], with both ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
+def nearest_edges(edges, moments, limit):
+    """For each moment the nearest edge, which must lie within limit of it."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise MeasureError("no edges")
+    found = []
+    for moment in moments:
+        edge = edges[np.abs(edges - moment).argmin()]
+        if abs(edge - moment) > limit:
+            raise MeasureError(f"no edge within {limit:.3g} s of {moment:.4g} s")
+        found.append(float(edge))
+    return np.array(found)
+
+
+def next_edges(edges, after, count, periods=3):
+    """Edges predicted after a moment from the mean of the last periods before it."""
+    earlier = np.asarray(edges, float)
+    earlier = earlier[earlier <= after]
+    if earlier.size < periods + 1:
+        raise MeasureError(f"fewer than {periods + 1} edges before {after:.4g} s")
+    period = (earlier[-1] - earlier[-1 - periods]) / periods
+    first = int(np.floor((after - earlier[-1]) / period)) + 1
+    return earlier[-1] + period * np.arange(first, first + count)
+
+
+def filter_charge(c1, c2, run, baseline):
+    """Charge into the filter net of a baseline run: C1 dV1 + C2 dV2, each dV as (start, end) means."""
+    (v1_start, v1_end), (v2_start, v2_end) = run
+    (b1_start, b1_end), (b2_start, b2_end) = baseline
+    return c1 * ((v1_end - v1_start) - (b1_end - b1_start)) + c2 * ((v2_end - v2_start) - (b2_end - b2_start))
+
+
+def charge_ratio(charge, current, errors):
+    """Charge over what the pump owes for the summed errors (feedback late positive, so a late edge
+    asks for positive charge). At 1 the charge matches, below 0 its sign is wrong."""
+    owed = current * float(np.sum(errors))
+    if not np.isfinite(charge) or owed == 0 or not np.isfinite(owed):
+        raise MeasureError("no summed error to compare the charge with")
+    return charge / owed
+
+
+def trajectory_gap(run, model, scale):
+    """Largest |run - model| over the common samples, relative to scale, in percent."""
+    run, model = np.asarray(run, float), np.asarray(model, float)
+    if run.shape != model.shape or run.size < 2 or not (np.all(np.isfinite(run)) and np.all(np.isfinite(model))):
+        raise MeasureError("the run and the model need equal, finite trajectories")
+    if not scale > 0:
+        raise MeasureError("the scale must be positive")
+    return float(np.max(np.abs(run - model)) / scale * 100)

@@ -42,7 +42,7 @@ Rb0 b0s b0 1k
 * Start the tank with a small imbalance: the coil's DC current at the operating point then
 * rings the tank near its final amplitude at once.
 .ic v(outp)=@CM_P@ v(outn)=@CM_N@
-.options method=trap
+.options method=trap klu
 .save v(outp) v(outn) v(vlo) v(vmid) v(vhi)
 
 .control

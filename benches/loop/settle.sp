@@ -23,13 +23,13 @@ Rref refs ref 50
 * cubic in VCTRL fitted to the band's sweep, and straight beyond the swept range.
 Bdev 0 dev I = (@FREQ@)/@N@ - @FREF@
 Cdev dev 0 1
-Bfb fbs 0 V = {vdd}/2*(1 + tanh(@SHARP@*sin(2*pi*(@FREF@*(time - @TD@) + v(dev)))))
+Bfb fbs 0 V = {vdd}/2*(1 + tanh(@SHARP@*sin(2*pi*(@FREF@*time + v(dev)))))
 Rfb fbs fb 50
 * varactor wells on VCTRL, from the oscillator's AC run
 Cwell vctrl 0 @CWELL@
 
 .ic v(dev)=@DEV0@ v(vctrl)=@VSTART@
-.options method=trap
+.options method=trap klu
 .save v(ref) v(fb) v(vctrl)
 
 .control
