@@ -88,12 +88,16 @@ class Snapshot(unittest.TestCase):
         with self.assertRaises(loop.BenchError):
             loop.solution_names(self.LOG.split("xdut.n2")[0])
 
-    def test_last_point_by_name(self):
-        log = "v(xdut.a)[last] = 1.250000e-01\nl.xdut.xcoil.l1#branch[last] = -3.1e-02\n"
-        found = loop.last_point(log, ["xdut.a", "l.xdut.xcoil.l1#branch"])
-        self.assertEqual(found, {"xdut.a": 0.125, "l.xdut.xcoil.l1#branch": -0.031})
+    def test_each_snapshot_by_name(self):
+        log = ("v(xdut.a)[last] = 1.250000e-01\nl.xdut.xcoil.l1#branch[last] = -3.1e-02\n"
+               "v(xdut.a)[last] = 2.5e-01\nl.xdut.xcoil.l1#branch[last] = 3.1e-02\n")
+        names = ["xdut.a", "l.xdut.xcoil.l1#branch"]
+        self.assertEqual(loop.last_point(log, names, 0), {"xdut.a": 0.125, "l.xdut.xcoil.l1#branch": -0.031})
+        self.assertEqual(loop.last_point(log, names, 1), {"xdut.a": 0.25, "l.xdut.xcoil.l1#branch": 0.031})
         with self.assertRaises(loop.BenchError):
-            loop.last_point(log, ["xdut.b"])
+            loop.last_point(log, ["xdut.b"], 0)
+        with self.assertRaises(loop.BenchError):
+            loop.last_point(log, names, 2)
 
 
 class Clocks(unittest.TestCase):
@@ -115,6 +119,19 @@ class Clocks(unittest.TestCase):
         self.assertEqual(pairs[-1], (17e-9, 0.0))
         middle = loop.pwl(points, 1.05e-9, 2e-9)[4:-1].split()
         self.assertAlmostEqual(float(middle[1]), 0.9, places=4)
+
+    def test_reference_and_enable(self):
+        sources = loop.logic_sources(1.8, 32e-9, 60e-9, 50e-9, [40.75e-9, 48.75e-9])
+        self.assertTrue(sources["REFERENCE"].endswith("Rref refs ref 50"))
+        words = [float(word) for word in sources["REFERENCE"].split("pwl(")[1].split(")")[0].split()]
+        pairs = list(zip(words[::2], words[1::2]))
+        rises = [time for (time, value), (_, after) in zip(pairs, pairs[1:]) if value == 0 and after > 0]
+        falls = [time for (time, value), (_, after) in zip(pairs, pairs[1:]) if value > 0 and after == 0]
+        self.assertTrue(np.allclose(rises, [8.75e-9, 16.75e-9]))
+        self.assertTrue(np.allclose(falls, [12.75e-9, 20.75e-9]))
+        self.assertEqual(sources["EN"], "pwl(0.000000e+00 1.8000 2.800000e-08 1.8000)")
+        disabled = loop.logic_sources(1.8, 32e-9, 60e-9, 50e-9, [], 32.2e-9)["EN"]
+        self.assertEqual(disabled, "pwl(0.000000e+00 1.8000 2.000000e-10 1.8000 1.200000e-09 0.0000 2.800000e-08 0.0000)")
 
     def test_no_edges_stays_low(self):
         self.assertEqual(loop.pwl(loop.clock_points([], 1e-9, 1.8), 0.0, 5e-9), "pwl(0.000000e+00 0.0000 5.000000e-09 0.0000)")

@@ -49,8 +49,7 @@ Rstrobe_w strobe_ws strobe_w 1k
 Ren ens en 1k
 
 * REFERENCE, 100 ps edges through 50 ohm
-Vref refs 0 @REF@
-Rref refs ref 50
+@REFERENCE@
 
 * LANE CLOCK SPINE LOADS: 200 fF and a kit clkbuf_8 each
 Cspine_i clk_i 0 200f
@@ -71,9 +70,9 @@ Cv_lo v_lo 0 5f
 .control
 @ALTERS@
 tran 5p @T_STOP@ 0 5p @UIC@
+@SNAPSHOT@
 set wr_singlescale
 set wr_vecnames
 wrdata @TABLE@ @VECTORS@
-@SNAPSHOT@
 .endc
 .end

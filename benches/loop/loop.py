@@ -35,8 +35,8 @@ HOLD_CYCLES = 10
 HOLD_SPAN_ERROR = 60e-12  # s, pump-off span of ten FB periods against 80 ns
 HOLD_AGREEMENT = 20       # %, span change against the model
 HOLD_CHARGE_RATIO = 0.5   # of Icp times the summed error
-HOLD_FLAT = 2e-3          # V, VCTRL drift before the snapshot and step at the pump enable
-WARM_RUN = 32e-9          # s, pump-off warm-up before the snapshot
+HOLD_FLAT = 2e-3          # V, VCTRL drift before the snapshot, and over the baseline before the pump acts
+WARM_RUN = 40e-9          # s, warm-up in lock, ending in the snapshot
 WAKE_CYCLES = 3
 WAKE_WARM = 16e-9
 RUNS = (("late_ref", +1), ("early_ref", -1))
@@ -45,7 +45,11 @@ REF_EDGE = 100e-12
 STROBE_Q_FIRST = 2e-9
 STROBE_Q_PERIOD = 12e-9
 STROBE_HIGH = 5.9e-9
-ENABLE_RAMP = 1e-9
+ENABLE_RAMP = 1e-9        # s, EN's fall in the pump-off baseline
+PROBE_RUN = 2.5e-9        # s, long enough for the first FB edge
+REF_LAG = 5e-12           # s, REF after FB while the loop is held in lock
+SNAPSHOTS = 8             # stops at the end of the warm-up, one of which lies between FB edges
+SNAPSHOT_SPACING = 1e-9
 TSPC_CLOCKS = ("clk2", "clk3", "clk4")   # inner stage clocks of tspcdiv16
 
 
@@ -342,33 +346,37 @@ def pwl(points, start, stop):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in words) + ")"
 
 
-def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", uic="", snapshot=None):
-    """The whole chip with the given sources; with snapshot, every node and coil current is printed at the end."""
+def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", uic="", snapshots=None):
+    """The whole chip with the given sources; with snapshots (times and names), every node and coil
+    current is printed at each of those times."""
     vdd = env["vdd"]
     outputs = pump_outputs(env["netlist"].read_text())
     vectors = ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(fb)", "v(ref)", "v(xdut.vctrl)", f"v(xdut.xlf.{node_c1})",
                "v(xdut.up)", "v(xdut.dn)", "v(xdut.clk2g_fb)", "v(xdut.xqc.div_ip)", "v(xdut.xqc.div_in)", "i(vdd)",
                *(f"v(xdut.xfbdiv.{node})" for node in TSPC_CLOCKS)]
-    if snapshot is None:
+    stops, prints = "", ""
+    if snapshots is None:
         vectors += [name for name, _ in outputs]
         saves = ".save " + " ".join(vectors)
-        prints = ""
     else:
-        # every node is kept, so that the last point can be printed
+        # every node is kept, and printed at each stop before the run resumes
+        times, names = snapshots
         saves = ""
-        prints = "let last = length(time) - 1\n" + "\n".join(
-            f"print v({name})[last]" if "#" not in name else f"print {name}[last]" for name in snapshot)
+        stops = "\n".join(f"stop when time={moment:.6e}" for moment in times)
+        block = "let last = length(time) - 1\n" + "\n".join(
+            f"print v({name})[last]" if "#" not in name else f"print {name}[last]" for name in names)
+        prints = "\n".join(f"{block}\nresume" for _ in times)
     table = env["folder"] / f"chip_{tag}.txt"
     text = render("hold.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "LEVELS": ROOT / "build" / "spice",
         "STDCELLS": env["stdcells"],
         **{f"B{bit}": f"{value * vdd:.3f}" for bit, value in zip("43210", bits(osc["band"]))},
-        **sources, "INITIAL": initial, "SAVES": saves, "ALTERS": alters, "UIC": uic,
+        **sources, "INITIAL": initial, "SAVES": saves, "ALTERS": alters + "\n" + stops, "UIC": uic,
         "T_STOP": f"{t_stop:.6e}", "TABLE": table, "VECTORS": " ".join(vectors), "SNAPSHOT": prints})
     log = ngspice(env, f"chip_{tag}", text)
     wave = measure.read_table(table, vectors)
     wave["log"] = log
-    wave["pump"] = sum(sign * wave[name] for name, sign in outputs) if snapshot is None else None
+    wave["pump"] = sum(sign * wave[name] for name, sign in outputs) if snapshots is None else None
     return wave
 
 
@@ -410,18 +418,20 @@ def solution_names(log):
     return found
 
 
-def last_point(log, names):
-    """Every node voltage and coil current that the snapshot prints, by name."""
+def last_point(log, names, index):
+    """Every node voltage and coil current that the index-th snapshot prints, by name."""
     found = {}
     for name in names:
-        printed_name = f"v({name})[last]" if "#" not in name else f"{name}[last]"
-        found[name] = printed(log, printed_name)[-1]
+        values = printed(log, f"v({name})[last]" if "#" not in name else f"{name}[last]")
+        if len(values) <= index:
+            raise BenchError(f"snapshot {index} holds no value of {name}")
+        found[name] = values[index]
     return found
 
 
 def warm_start(env, osc, node_c1, sources):
-    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help, and the
-    names of every node and branch.
+    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help, the names of
+    every node and branch, and the first FB edge.
 
     Where the operating point with the .ic does not converge, ngspice falls back to a transient search
     that drops the .ic. Its solution is then passed back as .nodeset, from which Newton converges with
@@ -429,10 +439,13 @@ def warm_start(env, osc, node_c1, sources):
     """
     nodesets = ""
     for attempt in range(2):
-        probe = chip_deck(env, osc, node_c1, f"probe{attempt}", sources, 20e-12, initial=nodesets + "\n" + osc["ics"])
+        probe = chip_deck(env, osc, node_c1, f"probe{attempt}", sources, PROBE_RUN, initial=nodesets + "\n" + osc["ics"])
         differential = probe["v(xdut.vco_p)"][0] - probe["v(xdut.vco_n)"][0]
         if abs(probe["v(xdut.vctrl)"][0] - osc["vlock"]) < 2e-3 and abs(differential - 2 * osc["kick"]) < 0.4 * osc["kick"]:
-            return nodesets, [name for name, _ in solution_names(probe["log"])]
+            feedback = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, 1)
+            if feedback.size == 0:
+                raise BenchError(f"no FB edge in the first {PROBE_RUN * 1e9:.1f} ns of the warm start")
+            return nodesets, [name for name, _ in solution_names(probe["log"])], float(feedback[0])
         nodes = [(name, value) for name, value in solution_names(probe["log"]) if "#" not in name]
         nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
                               for index in range(0, len(nodes), 8))
@@ -440,7 +453,8 @@ def warm_start(env, osc, node_c1, sources):
 
 
 def warm_up(env, osc, node_c1, run, strobe_w):
-    """Pump-off run from the .ic start, and the snapshot of every node at its end."""
+    """Run in lock from the .ic start: the pump enabled and REF placed on FB's edges. A snapshot of every
+    node is taken at the first of its stops where FB is low and its next edge is well away."""
     vdd = env["vdd"]
     coil_l, coil_r = coil_values(env["netlist"].read_text())
     # A differential step at the operating point leaves the coil carrying a DC current; choose it to
@@ -449,43 +463,66 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     kick = peak_current * coil_r / 2
     osc = dict(osc, kick=kick, ics=f".ic v(xdut.vctrl)={osc['vlock']:.4f} v(xdut.vco_p)={osc['cm'] + kick:.4f} "
                                    f"v(xdut.vco_n)={osc['cm'] - kick:.4f}")
-    sources = logic_sources(vdd, 0.0, run, strobe_w)
-    nodesets, names = warm_start(env, osc, node_c1, sources)
-    wave = chip_deck(env, osc, node_c1, "warm", sources, run, initial=nodesets + "\n" + osc["ics"], snapshot=names)
-    state = last_point(wave["log"], names)
-    snapshot = {"vctrl": state["xdut.vctrl"], "c1": state[f"xdut.xlf.{node_c1}"]}
+    nodesets, names, first = warm_start(env, osc, node_c1, logic_sources(vdd, 0.0, PROBE_RUN, strobe_w))
 
-    # The filter is placed at rest at the lock voltage; the tank's common mode steps the wells' charge
-    # onto C2 as the tank starts, and C2 would share it with C1 over several R C2 time constants.
-    resistors = tuple(f"xdut.xlf.{name}." for name in filter_resistors(env["netlist"].read_text()))
-    for name in state:
-        if name in ("xdut.vctrl", f"xdut.xlf.{node_c1}") or name.startswith(resistors):
-            state[name] = osc["vlock"]
+    # REF follows the first FB edge at the reference period, so the detector sees little error and the
+    # pump's bias is in its steady state from the operating point on
+    edges = first + np.arange(int(run * FREF) + 2) / FREF
+    reference = edges[edges > 0.2e-9] + REF_LAG - REF_EDGE / 2
+    stops = run - SNAPSHOT_SPACING * np.arange(SNAPSHOTS, 0, -1)
+    wave = chip_deck(env, osc, node_c1, "warm", logic_sources(vdd, 0.0, run, strobe_w, reference), run,
+                     initial=nodesets + "\n" + osc["ics"], snapshots=(stops, names))
+    if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3:
+        raise BenchError(f"the warm-up started with VCTRL at {wave['v(xdut.vctrl)'][0]:.4f} V, not at the .ic")
     edges = edges_of(wave, vdd)
+    falling = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, -1)
+    index = next((index for index, moment in enumerate(stops)
+                  if measure.latest_before(falling, moment) > measure.latest_before(edges["feedback"], moment)
+                  and moment - measure.latest_before(falling, moment) >= 0.3e-9
+                  and measure.next_edges(edges["feedback"], moment, 1)[0] - moment >= 2e-9), None)
+    if index is None:
+        raise BenchError("no snapshot of the warm-up lies between FB edges")
+    moment = float(stops[index])
+    state = last_point(wave["log"], names, index)
+
+    # The filter is placed at rest at the lock voltage, each node shifted by its distance from the lock
+    # voltage averaged over the last 2 GHz periods, so the tank's ripple on VCTRL is kept. The tank's
+    # start steps the wells' charge onto C2, which would share it with C1 over several R C2.
     vctrl = wave["v(xdut.vctrl)"]
-    drift = abs(measure.window_mean(wave["time"], vctrl, run - 1e-9, run)
-                - measure.window_mean(wave["time"], vctrl, run - 9e-9, run - 8e-9))
-    return {"state": state, "wave": wave, "edges": edges, "drift": drift, "run": run, "snapshot": snapshot}
+    shift = {"xdut.vctrl": osc["vlock"] - measure.window_mean(wave["time"], vctrl, moment - 1e-9, moment),
+             f"xdut.xlf.{node_c1}": osc["vlock"] - measure.window_mean(
+                 wave["time"], wave[f"v(xdut.xlf.{node_c1})"], moment - 1e-9, moment)}
+    resistors = tuple(f"xdut.xlf.{name}." for name in filter_resistors(env["netlist"].read_text()))
+    inner = {name: min(shift, key=lambda node: abs(state[name] - state[node]))
+             for name in state if name.startswith(resistors)}
+    for name in list(shift) + list(inner):
+        state[name] += shift[inner.get(name, name)]
+    drift = abs(measure.window_mean(wave["time"], vctrl, moment - 1e-9, moment)
+                - measure.window_mean(wave["time"], vctrl, moment - 9e-9, moment - 8e-9))
+    return {"state": state, "wave": wave, "edges": edges, "drift": drift, "run": moment,
+            "shift": shift["xdut.vctrl"]}
 
 
-def logic_sources(vdd, start, stop, strobe_w, reference=(), enable=None):
-    """Sources of the logic clocks, the pump enable and REF, from start to stop of the warm-up's time."""
+def logic_sources(vdd, start, stop, strobe_w, reference=(), disable=None):
+    """Sources of the logic clocks, the pump enable and REF, from start to stop of the warm-up's time.
+    EN is high from the start, and falls at disable if given."""
     strobe_q = clock_points(np.arange(STROBE_Q_FIRST, stop + STROBE_Q_PERIOD, STROBE_Q_PERIOD), STROBE_HIGH, vdd)
     window = clock_points([strobe_w], STROBE_HIGH, vdd)
-    enable_points = [(0.0, 0.0)] if enable is None else [(0.0, 0.0), (enable, 0.0), (enable + ENABLE_RAMP, vdd)]
+    enable = [(0.0, vdd)] if disable is None else [(0.0, vdd), (disable, vdd), (disable + ENABLE_RAMP, 0.0)]
     return {"STROBE_Q": pwl(strobe_q, start, stop), "STROBE_W": pwl(window, start, stop),
-            "EN": pwl(enable_points, start, stop), "REF": pwl(clock_points(reference, REF_HIGH, vdd), start, stop)}
+            "EN": pwl(enable, start, stop),
+            "REFERENCE": f"Vref refs 0 {pwl(clock_points(reference, REF_HIGH, vdd), start, stop)}\nRref refs ref 50"}
 
 
-def restart_deck(env, osc, node_c1, warm, tag, stop, strobe_w, reference=(), enable=None):
-    """The chip from the warm-up's snapshot, times in the warm-up's time; returns a restart-time waveform."""
+def restart_deck(env, osc, node_c1, warm, tag, stop, strobe_w, reference=(), disable=None):
+    """The chip from the warm-up's snapshot, times in the warm-up's time; returns a waveform on that time."""
     start = warm["run"]
     nodes = [(name, value) for name, value in warm["state"].items() if "#" not in name]
     coils = [(name.split("#")[0], value) for name, value in warm["state"].items() if name.startswith("l.")]
     initial = "\n".join(".ic " + " ".join(f"v({name})={value:.10g}" for name, value in nodes[index:index + 8])
                         for index in range(0, len(nodes), 8))
     alters = "\n".join(f"alter @{name}[ic] = {value:.10g}" for name, value in coils)
-    sources = logic_sources(env["vdd"], start, stop, strobe_w, reference, enable)
+    sources = logic_sources(env["vdd"], start, stop, strobe_w, reference, disable)
     wave = chip_deck(env, osc, node_c1, tag, sources, stop - start, initial=initial, alters=alters, uic="uic")
     wave["time"] = wave["time"] + start
     jump = abs(wave["v(xdut.vctrl)"][0] - warm["state"]["xdut.vctrl"])
@@ -495,16 +532,11 @@ def restart_deck(env, osc, node_c1, warm, tag, stop, strobe_w, reference=(), ena
 
 
 def plan_cycles(warm, cycles, sign):
-    """REF edges placed HOLD_OFFSET after (sign +1) or before the feedback edges that follow the snapshot,
-    a clearing REF edge half a period earlier, and the pump enable between the two."""
-    predicted = measure.next_edges(warm["edges"]["feedback"], warm["run"] + 4.8e-9, cycles + 1)
-    first = predicted[0]
-    # REF has been low through the warm-up, so the detector holds DN. One REF edge half a period
-    # ahead clears it, and EN rises only after that, while UP and DN are both low.
-    clearing = first - 4e-9
-    regular = first + sign * HOLD_OFFSET + np.arange(cycles + 1) / FREF
-    return {"reference": [clearing - REF_EDGE / 2, *(regular - REF_EDGE / 2)], "enable": first - 2.6e-9,
-            "first": first, "stop": first + cycles / FREF + 0.8e-9}
+    """REF edges placed HOLD_OFFSET after (sign +1) or before the feedback edges that follow the snapshot;
+    sign 0 keeps REF on FB, as in the warm-up."""
+    first = measure.next_edges(warm["edges"]["feedback"], warm["run"] + HOLD_OFFSET + REF_EDGE, 1)[0]
+    regular = first + (sign * HOLD_OFFSET if sign else REF_LAG) + np.arange(cycles + 1) / FREF
+    return {"reference": list(regular - REF_EDGE / 2), "first": first, "stop": first + cycles / FREF + 0.8e-9}
 
 
 def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles):
@@ -537,9 +569,9 @@ def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles):
     ratio = measure.charge_ratio(charge, pump["icp"], errors[:-1])
     step = means["run"][1][0] - means["base"][1][0]
 
-    # the detector must be idle while EN rises
-    rising = (wave["time"] >= plan["enable"]) & (wave["time"] <= plan["enable"] + ENABLE_RAMP)
-    idle = bool(np.all(wave["v(xdut.up)"][rising] < vdd / 2) and np.all(wave["v(xdut.dn)"][rising] < vdd / 2))
+    # the detector must be idle from the snapshot to the first comparison
+    quiet = wave["time"] <= begin
+    idle = bool(np.all(wave["v(xdut.up)"][quiet] < vdd / 2) and np.all(wave["v(xdut.dn)"][quiet] < vdd / 2))
 
     # the pump's own charge from its output devices, and the supply
     window = (wave["time"] >= begin) & (wave["time"] <= end)
@@ -559,10 +591,12 @@ def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
     for plan in plans.values():
         plan["stop"] = stop
     with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
-        jobs = {"baseline": pool.submit(restart_deck, env, osc, node_c1, warm, "baseline", stop, strobe_w)}
+        # the baseline keeps REF on FB, so the detector holds neither output, and disables the pump
+        base_plan = plan_cycles(warm, cycles, 0)
+        jobs = {"baseline": pool.submit(restart_deck, env, osc, node_c1, warm, "baseline", stop, strobe_w,
+                                        base_plan["reference"], warm["run"] + 0.2e-9)}
         for tag, plan in plans.items():
-            jobs[tag] = pool.submit(restart_deck, env, osc, node_c1, warm, tag, stop, strobe_w,
-                                    plan["reference"], plan["enable"])
+            jobs[tag] = pool.submit(restart_deck, env, osc, node_c1, warm, tag, stop, strobe_w, plan["reference"])
         waves = {tag: job.result() for tag, job in jobs.items()}
     baseline = {"wave": waves["baseline"], "edges": edges_of(waves["baseline"], env["vdd"])}
     runs = {tag: cycle_run(env, osc, pump, node_c1, waves[tag], baseline, plan, tag, cycles)
@@ -618,7 +652,7 @@ def wake(env, osc, pump, node_c1):
     figures.update({f"wake_error_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
     figures.update({
         "wake_filter_charge_fc": run["charge"] * 1e15, "wake_charge_ratio": run["ratio"],
-        "wake_pump_charge_fc": run["pump_charge"] * 1e15, "wake_enable_step_mv": run["step"] * 1e3,
+        "wake_pump_charge_fc": run["pump_charge"] * 1e15, "wake_vctrl_step_mv": run["step"] * 1e3,
         "wake_fb_shift_ps": run["change"] * 1e12, "wake_model_fb_shift_ps": run["predicted"] * 1e12,
         "wake_wired": int(wired)})
     print_figures(figures)
@@ -685,7 +719,7 @@ def main():
     for tag, run in runs.items():
         figures.update({f"hold_error_{tag}_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
         figures.update({
-            f"hold_enable_step_{tag}_mv": run["step"] * 1e3, f"hold_detector_idle_at_enable_{tag}": int(run["idle"]),
+            f"hold_vctrl_step_{tag}_mv": run["step"] * 1e3, f"hold_detector_idle_{tag}": int(run["idle"]),
             f"hold_span_change_{tag}_ps": run["change"] * 1e12, f"hold_model_span_change_{tag}_ps": run["predicted"] * 1e12,
             f"hold_span_agrees_{tag}": int(judged[tag]["agrees"]),
             f"hold_filter_charge_{tag}_fc": run["charge"] * 1e15, f"hold_charge_ratio_{tag}": run["ratio"],

@@ -1,22 +1,79 @@
 # Closing the loop
 
 The loop bench (`benches/loop/loop.py`) measures the blocks it needs at its corner, fits a behavioural
-oscillator and dividers, runs the settling run on the transistor PFD, pump and filter, and then runs
-ten reference cycles with every analog block as transistors. The steps below were taken in that order,
-at tt on the schematics.
+oscillator and dividers, runs two settling runs on the transistor PFD, pump and filter, and then runs
+ten reference cycles with every analog block as transistors. The wake bench is the same script with the
+argument `wake`. It runs three reference cycles of the whole chip and carries the planted circuit faults.
+
+## Ten-cycle run
+
+The whole-chip runs start warm from a snapshot, so that the tank, its bias network, the pump's bias and
+the dividers are in their steady state when the pump first sees an error.
+
+- Warm-up. The chip starts from an operating point with VCTRL at the fitted lock voltage and a small
+  differential step on the tank, so that the coil carries about the tank's peak current and the tank
+  starts near its final amplitude. REF is taken from FB through 50 ohm, so the detector sees no error
+  and gives only its reset pulses, and EN rises 0.5 ns into the run. The run lasts 40 ns and stops
+  eight times in its last 8 ns. At each stop every node voltage and both coil currents are printed.
+- Snapshot. The first stop at which FB is low and its next edge is at least 2 ns away is taken, so the
+  detector is idle. The filter is placed at rest at the lock voltage (C1's node, VCTRL and the
+  resistor's inner node, each shifted by its distance from the lock voltage averaged over the last
+  nanosecond, which keeps the tank's ripple on VCTRL).
+- Restarts. Three decks restart from the snapshot with `.ic` on every node, the coil currents set by
+  `alter @l...[ic]` and `tran ... uic`, in parallel: a baseline with REF still taken from FB, and runs
+  with REF from a source whose first edge lies 200 ps after (late_ref) or before (early_ref) the next
+  FB edge predicted from the warm-up. Every restart checks that VCTRL starts where the snapshot put it.
+- The comparators are strobed as in operation: STROBE_Q every 12 ns, and STROBE_W once, in the middle
+  of the cycles (the logic strobes it once a microsecond). The static logic levels (band, Q code, PD,
+  PRESET, QLOAD) come through 1 kohm.
+
+The figures, each printed on its own:
+
+| Figure | Judged |
+|---|---|
+| oscillator periods in every FB period, baseline and both runs | exactly 32 |
+| span of the baseline's ten FB periods against 80 ns | within 60 ps (3 MHz) |
+| VCTRL drift over the last 8 ns of the warm-up | within 2 mV |
+| VCTRL of each run over the baseline before the pump acts | within 2 mV |
+| UP and DN from the snapshot to the first comparison | both low |
+| each cycle's FB-REF error | printed |
+| change of the span of ten FB periods against the baseline | the model's sign, within 20 % of it |
+| filter charge C1 dV1 + C2 dV(VCTRL) net of the baseline, over Icp times the summed error | at least 0.5 |
+
+The model's prediction is `loopmodel.error_response` from the run's first error with VCTRL at the lock
+point. The filter voltages are averaged over two 2 GHz periods (1 ns) before the first comparison and
+before the eleventh, so the charge covers ten pump actions. The error is FB minus REF, so a late FB
+asks for positive charge and a ratio below zero means the wrong sign. hold_locked is 1 only if every
+row of the table holds.
+
+The wake bench runs the same warm-up (16 ns) and one run with REF late for three cycles. Its flag
+wake_wired is 1 if the filter charge ratio is at least 0.5, the detector is idle before the first
+comparison, and the FB edges move against the baseline with the model's sign by at least half of its
+prediction. The last part makes the flag see the oscillator's control wiring as well as the pump's.
+
+## Settling runs
+
+Both settling runs keep the transistor PFD, pump and filter around the fitted oscillator and run
+4.5 us. The phase step starts 1 ns late at the lock voltage. The frequency step starts with FB on REF
+and VCTRL 60 mV below the lock voltage. Each run must settle within 2 % of its step and hold for 1 us,
+end within 20 ps of REF, and end with VCTRL within 2 mV of the lock voltage (settle_locked holds both).
+The model runs from each run's first error and VCTRL offset, and step_agreement_pct is the worse of
+max |e_run - e_model| over the step's size, which is the starting error for the phase step and the
+model's largest error for the frequency step.
 
 ## Steps
+
+The steps below were taken in this order, at tt on the schematics.
 
 - Behavioural oscillator and dividers, transistor cgm_bias, pfd, chargepump and loopfilter, started
   1 ns late at VMID: locked. The first run settled in 2.14 us against 2.10 us in the linear model, with
   an earlier oscillator cut (band 16 nearest 4.0 GHz). The same run on the final cells settles in
-  0.87 us against 0.79 us. Both runs start at the fitted lock band with the same 1 ns error, so the
-  peak error of both equals the starting error and the agreement figure rests on the settling time.
+  0.87 us against 0.79 us.
 - Oscillator on transistors (lcvco, coil_pi, cmldiv2 and four cml2cmos as its load), swept in 50 mV
   steps and fitted: the fitted lock voltage gives 4.000 GHz within 0.04 MHz when run again.
-- Oscillator, divider, converters and tspcdiv16 on transistors with the pump held off (the first pass of
-  the ten-cycle run): every FB period held 32 oscillator periods, but the oscillator ran at 3.988 GHz
-  instead of 4.000 GHz. See the first failure below.
+- Oscillator, divider, converters and tspcdiv16 on transistors with the pump held off: every FB period
+  held 32 oscillator periods, but the oscillator ran at 3.988 GHz instead of 4.000 GHz. See the first
+  failure below.
 - Everything on transistors with the pump enabled: 32 periods in every FB period in both runs, but the
   charge test failed. See the second failure below.
 
@@ -32,22 +89,34 @@ XSPICE digital models, whose bridges add their own delays.
   now add the levels' wire estimates, read from their netlists.
 - Ten-cycle charge of the wrong sign in the late-REF run. The charge was taken from the filter's
   capacitor voltages, and the filter also receives charge from the tank: its common mode falls by about
-  0.26 V as the warm start settles, and the varactor wells (0.9 pF on VCTRL) pass that step into VCTRL
-  (about 15 mV over the first 20 ns with the pump off). Both runs then showed positive charge (78 fC late,
-  343 fC early). Fix: the pump's charge is integrated from the drain currents of its output devices, and
-  the filter's charge is printed beside it.
-- No warm start at ff_cold. The operating point of the whole chip did not converge at ff_cold (gmin and
-  source stepping both failed), and ngspice's transient fallback found one that ignores the `.ic`, so
-  the ten-cycle runs started with VCTRL at 0.15 V and the tank at rest, and the late-REF run held only
-  ten FB edges in its window. Fix: a 20 ps probe of the ten-cycle deck checks VCTRL and the tank at its
-  first point. Where the `.ic` was dropped, the node voltages of ngspice's own initial solution are
-  passed back as `.nodeset`, and Newton then converges with the `.ic` in place. Every run checks the
-  warm start again and stops if it did not take.
-- A first version of that fix always ran a plain operating point of the deck without the `.ic`. At
-  ss_hot it had not finished after 35 minutes in CI, while the `.ic` operating point converges there at
-  once, so the node sets are now sought only when the probe needs them.
+  0.26 V as the warm start settles, and the varactor wells (0.9 pF on VCTRL) pass that step into VCTRL.
+  A first fix integrated the pump's drain currents instead, which no longer exercised the wiring from
+  pump to oscillator (design review R17). Fix: the warm start from a snapshot, the filter placed at
+  rest, and the filter charge taken net of a baseline from the same snapshot.
+- No warm start at ff_cold. The operating point of the whole chip did not converge at ff_cold, and
+  ngspice's transient fallback found one that ignores the `.ic`. Fix: a 20 ps probe of the deck checks
+  VCTRL and the tank at its first point. Where the `.ic` was dropped, the node voltages of ngspice's own
+  initial solution are passed back as `.nodeset`, and Newton then converges with the `.ic` in place.
 - `print v(vlo)` printed nothing after an operating point, because `.save` limited the vectors kept. The
   three ladder voltages are now saved too.
-- An `.ic` on the divider outputs charged the converters' coupling capacitors and skewed their first
-  cycles (found in the converter design deck), so the ten-cycle run leaves the divider to its operating
-  point and sets only VCTRL and the tank.
+- An `.ic` on the divider outputs alone charged the converters' coupling capacitors and skewed their
+  first cycles (found in the converter design deck). The restarts set every node, so both plates of
+  every capacitor keep their snapshot voltages.
+- `snsave` and `snload` were tried first for the snapshot. ngspice 45 restores a snapshot only with the
+  default solver (a snapshot saved or loaded with KLU ended in a segmentation fault in a small LC test),
+  which would give up KLU's speed in the three longest runs. The `.ic`, `alter` and `uic` restart keeps
+  KLU, and in the same LC test it ended 3 ns later within 0.01 % of the run without a restart.
+- VCTRL after the snapshot. With only the tank, bias and dividers settled, VCTRL still relaxed by
+  about 10 mV over 60 ns (tt): the tank's start steps the wells' charge onto C2, which shares it with C1
+  through R (R C1 C2 / (C1 + C2) is about 33 ns). Setting VCTRL to the lock voltage from a single
+  printed point gave an 8 mV step in the first nanoseconds, because VCTRL carries several millivolts of
+  the tank's ripple. Fix: the filter nodes are shifted by their 1 ns averages, as described above.
+- Pump enabled after the snapshot. With EN low through the warm-up and raised just before the first
+  REF edge (REF held low, one REF edge to clear DN, EN raised while UP and DN were low), the pump's
+  sources took about 60 ns to settle: the UP switch passed up to +50 fC a cycle and the DN switch -6 fC
+  in a run with REF 200 ps late, and the filter charge came out at -0.18 of Icp times the summed error
+  (the wrong sign). Fix: EN rises at the start of the warm-up, and REF is taken from FB so that the
+  detector stays idle while the pump settles.
+- The operating point with EN high and REF taken from FB did not converge with the merged interpolator
+  netlist (gmin and source stepping failed, and the transient fallback stopped on a too small step).
+  EN therefore rises 0.5 ns into the warm-up, from an operating point with the pump disabled.
