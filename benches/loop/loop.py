@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import math
 import re
 import sys
@@ -539,8 +540,9 @@ def plan_cycles(warm, cycles, sign):
     return {"reference": list(regular - REF_EDGE / 2), "first": first, "stop": first + cycles / FREF + 0.8e-9}
 
 
-def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles):
-    """Figures of one pump-on run against the pump-off baseline from the same snapshot."""
+def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles, start):
+    """Figures of one pump-on run against the pump-off baseline from the same snapshot. start holds the
+    pump's charge in lock as an error and the baseline's frequency as a VCTRL offset, for the model."""
     vdd, period = env["vdd"], 1 / FREF
     edges = edges_of(wave, vdd)
     reference = measure.edges_in(edges["reference"], plan["first"] - 1e-9, plan["stop"])[:cycles + 1]
@@ -551,11 +553,13 @@ def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles):
     errors = feedback - reference
     counts = measure.cycles_per_period(edges["oscillator"], feedback)
 
-    # the span of the feedback edges against the baseline, and the model's for the same start
+    # The span of the feedback edges against the baseline, and the model's for the same start. The pump
+    # acts on the error plus its own offset, and the baseline drifts at its own frequency.
     loop = loopmodel.Loop(icp=pump["icp"], r=pump["r"], c1=pump["c1"], c2=pump["c2"], kvco=osc["kvco"], n=N, fref=FREF)
-    _, model = loopmodel.error_response(loop, errors[0], 0.0, period, cycles)
+    _, pumped = loopmodel.error_response(loop, errors[0] + start["offset"], start["vctrl"], period, cycles)
+    _, drifting = loopmodel.error_response(dataclasses.replace(loop, icp=0.0), errors[0], start["vctrl"], period, cycles)
     change = (feedback[-1] - feedback[0]) - (base_feedback[-1] - base_feedback[0])
-    predicted = model[-1] - model[0]
+    predicted = (pumped[-1] - pumped[0]) - (drifting[-1] - drifting[0])
 
     # filter voltages averaged over two 2 GHz periods before the first and the last comparison
     begin = min(reference[0], feedback[0]) - 0.3e-9
@@ -599,8 +603,6 @@ def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
             jobs[tag] = pool.submit(restart_deck, env, osc, node_c1, warm, tag, stop, strobe_w, plan["reference"])
         waves = {tag: job.result() for tag, job in jobs.items()}
     baseline = {"wave": waves["baseline"], "edges": edges_of(waves["baseline"], env["vdd"])}
-    runs = {tag: cycle_run(env, osc, pump, node_c1, waves[tag], baseline, plan, tag, cycles)
-            for tag, plan in plans.items()}
 
     # the baseline's span and its own VCTRL drift over the window
     first = min(plan["first"] for plan in plans.values())
@@ -612,7 +614,31 @@ def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
              for moment in np.arange(first, feedback[-1], 1 / FREF)]
     base = {"span": feedback[-1] - feedback[0], "drift": max(means) - min(means),
             "counts": measure.cycles_per_period(baseline["edges"]["oscillator"], feedback)}
+
+    # the pump's charge a cycle while the warm-up is held in lock, beyond what its error owes
+    lock = pump_offset(warm, pump, node_c1)
+    frequency = -(base["span"] / cycles * FREF - 1) * F_TARGET
+    start = {"offset": lock, "vctrl": frequency / osc["kvco"]}
+    runs = {tag: cycle_run(env, osc, pump, node_c1, waves[tag], baseline, plan, tag, cycles, start)
+            for tag, plan in plans.items()}
+    base.update(offset=lock, frequency=frequency)
     return warm, base, runs
+
+
+def pump_offset(warm, pump, node_c1, cycles=2):
+    """Filter charge a cycle over the warm-up's last whole cycles, less what their mean error owes, as
+    an error in seconds."""
+    wave = warm["wave"]
+    reference = measure.edges_in(measure.crossings(wave["time"], wave["v(ref)"], wave["v(ref)"].max() / 2, 1),
+                                 0.0, warm["run"])[-cycles - 1:]
+    if reference.size != cycles + 1 or reference[0] < 2e-9:
+        raise BenchError("the warm-up holds too few REF edges before the snapshot")
+    feedback = measure.nearest_edges(warm["edges"]["feedback"], reference, 0.5 / FREF)
+    moments = reference - 0.3e-9
+    volts = [tuple(measure.window_mean(wave["time"], wave[vector], moment - 1e-9, moment) for moment in moments[[0, -1]])
+             for vector in (f"v(xdut.xlf.{node_c1})", "v(xdut.vctrl)")]
+    charge = measure.filter_charge(pump["c1"], pump["c2"], volts, [(0.0, 0.0), (0.0, 0.0)]) / cycles
+    return charge / pump["icp"] - float(np.mean((feedback - reference)[:-1]))
 
 
 def coil_values(netlist):
