@@ -153,8 +153,11 @@ class Edges(unittest.TestCase):
         self.assertTrue(np.allclose(predicted, [0.3e-9 + 8.01e-9 * 6, 0.3e-9 + 8.01e-9 * 7]))
         predicted = measure.next_edges(edges, 40.36e-9, 1)
         self.assertAlmostEqual(float(predicted[0]), 0.3e-9 + 8.01e-9 * 6, delta=1e-15)
+        uneven = [1e-9, 9.02e-9, 17.02e-9]
+        self.assertAlmostEqual(float(measure.next_edges(uneven, 18e-9, 1)[0]), 25.03e-9, delta=1e-15)
+        self.assertAlmostEqual(float(measure.next_edges(uneven[:2], 10e-9, 1)[0]), 17.04e-9, delta=1e-15)
         with self.assertRaises(measure.MeasureError):
-            measure.next_edges(edges[:3], 45e-9, 2)
+            measure.next_edges(edges[:1], 45e-9, 2)
 
 
 class FilterCharge(unittest.TestCase):

@@ -39,7 +39,7 @@ HOLD_CHARGE_RATIO = 0.5   # of Icp times the summed error
 HOLD_FLAT = 2e-3          # V, VCTRL drift before the snapshot, and over the baseline before the pump acts
 WARM_RUN = 40e-9          # s, warm-up in lock, ending in the snapshot
 WAKE_CYCLES = 3
-WAKE_WARM = 16e-9
+WAKE_WARM = 20e-9
 RUNS = (("late_ref", +1), ("early_ref", -1))
 REF_HIGH = 3.9e-9
 REF_EDGE = 100e-12
@@ -585,8 +585,9 @@ def cycle_run(env, osc, pump, node_c1, wave, baseline, plan, tag, cycles, start)
             "ratio": ratio, "step": step, "idle": idle, "pump_charge": pump_charge, "power": power}
 
 
-def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
-    """Warm-up, then a pump-off baseline and the pump-on runs, all from its snapshot at once."""
+def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs, offset=True):
+    """Warm-up, then a pump-off baseline and the pump-on runs, all from its snapshot at once. Without
+    offset the model's start leaves out the pump's charge in lock."""
     # one window strobe in the middle of the cycles, as the logic gives once a microsecond
     strobe_w = warm_run + 5e-9 + cycles / 2 / FREF
     warm = warm_up(env, osc, node_c1, warm_run, strobe_w)
@@ -616,7 +617,7 @@ def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs):
             "counts": measure.cycles_per_period(baseline["edges"]["oscillator"], feedback)}
 
     # the pump's charge a cycle while the warm-up is held in lock, beyond what its error owes
-    lock = pump_offset(warm, pump, node_c1)
+    lock = pump_offset(warm, pump, node_c1) if offset else 0.0
     frequency = -(base["span"] / cycles * FREF - 1) * F_TARGET
     start = {"offset": lock, "vctrl": frequency / osc["kvco"]}
     runs = {tag: cycle_run(env, osc, pump, node_c1, waves[tag], baseline, plan, tag, cycles, start)
@@ -630,9 +631,10 @@ def pump_offset(warm, pump, node_c1, cycles=2):
     an error in seconds."""
     wave = warm["wave"]
     reference = measure.edges_in(measure.crossings(wave["time"], wave["v(ref)"], wave["v(ref)"].max() / 2, 1),
-                                 0.0, warm["run"])[-cycles - 1:]
-    if reference.size != cycles + 1 or reference[0] < 2e-9:
+                                 2e-9, warm["run"])[-cycles - 1:]
+    if reference.size < 2:
         raise BenchError("the warm-up holds too few REF edges before the snapshot")
+    cycles = reference.size - 1
     feedback = measure.nearest_edges(warm["edges"]["feedback"], reference, 0.5 / FREF)
     moments = reference - 0.3e-9
     volts = [tuple(measure.window_mean(wave["time"], wave[vector], moment - 1e-9, moment) for moment in moments[[0, -1]])
@@ -669,7 +671,8 @@ def print_figures(figures):
 
 def wake(env, osc, pump, node_c1):
     """Three reference cycles from the warm start with REF late, judged at VCTRL and at FB."""
-    _, _, runs = cycles_from_snapshot(env, osc, pump, node_c1, WAKE_CYCLES, WAKE_WARM, RUNS[:1])
+    # the short warm-up holds too few whole cycles in lock to measure the pump's offset
+    _, base, runs = cycles_from_snapshot(env, osc, pump, node_c1, WAKE_CYCLES, WAKE_WARM, RUNS[:1], offset=False)
     run = runs["late_ref"]
     moved = run["change"] * run["predicted"] > 0 and abs(run["change"]) >= 0.5 * abs(run["predicted"])
     wired = run["ratio"] >= HOLD_CHARGE_RATIO and moved and run["idle"]
@@ -680,6 +683,7 @@ def wake(env, osc, pump, node_c1):
         "wake_filter_charge_fc": run["charge"] * 1e15, "wake_charge_ratio": run["ratio"],
         "wake_pump_charge_fc": run["pump_charge"] * 1e15, "wake_vctrl_step_mv": run["step"] * 1e3,
         "wake_fb_shift_ps": run["change"] * 1e12, "wake_model_fb_shift_ps": run["predicted"] * 1e12,
+        "wake_baseline_frequency_error_mhz": base["frequency"] / 1e6,
         "wake_wired": int(wired)})
     print_figures(figures)
 
@@ -741,12 +745,14 @@ def main():
         "step_agreement_pct": max(settle["agreement"] for settle in settles.values()),
         "hold_warm_vctrl_drift_mv": warm["drift"] * 1e3, "hold_baseline_vctrl_drift_mv": base["drift"] * 1e3,
         "hold_baseline_span_error_ps": span_error * 1e12,
-        "hold_baseline_frequency_error_mhz": -span_error / (HOLD_CYCLES / FREF) * F_TARGET / 1e6})
+        "hold_baseline_frequency_error_mhz": base["frequency"] / 1e6, "hold_pump_offset_ps": base["offset"] * 1e12,
+        "hold_snapshot_vctrl_shift_mv": warm["shift"] * 1e3})
     for tag, run in runs.items():
         figures.update({f"hold_error_{tag}_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
         figures.update({
             f"hold_vctrl_step_{tag}_mv": run["step"] * 1e3, f"hold_detector_idle_{tag}": int(run["idle"]),
             f"hold_span_change_{tag}_ps": run["change"] * 1e12, f"hold_model_span_change_{tag}_ps": run["predicted"] * 1e12,
+            f"hold_span_gap_{tag}_pct": abs(run["change"] - run["predicted"]) / abs(run["predicted"]) * 100,
             f"hold_span_agrees_{tag}": int(judged[tag]["agrees"]),
             f"hold_filter_charge_{tag}_fc": run["charge"] * 1e15, f"hold_charge_ratio_{tag}": run["ratio"],
             f"hold_pump_charge_{tag}_fc": run["pump_charge"] * 1e15,

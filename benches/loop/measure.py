@@ -140,11 +140,13 @@ def nearest_edges(edges, moments, limit):
 
 
 def next_edges(edges, after, count, periods=3):
-    """Edges predicted after a moment from the mean of the last periods before it."""
+    """Edges predicted after a moment from the mean of the last periods before it (fewer where the edges
+    before it hold fewer)."""
     earlier = np.asarray(edges, float)
     earlier = earlier[earlier <= after]
-    if earlier.size < periods + 1:
-        raise MeasureError(f"fewer than {periods + 1} edges before {after:.4g} s")
+    if earlier.size < 2:
+        raise MeasureError(f"fewer than two edges before {after:.4g} s")
+    periods = min(periods, earlier.size - 1)
     period = (earlier[-1] - earlier[-1 - periods]) / periods
     first = int(np.floor((after - earlier[-1]) / period)) + 1
     return earlier[-1] + period * np.arange(first, first + count)

@@ -33,7 +33,7 @@ Cwell vctrl 0 @CWELL@
 .save v(ref) v(fb) v(vctrl)
 
 .control
-tran 20p @T_STOP@ 0 20p
+tran 50p @T_STOP@ 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata @TABLE@ v(ref) v(fb) v(vctrl)

@@ -10,19 +10,22 @@ argument `wake`. It runs three reference cycles of the whole chip and carries th
 The whole-chip runs start warm from a snapshot, so that the tank, its bias network, the pump's bias and
 the dividers are in their steady state when the pump first sees an error.
 
-- Warm-up. The chip starts from an operating point with VCTRL at the fitted lock voltage and a small
-  differential step on the tank, so that the coil carries about the tank's peak current and the tank
-  starts near its final amplitude. REF is taken from FB through 50 ohm, so the detector sees no error
-  and gives only its reset pulses, and EN rises 0.5 ns into the run. The run lasts 40 ns and stops
-  eight times in its last 8 ns. At each stop every node voltage and both coil currents are printed.
+- Warm-up in lock. The chip starts from an operating point with VCTRL at the fitted lock voltage, EN
+  high and a small differential step on the tank, so that the coil carries about the tank's peak
+  current and the tank starts near its final amplitude. A 2.5 ns probe of the same deck checks that the
+  `.ic` took and finds the first FB edge. REF's edges are then placed 5 ps after FB's, one reference
+  period apart, so the detector sees only a few picoseconds of error. The run lasts 40 ns (20 ns in the
+  wake bench) and stops eight times in its last 8 ns, and at each stop every node voltage and both coil
+  currents are printed.
 - Snapshot. The first stop at which FB is low and its next edge is at least 2 ns away is taken, so the
-  detector is idle. The filter is placed at rest at the lock voltage (C1's node, VCTRL and the
-  resistor's inner node, each shifted by its distance from the lock voltage averaged over the last
-  nanosecond, which keeps the tank's ripple on VCTRL).
-- Restarts. Three decks restart from the snapshot with `.ic` on every node, the coil currents set by
-  `alter @l...[ic]` and `tran ... uic`, in parallel: a baseline with REF still taken from FB, and runs
-  with REF from a source whose first edge lies 200 ps after (late_ref) or before (early_ref) the next
-  FB edge predicted from the warm-up. Every restart checks that VCTRL starts where the snapshot put it.
+  detector is idle. The filter is then placed at rest at the lock voltage: C1's node, VCTRL and the
+  resistor's inner node are each shifted by their distance from the lock voltage averaged over the last
+  nanosecond, which keeps the tank's ripple on VCTRL.
+- Restarts. Three decks restart from the snapshot in parallel, with `.ic` on every node, the coil
+  currents set by `alter @l...[ic]`, and `tran ... uic`. The baseline keeps REF on FB and lowers EN in
+  the first nanosecond, so the pump is off. The runs keep EN high and place REF's first edge 200 ps
+  after (late_ref) or before (early_ref) the next FB edge, predicted from the warm-up. Every restart
+  checks that VCTRL starts where the snapshot put it.
 - The comparators are strobed as in operation: STROBE_Q every 12 ns, and STROBE_W once, in the middle
   of the cycles (the logic strobes it once a microsecond). The static logic levels (band, Q code, PD,
   PRESET, QLOAD) come through 1 kohm.
@@ -40,21 +43,28 @@ The figures, each printed on its own:
 | change of the span of ten FB periods against the baseline | the model's sign, within 20 % of it |
 | filter charge C1 dV1 + C2 dV(VCTRL) net of the baseline, over Icp times the summed error | at least 0.5 |
 
-The model's prediction is `loopmodel.error_response` from the run's first error with VCTRL at the lock
-point. The filter voltages are averaged over two 2 GHz periods (1 ns) before the first comparison and
-before the eleventh, so the charge covers ten pump actions. The error is FB minus REF, so a late FB
-asks for positive charge and a ratio below zero means the wrong sign. hold_locked is 1 only if every
-row of the table holds.
+The error is FB minus REF, so a late FB asks for positive charge and a ratio below zero means the wrong
+sign. The filter voltages are averaged over two 2 GHz periods (1 ns) before the first comparison and
+before the eleventh, so the charge covers ten pump actions. hold_locked is 1 only if every row of the
+table holds.
 
-The wake bench runs the same warm-up (16 ns) and one run with REF late for three cycles. Its flag
-wake_wired is 1 if the filter charge ratio is at least 0.5, the detector is idle before the first
-comparison, and the FB edges move against the baseline with the model's sign by at least half of its
-prediction. The last part makes the flag see the oscillator's control wiring as well as the pump's.
+The model's prediction is `loopmodel.error_response` for the same start, taken as the span change of
+a run with the pump less that of a run without it. The start holds the run's first error, the
+baseline's frequency as a VCTRL offset (Kvco at lock), and the pump's own charge in lock. The last is
+measured in the warm-up's final two cycles as the filter charge a cycle over Icp, less the error that
+the detector saw, and printed as hold_pump_offset_ps (44 ps at tt). Without it the two runs differ by
+the offset's sign: at tt the late-REF run moved 82.6 ps against a prediction of 100.7 ps, the
+early-REF run 131.1 ps against 102.0 ps (29 %).
+
+The wake bench runs the same warm-up and one run with REF late for three cycles. Its flag wake_wired
+is 1 if the filter charge ratio is at least 0.5, the detector is idle before the first comparison, and
+the FB edges move against the baseline with the model's sign by at least half of its prediction. The
+last part makes the flag see the oscillator's control wiring as well as the pump's.
 
 ## Settling runs
 
 Both settling runs keep the transistor PFD, pump and filter around the fitted oscillator and run
-4.5 us. The phase step starts 1 ns late at the lock voltage. The frequency step starts with FB on REF
+4.5 us with steps of at most 50 ps. The phase step starts 1 ns late at the lock voltage. The frequency step starts with FB on REF
 and VCTRL 60 mV below the lock voltage. Each run must settle within 2 % of its step and hold for 1 us,
 end within 20 ps of REF, and end with VCTRL within 2 mV of the lock voltage (settle_locked holds both).
 The model runs from each run's first error and VCTRL offset, and step_agreement_pct is the worse of
@@ -111,12 +121,18 @@ XSPICE digital models, whose bridges add their own delays.
   through R (R C1 C2 / (C1 + C2) is about 33 ns). Setting VCTRL to the lock voltage from a single
   printed point gave an 8 mV step in the first nanoseconds, because VCTRL carries several millivolts of
   the tank's ripple. Fix: the filter nodes are shifted by their 1 ns averages, as described above.
+- Settling runs at 20 ps steps took about 4 CPU minutes each. At 50 ps the phase step at tt took
+  1.8 CPU minutes, its trajectory stayed within 8 ps of the 20 ps run, its settling time moved from
+  1.47 to 1.59 us and its final error from 2.5 to 6.8 ps, all far inside what is judged.
 - Pump enabled after the snapshot. With EN low through the warm-up and raised just before the first
   REF edge (REF held low, one REF edge to clear DN, EN raised while UP and DN were low), the pump's
   sources took about 60 ns to settle: the UP switch passed up to +50 fC a cycle and the DN switch -6 fC
   in a run with REF 200 ps late, and the filter charge came out at -0.18 of Icp times the summed error
-  (the wrong sign). Fix: EN rises at the start of the warm-up, and REF is taken from FB so that the
-  detector stays idle while the pump settles.
-- The operating point with EN high and REF taken from FB did not converge with the merged interpolator
-  netlist (gmin and source stepping failed, and the transient fallback stopped on a too small step).
-  EN therefore rises 0.5 ns into the warm-up, from an operating point with the pump disabled.
+  (the wrong sign).
+- Pump enabled early with REF taken from FB through 50 ohm. The operating point with EN high did not
+  converge with the merged interpolator netlist (gmin and source stepping failed). With EN raised
+  0.5 ns into the warm-up instead, the pump's sources were still settling at 36 ns and passed up to
+  52 fC a cycle at no error. Fix: EN is high in the operating point, with REF a source (which
+  converges), and REF's edges are placed on FB's from the probe's first FB edge, which holds the loop
+  in lock through the warm-up. The baseline turns the pump off by EN, which takes effect in a few
+  nanoseconds because the pump's off devices are strong.
