@@ -39,7 +39,7 @@ HOLD_CHARGE_RATIO = 0.5   # of Icp times the summed error
 HOLD_FLAT = 2e-3          # V, VCTRL drift before the snapshot, and over the baseline before the pump acts
 WARM_RUN = 40e-9          # s, warm-up in lock, ending in the snapshot
 WAKE_CYCLES = 3
-WAKE_WARM = 20e-9
+WAKE_WARM = 16e-9
 RUNS = (("late_ref", +1), ("early_ref", -1))
 REF_HIGH = 3.9e-9
 REF_EDGE = 100e-12
@@ -446,7 +446,12 @@ def warm_start(env, osc, node_c1, sources):
             feedback = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, 1)
             if feedback.size == 0:
                 raise BenchError(f"no FB edge in the first {PROBE_RUN * 1e9:.1f} ns of the warm start")
-            return nodesets, [name for name, _ in solution_names(probe["log"])], float(feedback[0])
+            # the probe's own solution spares the warm-up the gmin stepping of its operating point
+            solution = solution_names(probe["log"])
+            nodes = [(name, value) for name, value in solution if "#" not in name]
+            nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
+                                  for index in range(0, len(nodes), 8))
+            return nodesets, [name for name, _ in solution], float(feedback[0])
         nodes = [(name, value) for name, value in solution_names(probe["log"]) if "#" not in name]
         nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
                               for index in range(0, len(nodes), 8))
@@ -478,7 +483,8 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     edges = edges_of(wave, vdd)
     falling = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, -1)
     index = next((index for index, moment in enumerate(stops)
-                  if measure.latest_before(falling, moment) > measure.latest_before(edges["feedback"], moment)
+                  if measure.edges_in(edges["feedback"], 0.0, moment).size >= 2 and measure.edges_in(falling, 0.0, moment).size
+                  and measure.latest_before(falling, moment) > measure.latest_before(edges["feedback"], moment)
                   and moment - measure.latest_before(falling, moment) >= 0.3e-9
                   and measure.next_edges(edges["feedback"], moment, 1)[0] - moment >= 2e-9), None)
     if index is None:
