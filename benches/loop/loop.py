@@ -446,12 +446,7 @@ def warm_start(env, osc, node_c1, sources):
             feedback = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, 1)
             if feedback.size == 0:
                 raise BenchError(f"no FB edge in the first {PROBE_RUN * 1e9:.1f} ns of the warm start")
-            # the probe's own solution spares the warm-up the gmin stepping of its operating point
-            solution = solution_names(probe["log"])
-            nodes = [(name, value) for name, value in solution if "#" not in name]
-            nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
-                                  for index in range(0, len(nodes), 8))
-            return nodesets, [name for name, _ in solution], float(feedback[0])
+            return nodesets, [name for name, _ in solution_names(probe["log"])], float(feedback[0])
         nodes = [(name, value) for name, value in solution_names(probe["log"]) if "#" not in name]
         nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
                               for index in range(0, len(nodes), 8))
