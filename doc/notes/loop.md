@@ -71,6 +71,30 @@ The model runs from each run's first error and VCTRL offset, and step_agreement_
 max |e_run - e_model| over the step's size, which is the starting error for the phase step and the
 model's largest error for the frequency step.
 
+## Results at tt
+
+Loop bench at tt on the schematics, with the merged interpolator units (`signoff sim ... loop --corner tt
+-j 3`): every lock row is met, in 20.4 CPU minutes (9.1 minutes of wall time).
+
+| Figure | Value |
+|---|---|
+| baseline span of ten FB periods against 80 ns | +27.5 ps (the whole chip 1.38 MHz below 4.000 GHz) |
+| VCTRL drift, warm-up's last 8 ns and baseline's ten cycles | 0.47 mV, 0.95 mV |
+| VCTRL over the baseline before the pump acts, late and early | -0.16 mV, -0.17 mV |
+| FB-REF error, REF late, cycles 0 to 10 | -198.7 to -88.6 ps |
+| FB-REF error, REF early, cycles 0 to 10 | +201.3 to +97.7 ps |
+| span change against the baseline, and the model's, REF late | +82.6 ps, +72.8 ps (13.5 %) |
+| span change against the baseline, and the model's, REF early | -131.1 ps, -129.9 ps (0.9 %) |
+| filter charge net of the baseline, and its ratio to Icp times the summed error, REF late | -186 fC, 0.82 |
+| filter charge net of the baseline, and its ratio, REF early | +313 fC, 1.26 |
+| pump's charge in lock as an error | 43.8 ps |
+| oscillator periods in every FB period | 32 |
+| phase step: settling time, final error, final VCTRL against lock, gap to the model | 1.59 us, 6.7 ps, -0.01 mV, 2.4 % |
+| frequency step (VCTRL 60 mV low): settling time, final error, final VCTRL, gap to the model | 2.38 us, 8.7 ps, +0.01 mV, 4.9 % |
+| power | 31.8 mW |
+
+The ss_hot and ff_cold corners were not run with this version of the bench.
+
 ## Steps
 
 The steps below were taken in this order, at tt on the schematics.
@@ -86,6 +110,12 @@ The steps below were taken in this order, at tt on the schematics.
   failure below.
 - Everything on transistors with the pump enabled: 32 periods in every FB period in both runs, but the
   charge test failed. See the second failure below.
+
+- KLU and the merged interpolator units (phaseinterp with each bit's units as one instance with mult).
+  The ten-cycle deck of the earlier bench, with REF 200 ps late, was run before and after both changes
+  on the same start at tt: the eleven FB edges agree within 2e-5 ps, the pump charge is -49.586 fC in
+  both and the filter charge 75.074 fC in both. The run took 604 CPU seconds before and 329 after
+  (1.84 times faster), both measured with other benches running on the machine.
 
 The oscillator, divider, converters and TSPC divider were swapped in as one group, not one at a time,
 because a behavioural divider behind a transistor tank needs a counter that ngspice offers only as
