@@ -462,8 +462,11 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     # equal the steady tank's peak current, so the tank starts near its final amplitude.
     peak_current = osc["amplitude"] / (2 * math.pi * F_TARGET * coil_l)
     kick = peak_current * coil_r / 2
+    # The detector's outputs start low: with the pump enabled, Newton finds no operating point where a
+    # wiring change leaves them free.
     osc = dict(osc, kick=kick, ics=f".ic v(xdut.vctrl)={osc['vlock']:.4f} v(xdut.vco_p)={osc['cm'] + kick:.4f} "
-                                   f"v(xdut.vco_n)={osc['cm'] - kick:.4f}")
+                                   f"v(xdut.vco_n)={osc['cm'] - kick:.4f}\n"
+                                   f".ic v(xdut.up)=0 v(xdut.dn)=0 v(xdut.upb)={vdd:.3f} v(xdut.dnb)={vdd:.3f}")
     nodesets, names, first = warm_start(env, osc, node_c1, logic_sources(vdd, 0.0, PROBE_RUN, strobe_w))
 
     # REF follows the first FB edge at the reference period, so the detector sees little error and the
