@@ -93,6 +93,21 @@ Loop bench at tt on the schematics, with the merged interpolator units (`signoff
 | frequency step (VCTRL 60 mV low): settling time, final error, final VCTRL, gap to the model | 2.38 us, 8.7 ps, +0.01 mV, 4.9 % |
 | power | 31.8 mW |
 
+Wake bench at tt on the schematics: wake_wired is 1, in 5.6 CPU minutes (4.5 minutes of wall time).
+The FB-REF error goes from -222.9 to -194.4 ps over the three cycles (REF is placed from a single FB
+period in the short warm-up, hence the first error of -223 ps), the filter charge net of the baseline
+is -87.9 fC (0.91 of Icp times the summed error), and FB moves 18.9 ps against the baseline, against
+17.2 ps in the model.
+
+The planted fault crossed_up_dn (UP and DN crossed at the pump) fails the wake row at tt by its
+judgment: the filter charge is +112.1 fC (ratio -1.12) and FB moves -22.8 ps against a prediction of
++17.1 ps. Before the detector's outputs were given an `.ic`, the same fault stopped the wake bench at
+its warm start instead: the operating point with the pump enabled did not converge, so the row failed
+unmeasured.
+
+The loop bench's figures above come from the commit before that `.ic` was added. The wake bench's
+figures did not change with it.
+
 The ss_hot and ff_cold corners were not run with this version of the bench.
 
 ## Steps
