@@ -105,6 +105,12 @@ judgment: the filter charge is +112.1 fC (ratio -1.12) and FB moves -22.8 ps aga
 its warm start instead: the operating point with the pump enabled did not converge, so the row failed
 unmeasured.
 
+A slip in the VCTRL wiring was run once outside CI, with the oscillator's control pin of
+easyquad_analog on VMID in a scratch copy of the schematic (wake bench, tt). The row fails: wake_wired
+is 0. The filter charge alone would have passed it (-98.4 fC, ratio 1.04), because the pump and filter
+still work, but FB moves only 0.03 ps against the baseline where the model expects 16.5 ps, and the
+baseline runs 5.4 MHz low with the tank on VMID. That is why the flag judges the FB edges as well.
+
 The loop bench's figures above come from the commit before that `.ic` was added. The wake bench's
 figures did not change with it.
 
