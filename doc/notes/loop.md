@@ -119,9 +119,9 @@ periods span 89.7 ps less than 80 ns, so the whole chip runs 4.49 MHz above 4.00
 voltage fitted on the oscillator deck, and VCTRL drifted 5.07 mV over the warm-up's last 8 ns (the
 snapshot shifted VCTRL by -40 mV to the lock voltage). Counts (32), charge ratios (0.83 late, 1.49
 early), span change against the model (20.0 % late, 2.2 % early) and the step before the pump acts
-(-0.11 and -0.08 mV) hold. The frequency offset points at a difference between the oscillator deck and
-the whole chip at ss_hot that the wire estimates do not cover, and the drift at a warm-up too short for
-the tank's common mode at that corner. Both are open. The settling runs and the model agreement
+(-0.11 and -0.08 mV) hold. The cause of the frequency offset (the oscillator deck and the whole chip
+disagree at ss_hot by more than at tt) and of the drift (the warm-up may be too short at that corner)
+has not been found, and both are open. The settling runs and the model agreement
 (4.5 %) pass. ff_cold was not run with this version of the bench.
 
 ## Steps
