@@ -671,6 +671,7 @@ def spice_number(word):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicebench.print_cpu()
 
 
 def wake(env, osc, pump, node_c1):
