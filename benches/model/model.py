@@ -25,9 +25,9 @@ F_TARGET = loop.F_TARGET
 STEP = 0.050              # V, VCTRL step of the band sweep
 COARSE_CODES = (0, 8, 16, 24, 31)
 START = 3e-9              # s, tank start-up before a coarse point
-SWEEP_START = 20e-9       # s, before a band's sweep
+SWEEP_START = 8e-9        # s, before a band's sweep
 SEGMENT = 1.2e-9          # s, each later point
-MEASURED = 0.9e-9         # s, end of each point used for the frequency
+MEASURED = 0.7e-9         # s, end of each point used for the frequency
 KICKS = 20
 KICK_CHARGE = 20e-15      # C, differential, about 1.5 % of the tank's charge swing
 KICK_WIDTH = 10e-12       # s, triangle base
@@ -61,15 +61,15 @@ def pwl(points):
 
 # OSCILLATOR SWEEPS, one transient each
 
-def band_runs(env, tag, codes, vstart, volts, wells=None, start=START):
-    """One transient for each band code: VCTRL at vstart while the tank starts, then each of volts in turn.
+def band_runs(env, tag, codes, order, wells=None, start=START, vdc=None):
+    """One transient for each band code: VCTRL at order[0] while the tank starts, then each of order in turn.
 
-    Returns the ladder levels, the frequency at each (code, vctrl), and the VCTRL capacitance of the
-    band given as wells, at vstart.
+    Returns the ladder levels, the frequency at each point of order for each code, and the VCTRL
+    capacitance of the band given as wells, at vdc (the operating point, order[0] if not given).
     """
     edge = 50e-12
-    controls, starts, time = [(0.0, vstart), (start, vstart)], [], start
-    for vctrl in volts:
+    controls, starts, time = [(0.0, order[0]), (start, order[0])], [], start
+    for vctrl in order:
         controls.append((time + edge, vctrl))
         starts.append(time)
         time += SEGMENT
@@ -82,26 +82,77 @@ def band_runs(env, tag, codes, vstart, volts, wells=None, start=START):
             lines += ["ac lin 3 1e6 10e6", f"wrdata {wells_table} imag(i(vctrl))", "destroy all"]
         lines += [f"tran 5p {time:.5e} 0 5p", f"wrdata {env['folder']}/osc_{tag}_{index}.txt v(outp) v(outn)",
                   "destroy all"]
+    # The source's DC value sets the AC run's operating point, and its PWL the transient's.
     text = ngspice(env, f"osc_{tag}", render("osc.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "CWIRE": f"{loop.wire_estimate():.4e}",
-        "VSTART": f"{vstart:.4f}", "VCTRL_PWL": pwl(controls), "CM_P": "0.65", "CM_N": "0.55",
-        "RUNS": "\n".join(lines)}))
+        "VSTART": f"{order[0] if vdc is None else vdc:.4f}", "VCTRL_PWL": pwl(controls), "CM_P": "0.65",
+        "CM_N": "0.55", "RUNS": "\n".join(lines)}))
     levels = {name: printed(text, f"v({name})")[0] for name in ("vlo", "vmid", "vhi")}
     results = {}
     for index, code in enumerate(codes):
         wave = measure.read_table(env["folder"] / f"osc_{tag}_{index}.txt", ["v(outp)", "v(outn)"])
-        rising = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, 1)
+        differential = wave["v(outp)"] - wave["v(outn)"]
+        rising = measure.crossings(wave["time"], differential, 0.0, 1)
+        falling = measure.crossings(wave["time"], differential, 0.0, -1)
         results[code] = []
-        for vctrl, begin in zip(volts, starts):
-            edges = measure.edges_in(rising, begin + SEGMENT - MEASURED, begin + SEGMENT)
-            if edges.size < 3:
-                raise BenchError(f"{tag}: the oscillator did not run at band {code}, VCTRL {vctrl:.3f} V")
-            results[code].append((float(vctrl), float((edges.size - 1) / (edges[-1] - edges[0]))))
+        for vctrl, begin in zip(order, starts):
+            try:
+                frequency = crossing_frequency(rising, falling, begin + SEGMENT - MEASURED, begin + SEGMENT)
+            except MeasureError as error:
+                raise BenchError(f"{tag}: band {code}, VCTRL {vctrl:.3f} V: {error}") from None
+            results[code].append((float(vctrl), frequency))
     well = None
     if wells is not None:
         ac = measure.read_table(wells_table, ["imag(i(vctrl))"])
         well = float(np.median(-ac["imag(i(vctrl))"] / (2 * math.pi * ac["time"])))
     return levels, results, well
+
+
+def crossing_frequency(rising, falling, start, stop):
+    """Frequency from a line fitted to every zero crossing in [start, stop), both directions taken.
+
+    A fit over all crossings reads a 0.7 ns window several times more finely than counting whole
+    periods between its first and last rising edge.
+    """
+    rising, falling = np.asarray(rising, float), np.asarray(falling, float)
+    edges = [(time, 1) for time in rising[(rising >= start) & (rising < stop)]]
+    edges += [(time, -1) for time in falling[(falling >= start) & (falling < stop)]]
+    edges.sort()
+    if len(edges) < 4:
+        raise MeasureError(f"{len(edges)} zero crossings from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, fewer than four")
+    times = np.array([time for time, _ in edges])
+    directions = np.array([direction for _, direction in edges])
+    if not np.all(np.isfinite(times)) or np.any(directions[1:] == directions[:-1]):
+        raise MeasureError("the zero crossings do not alternate in direction")
+    half_period = np.polyfit(np.arange(times.size), times, 1)[0]
+    return float(1 / (2 * half_period))
+
+
+def there_and_back(low, high, step):
+    """Control voltages for a band's sweep. Every point from a step below low to a step above high is
+    read once rising and once falling, and a lead-in and a turn one step further out are read once."""
+    count = int(math.ceil((high - low) / step - 1e-9))
+    spacing = (high - low) / count
+    volts = [float(vctrl) for vctrl in low + spacing * np.arange(-1, count + 2)]
+    return [float(low - 2 * spacing)] + volts + [float(high + 2 * spacing)] + volts[::-1]
+
+
+def both_ways(points):
+    """Mean frequency at each control voltage of a there-and-back sweep, in rising VCTRL.
+
+    The tank's frequency still drifts by a few MHz over the sweep and lags each step, both with the
+    same sign for a rising and a falling step, so the mean of the two readings cancels both. Only
+    points read exactly twice are kept, and a sweep that reads none twice is an error.
+    """
+    readings = {}
+    for vctrl, frequency in points:
+        readings.setdefault(round(float(vctrl), 6), []).append(float(frequency))
+    if any(len(values) > 2 for values in readings.values()):
+        raise MeasureError("a control voltage was read more than twice in one sweep")
+    kept = sorted(vctrl for vctrl, values in readings.items() if len(values) == 2)
+    if len(kept) < 3:
+        raise MeasureError(f"{len(kept)} control voltages read both ways, fewer than three")
+    return [(vctrl, sum(readings[vctrl]) / 2) for vctrl in kept]
 
 
 def midpoint(values):
@@ -132,33 +183,35 @@ def nearest_band(swept, vmid):
     return min(at_vmid, key=lambda code: abs(at_vmid[code] - F_TARGET))
 
 
-def oscillator(env):
-    vmid_guess = 0.8 * env["vdd"] / 1.8
-    levels, coarse, _ = band_runs(env, "coarse", COARSE_CODES, vmid_guess, [vmid_guess])
-    vlo, vmid, vhi = levels["vlo"], levels["vmid"], levels["vhi"]
-    freqs = np.array([coarse[code][0][1] for code in COARSE_CODES])
+def coarse_guess(codes, freqs):
+    """Band code nearest F_TARGET, interpolated in 1 / f^2, which is linear in the bank's capacitance."""
+    codes, freqs = np.asarray(codes, float), np.asarray(freqs, float)
+    if codes.shape != freqs.shape or codes.size < 2 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError("the coarse bands need two or more finite, positive frequencies")
     if np.any(np.diff(freqs) >= 0):
         raise BenchError("the coarse bands do not fall in frequency as the code rises")
-    guess = int(round(float(np.interp(-F_TARGET, -freqs, COARSE_CODES))))
+    return int(round(float(np.interp(F_TARGET ** -2, freqs ** -2, codes))))
 
-    # the guessed band and its neighbours over the window, and a step beyond either end
-    steps = int(math.ceil((vhi - vlo) / STEP - 1e-9))
-    volts = np.linspace(vlo, vhi, steps + 1)
-    step = volts[1] - volts[0]
-    volts = np.concatenate([[vlo - step], volts, [vhi + step]])
+
+def oscillator(env):
+    vmid_guess = 0.8 * env["vdd"] / 1.8
+    levels, coarse, _ = band_runs(env, "coarse", COARSE_CODES, [vmid_guess])
+    vlo, vmid, vhi = levels["vlo"], levels["vmid"], levels["vhi"]
+    guess = coarse_guess(COARSE_CODES, [coarse[code][0][1] for code in COARSE_CODES])
+
+    # the guessed band and its neighbours over the window and a step beyond either end, rising then falling
+    order = there_and_back(vlo, vhi, STEP)
     codes = [code for code in range(guess - 1, guess + 2) if 0 <= code <= 31]
-    # The divider's coupling nodes and the bank's open plates settle with the tank's amplitude for
-    # about 7 ns, and a sweep from 12 ns still read the window's lowest slope 5 % high, so each sweep
-    # starts at 20 ns.
-    _, swept, well = band_runs(env, "sweep", codes, vmid, volts, wells=guess, start=SWEEP_START)
+    _, runs, well = band_runs(env, "sweep", codes, order, wells=guess, start=SWEEP_START, vdc=vmid)
 
     # a nearest band at the edge of those swept needs its other neighbour as well
     for attempt in range(3):
+        swept = {code: both_ways(points) for code, points in runs.items()}
         band = nearest_band(swept, vmid)
         missing = [code for code in (band - 1, band + 1) if 0 <= code <= 31 and code not in swept]
         if not missing:
             break
-        swept.update(band_runs(env, f"sweep_more{attempt}", missing, vmid, volts, start=SWEEP_START)[1])
+        runs.update(band_runs(env, f"sweep_more{attempt}", missing, order, start=SWEEP_START)[1])
     else:
         raise BenchError(f"the band nearest 4.0 GHz lies more than three codes from the coarse guess {guess}")
     bands = {code: swept[code] for code in (band - 1, band, band + 1) if code in swept}
