@@ -19,6 +19,7 @@ Xcf vdd 0 ip in nbias cf cml2cmos
 Xcq vdd 0 qp qn nbias cq cml2cmos
 Xcd vdd 0 qp qn nbias cd cml2cmos
 * feedback divider off during the kicks (see osc.sp), on for the delay run after them
+* The delay run lasts 22 ns: FB's period is 8 ns, and 14 ns gave a single FB edge at some starts.
 Vddfb vddfb 0 0
 Xfb vddfb 0 cf fb tspcdiv16
 Cci ci 0 10f
@@ -52,7 +53,7 @@ wrdata @TABLE@ v(outp) v(outn) v(ct)
 destroy all
 alter ikick pwl=[ 0 0 1n 0 ]
 alter vddfb dc=@VDD@
-tran 5p 14n 0 5p
+tran 5p 22n 0 5p
 wrdata @DELAY_TABLE@ @DELAY_VECTORS@
 .endc
 .end
