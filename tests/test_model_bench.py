@@ -93,6 +93,12 @@ class Sweep(unittest.TestCase):
             self.assertAlmostEqual(volts[0], 0.5)
             self.assertAlmostEqual(volts[-1], 1.1)
 
+    def test_window_ends_kept_exactly(self):
+        low, high = 0.57689009568, 1.1013356372
+        volts, _ = np.transpose(model.both_ways(self.drifting(model.there_and_back(low, high, 0.05), 0.0, 0.0)))
+        self.assertIn(low, volts)
+        self.assertIn(high, volts)
+
     def test_one_way_sweep_fails(self):
         order = model.there_and_back(0.55, 1.05, 0.05)[:15]
         with self.assertRaises(MeasureError):

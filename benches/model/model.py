@@ -142,11 +142,12 @@ def both_ways(points):
 
     The tank's frequency still drifts by a few MHz over the sweep and lags each step, both with the
     same sign for a rising and a falling step, so the mean of the two readings cancels both. Only
-    points read exactly twice are kept, and a sweep that reads none twice is an error.
+    points read exactly twice are kept, each at its own voltage, unrounded, because the window's ends
+    must stay inside the window. A sweep that reads fewer than three twice is an error.
     """
     readings = {}
     for vctrl, frequency in points:
-        readings.setdefault(round(float(vctrl), 6), []).append(float(frequency))
+        readings.setdefault(float(vctrl), []).append(float(frequency))
     if any(len(values) > 2 for values in readings.values()):
         raise MeasureError("a control voltage was read more than twice in one sweep")
     kept = sorted(vctrl for vctrl, values in readings.items() if len(values) == 2)
