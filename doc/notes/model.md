@@ -47,13 +47,15 @@ temperature:
 
 - **Bands.** lcvco with coil_pi, the levels' wire estimates, cmldiv2, four cml2cmos and tspcdiv16 as
   its load (the TSPC divider unpowered). One transient for each band: codes 0, 8, 16, 24 and 31 at
-  VMID for a first guess, then the guessed band and its neighbours with VCTRL held at VMID for 20 ns
-  and then stepped from VLO − 50 mV to VHI + 50 mV in steps of 50 mV or less (1.2 ns each, the last
-  0.9 ns measured). A band at the edge of those swept gets its other neighbour in a further run. The
-  lock voltage comes from a cubic fit of the nearest band. Kvco at lock is the fit's slope there, and
-  the window's smallest and largest Kvco are central differences at every swept point from VLO to VHI
-  in all three bands. The VCTRL capacitance of the varactor wells comes from an AC run of the guessed
-  band at VMID.
+  VMID for a first guess, interpolated in 1/f², then the guessed band and its neighbours swept there
+  and back. VCTRL starts at a lead-in two steps below VLO for 8 ns, steps up from VLO − 50 mV to
+  VHI + 50 mV, turns one step above that and steps back down (steps of 50 mV or less, 1.2 ns each).
+  Each point's frequency is a line fitted to every zero crossing of the tank in the last 0.7 ns of its
+  step, and the point is the mean of its rising and falling readings. A band at the edge of those
+  swept gets its other neighbour in a further run. The lock voltage comes from a cubic fit of the
+  nearest band. Kvco at lock is the fit's slope there, and the window's smallest and largest Kvco are
+  central differences at every swept point from VLO to VHI in all three bands. The VCTRL capacitance
+  of the varactor wells comes from an AC run of the guessed band at VMID.
 - **Pump and filter.** The loop bench's pump deck (`pump_and_filter` in `benches/loop/loop.py`): Icp up
   and down into VCTRL held at the lock voltage, and R, C1 and C2 from an AC fit of the filter with the
   idle pump and the well capacitance.
@@ -98,55 +100,85 @@ pulse, keeps its square. The white level is the floor of the current spectrum ab
 
 ## Results
 
-Model bench (`signoff sim signoff/easyquad.toml model -j 2`), schematics, each point as corner and
-temperature. Bandwidth and peaking are judged at the window's smallest and largest Kvco. The rows
-`bandwidth_low`, `bandwidth_high` and `peaking` are missed where the window's Kvco spreads beyond
-about 2 to 1, because lcvco's varactor slope falls at the window's ends, most of all when hot.
+Model bench (`signoff sim signoff/easyquad.toml model -j 4`, the bench of this note), schematics,
+each point as corner and temperature. Bandwidth and peaking are judged at the window's smallest and
+largest Kvco. The window's smallest Kvco lies at VLO at every point and is lowest when cold, where
+the varactor's C-V transition sits highest in VCTRL (doc/notes/lcvco.md). `bandwidth_low` is missed
+at ss_hot and tt at −40 °C (1.47 and 1.49 MHz), and `peaking` at ff_cold, −40 °C (1.55 dB).
+`bandwidth_high` is met at all nine points (2.03 to 2.61 MHz). Against the reference above, the
+bench reads VLO 2.5 % low at tt, −40 °C and 4 % low at ff_cold, −40 °C. With the reference's
+slopes the loop model gives 1.53 MHz at tt, −40 °C and 1.50 dB at ff_cold, −40 °C, so these misses
+lie within the bench's remaining error and are kept as misses. ss_hot, −40 °C has no reference run.
+In the tuning runs at tt, −40 °C, an 8 ns hold read VLO 1.9 % low and a 20 ns hold 0.7 % low, at
+about 18 CPU seconds more a point.
 
 | Point | Band | VLOCK (V) | Kvco at lock / window min / max (MHz/V) | Icp up / down (uA) | R (kOhm) | C1 / C2 (pF) | Delay (ps) | Bandwidth at min / max Kvco (MHz) | Peaking (dB) | Phase margin at lock (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 °C | 17 | 0.804 | 235 / 168 / 242 | 149.0 / 150.9 | 9.73 | 80.4 / 3.53 | 655 | 1.71 / 2.51 | 1.13 | 64.3 |
-| tt, 27 °C | 17 | 0.820 | 243 / 176 / 246 | 147.9 / 150.1 | 10.00 | 80.4 / 3.49 | 654 | 1.84 / 2.61 | 1.05 | 63.7 |
-| tt, 125 °C | 17 | 0.850 | 183 / 89 / 256 | 142.7 / 145.3 | 10.60 | 80.3 / 3.24 | 684 | 0.94 / 2.79 | 1.58 | 66.4 |
-| ss_hot, -40 °C | 11 | 0.739 | 266 / 163 / 312 | 123.1 / 123.6 | 10.98 | 90.5 / 3.87 | 833 | 1.55 / 2.98 | 1.02 | 61.6 |
-| ss_hot, 27 °C | 11 | 0.741 | 308 / 227 / 314 | 122.7 / 123.5 | 11.30 | 90.6 / 3.83 | 818 | 2.25 / 3.06 | 0.80 | 58.9 |
-| ss_hot, 125 °C | 11 | 0.732 | 279 / 123 / 331 | 119.0 / 119.8 | 11.98 | 90.4 / 3.61 | 834 | 1.21 / 3.30 | 1.11 | 60.2 |
-| ff_cold, -40 °C | 22 | 0.858 | 195 / 99 / 197 | 184.8 / 188.3 | 8.36 | 70.9 / 3.22 | 531 | 1.11 / 2.15 | 1.89 | 66.1 |
-| ff_cold, 27 °C | 22 | 0.869 | 199 / 134 / 202 | 182.8 / 186.5 | 8.60 | 70.9 / 3.16 | 541 | 1.49 / 2.25 | 1.48 | 66.1 |
-| ff_cold, 125 °C | 22 | 0.892 | 152 / 75 / 202 | 175.3 / 179.6 | 9.12 | 70.9 / 2.90 | 565 | 0.89 / 2.27 | 2.06 | 67.3 |
+| tt, -40 °C | 12 | 0.828 | 200 / 145 / 213 | 149.0 / 151.1 | 9.73 | 80.4 / 3.92 | 685 | 1.49 / 2.21 | 1.28 | 64.0 |
+| tt, 27 °C | 12 | 0.797 | 216 / 178 / 221 | 148.0 / 149.9 | 10.00 | 80.4 / 3.88 | 685 | 1.88 / 2.35 | 1.08 | 63.2 |
+| tt, 125 °C | 13 | 0.829 | 216 / 163 / 228 | 142.8 / 145.1 | 10.60 | 80.3 / 3.62 | 695 | 1.76 / 2.48 | 1.06 | 63.5 |
+| ss_hot, -40 °C | 11 | 0.756 | 225 / 154 / 247 | 123.1 / 123.7 | 10.98 | 90.5 / 4.26 | 881 | 1.47 / 2.38 | 1.09 | 61.9 |
+| ss_hot, 27 °C | 11 | 0.750 | 247 / 196 / 253 | 122.7 / 123.5 | 11.30 | 90.6 / 4.22 | 869 | 1.95 / 2.50 | 0.90 | 60.3 |
+| ss_hot, 125 °C | 12 | 0.816 | 237 / 171 / 259 | 118.9 / 120.4 | 11.98 | 90.4 / 4.01 | 868 | 1.74 / 2.61 | 0.91 | 60.6 |
+| ff_cold, -40 °C | 11 | 0.834 | 170 / 137 / 185 | 184.8 / 188.0 | 8.36 | 70.9 / 3.60 | 552 | 1.50 / 2.03 | 1.55 | 64.9 |
+| ff_cold, 27 °C | 12 | 0.870 | 188 / 160 / 190 | 182.8 / 186.5 | 8.60 | 70.9 / 3.55 | 556 | 1.79 / 2.13 | 1.35 | 64.8 |
+| ff_cold, 125 °C | 13 | 0.847 | 195 / 160 / 199 | 175.4 / 179.0 | 9.12 | 70.9 / 3.25 | 571 | 1.81 / 2.27 | 1.25 | 65.5 |
 
 Noise budget at tt, 27 °C (model bench, schematic, at the slope that gives more jitter):
 
 | Source | Budget in the plan (ps rms) | Estimate (ps rms) |
 |---|---|---|
-| Oscillator | 0.3 | 0.081 |
-| Pump and filter resistor | 0.6 | 0.211 (pump 0.175, resistor 0.117) |
+| Oscillator | 0.3 | 0.084 |
+| Pump and filter resistor | 0.6 | 0.202 (pump 0.169, resistor 0.111) |
 | PFD, TSPC divider, REF buffer | 0.4 | not estimated yet |
-| Reference (a 125 MHz source at −150 dBc/Hz floor, stated) | 0.3 | 0.102 |
+| Reference (a 125 MHz source at −150 dBc/Hz floor, stated) | 0.3 | 0.097 |
 | CML divider, converters, PI unit | 0.4 | not estimated yet |
-| Root sum of squares of the estimated sources | | 0.248 |
+| Root sum of squares of the estimated sources | | 0.240 |
 
-Over the nine points the estimated sources add up to 0.191 to 0.362 ps:
+Over the nine points the estimated sources add up to 0.191 to 0.313 ps:
 
 | Point | Oscillator | Filter resistor | Pump | Reference floor | Root sum of squares (ps rms) | Kick floor / largest step (ps) |
 |---|---|---|---|---|---|---|
-| tt, -40 °C | 0.071 | 0.102 | 0.170 | 0.100 | 0.233 | 0.0058 / 0.588 |
-| tt, 27 °C | 0.081 | 0.117 | 0.175 | 0.102 | 0.248 | 0.0086 / 0.615 |
-| tt, 125 °C | 0.097 | 0.140 | 0.192 | 0.105 | 0.277 | 0.0053 / 0.670 |
-| ss_hot, -40 °C | 0.105 | 0.128 | 0.248 | 0.108 | 0.317 | 0.0172 / 0.944 |
-| ss_hot, 27 °C | 0.122 | 0.146 | 0.244 | 0.109 | 0.328 | 0.0109 / 0.951 |
-| ss_hot, 125 °C | 0.136 | 0.175 | 0.263 | 0.113 | 0.362 | 0.0080 / 0.965 |
-| ff_cold, -40 °C | 0.070 | 0.082 | 0.124 | 0.096 | 0.191 | 0.0165 / 0.624 |
-| ff_cold, 27 °C | 0.079 | 0.095 | 0.131 | 0.098 | 0.205 | 0.0193 / 0.631 |
-| ff_cold, 125 °C | 0.089 | 0.112 | 0.142 | 0.098 | 0.224 | 0.0084 / 0.648 |
+| tt, -40 °C | 0.070 | 0.096 | 0.163 | 0.095 | 0.223 | 0.0154 / 0.628 |
+| tt, 27 °C | 0.084 | 0.111 | 0.169 | 0.097 | 0.240 | 0.0168 / 0.626 |
+| tt, 125 °C | 0.090 | 0.132 | 0.183 | 0.099 | 0.262 | 0.0135 / 0.638 |
+| ss_hot, -40 °C | 0.071 | 0.114 | 0.229 | 0.097 | 0.283 | 0.0105 / 0.583 |
+| ss_hot, 27 °C | 0.081 | 0.131 | 0.226 | 0.099 | 0.291 | 0.0100 / 0.588 |
+| ss_hot, 125 °C | 0.091 | 0.154 | 0.236 | 0.101 | 0.313 | 0.0137 / 0.603 |
+| ff_cold, -40 °C | 0.079 | 0.080 | 0.122 | 0.093 | 0.191 | 0.0199 / 0.602 |
+| ff_cold, 27 °C | 0.079 | 0.092 | 0.128 | 0.095 | 0.201 | 0.0186 / 0.636 |
+| ff_cold, 125 °C | 0.085 | 0.111 | 0.142 | 0.097 | 0.222 | 0.0160 / 0.623 |
 
 ![Phase noise by source](../phase_noise.png)
 
-`doc/phase_noise.png` is drawn by `tools/noise_plot.py` from the bench's `noise.npz` at tt, 27 °C.
+`doc/phase_noise.png` is drawn by `tools/noise_plot.py` from the bench's `noise.npz` at tt, 27 °C. It
+still shows the run before the sweep was changed and was not redrawn, because matplotlib is not
+installed here. The four estimates at tt, 27 °C moved by 6 % or less since.
 
 The PFD, the TSPC divider, the REF buffer, the CML divider, the converters and the interpolator have
 no .noise estimate yet, so the bench does not print `jitter_rms_ps`. Its `jitter_estimated_rms_ps`
 is the root sum of squares of the four sources above and is not the row's figure.
+
+## Kvco reference
+
+The band sweep is checked against separate transients at fixed VCTRL, one for each point of the
+sweep, each from its own operating point, with 5 ps steps. The frequency is taken over 5 ns windows
+from rising zero crossings. It still falls by 0.15 MHz (tt) to 0.6 MHz (ff_cold) every 5 ns at the
+end of the run, but the slopes of the last window agree within about 1 % with those of a window
+20 ns earlier, so the slopes have settled. Kvco is the central difference over the sweep's own
+steps (50 mV or less), as in the bench.
+
+| Point | Bands | Run length (ns) | Reference Kvco over the window (MHz/V) | Bench (MHz/V) |
+|---|---|---|---|---|
+| tt, −40 °C | 11, 12, 13 | 80 | 149 to 214 | 145 to 213 |
+| ff_cold, −40 °C | 11 | 50 | 144 to 181 | 138 to 183 in band 11, 137 to 185 in bands 10 to 12 |
+| tt, 125 °C | 13 | 50 | 170 to 228 | 166 to 226 in band 13, 163 to 228 in bands 12 to 14 |
+
+Band by band, the bench's local slopes lie from 3.5 % below to 1 % above the reference at tt,
+−40 °C, from 4.2 % below to 1 % above at ff_cold, −40 °C and from 1.9 % to 0.8 % below at tt,
+125 °C. The largest errors are at VLO, where the bench reads low. The bench figures are from the
+nine-point run below. The reference took about 7.3 CPU minutes for each band at 80 ns. These runs
+were made from scratch decks built on the bench's own deck and are not part of the repository.
 
 ## Planted fault
 
@@ -159,30 +191,31 @@ point, because peaking is not met everywhere yet.
 
 ## CPU time
 
-CPU seconds of each ngspice session at each point, from the nine-point run above with two points
-running side by side:
+CPU seconds of each ngspice session at each point, from the nine-point run above with four points
+running side by side and another three-core job on the same eight cores:
 
-| Point | Bands | Band sweep | Kicks and delay | Tank noise | Detector pulses | Pump noise | ngspice total (CPU s) |
+| Point | Bands | Band sweep | Kicks and delay | Tank noise | Detector pulses | Pump noise | Bench total (CPU s) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 10 | 40 | 49 | 8 | 5 | 1 | 112 |
-| tt, 27 °C | 9 | 40 | 46 | 1 | 5 | 1 | 102 |
-| tt, 125 °C | 10 | 42 | 43 | 1 | 5 | 1 | 103 |
-| ss_hot, -40 °C | 11 | 38 | 42 | 4 | 4 | 1 | 101 |
-| ss_hot, 27 °C | 10 | 43 | 46 | 1 | 4 | 1 | 106 |
-| ss_hot, 125 °C | 12 | 49 | 44 | 1 | 4 | 1 | 111 |
-| ff_cold, -40 °C | 10 | 41 | 44 | 6 | 3 | 1 | 105 |
-| ff_cold, 27 °C | 10 | 40 | 40 | 1 | 4 | 1 | 96 |
-| ff_cold, 125 °C | 10 | 38 | 41 | 1 | 4 | 1 | 95 |
+| tt, -40 °C | 12 | 70 | 68 | 9 | 4 | 1 | 168 |
+| tt, 27 °C | 13 | 99 | 65 | 1 | 5 | 2 | 188 |
+| tt, 125 °C | 12 | 68 | 63 | 1 | 5 | 1 | 153 |
+| ss_hot, -40 °C | 11 | 71 | 69 | 4 | 5 | 1 | 165 |
+| ss_hot, 27 °C | 12 | 66 | 49 | 1 | 4 | 1 | 136 |
+| ss_hot, 125 °C | 11 | 60 | 52 | 1 | 3 | 1 | 131 |
+| ff_cold, -40 °C | 12 | 95 | 55 | 7 | 6 | 1 | 180 |
+| ff_cold, 27 °C | 12 | 65 | 57 | 2 | 5 | 2 | 144 |
+| ff_cold, 125 °C | 10 | 83 | 64 | 1 | 4 | 1 | 166 |
 
-The run took 1260 CPU seconds (`/usr/bin/time`, user and system) for twelve points, the nine above
-and the three corners at their own temperature for the `phase_margin_lock` row, with the pump fit,
-Python and signoff's own work, so 105 s a point against 120. A single point run alone took 106 to
-122 s (tt, −40 °C and the fault run at tt, 27 °C), so the bench sits at the edge of its budget. The kick run and the band sweep are most
-of it. The loop bench's own band sweep (`oscillator` in `benches/loop/loop.py`, 46 points of 8 ns
-each from a fresh start) took 127 CPU seconds alone at tt, −40 °C with signoff's `.spiceinit`, more
-than a whole point of this bench may take, so it is not imported. Its Kvco at lock read 251 MHz/V
-and its window 174 to 256 MHz/V there, against 235 and 168 to 242 MHz/V from the settled sweep
-here.
+The band sweep includes the run of a fourth band where the nearest band came out at the edge of the
+three swept (tt, 27 °C and ff_cold at −40 and 125 °C). The whole run took 1920 CPU seconds
+(`/usr/bin/time`, user and system) for twelve points, the nine above and the three corners at their
+own temperature for the `phase_margin_lock` row, so 160 s a point against the plan's 120. The bench
+is over its budget. The there-and-back sweep is 28 steps of 1.2 ns after 8 ns against 13 steps after
+20 ns before (41.6 against 35.6 ns a band), and the kick run, which this work did not change, takes
+50 to 70 s. Before this change the bench took 155 CPU seconds at tt, −40 °C run alone. The loop
+bench's own band sweep (`oscillator` in `benches/loop/loop.py`, 46 points of 8 ns each from a fresh
+start) took 127 CPU seconds alone at tt, −40 °C with signoff's `.spiceinit`, more than a whole point
+of this bench may take, so it is not imported.
 
 ## Failures met
 
@@ -212,3 +245,23 @@ here.
   −40 °C. Three bands at 5 ps and kicks from 8 ns took 94, and 106 once the sweeps started at 20 ns.
 - **Kick run at 3 ps.** A larger time step in the kick run stopped on "Timestep too small" at six of
   the nine points, so the kick run keeps 2.5 ps.
+- **Window's smallest Kvco read at less than half its value.** With the repaired lcvco the bench gave
+  the window's smallest Kvco as 69 MHz/V at tt, −40 °C and 66 MHz/V at ff_cold, −40 °C, and so
+  bandwidth_low 0.74 and 0.79 MHz and peaking 2.11 and 2.52 dB there. The sweep held VCTRL at VMID
+  for 20 ns and then jumped 0.3 V to VLO − 50 mV. A VCTRL step reaches the frequency with a lag
+  (about 92 % of a 50 mV step in the window 0.5 to 1 ns after it at tt, −40 °C, nearly all after
+  2 ns), and the tank still drifts down by about 0.3 MHz/ns at 20 ns. The first point after the jump
+  therefore read several MHz high and the central difference at VLO read less than half the slope.
+  A rising sweep alone from a lead-in point still read 2 to 5 % low, from the drift. Fix: the sweep
+  now runs there and back from a lead-in point (see Model bench above), and each point is the mean
+  of its two readings, which cancels both the lag and a steady drift (unit test with both). A line
+  through every zero crossing in 0.7 ns replaced the count of rising edges, which scattered by about
+  ±0.3 MHz. The hold before the sweep fell from 20 to 8 ns, and the coarse guess is now interpolated
+  in 1/f², which found the nearest band at once at tt, −40 °C, where the linear guess needed a fourth
+  band. The sweep agrees with the reference above within 4.2 % at every point of the window.
+- **Window's ends left out.** The first cut of the mean over both readings keyed each point by its
+  voltage rounded to 1 µV, which moved VLO or VHI just outside the window at some points, so their
+  slopes were not judged (ff_cold, −40 °C read 145 MHz/V where VLO gave 138 in a run before the fix). Each point now keeps
+  its own voltage, and a unit test checks that both ends stay in.
+- **Delay run with one FB edge.** With the new lock points the 14 ns delay run gave a single FB edge
+  at all three corners at 27 °C, and the bench stopped. FB's period is 8 ns, so the run is now 22 ns.
