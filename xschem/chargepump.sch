@@ -126,7 +126,7 @@ N 1940 230 1960 230 {lab=VSS}
 C {devices/lab_pin.sym} 1960 230 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {turns the down source off} 1880 292 0 0 0.22 0.22 {}
 T {SOURCES AND STEERING} 0 540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 690 0 0 {name=MPUP W=4 L=1 nf=1 mult=40 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 690 0 0 {name=MPUP W=4 L=1 nf=1 mult=43 model=pfet_01v8 spiceprefix=X}
 N 20 720 20 740 {lab=SUP}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l55 sig_type=std_logic lab=SUP}
 N -20 690 -40 690 {lab=PGATE}
@@ -135,7 +135,7 @@ N 20 660 20 640 {lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l57 sig_type=std_logic lab=VDD}
 N 20 690 40 690 {lab=VDD}
 C {devices/lab_pin.sym} 40 690 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {x10 of MPREF, 150 uA, Vov about 0.2 V} -40 752 0 0 0.22 0.22 {}
+T {x10.75 of MPREF, 161 uA for 1.5 MHz at the window's lowest Kvco, Vov about 0.2 V} -40 752 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 920 0 0 {name=MPSW W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 340 950 340 970 {lab=VCTRL}
 C {devices/lab_pin.sym} 340 970 0 1 {name=l59 sig_type=std_logic lab=VCTRL}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 660 1200 0 1 {name=l73 sig_type=std_logic lab=SDN}
 N 660 1150 680 1150 {lab=VSS}
 C {devices/lab_pin.sym} 680 1150 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {matches MNSW} 600 1212 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1380 0 0 {name=MNDN W=2.5 L=1 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1380 0 0 {name=MNDN W=2.5 L=1 nf=1 mult=43 model=nfet_01v8 spiceprefix=X}
 N 20 1350 20 1330 {lab=SDN}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l75 sig_type=std_logic lab=SDN}
 N -20 1380 -40 1380 {lab=NGATE}
@@ -185,7 +185,7 @@ N 20 1410 20 1430 {lab=VSS}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 20 1380 40 1380 {lab=VSS}
 C {devices/lab_pin.sym} 40 1380 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {x10 of MNREF, 150 uA} -40 1442 0 0 0.22 0.22 {}
+T {x10.75 of MNREF, 161 uA} -40 1442 0 0 0.22 0.22 {}
 C {devices/capa.sym} 960 920 0 0 {name=CVCTRL m=1 value=10f}
 N 960 890 960 870 {lab=VCTRL}
 C {devices/lab_pin.sym} 960 870 0 1 {name=l79 sig_type=std_logic lab=VCTRL}

@@ -14,7 +14,7 @@ The pump is a current-steering design. The UP source (MPUP) and the DN sink (MND
 
 ## Sizes
 
-- Every mirror device is a unit at L = 1 um for flicker noise (p unit W = 4 um, n unit W = 2.5 um, 3.75 uA each). MPREF is 4 p units at 15 uA and MPUP is 40, which is the x10 copy at about 0.2 V overdrive. A 1:1 p copy feeds the n diode MNREF (4 units), and MNDN is 40 n units.
+- Every mirror device is a unit at L = 1 um for flicker noise (p unit W = 4 um, n unit W = 2.5 um, 3.75 uA each). MPREF is 4 p units at 15 uA and MPUP is 43, the x10.75 copy (161 uA) at about 0.2 V overdrive. A 1:1 p copy feeds the n diode MNREF (4 units), and MNDN is 43 n units.
 - The steering switches are W = 8 um (p) and 3 um (n) at minimum length. At the ends of the range, where headroom is short, they drop about 100 mV (p switch at 1.35 V) and 56 mV (n switch at 0.35 V), which keeps MPUP and MNDN in saturation over 0.35 to 1.35 V.
 - EN drives the gate lines of MPUP and MNDN. A pass gate connects each line to its diode when EN is high, and a clamp pulls it to the rail when EN is low. The buffer bias is not switched, so VBUF keeps following VCTRL while the pump is off.
 - The buffer must work from 0.35 to 1.35 V, and pfet_01v8 has a threshold near 1.0 V at L = 0.5 um and above. We use a folded cascode with two input pairs. The p pair is at minimum length (threshold about 0.7 V) in its own well and covers the lower range, and a weak-inversion n pair at L = 0.5 um covers the upper range. The pairs overlap around 0.8 to 0.95 V.
@@ -74,3 +74,14 @@ A negative offset means that the loop settles with FB about 1 ps ahead of REF. T
 ## Failures met on the way
 
 - None in the pump itself. The offset at zero error came from the pfd output timing and is described in the pfd note.
+
+## Pump current raised for the bandwidth rows
+
+The first cut copied the reference x10 (40 units, 150 uA). With the repaired oscillator the model bench
+judged the bandwidth at the tracking window's smallest Kvco and found 1.47 MHz at ss_hot, -40 C and
+1.49 MHz at tt, -40 C against 1.5 MHz, and 1.55 dB of peaking at ff_cold, -40 C against 1.5 dB, all at
+VLO, where the varactor's slope falls when cold. We raised MPUP and MNDN to 43 units (x10.75, 161 uA at
+tt). The model bench (schematic, nine points) then gives 1.58 MHz at ss_hot, -40 C and 1.61 MHz at tt, -40 C,
+1.48 dB of peaking at ff_cold, -40 C, and at most 2.79 MHz at ss_hot, 125 C, so the three rows are met
+at every point (doc/notes/model.md). The static current tables above are from
+the 40-unit pump and were not rerun. They scale by 43/40.

@@ -265,3 +265,24 @@ of this bench may take, so it is not imported.
   its own voltage, and a unit test checks that both ends stay in.
 - **Delay run with one FB edge.** With the new lock points the 14 ns delay run gave a single FB edge
   at all three corners at 27 °C, and the bench stopped. FB's period is 8 ns, so the run is now 22 ns.
+
+## Pump at 43 units
+
+After the nine-point run above, the pump's output mirrors were raised from 40 to 43 units (161 uA at
+tt, doc/notes/chargepump.md). The same bench at the same nine points (schematic, `signoff sim ... model`)
+then gives:
+
+| Point | bw_mhz at min / max Kvco | Peaking (dB) | Phase margin (deg) | Icp up (uA) | Estimated sources (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 1.61 / 2.38 | 1.22 | 63.5 | 160.1 | 0.222 | 151 |
+| tt, 27 C | 2.02 / 2.53 | 1.03 | 62.5 | 159.0 | 0.238 | 165 |
+| tt, 125 C | 1.89 / 2.66 | 1.01 | 62.7 | 153.4 | 0.261 | 131 |
+| ss_hot, -40 C | 1.58 / 2.55 | 1.04 | 61.1 | 132.2 | 0.283 | 140 |
+| ss_hot, 27 C | 2.09 / 2.67 | 0.86 | 59.3 | 131.9 | 0.290 | 133 |
+| ss_hot, 125 C | 1.88 / 2.79 | 0.87 | 59.6 | 127.8 | 0.311 | 130 |
+| ff_cold, -40 C | 1.61 / 2.19 | 1.48 | 64.8 | 198.6 | 0.189 | 183 |
+| ff_cold, 27 C | 1.92 / 2.30 | 1.28 | 64.6 | 196.4 | 0.199 | 155 |
+| ff_cold, 125 C | 1.95 / 2.45 | 1.19 | 65.2 | 188.5 | 0.220 | 155 |
+
+bandwidth_low, bandwidth_high and peaking are met at every point. The peaking at ff_cold, -40 C keeps
+only 0.02 dB of margin. The CPU column is ngspice and the script together, with two points run at once.
