@@ -163,7 +163,7 @@ Deck `benches/cells/pfd_tb.sp` (pfd loaded by chargepump and loopfilter). The de
 
 ## chargepump
 
-Deck `benches/cells/chargepump_tb.sp` (static currents, VCTRL held by a source, an ideal 15 uA reference). We hold Icp up and down to the ±7 % that the architecture allows for Icp·R (140 to 160 µA around 150 µA) over the pump's control range of 0.35 to 1.35 V.
+Deck `benches/cells/chargepump_tb.sp` (static currents, VCTRL held by a source, an ideal 15 uA reference). We hold Icp up and down to the ±7 % that the architecture allows for Icp·R (140 to 160 µA around 150 µA) over the pump's control range of 0.35 to 1.35 V. These runs were made on the 40-unit pump (150 uA); the pump now has 43-unit output mirrors (doc/notes/chargepump.md), which scale every current below by 43/40, and the crossings were not run again.
 
 | Crossing | Icp up over 0.35 to 1.35 V (µA) | Icp down over 0.35 to 1.35 V (µA) | Worst VBUF minus VCTRL (mV) | Met |
 |---|---|---|---|---|
