@@ -55,6 +55,13 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(inductance, 1e-9)
         self.assertAlmostEqual(resistance, 2.513)
 
+    def test_coil_current_signs(self):
+        self.assertEqual(loop.coil_signs(NETLIST), {"l1": 1, "l2": -1})
+        swapped = NETLIST.replace("L1 P TURN_P", "L1 TURN_P P").replace("L2 N TURN_N", "L2 TURN_N N")
+        self.assertEqual(loop.coil_signs(swapped), {"l1": -1, "l2": 1})
+        with self.assertRaises(loop.BenchError):
+            loop.coil_signs(NETLIST.replace("L1 P TURN_P", "L1 MID TURN_P"))
+
     def test_missing_parts_fail(self):
         with self.assertRaises(loop.BenchError):
             loop.pump_outputs(NETLIST.replace("VCTRL UPB", "OUT UPB").replace("VCTRL DN", "OUT DN").replace("DN VCTRL", "DN OUT"))
@@ -99,6 +106,23 @@ class Snapshot(unittest.TestCase):
         with self.assertRaises(loop.BenchError):
             loop.last_point(log, names, 2)
 
+    def test_initial_values(self):
+        text = ".ic v(xdut.vctrl)=0.8690 v(xdut.vco_p)=1.1313\n.nodeset v(a)=1\n.ic v(xdut.up)=0"
+        self.assertEqual(loop.initial_values(text), {"xdut.vctrl": 0.869, "xdut.vco_p": 1.1313, "xdut.up": 0.0})
+        for garbled in (".ic v(xdut.vctrl)=", ".ic vctrl=0.8", ".nodeset v(a)=1"):
+            with self.assertRaises(loop.BenchError):
+                loop.initial_values(garbled)
+
+    def test_moved_solution(self):
+        solution = [("xdut.vctrl", 1e-5), ("xdut.xlf.hold", 2e-7), ("xdut.vco_p", 1.3), ("l.xdut.xcoil.l1#branch", 0.03)]
+        text = loop.moved_solution(solution, {"xdut.vctrl": 0.869, "xdut.xlf.hold": 0.869})
+        self.assertEqual(text, ".ic v(xdut.vctrl)=0.869 v(xdut.xlf.hold)=0.869 v(xdut.vco_p)=1.3")
+        self.assertEqual(loop.initial_values(loop.moved_solution(solution, {})), {"xdut.vctrl": 1e-5, "xdut.xlf.hold": 2e-7, "xdut.vco_p": 1.3})
+        long = [(f"xdut.n{index}", 0.1) for index in range(20)]
+        self.assertEqual(len(loop.moved_solution(long, {}).splitlines()), 3)
+        with self.assertRaises(loop.BenchError):
+            loop.moved_solution(solution, {"xdut.vbuf": 0.869})
+
 
 class Clocks(unittest.TestCase):
     def test_edges_and_levels(self):
@@ -135,6 +159,42 @@ class Clocks(unittest.TestCase):
 
     def test_no_edges_stays_low(self):
         self.assertEqual(loop.pwl(loop.clock_points([], 1e-9, 1.8), 0.0, 5e-9), "pwl(0.000000e+00 0.0000 5.000000e-09 0.0000)")
+
+
+class WarmPlan(unittest.TestCase):
+    def test_clearing_pulse_then_edges_after_fb(self):
+        clearing, reference = loop.reference_plan(3e-9, 40e-9)
+        self.assertEqual(clearing, [50e-12])
+        self.assertAlmostEqual(reference[0], 3e-9 + 5e-12 - 50e-12, delta=1e-18)
+        self.assertAlmostEqual(reference[1] - reference[0], 8e-9, delta=1e-18)
+        self.assertEqual(len(reference), 7)
+
+    def test_early_fb_edge_clears_itself(self):
+        clearing, reference = loop.reference_plan(0.3e-9, 40e-9)
+        self.assertEqual(clearing, [])
+        self.assertAlmostEqual(reference[0], 0.255e-9, delta=1e-18)
+
+    def test_fb_edge_before_the_pulse_takes_it(self):
+        clearing, reference = loop.reference_plan(0.02e-9, 40e-9)
+        self.assertEqual(clearing, [50e-12])
+        self.assertAlmostEqual(reference[0], 8.02e-9 + 5e-12 - 50e-12, delta=1e-18)
+
+    def test_pulse_is_short_and_first(self):
+        clearing, reference = loop.reference_plan(5e-9, 20e-9)
+        sources = loop.logic_sources(1.8, 0.0, 20e-9, 10e-9, reference, clearing=clearing)
+        words = [float(word) for word in sources["REFERENCE"].split("pwl(")[1].split(")")[0].split()]
+        pairs = list(zip(words[::2], words[1::2]))
+        rises = [time for (time, value), (_, after) in zip(pairs, pairs[1:]) if value == 0 and after > 0]
+        falls = [time for (time, value), (_, after) in zip(pairs, pairs[1:]) if value > 0 and after == 0]
+        self.assertTrue(np.allclose(rises, [50e-12, 4.955e-9, 12.955e-9]))
+        self.assertTrue(np.allclose(falls, [250e-12, 8.955e-9, 16.955e-9]))
+
+    def test_bad_start_fails(self):
+        for first in (-1e-9, 11e-9, float("nan")):
+            with self.assertRaises(loop.BenchError):
+                loop.reference_plan(first, 40e-9)
+        with self.assertRaises(loop.BenchError):
+            loop.reference_points([50e-12], [0.1e-9], 1.8)
 
 
 class Fit(unittest.TestCase):

@@ -47,7 +47,10 @@ STROBE_Q_FIRST = 2e-9
 STROBE_Q_PERIOD = 12e-9
 STROBE_HIGH = 5.9e-9
 ENABLE_RAMP = 1e-9        # s, EN's fall in the pump-off baseline
-PROBE_RUN = 2.5e-9        # s, long enough for the first FB edge
+PROBE_RUN = 1.25 / FREF   # s, more than one FB period, so it holds an FB edge
+CLEAR_RISE = 50e-12       # s, REF's first edge, which clears the detector's state from the operating point
+CLEAR_HIGH = 100e-12
+CLEAR_SPAN = 0.5e-9       # s, from CLEAR_RISE to the earliest REF edge that may follow it
 REF_LAG = 5e-12           # s, REF after FB while the loop is held in lock
 SNAPSHOTS = 8             # stops at the end of the warm-up, one of which lies between FB edges
 SNAPSHOT_SPACING = 1e-9
@@ -431,26 +434,96 @@ def last_point(log, names, index):
 
 
 def warm_start(env, osc, node_c1, sources):
-    """Node sets that let Newton honour the warm start's .ic, or none where it needs no help, the names of
-    every node and branch, and the first FB edge.
+    """The start that honours the warm start's .ic (initial lines, alters and uic), the names of every
+    node and branch, and the first FB edge.
 
     Where the operating point with the .ic does not converge, ngspice falls back to a transient search
-    that drops the .ic. Its solution is then passed back as .nodeset, from which Newton converges with
-    the .ic in place.
+    that drops the .ic. The probe then starts by uic from that search's solution, with the .ic nodes and
+    the filter moved to their .ic values and the coil carrying the current that the tank's step implies.
     """
-    nodesets = ""
+    start, names = {"initial": osc["ics"], "alters": "", "uic": ""}, None
     for attempt in range(2):
-        probe = chip_deck(env, osc, node_c1, f"probe{attempt}", sources, PROBE_RUN, initial=nodesets + "\n" + osc["ics"])
+        probe = chip_deck(env, osc, node_c1, f"probe{attempt}", sources, PROBE_RUN, **start)
         differential = probe["v(xdut.vco_p)"][0] - probe["v(xdut.vco_n)"][0]
         if abs(probe["v(xdut.vctrl)"][0] - osc["vlock"]) < 2e-3 and abs(differential - 2 * osc["kick"]) < 0.4 * osc["kick"]:
             feedback = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, 1)
             if feedback.size == 0:
                 raise BenchError(f"no FB edge in the first {PROBE_RUN * 1e9:.1f} ns of the warm start")
-            return nodesets, [name for name, _ in solution_names(probe["log"])], float(feedback[0])
-        nodes = [(name, value) for name, value in solution_names(probe["log"]) if "#" not in name]
-        nodesets = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
-                              for index in range(0, len(nodes), 8))
-    raise BenchError("the warm start did not take, even from the node sets of ngspice's own solution")
+            quiet = (probe["time"] >= CLEAR_RISE + CLEAR_SPAN) & (probe["time"] < feedback[0])
+            if np.any(probe["v(xdut.up)"][quiet] > env["vdd"] / 2) or np.any(probe["v(xdut.dn)"][quiet] > env["vdd"] / 2):
+                raise BenchError("the detector did not clear on REF's first edge in the warm start's probe")
+            names = names or [name for name, _ in solution_names(probe["log"])]
+            return start, names, float(feedback[0])
+        if attempt:
+            break
+
+        # The transient search leaves VCTRL where the pump drove it, so the filter's nodes and the pump's
+        # buffered copy are moved to the lock voltage as well. Newton fails from this solution with the
+        # tank's step held (ff_cold), even as node sets, hence uic.
+        solution = solution_names(probe["log"])
+        netlist = env["netlist"].read_text()
+        resistors = tuple(f"xdut.xlf.{resistor}." for resistor in filter_resistors(netlist))
+        moved = {**initial_values(osc["ics"]),
+                 **{name: osc["vlock"] for name, _ in solution
+                    if name in ("xdut.vbuf", f"xdut.xlf.{node_c1}") or name.startswith(resistors)}}
+        coils = coil_signs(netlist)
+        currents = {name.split("#")[0]: coils[name.split("#")[0].split(".")[-1]] * osc["coil_current"]
+                    for name, _ in solution if name.startswith("l.xdut.xcoil.") and name.endswith("#branch")}
+        if len(currents) != len(coils):
+            raise BenchError("the transient search's solution does not hold every coil current")
+        start = {"initial": moved_solution(solution, moved),
+                 "alters": "\n".join(f"alter @{name}[ic] = {value:.6g}" for name, value in currents.items()),
+                 "uic": "uic"}
+        names = [name for name, _ in solution]
+    raise BenchError("the warm start did not take, from the .ic or by uic from ngspice's own solution")
+
+
+def coil_signs(netlist):
+    """For each inductor of coil_pi, +1 where a current from P to N through the coil flows from its first
+    node to its second, -1 where it flows the other way."""
+    _, devices = subckt(netlist, "coil_pi")
+    signs = {}
+    for words in devices:
+        if words[0][0].lower() != "l":
+            continue
+        ends = (words[1].upper(), words[2].upper())
+        if "P" in ends:
+            signs[words[0].lower()] = 1 if ends[0] == "P" else -1
+        elif "N" in ends:
+            signs[words[0].lower()] = 1 if ends[1] == "N" else -1
+        else:
+            raise BenchError(f"coil_pi's {words[0]} touches neither P nor N")
+    if not signs:
+        raise BenchError("coil_pi has no inductor")
+    return signs
+
+
+def initial_values(text):
+    """Node voltages of .ic lines, by node name."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".ic":
+            continue
+        for word in words[1:]:
+            match = re.fullmatch(r"v\(([^()=]+)\)=([-+0-9.eE]+)", word)
+            if not match:
+                raise BenchError(f"can't read the initial condition {word}")
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise BenchError("no initial condition to read")
+    return found
+
+
+def moved_solution(solution, moved):
+    """.ic lines for every node of a solution, with the nodes in moved set to their own values."""
+    names = {name for name, _ in solution}
+    missing = sorted(set(moved) - names)
+    if missing:
+        raise BenchError(f"the solution has no node {missing[0]}")
+    nodes = [(name, moved.get(name, value)) for name, value in solution if "#" not in name]
+    return "\n".join(".ic " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
+                     for index in range(0, len(nodes), 8))
 
 
 def warm_up(env, osc, node_c1, run, strobe_w):
@@ -464,18 +537,21 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     kick = peak_current * coil_r / 2
     # The detector's outputs start low: with the pump enabled, Newton finds no operating point where a
     # wiring change leaves them free.
-    osc = dict(osc, kick=kick, ics=f".ic v(xdut.vctrl)={osc['vlock']:.4f} v(xdut.vco_p)={osc['cm'] + kick:.4f} "
-                                   f"v(xdut.vco_n)={osc['cm'] - kick:.4f}\n"
-                                   f".ic v(xdut.up)=0 v(xdut.dn)=0 v(xdut.upb)={vdd:.3f} v(xdut.dnb)={vdd:.3f}")
-    nodesets, names, first = warm_start(env, osc, node_c1, logic_sources(vdd, 0.0, PROBE_RUN, strobe_w))
+    osc = dict(osc, kick=kick, coil_current=peak_current,
+               ics=f".ic v(xdut.vctrl)={osc['vlock']:.4f} v(xdut.vco_p)={osc['cm'] + kick:.4f} "
+                   f"v(xdut.vco_n)={osc['cm'] - kick:.4f}\n"
+                   f".ic v(xdut.up)=0 v(xdut.dn)=0 v(xdut.upb)={vdd:.3f} v(xdut.dnb)={vdd:.3f}")
+    # The operating point can leave a detector output set, which would pull VCTRL for up to an FB
+    # period. REF's first edge clears it, so the probe holds VCTRL until its first FB edge.
+    probe = logic_sources(vdd, 0.0, PROBE_RUN, strobe_w, clearing=[CLEAR_RISE])
+    start, names, first = warm_start(env, osc, node_c1, probe)
 
     # REF follows the first FB edge at the reference period, so the detector sees little error and the
     # pump's bias is in its steady state from the operating point on
-    edges = first + np.arange(int(run * FREF) + 2) / FREF
-    reference = edges[edges > 0.2e-9] + REF_LAG - REF_EDGE / 2
+    clearing, reference = reference_plan(first, run)
     stops = run - SNAPSHOT_SPACING * np.arange(SNAPSHOTS, 0, -1)
-    wave = chip_deck(env, osc, node_c1, "warm", logic_sources(vdd, 0.0, run, strobe_w, reference), run,
-                     initial=nodesets + "\n" + osc["ics"], snapshots=(stops, names))
+    wave = chip_deck(env, osc, node_c1, "warm", logic_sources(vdd, 0.0, run, strobe_w, reference, clearing=clearing),
+                     run, initial=start["initial"], alters=start["alters"], uic=start["uic"], snapshots=(stops, names))
     if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3:
         raise BenchError(f"the warm-up started with VCTRL at {wave['v(xdut.vctrl)'][0]:.4f} V, not at the .ic")
     edges = edges_of(wave, vdd)
@@ -508,15 +584,38 @@ def warm_up(env, osc, node_c1, run, strobe_w):
             "shift": shift["xdut.vctrl"]}
 
 
-def logic_sources(vdd, start, stop, strobe_w, reference=(), disable=None):
+def reference_plan(first, run):
+    """REF's rises for a warm-up of length run whose first FB edge is at first: a short clearing pulse
+    at CLEAR_RISE, and a rise REF_LAG after each FB edge. An FB edge before CLEAR_RISE takes the
+    clearing pulse as its REF edge, and a REF edge within CLEAR_SPAN clears the detector itself."""
+    if not (math.isfinite(first) and 0.0 <= first < PROBE_RUN and run > first):
+        raise BenchError(f"no warm-up plan for a first FB edge at {first:.4g} s and a run of {run:.4g} s")
+    locked = first + REF_LAG - REF_EDGE / 2 + np.arange(int(run * FREF) + 2) / FREF
+    clearing = [CLEAR_RISE]
+    if locked[0] < CLEAR_RISE:
+        locked = locked[1:]
+    elif locked[0] < CLEAR_RISE + CLEAR_SPAN:
+        clearing = []
+    return clearing, [float(rise) for rise in locked]
+
+
+def logic_sources(vdd, start, stop, strobe_w, reference=(), disable=None, clearing=()):
     """Sources of the logic clocks, the pump enable and REF, from start to stop of the warm-up's time.
-    EN is high from the start, and falls at disable if given."""
+    EN is high from the start, and falls at disable if given. REF has a short pulse at each clearing
+    rise and a normal one at each reference rise."""
     strobe_q = clock_points(np.arange(STROBE_Q_FIRST, stop + STROBE_Q_PERIOD, STROBE_Q_PERIOD), STROBE_HIGH, vdd)
     window = clock_points([strobe_w], STROBE_HIGH, vdd)
     enable = [(0.0, vdd)] if disable is None else [(0.0, vdd), (disable, vdd), (disable + ENABLE_RAMP, 0.0)]
     return {"STROBE_Q": pwl(strobe_q, start, stop), "STROBE_W": pwl(window, start, stop),
             "EN": pwl(enable, start, stop),
-            "REFERENCE": f"Vref refs 0 {pwl(clock_points(reference, REF_HIGH, vdd), start, stop)}\nRref refs ref 50"}
+            "REFERENCE": f"Vref refs 0 {pwl(reference_points(clearing, reference, vdd), start, stop)}\nRref refs ref 50"}
+
+
+def reference_points(clearing, reference, vdd):
+    points = clock_points(clearing, CLEAR_HIGH, vdd) + clock_points(reference, REF_HIGH, vdd)[1:]
+    if any(later[0] < earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError("REF's clearing pulse overlaps its first reference edge")
+    return points
 
 
 def restart_deck(env, osc, node_c1, warm, tag, stop, strobe_w, reference=(), disable=None):
