@@ -12,11 +12,19 @@ the dividers are in their steady state when the pump first sees an error.
 
 - Warm-up in lock. The chip starts from an operating point with VCTRL at the fitted lock voltage, EN
   high and a small differential step on the tank, so that the coil carries about the tank's peak
-  current and the tank starts near its final amplitude. A 2.5 ns probe of the same deck checks that the
-  `.ic` took and finds the first FB edge. REF's edges are then placed 5 ps after FB's, one reference
-  period apart, so the detector sees only a few picoseconds of error. The run lasts 40 ns (20 ns in the
-  wake bench) and stops eight times in its last 8 ns, and at each stop every node voltage and both coil
-  currents are printed.
+  current and the tank starts near its final amplitude. A 10 ns probe of the same deck (1.25 FB
+  periods) checks that the `.ic` took and finds the first FB edge. The operating point can leave a
+  detector output set, so REF's first edge (a 100 ps pulse at 50 ps) clears it, and the probe checks
+  that UP and DN stay low from 0.55 ns to the first FB edge. VCTRL is then held until that edge.
+  In the warm-up, REF has the same clearing pulse and then an edge 5 ps after each FB edge, one
+  reference period apart, so the detector sees only a few picoseconds of error. An FB edge within
+  0.5 ns of the clearing pulse takes the pulse's place. The run lasts 40 ns (16 ns in the wake bench)
+  and stops eight times in its last 8 ns, and at each stop every node voltage and both coil currents
+  are printed.
+- Start where the operating point fails. Where Newton finds no operating point with the `.ic`
+  (ff_cold), ngspice's transient search finds one that drops it. The probe and the warm-up then start
+  by `uic` from that solution, with VCTRL, the filter's nodes, VBUF, the tank and the detector's
+  outputs moved to their `.ic` values, and each coil inductor carrying the tank's peak current.
 - Snapshot. The first stop at which FB is low and its next edge is at least 2 ns away is taken, so the
   detector is idle. The filter is then placed at rest at the lock voltage: C1's node, VCTRL and the
   resistor's inner node are each shifted by their distance from the lock voltage averaged over the last
@@ -162,10 +170,26 @@ XSPICE digital models, whose bridges add their own delays.
   A first fix integrated the pump's drain currents instead, which no longer exercised the wiring from
   pump to oscillator (design review R17). Fix: the warm start from a snapshot, the filter placed at
   rest, and the filter charge taken net of a baseline from the same snapshot.
-- No warm start at ff_cold. The operating point of the whole chip did not converge at ff_cold, and
-  ngspice's transient fallback found one that ignores the `.ic`. Fix: a 20 ps probe of the deck checks
-  VCTRL and the tank at its first point. Where the `.ic` was dropped, the node voltages of ngspice's own
-  initial solution are passed back as `.nodeset`, and Newton then converges with the `.ic` in place.
+- No warm start at ff_cold, first cut. The operating point of the whole chip did not converge at
+  ff_cold, and ngspice's transient fallback found one that ignores the `.ic`. Fix at the time: a short
+  probe of the deck checks VCTRL and the tank at its first point. Where the `.ic` was dropped, the node
+  voltages of ngspice's own initial solution were passed back as `.nodeset`, and Newton then converged
+  with the `.ic` in place.
+- No warm start at ff_cold, today's cells. The node sets no longer helped ("the warm start did not
+  take, even from the node sets of ngspice's own solution"). The transient search now ends with DN
+  set, so VCTRL sits at 0 V and the tank rests at 1.31 V, against a running common mode of 1.07 V.
+  Single operating points of the ff_cold probe deck showed the cause: with the node sets moved to the
+  `.ic` values, Newton converged with the `.ic` on VCTRL alone, and failed whenever the tank's
+  differential step was held, centred at 1.07 V or at the solution's own 1.31 V. Fix: the start by
+  `uic` described above, which needs no operating point with the step held.
+- No FB edge in the probe, today's cells. At tt, ss_hot (loop) and tt (wake) the bench stopped with
+  "no FB edge in the first 2.5 ns of the warm start". FB has an 8 ns period and the divider starts in
+  an arbitrary state, so the 2.5 ns probe held an edge only by chance. In the tt probe FB stayed high
+  throughout, DN rose at once from the operating point and pulled VCTRL from its `.ic` of 0.747 V to
+  0.659 V, and the warm-up would have seen the same pull until its first REF edge. Fix: the 10 ns
+  probe with REF's clearing pulse. In the tt probe (loop bench, schematic) the first FB edge came at
+  8.61 ns. VCTRL, averaged over 1 ns, rose to 0.765 V in the first nanosecond as the tank started (the
+  wells' charge, see below) and then stayed within 2.5 mV of 0.769 V until that edge.
 - `print v(vlo)` printed nothing after an operating point, because `.save` limited the vectors kept. The
   three ladder voltages are now saved too.
 - An `.ic` on the divider outputs alone charged the converters' coupling capacitors and skewed their
