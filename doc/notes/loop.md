@@ -18,9 +18,9 @@ the dividers are in their steady state when the pump first sees an error.
   that UP and DN stay low from 0.55 ns to the first FB edge. VCTRL is then held until that edge.
   In the warm-up, REF has the same clearing pulse and then an edge 5 ps after each FB edge, one
   reference period apart, so the detector sees only a few picoseconds of error. An FB edge within
-  0.5 ns of the clearing pulse takes the pulse's place. The run lasts 40 ns (16 ns in the wake bench)
-  and stops eight times in its last 8 ns, and at each stop every node voltage and both coil currents
-  are printed.
+  0.5 ns of the clearing pulse takes the pulse's place. The run lasts 40 ns (26 ns in the wake bench,
+  so that at least 16 ns follow the first FB edge) and stops eight times in its last 8 ns, and at each
+  stop every node voltage and both coil currents are printed.
 - Start where the operating point fails. Where Newton finds no operating point with the `.ic`
   (ff_cold), ngspice's transient search finds one that drops it. The probe and the warm-up then start
   by `uic` from that solution, with VCTRL, the filter's nodes, VBUF, the tank and the detector's
@@ -79,7 +79,87 @@ The model runs from each run's first error and VCTRL offset, and step_agreement_
 max |e_run - e_model| over the step's size, which is the starting error for the phase step and the
 model's largest error for the frequency step.
 
-## Results at tt
+## Results on the merged cells
+
+These runs use the cells merged since the first cut: lcvco with a 7.5 mA flat tail, 15 um varactor
+fingers and a larger bank unit (band 12 nearest 4.0 GHz at tt), cml2cmos with output keepers, clkcomp
+with a native input pair and kickback cancellers, and the merged phaseinterp. Each run is `signoff sim
+signoff/easyquad.toml loop --corner C -j 3` (or `wake --corner tt -j 1`) on the schematics, with the
+warm start described above.
+
+The warm start now takes at every corner run, but the chip is not in lock at the fitted lock voltage.
+At tt the pump-off baseline's ten FB periods span 329.9 ps more than 80 ns, so the whole chip runs
+16.5 MHz below 4.000 GHz with VCTRL on the lock voltage that the oscillator deck fitted (within
+0.03 MHz there). The warm-up held the loop with REF 5 ps after FB, and in its 40 ns the pump raised
+VCTRL by 17.7 mV (the snapshot's shift back to the lock voltage), which covers only 3.9 MHz, so the
+warm-up was still acquiring. With the chip off frequency, the late-REF run's error runs through zero
+(from -197.8 to +151.2 ps), its summed error is small and its charge ratio comes out at -0.11, while
+the early-REF run (202.2 to 370.9 ps) agrees with the model within 0.9 % and has a ratio of 1.14.
+
+| Figure, loop bench at tt | Value |
+|---|---|
+| band, lock voltage, Kvco at lock (window) | 12, 0.7473 V, 223.0 MHz/V (197.6 to 227.3) |
+| lock point fit on the oscillator deck | 0.031 MHz |
+| Icp up and down, R, C1, C2 | 148.0 and 149.4 uA, 10.00 kohm, 80.41 pF, 3.88 pF |
+| phase step: settling time, final error, final VCTRL against lock, gap to the model | 1.67 us, 7.2 ps, -0.004 mV, 2.7 % |
+| frequency step: settling time, final error, final VCTRL, gap to the model | 2.53 us, 8.5 ps, +0.012 mV, 6.3 % |
+| VCTRL drift, warm-up's last 8 ns and baseline's ten cycles | 0.73 mV, 1.48 mV |
+| baseline span of ten FB periods against 80 ns | +329.9 ps (16.5 MHz low) |
+| VCTRL over the baseline before the pump acts, late and early | -0.13 mV, -0.11 mV |
+| span change against the baseline, and the model's, REF late | +19.1 ps, +9.0 ps (111 %) |
+| span change against the baseline, and the model's, REF early | -161.2 ps, -162.8 ps (0.9 %) |
+| filter charge net of the baseline, and its ratio, REF late | +4.8 fC, -0.11 |
+| filter charge net of the baseline, and its ratio, REF early | +512 fC, 1.14 |
+| pump's charge in lock as an error | 45.0 ps |
+| oscillator periods in every FB period | 32 |
+| power | 42.7 mW |
+| CPU | 1447.5 s (10.5 minutes of wall time) |
+
+Rows at tt: power, lock_settle_typical, lock_settle, model_agreement and lock_point_fit are met;
+lock_hold_typical and lock_hold are not (hold_locked 0).
+
+At ff_cold (loop bench, schematic, 1746.9 CPU s, about 15 minutes of wall time) the operating point
+with the `.ic` did not converge and the warm start took by `uic`. The figures follow the same
+pattern, and hold_locked is 0.
+
+| Figure, loop bench at ff_cold | Value |
+|---|---|
+| band, lock voltage, Kvco at lock (window) | 12, 0.8690 V, 181.6 MHz/V (154.1 to 187.1) |
+| lock point fit on the oscillator deck | 0.048 MHz |
+| Icp up and down, R, C1, C2 | 184.8 and 188.5 uA, 8.36 kohm, 70.89 pF, 3.60 pF |
+| phase step: settling time, final error, final VCTRL against lock, gap to the model | 1.66 us, 6.6 ps, +0.003 mV, 2.9 % |
+| frequency step: settling time, final error, final VCTRL, gap to the model | 1.95 us, 6.5 ps, +0.002 mV, 5.9 % |
+| VCTRL drift, warm-up's last 8 ns and baseline's ten cycles | 6.63 mV, 0.83 mV |
+| baseline span of ten FB periods against 80 ns | +402.1 ps (20.1 MHz low) |
+| snapshot's shift of VCTRL to the lock voltage | -11.3 mV |
+| FB-REF error, cycles 0 to 10, REF late and REF early | -207.4 to +201.8 ps, +192.6 to +429.1 ps |
+| span change against the baseline, and the model's, REF late | +7.0 ps, +11.1 ps (36.8 %) |
+| span change against the baseline, and the model's, REF early | -165.6 ps, -154.9 ps (6.9 %) |
+| filter charge net of the baseline, and its ratio, REF late | +47.8 fC, -5.43 |
+| filter charge net of the baseline, and its ratio, REF early | +685 fC, 1.12 |
+| VCTRL over the baseline before the pump acts, late and early | -0.09 mV, -0.12 mV |
+| pump's charge in lock as an error | 15.7 ps |
+| oscillator periods in every FB period | 32 |
+| power | 50.3 mW |
+
+Rows at ff_cold: power, lock_settle, model_agreement and lock_point_fit are met, lock_hold is not.
+
+Wake bench at tt (schematic, 481.4 CPU s, about 6.5 minutes of wall time): wake_wired is 1. The
+FB-REF error goes from -196.0 to -83.6 ps over the three cycles, the filter charge net of the baseline
+is -61.0 fC (0.86 of Icp times the summed error), and FB moves 11.1 ps against the baseline, against
+10.0 ps in the model. The baseline runs 16.9 MHz low, as in the loop bench.
+
+The planted fault crossed_up_dn, applied to a scratch copy and run through the same wake bench at tt
+(489.1 CPU s), fails the row by its judgment: wake_wired is 0, with a filter charge of +82.0 fC (ratio
+-1.13) and FB moving -14.5 ps against a prediction of +9.9 ps.
+
+The oscillator deck and the whole chip disagree on the tank. Over the baseline's last 20 ns the chip's
+tank ran at 3.9843 GHz with a differential amplitude of 1.172 V and a common mode of 1.031 V, against
+4.0000 GHz, 1.145 V and 1.007 V on the oscillator deck at the same VCTRL. VCTRL in the chip carries
+46 mV peak to peak of the tank's ripple, while the deck drives it from a source. Which of these moves
+the frequency has not been found, and the offset is open.
+
+## Results on the first-cut cells
 
 Loop bench at tt on the schematics, with the merged interpolator units (`signoff sim ... loop --corner tt
 -j 3`): every lock row is met, in 20.4 CPU minutes (9.1 minutes of wall time).
@@ -182,6 +262,9 @@ XSPICE digital models, whose bridges add their own delays.
   `.ic` values, Newton converged with the `.ic` on VCTRL alone, and failed whenever the tank's
   differential step was held, centred at 1.07 V or at the solution's own 1.31 V. Fix: the start by
   `uic` described above, which needs no operating point with the step held.
+- No snapshot in the wake bench. With its 16 ns warm-up the wake bench stopped with "no snapshot of the
+  warm-up lies between FB edges" at tt, because the first FB edge came at about 8.6 ns and the stops
+  from 8 to 15 ns then had fewer than two FB edges before them and none after. Fix: a 26 ns warm-up.
 - No FB edge in the probe, today's cells. At tt, ss_hot (loop) and tt (wake) the bench stopped with
   "no FB edge in the first 2.5 ns of the warm start". FB has an 8 ns period and the divider starts in
   an arbitrary state, so the 2.5 ns probe held an edge only by chance. In the tt probe FB stayed high
