@@ -304,6 +304,9 @@ def settling_run(env, osc, pump, well, tag, error0, offset):
         "SHARP": 40, "CWELL": f"{well:.4e}", "DEV0": f"{-((FREF * fb_first) % 1.0):.6f}",
         "VSTART": f"{vstart:.4f}", "T_STOP": f"{SETTLE_RUN:.4g}", "TABLE": table}))
     wave = measure.read_table(table, ["v(ref)", "v(fb)", "v(vctrl)"])
+    if abs(wave["v(vctrl)"][0] - vstart) > 2e-3:
+        raise BenchError(f"settle_{tag}: VCTRL starts at {wave['v(vctrl)'][0]:.4f} V, not at the .ic of {vstart:.4f} V; "
+                         "the operating point did not converge")
     half = env["vdd"] / 2
     reference = measure.crossings(wave["time"], wave["v(ref)"], half, 1)
     feedback = measure.crossings(wave["time"], wave["v(fb)"], half, 1)

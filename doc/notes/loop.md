@@ -144,6 +144,15 @@ pattern, and hold_locked is 0.
 
 Rows at ff_cold: power, lock_settle, model_agreement and lock_point_fit are met, lock_hold is not.
 
+At ss_hot (loop bench, schematic, about 14 minutes of wall time) the warm start took from the `.ic`
+and the whole-chip runs finished, but the bench stopped before printing any figure, so no row was
+judged. The frequency step's settling deck found no operating point with its `.ic`, and ngspice's
+transient search started it with VCTRL at 0 V instead of 0.718 V. The loop then slipped cycles and the
+bench stopped with "settle_frequency: a reference edge found no feedback edge within half a period".
+The phase step's deck converged. Read from the baseline's waveform by a short script outside the
+bench, the ten FB periods span 289.8 ps more than 80 ns (the whole chip about 14.5 MHz low at the
+fitted lock voltage of 0.7783 V) and each holds 32 oscillator periods.
+
 Wake bench at tt (schematic, 481.4 CPU s, about 6.5 minutes of wall time): wake_wired is 1. The
 FB-REF error goes from -196.0 to -83.6 ps over the three cycles, the filter charge net of the baseline
 is -61.0 fC (0.86 of Icp times the summed error), and FB moves 11.1 ps against the baseline, against
@@ -262,6 +271,11 @@ XSPICE digital models, whose bridges add their own delays.
   `.ic` values, Newton converged with the `.ic` on VCTRL alone, and failed whenever the tank's
   differential step was held, centred at 1.07 V or at the solution's own 1.31 V. Fix: the start by
   `uic` described above, which needs no operating point with the step held.
+- Settling run started off its `.ic` at ss_hot. The frequency step's deck did not converge at ss_hot
+  with VCTRL held at 60 mV below the lock voltage, and the transient search that ngspice falls back to
+  dropped the `.ic` and started VCTRL at 0 V. Nothing checked the start, so the run slipped cycles and
+  failed on a symptom. The settling run now checks that VCTRL starts within 2 mV of its `.ic` and names
+  the cause when it does not. A start that converges at ss_hot is still open.
 - No snapshot in the wake bench. With its 16 ns warm-up the wake bench stopped with "no snapshot of the
   warm-up lies between FB edges" at tt, because the first FB edge came at about 8.6 ns and the stops
   from 8 to 15 ns then had fewer than two FB edges before them and none after. Fix: a 26 ns warm-up.
