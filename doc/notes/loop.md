@@ -85,7 +85,9 @@ These runs use the cells merged since the first cut: lcvco with a 7.5 mA flat ta
 fingers and a larger bank unit (band 12 nearest 4.0 GHz at tt), cml2cmos with output keepers, clkcomp
 with a native input pair and kickback cancellers, and the merged phaseinterp. Each run is `signoff sim
 signoff/easyquad.toml loop --corner C -j 3` (or `wake --corner tt -j 1`) on the schematics, with the
-warm start described above.
+warm start described above. The tt run still had the node-set fallback in place of the `uic` start,
+which it did not need because its operating point converged, and the tt and ff_cold runs came before
+the settling runs checked their start. All four of their settling decks started at their `.ic`.
 
 The warm start now takes at every corner run, but the chip is not in lock at the fitted lock voltage.
 At tt the pump-off baseline's ten FB periods span 329.9 ps more than 80 ns, so the whole chip runs
@@ -264,7 +266,7 @@ XSPICE digital models, whose bridges add their own delays.
   probe of the deck checks VCTRL and the tank at its first point. Where the `.ic` was dropped, the node
   voltages of ngspice's own initial solution were passed back as `.nodeset`, and Newton then converged
   with the `.ic` in place.
-- No warm start at ff_cold, today's cells. The node sets no longer helped ("the warm start did not
+- No warm start at ff_cold, merged cells. The node sets no longer helped ("the warm start did not
   take, even from the node sets of ngspice's own solution"). The transient search now ends with DN
   set, so VCTRL sits at 0 V and the tank rests at 1.31 V, against a running common mode of 1.07 V.
   Single operating points of the ff_cold probe deck showed the cause: with the node sets moved to the
@@ -279,7 +281,7 @@ XSPICE digital models, whose bridges add their own delays.
 - No snapshot in the wake bench. With its 16 ns warm-up the wake bench stopped with "no snapshot of the
   warm-up lies between FB edges" at tt, because the first FB edge came at about 8.6 ns and the stops
   from 8 to 15 ns then had fewer than two FB edges before them and none after. Fix: a 26 ns warm-up.
-- No FB edge in the probe, today's cells. At tt, ss_hot (loop) and tt (wake) the bench stopped with
+- No FB edge in the probe, merged cells. At tt, ss_hot (loop) and tt (wake) the bench stopped with
   "no FB edge in the first 2.5 ns of the warm start". FB has an 8 ns period and the divider starts in
   an arbitrary state, so the 2.5 ns probe held an edge only by chance. In the tt probe FB stayed high
   throughout, DN rose at once from the operating point and pulled VCTRL from its `.ic` of 0.747 V to
