@@ -298,15 +298,29 @@ def settling_run(env, osc, pump, well, tag, error0, offset):
     fb_first = t_ref0 + 50e-12 + error0
     vstart = osc["vlock"] + offset
     table = env["folder"] / f"settle_{tag}.txt"
-    ngspice(env, f"settle_{tag}", render("settle.sp", {
-        "HEADER": env["header"], "NETLIST": env["netlist"], "T_REF0": f"{t_ref0:.4g}",
-        "FREQ": frequency_expression(osc["fit"], *osc["fit_range"]), "N": N, "FREF": f"{FREF:.6g}",
-        "SHARP": 40, "CWELL": f"{well:.4e}", "DEV0": f"{-((FREF * fb_first) % 1.0):.6f}",
-        "VSTART": f"{vstart:.4f}", "T_STOP": f"{SETTLE_RUN:.4g}", "TABLE": table}))
-    wave = measure.read_table(table, ["v(ref)", "v(fb)", "v(vctrl)"])
-    if abs(wave["v(vctrl)"][0] - vstart) > 2e-3:
-        raise BenchError(f"settle_{tag}: VCTRL starts at {wave['v(vctrl)'][0]:.4f} V, not at the .ic of {vstart:.4f} V; "
-                         "the operating point did not converge")
+    dev0 = -((FREF * fb_first) % 1.0)
+    nodesets = ""
+    for attempt in range(2):
+        log = ngspice(env, f"settle_{tag}{'_retry' if attempt else ''}", render("settle.sp", {
+            "HEADER": env["header"], "NETLIST": env["netlist"], "T_REF0": f"{t_ref0:.4g}",
+            "FREQ": frequency_expression(osc["fit"], *osc["fit_range"]), "N": N, "FREF": f"{FREF:.6g}",
+            "SHARP": 40, "CWELL": f"{well:.4e}", "DEV0": f"{dev0:.6f}", "NODESETS": nodesets,
+            "VSTART": f"{vstart:.4f}", "T_STOP": f"{SETTLE_RUN:.4g}", "TABLE": table}))
+        wave = measure.read_table(table, ["v(ref)", "v(fb)", "v(vctrl)"])
+        if abs(wave["v(vctrl)"][0] - vstart) <= 2e-3:
+            break
+        if attempt:
+            raise BenchError(f"settle_{tag}: VCTRL starts at {wave['v(vctrl)'][0]:.4f} V, not at the .ic of "
+                             f"{vstart:.4f} V, even from node sets; the operating point did not converge")
+
+        # ngspice's transient search dropped the .ic (ss_hot), so its solution goes back as node sets,
+        # with the filter, VBUF and the oscillator's phase moved to their starting values
+        solution = solution_names(log)
+        netlist = env["netlist"].read_text()
+        resistors = tuple(f"xlf.{resistor}." for resistor in filter_resistors(netlist))
+        moved = {"dev": dev0, **{name: vstart for name, _ in solution
+                                 if name in ("vctrl", "vbuf", f"xlf.{filter_node(netlist)}") or name.startswith(resistors)}}
+        nodesets = moved_solution(solution, moved).replace(".ic ", ".nodeset ")
     half = env["vdd"] / 2
     reference = measure.crossings(wave["time"], wave["v(ref)"], half, 1)
     feedback = measure.crossings(wave["time"], wave["v(fb)"], half, 1)

@@ -28,6 +28,7 @@ Rfb fbs fb 50
 * varactor wells on VCTRL, from the oscillator's AC run
 Cwell vctrl 0 @CWELL@
 
+@NODESETS@
 .ic v(dev)=@DEV0@ v(vctrl)=@VSTART@
 .options method=trap klu
 .save v(ref) v(fb) v(vctrl)
