@@ -146,14 +146,32 @@ pattern, and hold_locked is 0.
 
 Rows at ff_cold: power, lock_settle, model_agreement and lock_point_fit are met, lock_hold is not.
 
-At ss_hot (loop bench, schematic, about 14 minutes of wall time) the warm start took from the `.ic`
-and the whole-chip runs finished, but the bench stopped before printing any figure, so no row was
-judged. The frequency step's settling deck found no operating point with its `.ic`, and ngspice's
-transient search started it with VCTRL at 0 V instead of 0.718 V. The loop then slipped cycles and the
-bench stopped with "settle_frequency: a reference edge found no feedback edge within half a period".
-The phase step's deck converged. Read from the baseline's waveform by a short script outside the
-bench, the ten FB periods span 289.8 ps more than 80 ns (the whole chip about 14.5 MHz low at the
-fitted lock voltage of 0.7783 V) and each holds 32 oscillator periods.
+At ss_hot the first run stopped before printing any figure: the frequency step's settling deck
+started with VCTRL at 0 V (see the failures below). With the retry from node sets (loop bench, ss_hot,
+schematic, 1387.7 CPU s, about 11.5 minutes of wall time) the warm start took from the `.ic`, and
+hold_locked is 0 for the same reason as at tt.
+
+| Figure, loop bench at ss_hot | Value |
+|---|---|
+| band, lock voltage, Kvco at lock (window) | 12, 0.7783 V, 250.3 MHz/V (183.2 to 266.3) |
+| lock point fit on the oscillator deck | 0.022 MHz |
+| Icp up and down, R, C1, C2 | 119.0 and 120.2 uA, 11.98 kohm, 90.38 pF, 4.01 pF |
+| phase step: settling time, final error, final VCTRL against lock, gap to the model | 1.66 us, 0.9 ps, -0.033 mV, 1.9 % |
+| frequency step: settling time, final error, final VCTRL, gap to the model | 3.26 us, 13.7 ps, +0.132 mV, 2.9 % |
+| VCTRL drift, warm-up's last 8 ns and baseline's ten cycles | 1.73 mV, 1.48 mV |
+| baseline span of ten FB periods against 80 ns | +289.8 ps (14.5 MHz low) |
+| snapshot's shift of VCTRL to the lock voltage | -13.0 mV |
+| FB-REF error, cycles 0 to 10, REF late and REF early | -199.4 to +113.7 ps, +200.6 to +333.6 ps |
+| span change against the baseline, and the model's, REF late | +23.3 ps, +9.5 ps (144.7 %) |
+| span change against the baseline, and the model's, REF early | -156.8 ps, -156.8 ps (0.06 %) |
+| filter charge net of the baseline, and its ratio, REF late | -5.2 fC, 0.08 |
+| filter charge net of the baseline, and its ratio, REF early | +415 fC, 1.23 |
+| VCTRL over the baseline before the pump acts, late and early | -0.10 mV, -0.09 mV |
+| pump's charge in lock as an error | 63.5 ps |
+| oscillator periods in every FB period | 32 |
+| power | 36.6 mW |
+
+Rows at ss_hot: lock_settle, model_agreement and lock_point_fit are met, lock_hold is not.
 
 Wake bench at tt (schematic, 481.4 CPU s, about 6.5 minutes of wall time): wake_wired is 1. The
 FB-REF error goes from -196.0 to -83.6 ps over the three cycles, the filter charge net of the baseline
@@ -276,8 +294,10 @@ XSPICE digital models, whose bridges add their own delays.
 - Settling run started off its `.ic` at ss_hot. The frequency step's deck did not converge at ss_hot
   with VCTRL held at 60 mV below the lock voltage, and the transient search that ngspice falls back to
   dropped the `.ic` and started VCTRL at 0 V. Nothing checked the start, so the run slipped cycles and
-  failed on a symptom. The settling run now checks that VCTRL starts within 2 mV of its `.ic` and names
-  the cause when it does not. A start that converges at ss_hot is still open.
+  failed on a symptom. Fix: the settling run checks that VCTRL starts within 2 mV of its `.ic`.
+  Where it does not, the deck runs once more with node sets from ngspice's own solution, with VCTRL,
+  the filter's nodes and VBUF at the starting voltage and the oscillator's phase at its `.ic`. At
+  ss_hot Newton then converged by dynamic gmin stepping and VCTRL started at 0.7183 V.
 - No snapshot in the wake bench. With its 16 ns warm-up the wake bench stopped with "no snapshot of the
   warm-up lies between FB edges" at tt, because the first FB edge came at about 8.6 ns and the stops
   from 8 to 15 ns then had fewer than two FB edges before them and none after. Fix: a 26 ns warm-up.
