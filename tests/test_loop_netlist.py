@@ -238,5 +238,38 @@ def eval_conditional(text, volts):
     return eval(fourth) if eval(third) else eval(fifth)
 
 
+
+class ChipLockVoltage(unittest.TestCase):
+    """A chip that runs a known distance from the oscillator deck's fit."""
+
+    def setup(self, offset, level=0.80, slope=220e6):
+        osc = {"fit": [0.0, 0.0, slope, 4.0e9 - slope * 0.78], "kvco": slope, "vlock": 0.78}
+        frequency = float(np.poly1d(osc["fit"])(level)) + offset
+        edges = np.arange(60) / frequency
+        time = np.linspace(0.0, edges[-1], 500)
+        return osc, edges, time, np.full(time.size, level)
+
+    def test_low_chip_raises_the_lock_voltage(self):
+        osc, edges, time, vctrl = self.setup(-16.5e6)
+        target, offset = loop.chip_lock_voltage(osc, edges, time, vctrl, 0.0, edges[-1])
+        self.assertAlmostEqual(offset / 1e6, -16.5, places=2)
+        self.assertAlmostEqual(target, 0.78 + 16.5e6 / 220e6, places=5)
+
+    def test_high_chip_lowers_it(self):
+        osc, edges, time, vctrl = self.setup(+8e6)
+        target, _ = loop.chip_lock_voltage(osc, edges, time, vctrl, 0.0, edges[-1])
+        self.assertAlmostEqual(target, 0.78 - 8e6 / 220e6, places=5)
+
+    def test_its_own_vctrl_counts(self):
+        osc, edges, time, vctrl = self.setup(0.0, level=0.85)
+        target, offset = loop.chip_lock_voltage(osc, edges, time, vctrl, 0.0, edges[-1])
+        self.assertAlmostEqual(offset, 0.0, delta=1e3)
+        self.assertAlmostEqual(target, 0.78, places=5)
+
+    def test_too_few_edges_fail(self):
+        osc, edges, time, vctrl = self.setup(0.0)
+        with self.assertRaises(loop.BenchError):
+            loop.chip_lock_voltage(osc, edges[:5], time, vctrl, 0.0, edges[-1])
+
 if __name__ == "__main__":
     unittest.main()

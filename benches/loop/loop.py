@@ -47,6 +47,7 @@ STROBE_Q_FIRST = 2e-9
 STROBE_Q_PERIOD = 12e-9
 STROBE_HIGH = 5.9e-9
 ENABLE_RAMP = 1e-9        # s, EN's fall in the pump-off baseline
+CHIP_WINDOW = 8e-9        # s, the warm-up's last tank cycles that place the chip's own lock voltage
 PROBE_RUN = 1.25 / FREF   # s, more than one FB period, so it holds an FB edge
 CLEAR_RISE = 50e-12       # s, REF's first edge, which clears the detector's state from the operating point
 CLEAR_HIGH = 100e-12
@@ -587,8 +588,9 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     # voltage averaged over the last 2 GHz periods, so the tank's ripple on VCTRL is kept. The tank's
     # start steps the wells' charge onto C2, which would share it with C1 over several R C2.
     vctrl = wave["v(xdut.vctrl)"]
-    shift = {"xdut.vctrl": osc["vlock"] - measure.window_mean(wave["time"], vctrl, moment - 1e-9, moment),
-             f"xdut.xlf.{node_c1}": osc["vlock"] - measure.window_mean(
+    target, offset = chip_lock_voltage(osc, edges["oscillator"], wave["time"], vctrl, moment - CHIP_WINDOW, moment)
+    shift = {"xdut.vctrl": target - measure.window_mean(wave["time"], vctrl, moment - 1e-9, moment),
+             f"xdut.xlf.{node_c1}": target - measure.window_mean(
                  wave["time"], wave[f"v(xdut.xlf.{node_c1})"], moment - 1e-9, moment)}
     resistors = tuple(f"xdut.xlf.{name}." for name in filter_resistors(env["netlist"].read_text()))
     inner = {name: min(shift, key=lambda node: abs(state[name] - state[node]))
@@ -598,7 +600,24 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     drift = abs(measure.window_mean(wave["time"], vctrl, moment - 1e-9, moment)
                 - measure.window_mean(wave["time"], vctrl, moment - 9e-9, moment - 8e-9))
     return {"state": state, "wave": wave, "edges": edges, "drift": drift, "run": moment,
-            "shift": shift["xdut.vctrl"]}
+            "shift": shift["xdut.vctrl"], "vlock": target, "chip_offset": offset}
+
+
+def chip_lock_voltage(osc, oscillator_edges, time, vctrl, start, stop):
+    """The whole chip's own lock voltage, from its tank frequency and mean VCTRL over start to stop.
+
+    The oscillator deck measures each point a few ns after its start, while the tank's bias network is
+    still settling, and the whole chip runs 15 to 20 MHz away from that fit after its longer warm-up. The
+    chip's distance from the fit at its own VCTRL, taken through the fitted Kvco, moves the lock voltage
+    at which the snapshot's filter is placed. The baseline then judges the result against 4.000 GHz.
+    """
+    edges = measure.edges_in(oscillator_edges, start, stop)
+    if edges.size < 9:
+        raise BenchError(f"only {edges.size} tank edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    level = measure.window_mean(time, vctrl, edges[0], edges[-1])
+    offset = frequency - float(np.poly1d(osc["fit"])(level))
+    return osc["vlock"] - offset / osc["kvco"], offset
 
 
 def reference_plan(first, run):
@@ -793,7 +812,7 @@ def print_figures(figures):
 def wake(env, osc, pump, node_c1):
     """Three reference cycles from the warm start with REF late, judged at VCTRL and at FB."""
     # the short warm-up holds too few whole cycles in lock to measure the pump's offset
-    _, base, runs = cycles_from_snapshot(env, osc, pump, node_c1, WAKE_CYCLES, WAKE_WARM, RUNS[:1], offset=False)
+    warm, base, runs = cycles_from_snapshot(env, osc, pump, node_c1, WAKE_CYCLES, WAKE_WARM, RUNS[:1], offset=False)
     run = runs["late_ref"]
     moved = run["change"] * run["predicted"] > 0 and abs(run["change"]) >= 0.5 * abs(run["predicted"])
     wired = run["ratio"] >= HOLD_CHARGE_RATIO and moved and run["idle"]
@@ -805,6 +824,7 @@ def wake(env, osc, pump, node_c1):
         "wake_pump_charge_fc": run["pump_charge"] * 1e15, "wake_vctrl_step_mv": run["step"] * 1e3,
         "wake_fb_shift_ps": run["change"] * 1e12, "wake_model_fb_shift_ps": run["predicted"] * 1e12,
         "wake_baseline_frequency_error_mhz": base["frequency"] / 1e6,
+        "wake_chip_offset_mhz": warm["chip_offset"] / 1e6, "wake_chip_vlock_v": warm["vlock"],
         "wake_wired": int(wired)})
     print_figures(figures)
 
@@ -867,7 +887,8 @@ def main():
         "hold_warm_vctrl_drift_mv": warm["drift"] * 1e3, "hold_baseline_vctrl_drift_mv": base["drift"] * 1e3,
         "hold_baseline_span_error_ps": span_error * 1e12,
         "hold_baseline_frequency_error_mhz": base["frequency"] / 1e6, "hold_pump_offset_ps": base["offset"] * 1e12,
-        "hold_snapshot_vctrl_shift_mv": warm["shift"] * 1e3})
+        "hold_snapshot_vctrl_shift_mv": warm["shift"] * 1e3,
+        "hold_chip_offset_mhz": warm["chip_offset"] / 1e6, "hold_chip_vlock_v": warm["vlock"]})
     for tag, run in runs.items():
         figures.update({f"hold_error_{tag}_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
         figures.update({
