@@ -151,9 +151,8 @@ Over the nine points the estimated sources add up to 0.191 to 0.313 ps:
 
 ![Phase noise by source](../phase_noise.png)
 
-`doc/phase_noise.png` is drawn by `tools/noise_plot.py` from the bench's `noise.npz` at tt, 27 °C. It
-still shows the run before the sweep was changed and was not redrawn, because matplotlib is not
-installed here. The four estimates at tt, 27 °C moved by 6 % or less since.
+`doc/phase_noise.png` is drawn by `tools/noise_plot.py` from the bench's `noise.npz` at tt, 27 °C,
+from the nine-point run with the pump at 43 units (below).
 
 The PFD, the TSPC divider, the REF buffer, the CML divider, the converters and the interpolator have
 no .noise estimate yet, so the bench does not print `jitter_rms_ps`. Its `jitter_estimated_rms_ps`
