@@ -243,7 +243,7 @@ class ChipLockVoltage(unittest.TestCase):
     """A chip that runs a known distance from the oscillator deck's fit."""
 
     def setup(self, offset, level=0.80, slope=220e6):
-        osc = {"fit": [0.0, 0.0, slope, 4.0e9 - slope * 0.78], "kvco": slope, "vlock": 0.78}
+        osc = {"fit": [0.0, 0.0, slope, 4.0e9 - slope * 0.78], "kvco": slope, "vlock": 0.78, "fit_range": (0.5, 1.2)}
         frequency = float(np.poly1d(osc["fit"])(level)) + offset
         edges = np.arange(60) / frequency
         time = np.linspace(0.0, edges[-1], 500)

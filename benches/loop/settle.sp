@@ -34,7 +34,7 @@ Cwell vctrl 0 @CWELL@
 .save v(ref) v(fb) v(vctrl)
 
 .control
-tran 50p @T_STOP@ 0 50p
+tran 50p @T_STOP@ 0 50p @UIC@
 set wr_singlescale
 set wr_vecnames
 wrdata @TABLE@ v(ref) v(fb) v(vctrl)
