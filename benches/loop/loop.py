@@ -47,7 +47,6 @@ STROBE_Q_FIRST = 2e-9
 STROBE_Q_PERIOD = 12e-9
 STROBE_HIGH = 5.9e-9
 ENABLE_RAMP = 1e-9        # s, EN's fall in the pump-off baseline
-CHIP_OFFSET_RERUN = 1e6   # Hz, the chip's distance from the fit above which the warm-up runs again
 CHIP_WINDOW = 8e-9        # s, the warm-up's last tank cycles that place the chip's own lock voltage
 PROBE_RUN = 1.25 / FREF   # s, more than one FB period, so it holds an FB edge
 CLEAR_RISE = 50e-12       # s, REF's first edge, which clears the detector's state from the operating point
@@ -307,6 +306,7 @@ def settling_run(env, osc, pump, well, tag, error0, offset):
             "HEADER": env["header"], "NETLIST": env["netlist"], "T_REF0": f"{t_ref0:.4g}",
             "FREQ": frequency_expression(osc["fit"], *osc["fit_range"]), "N": N, "FREF": f"{FREF:.6g}",
             "SHARP": 40, "CWELL": f"{well:.4e}", "DEV0": f"{dev0:.6f}", "NODESETS": nodesets, "UIC": uic,
+            "VDD": f"{env['vdd']:.4f}",
             "VSTART": f"{vstart:.4f}", "T_STOP": f"{SETTLE_RUN:.4g}", "TABLE": table}))
         wave = measure.read_table(table, ["v(ref)", "v(fb)", "v(vctrl)"])
         if abs(wave["v(vctrl)"][0] - vstart) <= 2e-3:
@@ -315,8 +315,8 @@ def settling_run(env, osc, pump, well, tag, error0, offset):
             raise BenchError(f"settle_{tag}: VCTRL starts at {wave['v(vctrl)'][0]:.4f} V, not at the .ic of "
                              f"{vstart:.4f} V, even from node sets and from uic")
         if attempt == 1:
-            # Newton found no operating point from the node sets either (ss_hot with the 43-unit pump),
-            # so the moved solution starts the transient as it is
+            # Newton found no operating point from the node sets either, so the moved solution starts
+            # the transient as it is
             nodesets, uic = nodesets.replace(".nodeset ", ".ic "), "uic"
             continue
 
@@ -550,7 +550,7 @@ def moved_solution(solution, moved):
                      for index in range(0, len(nodes), 8))
 
 
-def warm_up(env, osc, node_c1, run, strobe_w, tag="warm"):
+def warm_up(env, osc, node_c1, run, strobe_w):
     """Run in lock from the .ic start: the pump enabled and REF placed on FB's edges. A snapshot of every
     node is taken at the first of its stops where FB is low and its next edge is well away."""
     vdd = env["vdd"]
@@ -574,7 +574,7 @@ def warm_up(env, osc, node_c1, run, strobe_w, tag="warm"):
     # pump's bias is in its steady state from the operating point on
     clearing, reference = reference_plan(first, run)
     stops = run - SNAPSHOT_SPACING * np.arange(SNAPSHOTS, 0, -1)
-    wave = chip_deck(env, osc, node_c1, tag, logic_sources(vdd, 0.0, run, strobe_w, reference, clearing=clearing),
+    wave = chip_deck(env, osc, node_c1, "warm", logic_sources(vdd, 0.0, run, strobe_w, reference, clearing=clearing),
                      run, initial=start["initial"], alters=start["alters"], uic=start["uic"], snapshots=(stops, names))
     if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3:
         raise BenchError(f"the warm-up started with VCTRL at {wave['v(xdut.vctrl)'][0]:.4f} V, not at the .ic")
@@ -738,14 +738,6 @@ def cycles_from_snapshot(env, osc, pump, node_c1, cycles, warm_run, signs, offse
     # one window strobe in the middle of the cycles, as the logic gives once a microsecond
     strobe_w = warm_run + 5e-9 + cycles / 2 / FREF
     warm = warm_up(env, osc, node_c1, warm_run, strobe_w)
-
-    # A chip far from the fit pulls in through the whole warm-up, so the warm-up runs again from the
-    # chip's own lock voltage, and the model takes the fit's slope there.
-    first_offset = warm["chip_offset"]
-    if abs(first_offset) > CHIP_OFFSET_RERUN:
-        osc = dict(osc, vlock=warm["vlock"], kvco=float(np.poly1d(osc["fit"]).deriv()(warm["vlock"])))
-        warm = warm_up(env, osc, node_c1, warm_run, strobe_w, tag="warm_chip")
-    warm["first_chip_offset"] = first_offset
     plans = {tag: plan_cycles(warm, cycles, sign) for tag, sign in signs}
     stop = max(plan["stop"] for plan in plans.values())
     for plan in plans.values():
@@ -841,7 +833,6 @@ def wake(env, osc, pump, node_c1):
         "wake_fb_shift_ps": run["change"] * 1e12, "wake_model_fb_shift_ps": run["predicted"] * 1e12,
         "wake_baseline_frequency_error_mhz": base["frequency"] / 1e6,
         "wake_chip_offset_mhz": warm["chip_offset"] / 1e6, "wake_chip_vlock_v": warm["vlock"],
-        "wake_chip_offset_first_mhz": warm["first_chip_offset"] / 1e6,
         "wake_wired": int(wired)})
     print_figures(figures)
 
@@ -905,8 +896,7 @@ def main():
         "hold_baseline_span_error_ps": span_error * 1e12,
         "hold_baseline_frequency_error_mhz": base["frequency"] / 1e6, "hold_pump_offset_ps": base["offset"] * 1e12,
         "hold_snapshot_vctrl_shift_mv": warm["shift"] * 1e3,
-        "hold_chip_offset_mhz": warm["chip_offset"] / 1e6, "hold_chip_vlock_v": warm["vlock"],
-        "hold_chip_offset_first_mhz": warm["first_chip_offset"] / 1e6})
+        "hold_chip_offset_mhz": warm["chip_offset"] / 1e6, "hold_chip_vlock_v": warm["vlock"]})
     for tag, run in runs.items():
         figures.update({f"hold_error_{tag}_c{index}_ps": error * 1e12 for index, error in enumerate(run["errors"])})
         figures.update({

@@ -30,6 +30,8 @@ Cwell vctrl 0 @CWELL@
 
 @NODESETS@
 .ic v(dev)=@DEV0@ v(vctrl)=@VSTART@
+* the detector's outputs start low, else Newton can find no operating point with the pump enabled
+.ic v(up)=0 v(dn)=0 v(upb)=@VDD@ v(dnb)=@VDD@
 .options method=trap klu
 .save v(ref) v(fb) v(vctrl)
 

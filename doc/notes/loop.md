@@ -25,9 +25,15 @@ the dividers are in their steady state when the pump first sees an error.
   (ff_cold), ngspice's transient search finds one that drops it. The probe and the warm-up then start
   by `uic` from that solution, with VCTRL, the filter's nodes, VBUF, the tank and the detector's
   outputs moved to their `.ic` values, and each coil inductor carrying the tank's peak current.
+- The chip's own lock voltage. The oscillator deck measures each point 4 to 8 ns after its start, while
+  the tank's bias network is still settling, and after its longer warm-up the whole chip runs 15 to
+  21 MHz below that fit at the same VCTRL. The tank's frequency over the warm-up's last 8 ns, against
+  the fit at the mean VCTRL of the same window, gives the chip's distance from the fit. The fit shifted
+  by that distance gives the chip's lock voltage. Where the distance exceeds 1 MHz the warm-up runs
+  again from that voltage, and the model takes the fit's slope there.
 - Snapshot. The first stop at which FB is low and its next edge is at least 2 ns away is taken, so the
-  detector is idle. The filter is then placed at rest at the lock voltage: C1's node, VCTRL and the
-  resistor's inner node are each shifted by their distance from the lock voltage averaged over the last
+  detector is idle. The filter is then placed at rest at the chip's lock voltage: C1's node, VCTRL and
+  the resistor's inner node are each shifted by their distance from it averaged over the last
   nanosecond, which keeps the tank's ripple on VCTRL.
 - Restarts. Three decks restart from the snapshot in parallel, with `.ic` on every node, the coil
   currents set by `alter @l...[ic]`, and `tran ... uic`. The baseline keeps REF on FB and lowers EN in
