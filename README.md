@@ -12,7 +12,7 @@ REF ──┬──► pfd ──► chargepump ──► loopfilter ──VCTRL
       │     ▲                         │ VBUF                                                │     └─► cml2cmos ─► tspcdiv16 ─► FB
       │     └────────────────── FB ◄──┼──────────────────────────────────────────────────────┘
       │                               └─► clkcomp x2 (V_HI, V_LO)                            └─ Q ─┬─► cml2cmos ─► phaseinterp (qcode) ─► CLK_Q
-      └─► tspcdiv2 ─► CLK_SYS                                                                      └─► cml2cmos (dummy load)
+      └─► tspcdiv2 ─► CLK_SYS ─► logic (rtl/)                                                      └─► cml2cmos (dummy load)
                                           CLK_I, CLK_Q ─► quaddet ─► clkcomp ─► Q_SIGN
 cgm_bias: constant-gm and flat k·VDD/R references, VMID, VLO, VHI, VCK
 ```
@@ -20,76 +20,101 @@ cgm_bias: constant-gm and flat k·VDD/R references, VMID, VLO, VHI, VCK
 Every block is a transistor-level xschem schematic on the PDK's own devices. The coil is the one
 exception: the PDK has no inductor model, so `coil_pi` is a pi model of 1 nH with Q 10 at 4 GHz, kept
 outside every cell that will be drawn. `quadcore` (divider, four converters, both interpolator units)
-and `easyquad_analog` (every analog cell) only wire cells together. The control logic, the loop model
-with its noise budget, the bring-up code and the layout of quadcore are not built yet.
+and `easyquad_analog` (every analog cell) only wire cells together. The control logic (`rtl/`) is
+synthesisable SystemVerilog on clk_sys with real-number models of the loop around it (doc/logic.md),
+and `model/` holds the loop model with its noise budget (doc/notes/model.md). The bring-up code, the
+logic's OpenROAD flow, the quad bench and the layout of quadcore are not built yet.
 
 ## Results
 
-Each figure names its run. "loop" is the loop bench at the given corner on the schematics (`make sim`
-runs it at tt); "pi" is the interpolator update bench. Every corner's figures are in the sign-off
-report that `.ci/run` prints, and the rows still open are in `signoff/pending`.
+Every figure below is from the schematics and names its bench. The benches run through `signoff`
+at tt, ss_hot and ff_cold, and the rows marked in the specification at -40, 27 and 125 C at each.
+The report of the last CI run gives every point, and the rows still open are in `signoff/pending`.
 
 | Figure | Value | Run |
 |---|---|---|
-| Settling run (row lock_settle_typical) | locks, settles in 0.87 us from a 1 ns error at VMID | loop, tt, transistor PFD, pump and filter with the fitted oscillator and dividers |
-| Ten cycles on transistors (row lock_hold_typical) | 32 oscillator periods in every FB period in both runs; pump charge -50 fC with REF 200 ps late, +270 fC with REF 200 ps early | loop, tt, schematic |
-| Power with the outputs loaded (row power) | 31.4 mW | loop, tt, schematic |
-| Settling run against the linear model (row model_agreement) | 9.2 % (0.87 against 0.79 us) | loop, tt, model and schematic |
-| Band nearest 4.0 GHz | band 17, locks at VCTRL 0.810 V | loop, tt, schematic |
-| Kvco at lock, and over the window | 257 MHz/V, 188 to 259 MHz/V | loop, tt, schematic |
-| Oscillator at the fitted lock voltage | within 0.04 MHz of 4.000 GHz | loop, tt, schematic |
-| Start-up gain gm Rp / 2 in band 31 | 2.82 at tt, 1.86 at ss_hot (unmet, listed) | loop, tt and ss_hot, schematic |
-| Pump current up, down | 148, 150 uA | loop, tt, schematic |
-| Filter R, C1, C2 with the VCTRL node | 10.0 kOhm, 80.4 pF, 3.49 pF | loop, tt, AC fit of the netlist |
-| Divider chain delay, tank to FB | 722 ps | loop, tt, schematic |
-| Interpolator mean step, largest step | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt, schematic |
-| Interpolator coherent update (design review R1) | 66 of the edges of 96 updates outside the window (unmet, listed) | pi, tt, schematic |
-| ss_hot | both lock runs pass, model agreement 4.7 %, 27.1 mW | loop, ss_hot, schematic |
-| ff_cold | both lock runs pass, model agreement 6.0 %, start-up gain 4.01, 36.3 mW | loop, ff_cold, schematic |
+| Settling runs, phase step 1 ns and frequency step 60 mV (rows lock_settle_typical, lock_settle) | settle in 1.60 and 2.53 us at tt, final error under 9 ps, VCTRL within 0.02 mV of the lock voltage | loop, tt, transistor PFD, pump and filter with the fitted oscillator and dividers |
+| Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.42 MHz from 4.000 GHz, charge ratio 0.86 (REF late) and 1.27 (early), span change within 18.4 % of the model; unmet at ss_hot (late-REF span change 23.5 % above the model) and ff_cold (warm-up drift 7.66 mV, early-REF span 21.1 %), listed | loop, every corner, schematic |
+| Three cycles on transistors (own row wake_wiring) | charge ratio 0.94, FB moves 15.8 ps against 13.7 ps in the model | wake, tt |
+| Power with the outputs loaded (row power) | 42.8 mW | loop, tt, ten-cycle run |
+| Model against the settling runs (row model_agreement) | 8.5 % at tt, 2.9 % at ss_hot, 6.3 % at ff_cold | loop, every corner, model and schematic |
+| Band nearest 4.0 GHz, fitted lock voltage, Kvco at lock | band 12, 0.747 V, 223 MHz/V | loop, tt |
+| Whole chip against the oscillator deck's fit | 13.8 to 15.8 MHz below it (21.3 MHz at ff_cold); the ten-cycle run places its snapshot at the chip's own lock voltage | loop, every corner |
+| Pump current up, down; filter R, C1, C2 with the VCTRL node | 159, 160 uA; 10.0 kOhm, 80.4 pF, 3.88 pF | loop, tt |
+| Bank, lowest and highest frequency over the control range (rows bank_low, bank_high) | 3.418 to 3.584 GHz, 4.329 to 4.476 GHz | osc, nine points |
+| Smallest overlap of adjacent bands (row bank_overlap) | 116 MHz | osc, ff_cold, -40 C |
+| Start-up gain gm Rp / 2 in band 31 (own row startup_gain) | 2.65 to 5.24, lowest at ss_hot, 125 C | osc, nine points |
+| Band step near 4.0 GHz | 20.3 to 29.1 MHz | osc, nine points |
+| Kvco over the window, band nearest 4.0 GHz | 139 to 255 MHz/V (plan 170 to 250) | osc, nine points |
+| VCTRL step of a one-code band change through the wells | 0.01 to 0.30 mV | osc, nine points |
+| Closed-loop bandwidth at the window's smallest and largest Kvco (rows bandwidth_low, bandwidth_high) | 1.58 to 2.79 MHz | model, nine points |
+| Peaking (row peaking) | 0.86 to 1.48 dB | model, nine points |
+| Phase margin at lock (own row phase_margin_lock) | 59.3 to 65.2 degrees | model, nine points |
+| Jitter, 10 kHz to 100 MHz (row jitter) | not printed: six blocks have no noise estimate yet; oscillator, pump, filter resistor and reference floor alone give 0.19 to 0.31 ps (estimate) | model, nine points |
+| Duty cycle of every converter output (row duty) | 49.32 to 50.59 % | conv, nine points |
+| Duty cycle with mismatch (row duty_mismatch) | 48.92 to 51.60 % | conv, tt, 20 samples |
+| Reference spur (rows ref_spur, ref_spur_mismatch) | -85.2 dBc worst, -87.7 dBc worst of 10 samples | spur, nine points (40-unit pump) |
+| Comparator decisions at 1 mV, 0.45 to 1.1 V common mode (own row comparator_range) | 0 wrong of 30 | spur, nine points |
+| Window comparator strobe as timing error (own row window_strobe_time, design review R9) | 0.008 to 0.041 ps | spur, nine points |
+| Comparator offset sigma | 2.09 mV | clkcomp_offset.sp, tt, 10 samples |
+| Temperature ramp, -40 to 125 C in 1 ms and back (rows ramp_no_lol, ramp_no_slip) | no loss of lock, no slip | ramp, three corners, model with the logic |
+| Phase after a band step (row ramp_band_step) | 0.41 to 0.59 rad | ramp, three corners |
+| Lock from reset (stretch row lock_from_reset) | 13.2 to 17.8 us | ramp, three corners |
+| Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
+| Interpolator mean step, largest step (own row pi_step_max) | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt |
+| Interpolator coherent update (own row pi_coherent_update, design review R1) | 66 of the edges of 96 updates outside the window at tt (unmet, listed) | pi, tt |
 
 ![Settling run](doc/loop_settling.png)
 
 ![Bands nearest 4.0 GHz](doc/tuning_near_4ghz.png)
 
-Both plots are drawn by `tools/plots.py` from the traces of the loop bench at tt.
+![Phase noise by source](doc/phase_noise.png)
+
+The settling and tuning plots are drawn by `tools/plots.py` from the loop bench's traces at tt, and
+the phase-noise plot by `tools/noise_plot.py` from the model bench's noise runs. Both need
+matplotlib, which CI does not use.
 
 ## Running
 
 ```
-make sim      # the loop bench at tt through signoff, about 25 minutes on three cores
-make check    # netlists from xschem and the unit tests of the measurement code and the model
-.ci/run       # everything CI does: build, tests, signoff run on every configuration, the pending list
+make sim        # the loop bench at tt through signoff
+make sim-osc    # the osc bench at one corner (OSC_CORNER, default tt), all three temperatures
+make check      # netlists from xschem and the unit tests of the measurement code, the model and the logic
+make logic      # the logic bench and reset test in Icarus
+make ramp       # the ramp bench at tt
+make crossings  # the cells' design decks at the crossings of the ranges (outside CI)
+.ci/run         # everything CI does: build, tests, signoff run on every configuration, the pending list
 ```
 
 `make netlist` writes the SPICE netlists into `build/spice/`, and `make corners` writes the corner
 headers that the design decks under `benches/cells/` include. A design deck runs from the repository
-root with `ngspice -b benches/cells/<deck>.sp`.
+root with `ngspice -b benches/cells/<deck>.sp`. `make logic-lint` and `make logic-synth` check the RTL
+with Verilator and Yosys, `make model-params` writes the real-number models' parameters from the
+committed bench tables, and `make model-figures` runs those benches again first.
 
 ## Tools
 
 - `signoff` is the project's sign-off tool and must be installed. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45, xschem, GNU make and Python 3 with NumPy. The SKY130 PDK (sky130A) must be under
-  `$PDK_ROOT`. `tools/plots.py` also needs matplotlib, which CI does not use.
+- ngspice 45, xschem, GNU make, Python 3 with NumPy, and Icarus Verilog (iverilog and vvp) for the logic
+  and ramp benches. The SKY130 PDK (sky130A) must be under `$PDK_ROOT`. Verilator and Yosys serve the
+  RTL's lint and synthesis targets, and matplotlib the plots. CI uses none of these three.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | one schematic and symbol for each cell, and the two wiring levels |
-| `benches/loop/` | the loop bench: decks, measurement code and the script that runs them |
-| `benches/pi/` | the interpolator update bench |
+| `rtl/` | the control logic, and under `rtl/models/` its real-number models and their parameters |
+| `benches/loop/` | the loop and wake benches: decks, measurement code and the script that runs them |
+| `benches/osc/`, `conv/`, `spur/`, `model/`, `pi/` | the block benches of the oscillator, divider and converters, detector and pump, loop model, and interpolator |
+| `benches/logic/`, `ramp/` | the logic bench with its reset test, and the temperature ramp |
 | `benches/cells/` | design decks of the cells |
-| `model/` | the linear loop model |
+| `model/` | the loop model and its noise shaping |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test inputs |
-| `doc/` | design review table, logic rules, design notes of each cell and the plots |
+| `doc/` | design review table, logic notes, design notes of each cell and the plots |
 
 ## CI time
 
-The last run of `.ci/run`, on a clean clone with an empty HOME and nothing else running, took
-4101 s (68 minutes) of wall time, against an aim of 30 minutes. Its spec check ran the loop and pi
-benches at three corners side by side in 2240 s, and the planted fault then ran the loop bench at tt
-again in 1854 s. The loop bench takes 48 to 66 CPU minutes a corner on this machine (measured with
-`signoff sim` at each corner), most of it in the two ten-cycle runs, whose time is dominated by the two
-interpolator units. The pi bench takes 8 to 14 CPU minutes a corner.
+The CI time of this state is being measured; see below.

@@ -85,7 +85,42 @@ The model runs from each run's first error and VCTRL offset, and step_agreement_
 max |e_run - e_model| over the step's size, which is the starting error for the phase step and the
 model's largest error for the frequency step.
 
-## Results on the merged cells
+## Results at the chip's own lock voltage
+
+These runs (`signoff sim signoff/easyquad.toml loop --corner C -j 3`, schematics) have every merged cell,
+the pump's mirrors at 43 units, the warm start above with the snapshot placed at the chip's own lock
+voltage, and the settling deck started with the detector's outputs low.
+
+| Figure, loop bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, fitted lock voltage, Kvco at lock | 12, 0.7473 V, 223.0 MHz/V | 12, 0.7783 V, 250.3 MHz/V | 12, 0.8690 V, 181.6 MHz/V |
+| lock point fit on the oscillator deck | 0.031 MHz | 0.022 MHz | 0.048 MHz |
+| chip's distance from the fit, chip's lock voltage | -15.8 MHz, 0.8173 V | -13.8 MHz, 0.8349 V | -21.3 MHz, 0.9847 V |
+| baseline span against 80 ns | +28.3 ps (1.42 MHz low) | +18.0 ps (0.90 MHz low) | -3.6 ps (0.18 MHz high) |
+| VCTRL drift, warm-up's last 8 ns and baseline | 0.99 mV, 1.06 mV | 1.98 mV, 1.07 mV | 7.66 mV, 0.51 mV |
+| span change and the model's, REF late | +80.9 ps, +68.3 ps (18.4 %) | +74.5 ps, +60.3 ps (23.5 %) | +90.2 ps, +92.4 ps (2.4 %) |
+| span change and the model's, REF early | -119.3 ps, -114.5 ps (4.2 %) | -115.5 ps, -116.8 ps (1.1 %) | -102.2 ps, -84.3 ps (21.1 %) |
+| filter charge ratio, REF late and early | 0.86, 1.27 | 0.80, 1.41 | 0.89, 1.29 |
+| oscillator periods in every FB period | 32 | 32 | 32 |
+| hold_locked | 1 | 0 | 0 |
+| phase and frequency step, settling time | 1.60 us, 2.53 us | 1.57 us, 3.26 us | 1.64 us, 1.93 us |
+| step_agreement_pct | 8.5 % | 2.9 % | 6.3 % |
+| power | 42.8 mW | 36.6 mW | 50.4 mW |
+| cpu_s (three processes at a time) | 2044 | 1988 | 2027 |
+
+At tt every row is met. At ss_hot the late-REF run's span change is 23.5 % above the model's, against
+20 %, and everything else holds. The model takes Kvco at the fitted lock voltage, while the chip runs
+57 mV higher. At ff_cold the chip sits 21.3 MHz from the fit, its lock voltage 116 mV above the fitted one, and the warm-up still pulls in when the snapshot is taken: VCTRL drifts 7.66 mV over its last 8 ns, against 2 mV, and the early-REF run's span change is 21.1 % above the model's. Both misses are on the pending list. A warm start that begins at the chip's own lock voltage, and a model that takes Kvco where the chip runs, are the next steps.
+
+The wake bench at tt (schematic, 404 CPU s) gives wake_wired 1: the chip sits 15.4 MHz from the fit,
+the baseline 1.96 MHz from 4.000 GHz, the filter charge ratio is 0.94 and FB moves 15.8 ps against
+13.7 ps in the model. The planted fault crossed_up_dn, applied to a copy, gives wake_wired 0 (charge
+ratio -1.17, FB moving -18.9 ps against +13.4 ps, 597 CPU s).
+
+## Results on the merged cells at the fitted lock voltage
+
+The runs below came before the snapshot was placed at the chip's own lock voltage and before the
+pump's mirrors went to 43 units. They show why the chip's lock voltage was needed.
 
 These runs use the cells merged since the first cut: lcvco with a 7.5 mA flat tail, 15 um varactor
 fingers and a larger bank unit (band 12 nearest 4.0 GHz at tt), cml2cmos with output keepers, clkcomp
@@ -315,6 +350,18 @@ XSPICE digital models, whose bridges add their own delays.
   probe with REF's clearing pulse. In the tt probe (loop bench, schematic) the first FB edge came at
   8.61 ns. VCTRL, averaged over 1 ns, rose to 0.765 V in the first nanosecond as the tank started (the
   wells' charge, see below) and then stayed within 2.5 mV of 0.769 V until that edge.
+- Whole chip 14 to 21 MHz below the fit. With the snapshot at the fitted lock voltage the pump-off
+  baseline ran 16.5 MHz low at tt, 14.5 at ss_hot and 20.1 at ff_cold, and the late-REF runs crossed
+  zero error (tables above). The oscillator deck measures each point 4 to 8 ns after its start, and
+  another run of band 13 at tt found the tank still moving after 100 ns (settled at 3969.3 MHz where
+  the deck's method reads 3986.9 MHz). Fix: the snapshot's filter is placed at the chip's own lock
+  voltage, found from the warm-up's tank against the fit. A second warm-up from that voltage was tried
+  and dropped: at tt it left a warm-up drift of 2.08 mV against 2 mV, and at ss_hot the late-REF gap
+  grew to 27.7 %.
+- Settling deck without an operating point, 43-unit pump. At ss_hot the frequency step's deck found no
+  operating point even from node sets, and a `uic` start from ngspice's own solution gave a trajectory
+  122 % away from the model. Fix: the deck sets UP and DN low (and their complements high) by `.ic`,
+  as the whole-chip deck does, and Newton then converges by dynamic gmin stepping.
 - `print v(vlo)` printed nothing after an operating point, because `.save` limited the vectors kept. The
   three ladder voltages are now saved too.
 - An `.ic` on the divider outputs alone charged the converters' coupling capacitors and skewed their
