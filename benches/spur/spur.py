@@ -40,17 +40,23 @@ def oscillator_gain(env):
     code = int(round(float(np.interp(F_OSC ** -2, freqs ** -2.0, COARSE_CODES))))
     vmid = levels["vmid"]
 
+    # The band step (20 to 29 MHz) is wider than 50 mV of tuning, so the band is chosen over the
+    # tracking window and the slope is then taken 50 mV either side of its crossing.
     tried = set()
     while code not in tried and 0 <= code <= 31:
         tried.add(code)
-        volts = [vmid - KVCO_STEP, vmid, vmid + KVCO_STEP]
-        _, points = loop.oscillator_points(env, f"band{code}", [(code, v) for v in volts], guess)
+        window = [levels["vlo"], vmid, levels["vhi"]]
+        _, points = loop.oscillator_points(env, f"band{code}", [(code, v) for v in window], guess)
         freqs = [point["f"] for point in points]
         if freqs[0] > F_OSC:
             code += 1
         elif freqs[-1] < F_OSC:
             code -= 1
         else:
+            centre = float(np.interp(F_OSC, freqs, window))
+            volts = [centre - KVCO_STEP, centre, centre + KVCO_STEP]
+            _, points = loop.oscillator_points(env, f"slope{code}", [(code, v) for v in volts], guess)
+            freqs = [point["f"] for point in points]
             fit = np.polyfit(volts, freqs, 2)
             roots = [root.real for root in np.roots(fit - np.array([0, 0, F_OSC]))
                      if abs(root.imag) < 1e-12 and volts[0] <= root.real <= volts[-1]]
@@ -61,7 +67,7 @@ def oscillator_gain(env):
             if kvco <= 0:
                 raise BenchError(f"band {code} falls in frequency with VCTRL at the lock point")
             return {"levels": levels, "band": code, "vlock": vlock, "kvco": kvco}
-    raise BenchError(f"no band reaches {F_OSC / 1e9:.3f} GHz within {KVCO_STEP * 1e3:.0f} mV of VMID")
+    raise BenchError(f"no band reaches {F_OSC / 1e9:.3f} GHz within the tracking window")
 
 
 def well_capacitance(env, osc):

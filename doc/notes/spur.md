@@ -4,7 +4,7 @@ The spur bench (`benches/spur/spur.py`, bench `spur`) holds the reference spur r
 
 ## What it runs
 
-1. Oscillator gain. lcvco with its real divider and converter load runs at VMID in bands 0, 16 and 31. The band nearest 4.0 GHz is guessed from 1/f², which is nearly linear in the code, and that band runs at VMID and 50 mV either side. A quadratic through the three points gives the lock voltage and the local Kvco there. If 4.0 GHz lies outside the three points, the neighbouring band is tried.
+1. Oscillator gain. lcvco with its real divider and converter load runs at VMID in bands 0, 16 and 31. The band nearest 4.0 GHz is guessed from 1/f², which is nearly linear in the code, and that band runs at VLO, VMID and VHI. If 4.0 GHz lies outside them, the neighbouring band is tried. The chosen band then runs 50 mV either side of its interpolated crossing, and a quadratic through those three points gives the lock voltage and the local Kvco there.
 2. The varactor wells' capacitance on VCTRL, from an AC run of lcvco at the lock voltage, and the pump current and filter values from the loop bench's pump deck.
 3. The locked core. cgm_bias, pfd, chargepump and loopfilter run with the wells' capacitance and the levels' 20 fF on VCTRL. REF and FB come from pulse sources with 100 ps edges behind 200 ohm and two kit inverters. The three comparators are wired as in easyquad_analog: the quadrature comparator on two 17 kohm, 0.2 pF sources at VDD/2 (the quaddet's last ladder stage), and the window comparators on VBUF against VHI and VLO of the cgm_bias ladder. STROBE_Q fires every 16 ns, 1.5 ns after a REF edge, because the logic's clock is REF divided by two. STROBE_W fires once. Both strobes come from a kit inverter behind 200 ohm.
 4. The static phase offset. A first run with FB on REF gives the pump's net charge over one strobe period (from mid-cycle to mid-cycle, after one and a half REF cycles). FB is then moved by that charge over Icp, which is where the loop settles, because a closed loop brings the net charge per cycle to zero.
@@ -52,4 +52,4 @@ The whole run took 873 CPU seconds for the nine points and ten samples, 46 s (0.
 
 - Two copies of the locked core in one deck, one strobed and one quiet, halved the cost of the lock runs, but a mismatch sample gives each copy its own devices. The quiet copy then sat at its own static offset and the comparison read 0.45 to 3.1 ps of timing and up to 17 fC. The two runs are now separate runs of the same deck, which the same sample gives the same devices.
 - The first static offset came from two runs at ±10 ps. The pump's slope is Icp per second of FB lag in each REF cycle, so one run at zero and the measured Icp give it, which saves a run.
-
+- No band within 50 mV of VMID. With the repaired oscillator (band step 20 to 29 MHz, doc/notes/lcvco.md) the bench first looked for 4.0 GHz only 50 mV either side of VMID, about 11 MHz, and in 5 of the 10 mismatch samples at tt (CI, schematic) neither neighbouring band reached it. Fix: the band is chosen over the tracking window, and the slope is taken around its own crossing. The same samples then give -104.9 to -85.4 dBc (spur, tt, 10 samples, schematic, 43-unit pump).
