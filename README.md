@@ -49,16 +49,16 @@ The report of the last CI run gives every point, and the rows still open are in 
 | VCTRL step of a one-code band change through the wells | 0.01 to 0.30 mV | osc, nine points |
 | Closed-loop bandwidth at the window's smallest and largest Kvco (rows bandwidth_low, bandwidth_high) | 1.58 to 2.79 MHz | model, nine points |
 | Peaking (row peaking) | 0.86 to 1.48 dB | model, nine points |
-| Phase margin at lock (own row phase_margin_lock) | 59.3 to 65.2 degrees | model, nine points |
+| Phase margin at lock (own row phase_margin_lock) | 59.6 to 64.8 degrees | model, three corners |
 | Jitter, 10 kHz to 100 MHz (row jitter) | not printed: six blocks have no noise estimate yet; oscillator, pump, filter resistor and reference floor alone give 0.19 to 0.31 ps (estimate) | model, nine points |
 | Duty cycle of every converter output (row duty) | 49.32 to 50.59 % | conv, nine points |
 | Duty cycle with mismatch (row duty_mismatch) | 48.92 to 51.60 % | conv, tt, 20 samples |
-| Reference spur (rows ref_spur, ref_spur_mismatch) | -85.2 dBc worst, -87.7 dBc worst of 10 samples | spur, nine points (40-unit pump) |
+| Reference spur (rows ref_spur, ref_spur_mismatch) | -87.6 dBc worst of nine points, -85.4 dBc worst of 10 samples | spur, nine points and tt samples |
 | Comparator decisions at 1 mV, 0.45 to 1.1 V common mode (own row comparator_range) | 0 wrong of 30 | spur, nine points |
 | Window comparator strobe as timing error (own row window_strobe_time, design review R9) | 0.008 to 0.041 ps | spur, nine points |
 | Comparator offset sigma | 2.09 mV | clkcomp_offset.sp, tt, 10 samples |
 | Temperature ramp, -40 to 125 C in 1 ms and back (rows ramp_no_lol, ramp_no_slip) | no loss of lock, no slip | ramp, three corners, model with the logic |
-| Phase after a band step (row ramp_band_step) | 0.41 to 0.59 rad | ramp, three corners |
+| Phase after a band step (row ramp_band_step) | 0.38 to 0.56 rad | ramp, three corners |
 | Lock from reset (stretch row lock_from_reset) | 13.2 to 17.8 us | ramp, three corners |
 | Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
 | Interpolator mean step, largest step (own row pi_step_max) | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt |
@@ -117,4 +117,25 @@ committed bench tables, and `make model-figures` runs those benches again first.
 
 ## CI time
 
-The CI time of this state is being measured; see below.
+CI ran from a clean clone with an empty HOME in 2435 s (40.6 minutes) of wall time on 8 cores, and
+printed SIGNOFF OPEN. The spec check took 2060 s and the three faults 366 s. Three design runs shared
+the machine during that run, so the wall time is longer than CI alone. The spec check of the same
+benches alone took 1475 s in the run before it, which puts CI alone near 32 minutes, above the 30-minute
+aim. The CPU minutes of each bench below are summed over its corners and samples from the `cpu_s` line
+that each bench prints, by `tools/bench_cpu.py`, which `.ci/run` calls.
+
+| Bench | CPU minutes | Budget in the plan |
+|---|---|---|
+| loop | 88.3 | 75 |
+| model | 36.0 | 18 |
+| osc | 20.1 | 18 |
+| spur | 19.1 | 13 |
+| pi | 12.6 | 21 |
+| wake | 9.3 | 5 |
+| ramp | 5.0 | 6 |
+| conv | 3.8 | 9 |
+| logic | 0.4 | 11 (with firmware and flow) |
+| all | 194.7 | |
+
+The loop, model, osc, spur and wake benches are over their budgets. The loop bench's ten-cycle runs
+on the whole chip take most of its time.
