@@ -14,6 +14,7 @@ LEVELS := quadcore easyquad_analog
 
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(LEVELS:%=build/spice/%.spice)
 
+.PHONY: layout layout-png
 .PHONY: all netlist sim sim-osc check clean corners levels plots crossings-conv logic logic-lint logic-synth model-params model-figures ramp
 
 all: netlist corners
@@ -148,3 +149,20 @@ build/crossing/%.spice:
 		printf '.include $(COMBINED)/rescap/res_%s__cap_%s__lin.spice\n' "$$4" "$$5"; \
 		printf '.temp %s\n.param vdd=%s\n' "$$2" "$$3"; \
 	} > $@
+
+# DRAWN CELLS
+# Magic draws each cell from the kit's device generators into build/layout (GDS and .mag).
+DRAWN := cml2cmos cmldiv2 phaseinterp quadcore
+
+# Magic extracts each finger and unit capacitor of the interpolator as its own device; the
+# parallel copies are merged with m for simulation.
+# LVS compares each drawn cell with its netlist less the schematic's wire and load estimates.
+layout: netlist
+	for cell in $(DRAWN); do $(PYTHON) tools/lvs_netlist.py build/spice/$$cell.spice build/lvs/$$cell.spice || exit 1; done
+	$(PYTHON) layout/draw.py $(DRAWN)
+	signoff extract signoff/quadcore.toml phaseinterp
+	$(PYTHON) layout/merge_parallel.py build/extracted/phaseinterp.spice build/layout/phaseinterp.merged.spice
+
+# the picture in doc/, from the built GDS: the divider, the four converters and the ends of both units
+layout-png: layout
+	$(PYTHON) layout/render.py build/layout/quadcore.gds doc/quadcore_layout.png --span 800

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Draws the two wiring-only levels, quadcore and easyquad_analog, as xschem schematics and symbols.
+# Draws the wiring-only level easyquad_analog as an xschem schematic, and the symbols of both levels.
+# quadcore.sch is drawn by hand, with wires on its signal path.
 # Each instance is placed on a grid and every pin gets a net label at its exact position, so the
 # connections are by name. Run it again after a leaf symbol changes its pins.
 import re
@@ -14,24 +15,6 @@ SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
 QUADCORE_PORTS = [("VDD", "io"), ("VSS", "io"), ("CKP", "in"), ("CKN", "in"), ("NBIAS", "in"), ("VCK", "in"),
                   ("NFLAT", "in"), ("PFLAT", "in"), ("QS4", "in"), ("QS3", "in"), ("QS2", "in"), ("QS1", "in"),
                   ("QS0", "in"), ("QLOAD", "in"), ("CLK_I", "out"), ("CLK_Q", "out"), ("CLK2G_FB", "out")]
-QUADCORE = [
-    ("cmldiv2", "xdiv", {"CKP": "CKP", "CKN": "CKN", "NBIAS": "NBIAS", "IP": "DIV_IP", "IN": "DIV_IN",
-                         "QP": "DIV_QP", "QN": "DIV_QN", "VCK": "VCK"}, "divider"),
-    ("cml2cmos", "xci", {"INP": "DIV_IP", "INN": "DIV_IN", "NBIAS": "NBIAS", "OUT": "CI2G"}, "I path"),
-    ("cml2cmos", "xcf", {"INP": "DIV_IP", "INN": "DIV_IN", "NBIAS": "NBIAS", "OUT": "CLK2G_FB"}, "feedback path"),
-    ("cml2cmos", "xcq", {"INP": "DIV_QP", "INN": "DIV_QN", "NBIAS": "NBIAS", "OUT": "CQ2G"}, "Q path"),
-    ("cml2cmos", "xcd", {"INP": "DIV_QP", "INN": "DIV_QN", "NBIAS": "NBIAS", "OUT": "CD2G"},
-     "Q dummy, balances the divider's load"),
-    ("phaseinterp", "xpi", {"CLKIN": "CI2G", "S4": "VDD", "S3": "VSS", "S2": "VSS", "S1": "VSS", "S0": "VSS",
-                            "LOAD": "QLOAD", "CLKOUT": "CLK_I", "NFLAT": "NFLAT", "PFLAT": "PFLAT"},
-     "I unit at code 16, loaded by the same toggle as Q"),
-    ("phaseinterp", "xpq", {"CLKIN": "CQ2G", "S4": "QS4", "S3": "QS3", "S2": "QS2", "S1": "QS1", "S0": "QS0",
-                            "LOAD": "QLOAD", "CLKOUT": "CLK_Q", "NFLAT": "NFLAT", "PFLAT": "PFLAT"}, "Q unit"),
-]
-QUADCORE_WIRES = [("CD2G", "15f", "dummy output, estimate of the feedback divider's input"),
-                  ("CKP", "10f", "wire estimate"), ("CKN", "10f", "wire estimate"),
-                  ("CI2G", "5f", "wire estimate"), ("CQ2G", "5f", "wire estimate")]
-
 # EASYQUAD_ANALOG
 TOP_PORTS = [("VDD", "io"), ("VSS", "io"), ("REF", "in"), ("PD", "in"), ("EN", "in"), ("PRESET", "in"),
              ("B4", "in"), ("B3", "in"), ("B2", "in"), ("B1", "in"), ("B0", "in"),
@@ -135,7 +118,6 @@ def symbol(name, ports):
 
 def main():
     symbol("quadcore", QUADCORE_PORTS)
-    schematic("quadcore", QUADCORE_PORTS, QUADCORE, QUADCORE_WIRES)
     symbol("easyquad_analog", TOP_PORTS)
     schematic("easyquad_analog", TOP_PORTS, TOP, TOP_WIRES)
 

@@ -22,8 +22,10 @@ exception: the PDK has no inductor model, so `coil_pi` is a pi model of 1 nH wit
 outside every cell that will be drawn. `quadcore` (divider, four converters, both interpolator units)
 and `easyquad_analog` (every analog cell) only wire cells together. The control logic (`rtl/`) is
 synthesisable SystemVerilog on clk_sys with real-number models of the loop around it (doc/logic.md),
-and `model/` holds the loop model with its noise budget (doc/notes/model.md). The bring-up code, the
-logic's OpenROAD flow, the quad bench and the layout of quadcore are not built yet.
+and `model/` holds the loop model with its noise budget (doc/notes/model.md). quadcore is drawn in
+Magic by `layout/draw.py` and checked by `signoff/quadcore.toml` (doc/notes/layout.md), but no bench
+simulates its extraction yet. The bring-up code, the logic's OpenROAD flow and the quad bench are not
+in this state yet.
 
 ## Results
 
@@ -70,6 +72,8 @@ The report of the last CI run gives every point, and the rows still open are in 
 
 ![Phase noise by source](doc/phase_noise.png)
 
+![quadcore, centre: divider, four converters and the inner ends of both units](doc/quadcore_layout.png)
+
 The settling and tuning plots are drawn by `tools/plots.py` from the loop bench's traces at tt, and
 the phase-noise plot by `tools/noise_plot.py` from the model bench's noise runs. Both need
 matplotlib, which CI does not use.
@@ -83,6 +87,8 @@ make check      # netlists from xschem and the unit tests of the measurement cod
 make logic      # the logic bench and reset test in Icarus
 make ramp       # the ramp bench at tt
 make crossings  # the cells' design decks at the crossings of the ranges (outside CI)
+make layout     # quadcore drawn in Magic into build/layout, and the LVS netlists
+make layout-png # the layout picture in doc/
 .ci/run         # everything CI does: build, tests, signoff run on every configuration, the pending list
 ```
 
@@ -99,6 +105,8 @@ committed bench tables, and `make model-figures` runs those benches again first.
 - ngspice 45, xschem, GNU make, Python 3 with NumPy, and Icarus Verilog (iverilog and vvp) for the logic
   and ramp benches. The SKY130 PDK (sky130A) must be under `$PDK_ROOT`. Verilator and Yosys serve the
   RTL's lint and synthesis targets, and matplotlib the plots. CI uses none of these three.
+- Magic draws and extracts quadcore and netgen matches it. The drawing script and the picture's script
+  import the `klayout` Python module.
 
 ## Layout of the repository
 
@@ -111,7 +119,8 @@ committed bench tables, and `make model-figures` runs those benches again first.
 | `benches/logic/`, `ramp/` | the logic bench with its reset test, and the temperature ramp |
 | `benches/cells/` | design decks of the cells |
 | `model/` | the loop model and its noise shaping |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the drawing script of quadcore, the picture's script and the merge of extracted parallel devices |
+| `signoff/` | the sign-off configurations (the chip, and quadcore as drawn), the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test inputs |
 | `doc/` | design review table, logic notes, design notes of each cell and the plots |
 
