@@ -194,7 +194,9 @@ figure is from the schematics.
      - ``crossed_up_dn`` now fails the three-cycle ``wake`` row (``wake_wiring``, 7 to 10 CPU minutes);
        ``short_filter_resistor`` (the filter resistor a tenth as long) fails the model's own row
        ``phase_margin_lock``; ``fb_counted_on_rising_edge`` fails ``logic_bench``. Covered. The layout
-       fault: not yet (quadcore is not drawn).
+       fault ``output_pfet_without_via`` (a converter's output pfet drawn without its drain via) fails
+       the LVS of cml2cmos in ``signoff/quadcore.toml``, because no bench simulates the extracted
+       converter yet. Covered by LVS, not by a row.
    * - R21
      - The ten-cycle runs took 16 CPU minutes each; the two interpolator units were 65 % of the chip's
        transistors, and ngspice 45 uses KLU only when asked.
