@@ -65,6 +65,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
 | Interpolator mean step, largest step (own row pi_step_max) | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt |
 | Interpolator coherent update (own row pi_coherent_update, design review R1) | 66 of the edges of 96 updates outside the window at tt (unmet, listed) | pi, tt |
+| Area of the drawn quadcore (stretch row area) | 437,540 um2; the outline changes between builds (doc/notes/layout.md) | signoff run of signoff/quadcore.toml, drawn layout |
 
 ![Settling run](doc/loop_settling.png)
 
@@ -72,7 +73,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 
 ![Phase noise by source](doc/phase_noise.png)
 
-![quadcore, centre: divider, four converters and the inner ends of both units](doc/quadcore_layout.png)
+![quadcore, centre: divider, four converters and the inner ends of both units, drawn by make layout-png from the present schematics](doc/quadcore_layout.png)
 
 The settling and tuning plots are drawn by `tools/plots.py` from the loop bench's traces at tt, and
 the phase-noise plot by `tools/noise_plot.py` from the model bench's noise runs. Both need

@@ -60,7 +60,7 @@ Magic writes every finger and every unit capacitor as its own device, so the ext
 | cmldiv2 | 22 | 52 | 94 |
 | phaseinterp | 313 | 927 | 2,807 |
 
-The interpolator is simulated from build/layout/phaseinterp.merged.spice, where `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m. It has 313 device lines, like the schematic, and all 2,807 capacitors. A run of the pi bench at tt on the unmerged netlist (the previous revision of the unit) had not finished when signoff stopped it at 30 minutes.
+For these runs the interpolator was simulated from build/layout/phaseinterp.merged.spice, where `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m. It has 313 device lines, like the schematic, and all 2,807 capacitors. A run of the pi bench at tt on the unmerged netlist (the previous revision of the unit) had not finished when signoff stopped it at 30 minutes.
 
 The conv bench was run on the extracted cml2cmos and cmldiv2, with the interpolator's input transistors taken from its extracted netlist (`signoff sim signoff/easyquad.toml conv --corner C -j 2`, mismatch samples at tt only):
 
@@ -70,9 +70,9 @@ The conv bench was run on the extracted cml2cmos and cmldiv2, with the interpola
 | ss_hot | no edges | no edges | no edges | 48 |
 | ff_cold | no value (periods 494.7 to 500.4 ps with the smallest swing) | 50.06 to 50.51 % | 50.57 to 51.05 % | 69 |
 
-Of the 20 mismatch samples at tt, 2 had no edges. The CPU column covers the run's three temperatures and its conv_wiring point, and at tt also the 20 samples, about 10 CPU seconds a run, as on the schematics (cml2cmos note). Rows duty and duty_mismatch are unmet on the drawn cells and stand in signoff/pending. The own row conv_wiring (tt, 27 C) is met at 51.47 %. The cause lies in the converter's sizes against its extracted wiring (cml2cmos note).
+Of the 20 mismatch samples at tt, 2 had no edges. The CPU column covers the run's three temperatures and one more point at tt 27 C, and at tt also the 20 samples, about 10 CPU seconds a run, as on the schematics. The duty rows would be unmet on the drawn converters, so the converters keep their schematics in the benches. The extracted swing nodes carry 27 to 28 fF and the pair gates 34 to 37 fF, against the few femtofarads of gate load that the converter's sizes were chosen with, so its keepers hold the swing nodes. Swing keepers of 3/1 fixed tt and ff_cold in one trial but not ss_hot, so that change was not kept.
 
-The pi bench (`signoff sim signoff/easyquad.toml pi --corner tt -j 2`) on the merged extraction of the present unit gave no value: CLKOUT had no edge for 668 input edges, and the run took 413 CPU seconds against a budget of 7 minutes a point. In a 4 ns run of the same deck the swing falls along the chain, from 0 to 1.25 V at mid1 to 0 to 0.56 V at mid2, and mid3 to mid5 stay at 0 V, so CLKOUT stays high. The wiring adds 55 to 78 fF to each middle node on top of the units and gates of the schematic, and the starved stages no longer finish an edge within half a period. Of that, 15 to 26 fF is coupling to the stage's own bottom-plate nets (bot, dum) around the capacitor arrays, and most of the rest comes from the channel tracks and their stubs. Every row of the pi bench therefore has no value on the drawn unit.
+The pi bench (`signoff sim signoff/easyquad.toml pi --corner tt -j 2`) on the merged extraction of the repaired unit gave no value: CLKOUT had no edge for 668 input edges, and the run took 413 CPU seconds against a budget of 7 minutes a point. In a 4 ns run of the same deck the swing falls along the chain, from 0 to 1.25 V at mid1 to 0 to 0.56 V at mid2, and mid3 to mid5 stay at 0 V, so CLKOUT stays high. The wiring adds 55 to 78 fF to each middle node on top of the units and gates of the schematic, and the starved stages no longer finish an edge within half a period. Of that, 15 to 26 fF is coupling to the stage's own bottom-plate nets (bot, dum) around the capacitor arrays, and most of the rest comes from the channel tracks and their stubs. Every row of the pi bench therefore has no value on the drawn unit.
 
 ## Cells in the sign-off
 
@@ -102,7 +102,7 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 
 ## Open points
 
-- The extracted converters stop at ss_hot and at -40 C, and the extracted interpolator gives no edge, so neither is simulated from its layout yet (cml2cmos note). Their layouts must carry much less wiring, or the converter's sizes must allow for it.
+- The extracted converters stop at ss_hot and at -40 C, and the extracted interpolator gives no edge, so neither is simulated from its layout yet. Their layouts must carry much less wiring, or the converter's sizes must allow for it.
 - Each device has a slot of its own along the row, so no N and P devices share an x position, and every pin reaches its track across the channel in metal2. The cells are therefore long and their nets carry more wiring than a layout that pairs the N and P devices of a gate. phaseinterp is 1,744 um long, and quadcore's aspect ratio is 34 to 1.
 - The benches simulate the leaves' netlists, so the metal3 buses of quadcore (about 1.1 pF of its 24.0 pF of wiring) are in no bench.
 - Antenna rules were not run.
