@@ -121,6 +121,46 @@ class Steps(unittest.TestCase):
             measure.step_figures(table)
 
 
+class Ratios(unittest.TestCase):
+    def table(self):
+        return 600 * PS + np.arange(32) * 1.25 * PS
+
+    def test_uniform_table_and_span_sides(self):
+        figures = measure.step_figures(self.table())
+        self.assertAlmostEqual(figures["span_below"], 20 * PS, delta=1e-6 * PS)
+        self.assertAlmostEqual(figures["span_above"], 18.75 * PS, delta=1e-6 * PS)
+        low, high = measure.step_ratios(self.table())
+        self.assertAlmostEqual(low, 1.0, delta=1e-9)
+        self.assertAlmostEqual(high, 1.0, delta=1e-9)
+
+    def test_a_large_carry_and_a_small_step_in_both_orders(self):
+        for big, small in ((16, 4), (4, 16)):
+            table = self.table()
+            table[big:] += 1.25 * PS                  # one step of 2.5 ps
+            table[small:] -= 0.625 * PS               # one step of 0.625 ps
+            mean = (table[31] - table[0]) / 31
+            low, high = measure.step_ratios(table)
+            self.assertAlmostEqual(high, 2.5 * PS / mean, delta=1e-9)
+            self.assertAlmostEqual(low, 0.625 * PS / mean, delta=1e-9)
+            self.assertGreater(high, 1.9)
+            self.assertLess(low, 0.55)
+
+    def test_sides_follow_code_16(self):
+        table = self.table()
+        table[16:] += 5 * PS
+        figures = measure.step_figures(table)
+        self.assertAlmostEqual(figures["span_below"], 25 * PS, delta=1e-6 * PS)
+        self.assertAlmostEqual(figures["span_above"], 18.75 * PS, delta=1e-6 * PS)
+
+    def test_a_table_without_a_positive_mean_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_ratios(self.table()[::-1])
+        with self.assertRaises(measure.MeasureError):
+            measure.step_ratios(np.full(32, 600 * PS))
+        with self.assertRaises(measure.MeasureError):
+            measure.step_ratios(self.table()[:30])
+
+
 class Update(unittest.TestCase):
     OLD, NEW, HALF = 700 * PS, 701.25 * PS, 0.625 * PS
 
@@ -187,3 +227,48 @@ class Tables(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "pi"))
+import pi_bench  # noqa: E402
+
+
+class BenchFigures(unittest.TestCase):
+    """The bench's figures from delays that follow a known code table, switching where the schedule says."""
+
+    def delays(self, table, first_edge):
+        slots = pi_bench.schedule()
+        cycles = pi_bench.LEAD + len(slots) * pi_bench.SLOT + pi_bench.TAIL
+        codes = np.zeros(cycles, int)
+        for index, (_, _, new, _) in enumerate(slots):
+            codes[pi_bench.LEAD + index * pi_bench.SLOT + first_edge:] = new
+        return slots, table[codes]
+
+    def test_known_tables_give_their_figures(self):
+        rising = 600 * PS + np.arange(32) * 1.25 * PS
+        falling = 590 * PS + np.arange(32) * 1.25 * PS
+        falling[16:] += 1.0 * PS                       # falling carry 2.25 ps, rising carry 1.25 ps
+        slots, rise = self.delays(rising, 5)
+        _, fall = self.delays(falling, 4)
+        result, table_rise, table_fall = pi_bench.figures(slots, rise, fall)
+        np.testing.assert_allclose(table_rise, rising, atol=1e-6 * PS)
+        np.testing.assert_allclose(table_fall, falling, atol=1e-6 * PS)
+        self.assertAlmostEqual(result["step_max_ps"], 2.25, delta=1e-6)
+        self.assertAlmostEqual(result["step_rise_max_ps"], 1.25, delta=1e-6)
+        self.assertAlmostEqual(result["step_fall_carry_ps"], 2.25, delta=1e-6)
+        self.assertAlmostEqual(result["step_ratio_max"], 2.25 / (39.75 / 31), delta=1e-6)
+        self.assertAlmostEqual(result["span_side_min_ps"], 18.75, delta=1e-6)
+        self.assertEqual(result["update_violations"], 0)
+        self.assertEqual(result["update_cases"], 96)
+
+    def test_an_edge_outside_the_window_is_counted(self):
+        rising = 600 * PS + np.arange(32) * 1.25 * PS
+        slots, rise = self.delays(rising, 5)
+        _, fall = self.delays(rising - 10 * PS, 4)
+        index = next(i for i, slot in enumerate(slots) if slot[0] == "update")
+        cycle = pi_bench.LEAD + index * pi_bench.SLOT
+        fall = fall.copy()
+        fall[cycle + 4] += 3 * PS                      # first falling edge at the new code, 3 ps late
+        result, _, _ = pi_bench.figures(slots, rise, fall)
+        self.assertEqual(result["update_violations"], 1)
+        self.assertAlmostEqual(result["update_worst_excess_ps"], 3 - 0.625, delta=1e-6)   # edge at the new code + 3 ps

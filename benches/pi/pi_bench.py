@@ -14,18 +14,22 @@ PERIOD = 500e-12
 CLOCK_DELAY = 200e-12
 FIRST_EDGE = CLOCK_DELAY + 15e-12   # 30 ps ramp crosses mid-supply halfway
 SLOT = 5                            # cycles from one LOAD toggle to the next
-LEAD = 2                            # cycles before the first toggle
-TAIL = 9                            # cycles after the last toggle
+LEAD = 8                            # cycles before the first toggle
+TAIL = 5                            # cycles after the last toggle
 PHASES = 16
 CONTROL_EDGE = 50e-12
+CODE_LEAD = 10e-12                  # S settles this long before the earliest LOAD toggle
 MAX_STEP = 5e-12
 
-# A toggle in cycle c is captured by cycle c + 3 at the latest and the next one in cycle c + 7 at the
-# earliest, so rising edges c + 4 .. c + 7 and falling edges c + 4 .. c + 6 carry the slot's own code.
-TABLE_RISING = (4, 7)
-TABLE_FALLING = (4, 6)
-WINDOW_RISING = (0, 7)
-WINDOW_FALLING = (0, 6)
+# A toggle in cycle c reaches the selects after the rising edge of cycle c + 4 at the latest and the
+# next one after that of cycle c + 8 at the earliest. Rising edges c + 6 .. c + 8 and falling edges
+# c + 5 .. c + 7 therefore carry the slot's own code, settled. S moves just before the earliest toggle
+# of its slot, because the previous slot's capture enable, for a LOAD at the end of the period, falls
+# only about 350 ps after the last rising edge before it at ss_hot, and S must hold until then.
+TABLE_RISING = (6, 8)
+TABLE_FALLING = (5, 7)
+WINDOW_RISING = (0, 8)
+WINDOW_FALLING = (0, 7)
 
 PAIRS = [(15, 16), (7, 8), (23, 24)]
 
@@ -58,7 +62,7 @@ def edge_time(cycle):
 
 
 def control_sources(slots, vdd):
-    """PWL sources for S4..S0 and LOAD. S settles a cycle before each toggle and holds past the capture."""
+    """PWL sources for S4..S0 and LOAD. S settles before each toggle and holds past the previous capture."""
     levels = {name: [(0.0, 0.0)] for name in ["s4", "s3", "s2", "s1", "s0", "load"]}
 
     def move(name, moment, value):
@@ -71,7 +75,7 @@ def control_sources(slots, vdd):
     for index, (_, _, new, phase) in enumerate(slots):
         cycle = LEAD + index * SLOT
         for bit, name in zip((4, 3, 2, 1, 0), ["s4", "s3", "s2", "s1", "s0"]):
-            move(name, edge_time(cycle - 1) + 100e-12, vdd * ((new >> bit) & 1))
+            move(name, edge_time(cycle) - CODE_LEAD - CONTROL_EDGE, vdd * ((new >> bit) & 1))
         load = vdd - load
         move("load", edge_time(cycle) + phase * PERIOD / PHASES, load)
 
@@ -103,6 +107,7 @@ def figures(slots, rising, falling):
             table_fall[new] = measure.settled(falling, cycle + TABLE_FALLING[0], cycle + TABLE_FALLING[1])
     steps = measure.step_figures(table_rise)
     falling_steps = measure.step_figures(table_fall)
+    ratios = measure.step_ratios(table_rise) + measure.step_ratios(table_fall)
 
     # R1 WINDOW
     violations, worst, cases = 0, 0.0, 0
@@ -121,12 +126,28 @@ def figures(slots, rising, falling):
         cases += 1
 
     result = {f"{name}_ps": value * 1e12 for name, value in steps.items()}
+    result["step_max_ps"] = max(steps["step_max"], falling_steps["step_max"]) * 1e12
+    result["step_min_ps"] = min(steps["step_min"], falling_steps["step_min"]) * 1e12
+    result["step_rise_max_ps"] = steps["step_max"] * 1e12
+    result["step_fall_max_ps"] = falling_steps["step_max"] * 1e12
     result["step_fall_mean_ps"] = falling_steps["step_mean"] * 1e12
+    result["step_fall_carry_ps"] = falling_steps["step_carry"] * 1e12
+    result["step_ratio_min"] = min(ratios)
+    result["step_ratio_max"] = max(ratios)
+    result["span_side_min_ps"] = min(steps["span_below"], steps["span_above"],
+                                     falling_steps["span_below"], falling_steps["span_above"]) * 1e12
+    del result["span_below_ps"], result["span_above_ps"]
     result["delay_code16_ps"] = table_rise[16] * 1e12
     result["update_violations"] = violations
     result["update_worst_excess_ps"] = worst * 1e12
     result["update_cases"] = cases
-    return result
+    return result, table_rise, table_fall
+
+
+def print_table(table_rise, table_fall):
+    print("code table, delay from CLKIN to CLKOUT in ps: code, rising edge, falling edge")
+    for code in range(32):
+        print(f"  {code:2d}  {table_rise[code] * 1e12:9.3f}  {table_fall[code] * 1e12:9.3f}")
 
 
 def main():
@@ -149,7 +170,8 @@ def main():
 
     data = measure.read_table(table, ["v(clkin)", "v(clkout)"])
     rising, falling = delays_by_edge(data, env["vdd"])
-    result = figures(slots, rising, falling)
+    result, table_rise, table_fall = figures(slots, rising, falling)
+    print_table(table_rise, table_fall)
     result["power_mw"] = power * 1e3
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

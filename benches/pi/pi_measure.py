@@ -90,7 +90,18 @@ def step_figures(table):
         "step_max": float(np.max(steps)),
         "step_carry": float(table[16] - table[15]),
         "span": float(table[31] - table[0]),
+        "span_below": float(table[16] - table[0]),
+        "span_above": float(table[31] - table[16]),
     }
+
+
+def step_ratios(table):
+    """Smallest and largest step of a 32-entry table as a fraction of its mean step."""
+    figures = step_figures(table)
+    if not figures["step_mean"] > 0:
+        raise MeasureError("the mean step is not positive, so the steps have no ratio to it")
+    steps = np.diff(np.asarray(table, float))
+    return float(np.min(steps) / figures["step_mean"]), float(np.max(steps) / figures["step_mean"])
 
 
 # COHERENT UPDATE

@@ -3,14 +3,18 @@ phase interpolator update bench
 .include "@NETLIST@"
 .include "@STDCELLS@"
 
-* SUPPLY AND FLAT BIAS
+* SUPPLIES: the unit under test has its own for the power figure
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-* cgm_bias stands in as two diodes fed with the flat 20 uA, which follows VDD
-Inflat vdd nflat {20u*vdd/1.8}
-Xnflat nflat nflat 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 m=1
-Ipflat pflat 0 {20u*vdd/1.8}
-Xpflat pflat pflat vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=1
+
+* FLAT BIAS, from cgm_bias as in quadcore
+Vpd pd 0 0
+Xbias vdd 0 pd nbias pbias icp_ref itail_ref vmid vlo vhi nflat pflat vck cgm_bias
+
+* I unit's load on the flat gates: its five starve pairs and clamp bias mirror, held static
+Xi_starve_n 0 nflat 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=270 nf=27 m=5
+Xi_starve_p vdd pflat vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=770 nf=77 m=5
+Xi_bleed vdd pflat vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 m=1
 
 * CLOCK, 30 ps edges behind 300 ohm
 Vclk clksrc 0 pulse(0 {vdd} @CLOCK_DELAY@ 30p 30p 220p @PERIOD@)

@@ -15,24 +15,101 @@ The units of one bit share one bottom-plate net, one switch and one clamp, so th
 
 What sets the sizes:
 
-- The starve devices set the step. The nfet (W=270, L=0.5) carries 1.35 mA and the pfet (W=770, L=0.5) 1.9 mA. The pfet is given more current because the pull-up of the middle node was the slower side, and the falling-edge step is still about 8 % larger than the rising one.
+- The starve devices set the step. The nfet (W=270, L=0.5) carries 1.35 mA and the pfet (W=770, L=0.5) 1.9 mA. The pfet is given more current because the pull-up of the middle node was the slower side, and the falling-edge step is still about 17 % larger than the rising one at tt.
 - The series switching devices are small (nfet 5.5, pfet 11) and the restorer is strong (8/4), so that the next stage sees a sharp input edge. In our first trial, with series devices of 10/20 and a 5/2.5 restorer, the restorer edges were 100 to 150 ps long and set the stage delay, which also made the rising delay 75 ps longer than the falling one (CLKOUT at 35 % duty cycle).
-- The input buffer that drives stage 1 is weak (3/1.5) on purpose. Its slower edge makes a stage 1 unit weigh like a unit of the later stages, which see the restorer edges of a loaded stage. This is a trim, and the carry step is sensitive to it.
+- The inverter that drives stage 1 (6/3) sets the 15 to 16 carry. A weak 3/1.5 inverter made the carry right at tt but not over the corners (-3.4 ps at ss_hot and 1.5 ps at ff_cold). The 6/3 inverter halves that spread but makes the carry small at tt (0.35 ps rising), and the falling delay is now 14 ps longer than the rising one at code 16.
 - The output driver starts with an inverter of the same size as a stage input, so that stage 5 sees the same load as the others, and drives the spine with a 20/10 inverter.
-- The clamp gate of an off unit sits at vbleed, the gate of a diode-connected minimum nfet fed with 2.5 uA from PFLAT (a 1/0.5 pfet), about one threshold above VSS. The clamp then conducts only while both of its ends are near VSS, so it pulls the plate to 0 V in every low phase and stays off during the edges. The select-bar inverter that drives the clamps of a stage has its pfet source on vbleed instead of VDD. A clamp gate at VDD shorts the off unit during the edges as well, so the off unit then loads the node with its bottom plate junctions and the step is lost (see the failures).
-- A clock tap (4/2) and its inverter (4/2) sit on every middle node and clock that stage's latches. Each middle node also carries a 3 fF wire estimate.
+- The clamp gate of an off unit sits at vbleed, the gate of a diode-connected minimum nfet fed with 2.5 uA from PFLAT (a 1/0.5 pfet), about one threshold above VSS. The clamp then conducts only while both of its ends are near VSS, so it pulls the plate to 0 V in every low phase and stays off during the edges. The select-bar inverter that drives the clamps of a stage has its pfet source on vbleed instead of VDD. A clamp gate at VDD shorts the off unit during the edges as well, so the off unit then loads the node with its bottom plate junctions and the step is lost (see the failures). A 10 um x 10 um MIM (about 200 fF) on vbleed holds it within 40 mV (0.74 to 0.81 V at tt). Without it the kicks of the clamp gates moved vbleed between 0.39 and 0.93 V every cycle.
+- A clock tap and its inverter sit on every middle node and clock that stage's latches: 4/2 and 4/2 in stages 3 to 5, 4/2 and 8/4 in stage 2, and 8/4 and 12/6 in stage 1, whose latches carry the whole word. The larger tap on mid1 also lowers the weight of a stage 1 unit (carry 1.5 ps with a 4/2 tap, 0.65 ps with 8/4, at tt with the 3/1.5 input inverter). Each middle node also carries a 3 fF wire estimate. The drawn unit carries 55 to 78 fF on each middle node once extracted, and gives no output edge, so the benches keep the schematic until the layout carries less (layout note).
+- The select and capture-enable muxes are 1/2 transmission gates, and msel and cen have 6/3 drivers. With minimum muxes, bits 2 and 0 were lost at ss -40 C: the d2 node charged through two minimum gates while cen_b still held the hold gate on.
+- The forwarding inverters are 2/1 and the forwarding latches 1/2 transmission gates. On the stage 1 and stage 2 paths they are larger (q0_4 8/4 into a 4/8 latch, h1_3 4/2 into a 2/4 latch), and the select drivers scale with their switches (8/8 on the 16 switches of stage 1, 6/3, 3/1.5, 1.68/0.84 and 1/0.5). The nfet of the stage 1 driver is as large as its pfet so that sel1 falls early, because its input rises late through the latch pfet.
 
 ## Coherent update
 
 Every select changes while its own middle node is low, that is after a rising CLKIN edge has passed the stage and before the following falling edge reaches it. A rising output edge then sees the old code in every stage and the next falling output edge sees the new code in every stage. We change the loads in the low phase because both connections of the bottom plate (the switch to VSS and the clamp to the middle node) hold it near 0 V there, so a change moves almost no charge.
 
-- LOAD passes two TSPC flip-flops and a third one with a transmission-gate XOR, all clocked by ckf. ckf is taken from the stage 1 input through two inverters, so it rises as mid1 falls. The XOR gives a pulse (take) of one cycle.
-- The capture register is a master-slave pair of dynamic latches per bit. L0 is open while mid1 is high and takes S4..S0 through a mux when take is high, and its own output otherwise. L1 is open while mid1 is low. The word is refreshed every cycle, and its power-up state is some code that stays until LOAD first toggles.
-- Stages 2 to 5 take the word through transmission-gate latches that are open while their own middle node is low. A latch forwards the inverted bit, and each bit reaches its own stage inverted so that the latch node drives the select inverter directly. The inverters and gates that feed a select driver are sized for it.
+- LOAD passes four TSPC flip-flops (ld1 to ld4) clocked by ckf. ckf is taken from the stage 1 input through two inverters, so it rises just after mid1 falls.
+- msel = ld2 XOR ld4 is two cycles long. It switches the select mux of every bit (d1) from the held word to S, so the mux output has a whole cycle to settle.
+- cen is ld2 XOR ld3 registered on ckf by a fifth TSPC flip-flop, so it comes one clock-to-output after ckf (within 150 ps at ss_hot) and lasts for the second cycle of msel only. It switches a second mux per bit (d2) from the held word to d1. L0 therefore takes all five bits at the end of that cycle and none at the end of the first, even where d1 is still moving then.
+- d2 drives L0 through a static feed buffer (one or two inverters), so L0 and its feed inverter are charged from the supply and not through three transmission gates in series.
+- The capture register is a master-slave pair of dynamic latches per bit. L0 is open while mid1 is high and L1 while mid1 is low. The held word is sel1 for bit 4, q0 (the L0 output after its feed inverter) for bits 3 and 1, and the L1 output after one inverter for bits 2 and 0. The register is refreshed every cycle, and its power-up state is some code that stays until LOAD first toggles.
+- Stages 2 to 5 take the word through transmission-gate latches that are open while their own middle node is low. A latch forwards the inverted bit, and each bit reaches its own stage inverted so that the latch node drives the select inverter directly. Bits 3 and 1 have one feed inverter and no inverter between L1 and the stage 2 latch, which shortens the L1 to L2 hop.
 
-Because a latch is open for the whole low phase, a hop only has to fit inside the half period that follows the edge, not inside one stage delay, so we did not use edge-triggered forwarding.
+Because a latch is open for the whole low phase, a hop only has to fit inside the half period that follows the edge, not inside one stage delay, so we did not use edge-triggered forwarding. A toggle of LOAD reaches the selects three to four cycles later, so S must hold for four cycles after LOAD toggles (at ss_hot, until about 350 ps after the fourth rising CLKIN edge). The logic holds the code far longer than that.
 
 ## Figures
+
+The pi bench (`signoff sim signoff/easyquad.toml pi --corner C -j 1`, schematic) biases the unit from cgm_bias, as quadcore does, with the I unit's flat gates as a static load. CLKIN has 30 ps edges behind 300 ohm, S and LOAD 50 ps edges behind 1 kohm, and CLKOUT drives the spine (200 fF and the kit's clkbuf_8). The bench prints the 32-code table of both edges in its log. Rising and falling refer to the CLKOUT edge.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Delay at code 16, rising, falling | 591.8 ps, 605.8 ps | 747.0 ps, 766.5 ps | 442.6 ps, 456.6 ps |
+| Span, rising, falling | 34.1 ps, 40.0 ps | 50.1 ps, 60.7 ps | 18.9 ps, 22.6 ps |
+| Span below and above code 16, rising | 17.2 ps, 16.9 ps | 24.3 ps, 25.9 ps | 9.8 ps, 9.1 ps |
+| Span below and above code 16, falling | 20.2 ps, 19.8 ps | 30.2 ps, 30.5 ps | 11.6 ps, 11.0 ps |
+| Mean step, rising, falling | 1.10 ps, 1.29 ps | 1.62 ps, 1.96 ps | 0.61 ps, 0.73 ps |
+| Smallest step, rising, falling | 0.35 ps, 0.52 ps (both 15 to 16) | -2.03 ps, -0.04 ps (both 15 to 16) | 0.57 ps (23 to 24), 0.44 ps (15 to 16) |
+| Largest step, rising, falling | 1.17 ps, 1.41 ps | 1.80 ps, 2.14 ps (0 to 1) | 0.67 ps, 0.84 ps |
+| Carry 15 to 16, rising, falling | 0.35 ps, 0.52 ps | -2.03 ps, -0.04 ps | 0.60 ps, 0.44 ps |
+| Steps over the mean step, smallest, largest | 0.32, 1.09 | -1.26, 1.11 | 0.61, 1.16 |
+| R1 updates, edges outside the window, worst excess | 0 | 4, 0.57 ps | 0 |
+| Power of one unit with its driver | 7.16 mW | 6.65 mW | 7.66 mW |
+| Bench CPU time, user and system | 344 s | 317 s | 354 s |
+
+The CPU times were taken with the three corners in parallel and five to seven of the machine's eight cores busy. The run before the last mux change, the same deck to within eight gate sizes, took 434, 406 and 447 s under a heavier load, so the figures carry a spread of about 30 %. The budget is 7 minutes (420 s) a point.
+
+The unit weights (the delay of code 2^k over 2^k units, rising) show where the carry comes from. Stages 5 to 2 agree within 3 % at tt and 10 % at the other corners, and stage 1 does not:
+
+| Unit weight, stage 5, 4, 3, 2, 1 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 3/1.5 input inverter (bench, earlier run) | 1.14, 1.16, 1.14, 1.14, 1.10 ps | 1.54, 1.64, 1.70, 1.71, 1.44 ps | 0.59, 0.60, 0.60, 0.60, 0.67 ps |
+| 6/3 input inverter (bench, final) | 1.10, 1.13, 1.13, 1.11, 1.08 ps | 1.77, 1.77, 1.76, 1.73, 1.52 ps | 0.58, 0.60, 0.62, 0.62, 0.61 ps |
+
+The four R1 edges at ss_hot are the first falling edge after a 16 to 15 update with LOAD at 8 to 11 sixteenths of the period, 1.0 to 1.5 ps later than code 16 (the window allows 0.97 ps). sel1 falls there while mid1 starts to rise.
+
+At the ss -40 C crossing (`--at temp=-40`, 330 CPU s) every bit is now taken: the falling table rises from 756.2 to 838.6 ps in steps of 2.0 to 2.9 ps, and codes 0 to 15 of the rising table rise from 724.2 to 745.8 ps. The rising table is not monotonic above code 16, though: code 16 is 5.7 ps below code 15, and codes 16 to 31 span only 10.2 ps. With stage 1 loaded the later stages' rising steps shrink, which we have not explained. That run puts 326 edges outside the R1 window (worst 41.5 ps, against a table that is itself out of order). Before the 1/2 muxes, bits 2 and 0 were lost there whenever bit 4 was clear.
+
+## Attempts on R1 and the carry
+
+The first bench run of each step used the design decks (`probe` decks of one unit on cgm_bias with the updates of the bench) or the pi bench, as named. Each step adds to the one before unless it says otherwise.
+
+| Step | What changed | Result | Kept |
+|---|---|---|---|
+| 1 | Two-cycle msel, registered cen, second mux per bit (design deck, minimum gates) | Bit 4 still lost at ss_hot: L0 reached 0.9 V through three minimum gates into the 3/1.5 feed inverter | no |
+| 2 | Wider bit 4 gates (1/2) and a static feed buffer in front of L0 | Every bit taken at every corner. pi bench at tt: 73 edges outside the window, worst 5.0 ps, all the first falling edge after an update that turns stage 2 off; design deck at ss_hot: worst 19.7 ps | yes |
+| 3 | Forwarding inverters 2/1, latches 1/2, select drivers doubled (design deck, tt) | 8/7 and 23/24 within 0.65 ps; 15/16 first falling edge 2.1 to 2.9 ps late | yes |
+| 4 | One feed inverter and no h1_b inverter for bits 3 and 1 (design deck, tt) | 15/16 1.8 to 2.3 ps late | yes |
+| 5 | 200 fF MIM on vbleed (design deck, tt) | 15/16 1.2 to 2.2 ps late; vbleed steady | yes |
+| 6 | Stage 1 clock tap 8/4, its second inverter 12/6 (design deck, tt) | R1 unchanged; carry 1.5 to 0.65 ps | yes |
+| 7 | q0_4 8/4, bit 4 L1 4/8 (design deck) | tt 0.9 to 1.4 ps late at 15/16, ff_cold clean, ss_hot up to 5.7 ps | yes |
+| 8 | Clock taps moved to the restorer outputs (design deck, ss_hot) | Delay +46 ps, rising and falling 25 ps apart, 15 to 19 ps outside the window | no |
+| 9 | h1_3 4/2, stage 2 latch clock 8/4 (design deck, ss_hot) | Stage 2 updates 1.3 to 1.4 ps late, stage 1 6.7 ps | yes |
+| 10 | Stage 1 select driver 8/8 (pi bench) | tt 16 edges, 0.46 ps; ss_hot 65 edges, 2.6 ps (six-cycle slots); ff_cold 0 | yes |
+| 11 | Stage 1 input inverter 6/3 (pi bench, five-cycle slots) | tt 0, ss_hot 4 edges (0.57 ps), ff_cold 0 | yes |
+| 12 | All clock taps 6/3 (design deck, ss_hot) | stage 1 11 ps late | no |
+| 13 | Stage 1 clock tap 5/2.5 with the 6/3 input inverter (design deck) | carry 0.7 ps at tt, -1.0 ps at ss_hot, 0.78 ps at ff_cold; stage 1 update at ss_hot 5.7 ps late | no |
+| 14 | Stage 1 select driver 8/12 (design deck, ss_hot, LOAD at 9/16) | 16 to 15 first edge 1.5 to 1.9 ps late instead of 1.6 to 2.0 ps | no |
+| 15 | q0_4 12/6 on top of 14 (design deck, ss_hot) | bit 4 capture fails again (24 ps) | no |
+| 16 | Bit 4 L1 pfet clocked from in2 through its own 3/1.5 inverter (design deck, LOAD at 9/16) | ss_hot: 16 to 15 first edge 0.9 ps late instead of 1.8 ps, but 15 to 16 2.7 ps instead of 2.3 ps; every delay 8 to 10 ps longer from the load on in2 | no |
+| 17 | Select, enable and L0 gates of bits 3 to 0 at 1/2, msel and cen drivers 6/3 (pi bench) | every bit taken at ss -40 C; tt 0, ff_cold 0, ss_hot 16 edges (1.08 ps), because the larger L0 gates load ck1 and ckb1 | no |
+| 18 | As 17 with L0 of bits 3 to 0 back at minimum (pi bench) | every bit taken at ss -40 C; tt 0, ss_hot 4 edges (0.57 ps), ff_cold 0 | yes |
+| 19 | Stage 1 latch clock 16/8 instead of 12/6 (design deck, ss_hot, LOAD at 9/16) | 16 to 15 first edge 2.2 to 2.5 ps late instead of 1.6 to 2.3 ps | no |
+| 20 | Bit 4 L1 pfet on its own 6/3 inverter from ck1 (design deck, ss_hot, LOAD at 9/16) | 3.5 to 3.8 ps late | no |
+
+Input inverter trials for the carry (design deck, rising carry at tt, ss_hot, ff_cold): 2/1 gave 0.32, -5.1 and 1.9 ps; 3/1.5 gave 0.63, -3.8 and 1.45 ps; 6/3 gave 0.34, -2.2 and 0.56 ps; 12/6 gave 0.30, -2.2 and 0.37 ps.
+
+## Open problems
+
+- R1 misses at ss_hot by four edges (0.57 ps beyond the window), the first falling edge after a 16 to 15 update. Stage 1's select latch opens through ckb1 about 100 ps after mid1 falls at ss_hot, and sel1 falls through the latch pfet. An earlier clock for that pfet made the edge later, not earlier (attempts 19 and 20), so the late edge is not simply a late select. The settling of the 16 bottom plates after the switches turn off, through the weak clamps, is the next thing to look at.
+- The carry does not follow the other steps over the corners (0.35 ps at tt, -2.03 ps at ss_hot, 0.60 ps at ff_cold, rising). Stage 1's input comes from an inverter and the others' from a loaded stage, and the two scale differently. Every corner misses the 0.75 lower bound on a step over the mean step (0.32, -1.26, 0.61).
+- The step grows with the MIM and high-resistance corners together, because the flat current is k*VDD/R and the step is about C*VDD/I. The mean rising step is 0.61 ps at ff_cold and 1.62 ps at ss_hot, so the largest step at ss_hot (2.14 ps, falling) misses 1.44 ps and the span on the upper side of code 16 at ff_cold (9.1 ps) misses 12 ps. A flat current set by a MIM (a switched-capacitor reference) would cancel the capacitor corner; we have not tried it.
+- The power of one unit with its driver is 7.16 mW at tt, over the 6 mW budget. It was 6.21 mW in the first cut. The two added flip-flops, the muxes and buffers, the larger forwarding path and the stronger input inverter added about 0.95 mW.
+- The pi bench takes 317 to 354 CPU s a corner, close to its 420 s budget, and up to 447 s when the machine is busier.
+- The falling delay is 14 ps longer than the rising one at tt, so CLKOUT has about 47 % duty cycle. The detector averages both edges, so the quadrature does not depend on it, but the duty cycle of the lane clock does.
+
+## First cut, ideal bias
+
+These figures are from the first cut (one-cycle take, ideal flat bias), before the repair above.
 
 All runs use the schematic netlist (build/spice/phaseinterp.spice), the emulated flat bias, CLKIN with 30 ps edges behind 300 ohm, and the spine load with the kit's clkbuf_8 netlist, which ngspice reads. "Clamped schematic" is the present one. "Floating-plate schematic" is the one before it, which had no clamp, so an off unit's bottom plate floated.
 
@@ -49,7 +126,7 @@ All runs use the schematic netlist (build/spice/phaseinterp.spice), the emulated
 | Bit weights 0 to 4, rising | 1.06, 2.11, 4.31, 8.78, 18.33 ps | 1.01, 2.10, 4.39, 8.86, 18.8 ps | phaseinterp_tb.sp |
 | Carry step 15 to 16, power | 1.60 ps, 6.18 mW | 1.39 ps, 5.97 mW | phaseinterp_tb.sp |
 
-With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The figures below are from the floating-plate schematic, and those of the present schematic at these corners follow in the next section:
+With the clamp, the delay of a code no longer depends on the codes run before it, and the edges after every update settle to within 0.4 ps of the code table. The figures below are from the floating-plate schematic, and those of the clamped schematic at these corners follow in the next section:
 
 | Figure | ss_hot | ff_cold | Run |
 |---|---|---|---|
@@ -77,7 +154,7 @@ We ran the pi bench (`signoff sim signoff/easyquad.toml pi --corner C -j 1`, sch
 
 At tt every figure the bench prints is the same to its last digit in all three runs. Merging the units changes no edge at either corner, so the merge is exact. After the wires got their net names back, a last run of the merged schematic with KLU gave the same edges again, in 184 s at tt and 168 s at ss_hot.
 
-KLU changes the ss_hot figures, because the operating point at time zero differs, and with it the power-up state of the capture latches. The first edges, before the first LOAD is taken, come about 25 ps later with KLU, as if bit 4 were set, and at ss_hot the unit then settles slowly from its power-up state. Code 0, the first entry of the code table, is 1.50 ps later with KLU, code 1 0.73 ps, and the difference halves about every slot to under 0.02 ps from code 15 on. That gives 864 edges outside the window instead of 865, a span of 23.6 ps instead of 25.1 ps and a mean step of 0.76 ps instead of 0.81 ps. The largest step (3.71 ps) and the carry (-24.1 ps) are the same. The code table at ss_hot therefore depends on the power-up word for its first 15 codes (about 40 ns). At tt each slot settles within 0.1 ps, so the two cycles of lead suffice there. We left the bench as it is.
+KLU changes the ss_hot figures, because the operating point at time zero differs, and with it the power-up state of the capture latches. The first edges, before the first LOAD is taken, come about 25 ps later with KLU, as if bit 4 were set, and at ss_hot the unit then settles slowly from its power-up state. Code 0, the first entry of the code table, is 1.50 ps later with KLU, code 1 0.73 ps, and the difference halves about every slot to under 0.02 ps from code 15 on. That gives 864 edges outside the window instead of 865, a span of 23.6 ps instead of 25.1 ps and a mean step of 0.76 ps instead of 0.81 ps. The largest step (3.71 ps) and the carry (-24.1 ps) are the same. The code table at ss_hot therefore depends on the power-up word for its first 15 codes (about 40 ns). At tt each slot settles within 0.1 ps, so the two cycles of lead sufficed there. The bench now leads with eight cycles, which also flush the four synchroniser flip-flops and the enable register.
 
 The merged schematic with KLU gives these figures at the other corners:
 
@@ -90,15 +167,6 @@ The merged schematic with KLU gives these figures at the other corners:
 | R1 edges outside the window, worst excess | 864, 15.7 ps | 2, 0.0003 ps | pi_bench.py, merged schematic |
 | Power of one unit with its driver | 5.69 mW | 6.62 mW | pi_bench.py, merged schematic |
 | Bench CPU time, user and system | 174 s | 182 s | pi_bench.py, merged schematic |
-
-## Open problems
-
-- R1 fails at tt on exactly one edge per update. The first falling output edge after the update is 3.0 to 3.5 ps late against the old code, at every LOAD phase, in the updates that turn off the units of stage 1 or stage 2 (15 to 16, 16 to 15, 8 to 7, 24 to 23). The two that turn off only stages 3 to 5 (7 to 8, 23 to 24) pass, and all other edges, rising and falling, lie inside the window. We have not found the cause. Stages 1 and 2 have the latest selects, and the select-bar inverter, whose pfet source is vbleed, turns the clamps on slowly, so these are the first things to check.
-- The falling carry step (15 to 16) is 0.53 ps and the rising one 1.65 ps. Both are outside 1.06 to 1.44 ps. The input buffer trim was not redone for the clamped unit.
-- At ss_hot the path from LOAD to take (TSPC flip-flops, XOR and buffers, about 250 ps at tt) is too slow for the L0 window, and bits 4 and 0 are lost. The take pulse must settle in the low phase of mid1 at every corner. Its arrival moves by about 160 ps between tt and ss_hot, so shifting its phase alone will not hold over the corners and the path must also become shorter. A short trial of the clamped schematic at ss_hot (code 16 loaded once) shows a second cause for bit 4. Take rises 170 ps before L0 closes, but the mux node (d1_4) is slow and the L0 output (a0_4) has not moved when L0 closes. That output carries the large feed inverter that drives the select latch of stage 1, behind two minimum transmission gates. Wider capture gates for bit 4 (1/2 instead of 0.42/0.84) alone did not help in the same trial. A take pulse two cycles long (a fourth TSPC flip-flop, take = ld2 XOR ld4) did: bit 4 was taken in both directions at ss_hot, because the second L0 window sees a settled mux. The first window can then close on a half-way level, which the feed inverter rejected in that trial (a0_4 reached 0.6 V). This change has not been run on the bench. At tt the design deck gives the same bit weights with it and 6.27 mW, and at ss_hot sel1 then changed only 60 ps before mid1 rose.
-- The carry trim through the input buffer does not hold over the corners (1.49 ps at tt, 2.30 ps at ff_cold, floating-plate schematic).
-- The power is above the 6 mW budget for one unit with its driver at tt (6.21 mW).
-- With merged units and KLU the bench takes 200 CPU seconds at tt, inside its budget of 7 minutes a point, but it has not been timed at ss_hot or ff_cold.
 
 ## Failures met on the way
 
@@ -113,3 +181,6 @@ The merged schematic with KLU gives these figures at the other corners:
 - Clocking the latch pfets from the middle node directly made the selects about 35 ps earlier, but its gate load, and the padding that kept the nodes equal, spread the steps from 0.54 to 2.34 ps. We did not keep it.
 - An off unit's bottom plate floated and settled over many cycles to a level that depended on the code history (about -0.43 V since power-up, 0 V if switched off later), so a code's delay drifted by 0.3 to 0.8 ps. We added a clamp from the plate to the middle node on every unit.
 - The first clamp was a transmission gate (nfet 0.75 and pfet 1.5, then both 0.42/0.5) driven by the select and its complement. It shorted the off unit during the edges, so the off unit loaded the node with its bottom plate junctions, about as much as the MIM itself. The rising step fell to half and the falling step to zero, and the delay grew by 70 to 160 ps. We replaced it with a single nfet clamp whose gate is held about one threshold above VSS, which conducts only in the low phase.
+- The take pulse of one cycle arrived at ss_hot about 200 ps after mid1 rose, close to the moment L0 closed, and the captured bit 4 fell back on the next cycle. A two-cycle take alone lets the first window close on a half-way level. We now hold the mux for two cycles and let a registered enable take the word in the second.
+- With the registered enable, L0 and the 3/1.5 feed inverter of bit 4 were still charged through three minimum transmission gates and reached 0.9 V at ss_hot. A static feed buffer after the muxes fixed it.
+- The pi bench moved S one cycle before the next toggle. With the capture a cycle later than before, a LOAD late in the period was captured after S had moved, and a 16 to 15 update at ss_hot settled on code 0. S now moves just before the next toggle.
