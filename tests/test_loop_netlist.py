@@ -189,6 +189,29 @@ class WarmPlan(unittest.TestCase):
         self.assertTrue(np.allclose(rises, [50e-12, 4.955e-9, 12.955e-9]))
         self.assertTrue(np.allclose(falls, [250e-12, 8.955e-9, 16.955e-9]))
 
+    def test_no_pulse_where_the_detector_starts_clear(self):
+        clearing, reference = loop.reference_plan(3e-9, 40e-9, needed=False)
+        self.assertEqual(clearing, [])
+        self.assertAlmostEqual(reference[0], 3e-9 + 5e-12 - 50e-12, delta=1e-18)
+
+    def probe(self, up_high, dn_high):
+        time = np.arange(0.0, 3e-9, 1e-12)
+        up = np.where((time >= up_high[0]) & (time < up_high[1]), 1.8, 0.0)
+        dn = np.where((time >= dn_high[0]) & (time < dn_high[1]), 1.8, 0.0)
+        return {"time": time, "v(xdut.up)": up, "v(xdut.dn)": dn}
+
+    def test_clearing_decided_from_the_probe(self):
+        # DN left set by the operating point and cleared by the pulse
+        self.assertTrue(loop.detector_clearing(self.probe((0.28e-9, 0.43e-9), (0.01e-9, 0.5e-9)), 1.8, 1.3e-9))
+        # detector clear at the start, the pulse sets UP until the first FB edge
+        self.assertFalse(loop.detector_clearing(self.probe((0.28e-9, 1.65e-9), (1.48e-9, 1.7e-9)), 1.8, 1.3e-9))
+        # DN set from the start and never cleared
+        with self.assertRaises(loop.BenchError):
+            loop.detector_clearing(self.probe((5e-9, 5e-9), (0.01e-9, 2e-9)), 1.8, 1.3e-9)
+        # UP high before REF's first edge
+        with self.assertRaises(loop.BenchError):
+            loop.detector_clearing(self.probe((0.0, 1.0e-9), (5e-9, 5e-9)), 1.8, 1.3e-9)
+
     def test_bad_start_fails(self):
         for first in (-1e-9, 11e-9, float("nan")):
             with self.assertRaises(loop.BenchError):

@@ -473,11 +473,9 @@ def warm_start(env, osc, node_c1, sources):
             feedback = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, 1)
             if feedback.size == 0:
                 raise BenchError(f"no FB edge in the first {PROBE_RUN * 1e9:.1f} ns of the warm start")
-            quiet = (probe["time"] >= CLEAR_RISE + CLEAR_SPAN) & (probe["time"] < feedback[0])
-            if np.any(probe["v(xdut.up)"][quiet] > env["vdd"] / 2) or np.any(probe["v(xdut.dn)"][quiet] > env["vdd"] / 2):
-                raise BenchError("the detector did not clear on REF's first edge in the warm start's probe")
+            clearing = detector_clearing(probe, env["vdd"], float(feedback[0]))
             names = names or [name for name, _ in solution_names(probe["log"])]
-            return start, names, float(feedback[0])
+            return start, names, float(feedback[0]), clearing
         if attempt:
             break
 
@@ -500,6 +498,20 @@ def warm_start(env, osc, node_c1, sources):
                  "uic": "uic"}
         names = [name for name, _ in solution]
     raise BenchError("the warm start did not take, from the .ic or by uic from ngspice's own solution")
+
+
+def detector_clearing(probe, vdd, first):
+    """Whether the warm-up needs REF's clearing pulse: True where the operating point left a detector
+    output set, which the pulse cleared, and False where the detector started clear and the pulse itself
+    set UP until the first FB edge."""
+    time, half = probe["time"], vdd / 2
+    held = (probe["v(xdut.up)"] > half) | (probe["v(xdut.dn)"] > half)
+    quiet = (time >= CLEAR_RISE + CLEAR_SPAN) & (time < first)
+    if not np.any(held[quiet]):
+        return True
+    if np.any(held[time < CLEAR_RISE]) or np.any(probe["v(xdut.dn)"][time < first] > half):
+        raise BenchError("the detector did not clear on REF's first edge in the warm start's probe")
+    return False
 
 
 def coil_signs(netlist):
@@ -568,16 +580,19 @@ def warm_up(env, osc, node_c1, run, strobe_w):
     # The operating point can leave a detector output set, which would pull VCTRL for up to an FB
     # period. REF's first edge clears it, so the probe holds VCTRL until its first FB edge.
     probe = logic_sources(vdd, 0.0, PROBE_RUN, strobe_w, clearing=[CLEAR_RISE])
-    start, names, first = warm_start(env, osc, node_c1, probe)
+    start, names, first, needed = warm_start(env, osc, node_c1, probe)
 
     # REF follows the first FB edge at the reference period, so the detector sees little error and the
     # pump's bias is in its steady state from the operating point on
-    clearing, reference = reference_plan(first, run)
+    clearing, reference = reference_plan(first, run, needed)
     stops = run - SNAPSHOT_SPACING * np.arange(SNAPSHOTS, 0, -1)
     wave = chip_deck(env, osc, node_c1, "warm", logic_sources(vdd, 0.0, run, strobe_w, reference, clearing=clearing),
                      run, initial=start["initial"], alters=start["alters"], uic=start["uic"], snapshots=(stops, names))
     if abs(wave["v(xdut.vctrl)"][0] - osc["vlock"]) > 2e-3:
         raise BenchError(f"the warm-up started with VCTRL at {wave['v(xdut.vctrl)'][0]:.4f} V, not at the .ic")
+    early = wave["time"] < first
+    if not clearing and (np.any(wave["v(xdut.up)"][early] > vdd / 2) or np.any(wave["v(xdut.dn)"][early] > vdd / 2)):
+        raise BenchError("a detector output rose before the first FB edge of a warm-up without the clearing pulse")
     edges = edges_of(wave, vdd)
     falling = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, -1)
     index = next((index for index, moment in enumerate(stops)
@@ -628,15 +643,17 @@ def chip_lock_voltage(osc, oscillator_edges, time, vctrl, start, stop):
     return lock_voltage(shifted, *osc["fit_range"]), offset
 
 
-def reference_plan(first, run):
+def reference_plan(first, run, needed=True):
     """REF's rises for a warm-up of length run whose first FB edge is at first: a short clearing pulse
-    at CLEAR_RISE, and a rise REF_LAG after each FB edge. An FB edge before CLEAR_RISE takes the
-    clearing pulse as its REF edge, and a REF edge within CLEAR_SPAN clears the detector itself."""
+    at CLEAR_RISE where needed, and a rise REF_LAG after each FB edge. An FB edge before CLEAR_RISE takes
+    the clearing pulse as its REF edge, and a REF edge within CLEAR_SPAN clears the detector itself."""
     if not (math.isfinite(first) and 0.0 <= first < PROBE_RUN and run > first):
         raise BenchError(f"no warm-up plan for a first FB edge at {first:.4g} s and a run of {run:.4g} s")
     locked = first + REF_LAG - REF_EDGE / 2 + np.arange(int(run * FREF) + 2) / FREF
     clearing = [CLEAR_RISE]
-    if locked[0] < CLEAR_RISE:
+    if not needed:
+        clearing = []
+    elif locked[0] < CLEAR_RISE:
         locked = locked[1:]
     elif locked[0] < CLEAR_RISE + CLEAR_SPAN:
         clearing = []
