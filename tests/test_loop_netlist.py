@@ -55,6 +55,12 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(inductance, 1e-9)
         self.assertAlmostEqual(resistance, 2.513)
 
+    def test_coil_damping_alters_both_series_resistors(self):
+        self.assertEqual(loop.coil_damping(NETLIST).splitlines(),
+                         ["alter @r.xdut.xcoil.r1[resistance] = 1000", "alter @r.xdut.xcoil.r2[resistance] = 1000"])
+        with self.assertRaises(loop.BenchError):
+            loop.coil_damping(NETLIST.replace("R1 TURN_P CT", "C9 TURN_P CT").replace("R2 CT TURN_N", "C8 CT TURN_N"))
+
     def test_coil_current_signs(self):
         self.assertEqual(loop.coil_signs(NETLIST), {"l1": 1, "l2": -1})
         swapped = NETLIST.replace("L1 P TURN_P", "L1 TURN_P P").replace("L2 N TURN_N", "L2 TURN_N N")

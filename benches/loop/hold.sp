@@ -69,8 +69,7 @@ Cv_lo v_lo 0 5f
 
 .control
 @ALTERS@
-* the fallback search for an operating point runs 10 us by default, hours once the tank starts
-optran 1 1 1 5p 20n 0
+@OPTRAN@
 tran 5p @T_STOP@ 0 5p @UIC@
 @SNAPSHOT@
 set wr_singlescale

@@ -53,6 +53,12 @@ CLEAR_RISE = 50e-12       # s, REF's first edge, which clears the detector's sta
 CLEAR_HIGH = 100e-12
 CLEAR_SPAN = 0.5e-9       # s, from CLEAR_RISE to the earliest REF edge that may follow it
 REF_LAG = 5e-12           # s, REF after FB while the loop is held in lock
+# ngspice's transient search for an operating point runs 10 us by default, which takes hours once the
+# tank starts, so the chip decks stop it at 20 ns. The search that seeds the uic start damps the coil
+# instead and runs the default length, which the bias needs to start.
+OPTRAN_SHORT = "optran 1 1 1 5p 20n 0"
+OPTRAN_DAMPED = "optran 1 1 1 100n 10u 0"
+DAMPING = 1e3             # ohm, each coil resistor in the damped search, for a tank Q far below 1
 SNAPSHOTS = 8             # stops at the end of the warm-up, one of which lies between FB edges
 SNAPSHOT_SPACING = 1e-9
 TSPC_CLOCKS = ("clk2", "clk3", "clk4")   # inner stage clocks of tspcdiv16
@@ -374,7 +380,8 @@ def pwl(points, start, stop):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in words) + ")"
 
 
-def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", uic="", snapshots=None):
+def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", uic="", snapshots=None,
+              optran=OPTRAN_SHORT):
     """The whole chip with the given sources; with snapshots (times and names), every node and coil
     current is printed at each of those times."""
     vdd = env["vdd"]
@@ -400,7 +407,8 @@ def chip_deck(env, osc, node_c1, tag, sources, t_stop, initial="", alters="", ui
         "STDCELLS": env["stdcells"],
         **{f"B{bit}": f"{value * vdd:.3f}" for bit, value in zip("43210", bits(osc["band"]))},
         **sources, "INITIAL": initial, "SAVES": saves, "ALTERS": alters + "\n" + stops, "UIC": uic,
-        "T_STOP": f"{t_stop:.6e}", "TABLE": table, "VECTORS": " ".join(vectors), "SNAPSHOT": prints})
+        "T_STOP": f"{t_stop:.6e}", "TABLE": table, "VECTORS": " ".join(vectors), "SNAPSHOT": prints,
+        "OPTRAN": optran})
     log = ngspice(env, f"chip_{tag}", text)
     wave = measure.read_table(table, vectors)
     wave["log"] = log
@@ -461,9 +469,10 @@ def warm_start(env, osc, node_c1, sources):
     """The start that honours the warm start's .ic (initial lines, alters and uic), the names of every
     node and branch, and the first FB edge.
 
-    Where the operating point with the .ic does not converge, ngspice falls back to a transient search
-    that drops the .ic. The probe then starts by uic from that search's solution, with the .ic nodes and
-    the filter moved to their .ic values and the coil carrying the current that the tank's step implies.
+    Where the operating point with the .ic does not converge (ff_cold), a transient search with the coil
+    damped finds the bias, and the probe starts by uic from that search's solution, with the .ic nodes
+    and the filter moved to their .ic values and the coil carrying the current that the tank's step
+    implies.
     """
     start, names = {"initial": osc["ics"], "alters": "", "uic": ""}, None
     for attempt in range(2):
@@ -482,8 +491,10 @@ def warm_start(env, osc, node_c1, sources):
         # The transient search leaves VCTRL where the pump drove it, so the filter's nodes and the pump's
         # buffered copy are moved to the lock voltage as well. Newton fails from this solution with the
         # tank's step held (ff_cold), even as node sets, hence uic.
-        solution = solution_names(probe["log"])
         netlist = env["netlist"].read_text()
+        search = chip_deck(env, osc, node_c1, "search", sources, 10e-12, initial=osc["ics"],
+                           alters=coil_damping(netlist), optran=OPTRAN_DAMPED)
+        solution = solution_names(search["log"])
         resistors = tuple(f"xdut.xlf.{resistor}." for resistor in filter_resistors(netlist))
         moved = {**initial_values(osc["ics"]),
                  **{name: osc["vlock"] for name, _ in solution
@@ -805,6 +816,16 @@ def pump_offset(warm, pump, node_c1, cycles=2):
              for vector in (f"v(xdut.xlf.{node_c1})", "v(xdut.vctrl)")]
     charge = measure.filter_charge(pump["c1"], pump["c2"], volts, [(0.0, 0.0), (0.0, 0.0)]) / cycles
     return charge / pump["icp"] - float(np.mean((feedback - reference)[:-1]))
+
+
+def coil_damping(netlist):
+    """Alters that raise each series resistor of coil_pi to DAMPING, so that the tank cannot start."""
+    _, devices = subckt(netlist, "coil_pi")
+    resistors = [words[0].lower() for words in devices if words[0][0].lower() == "r"
+                 and "VSS" not in (words[1].upper(), words[2].upper())]
+    if not resistors:
+        raise BenchError("coil_pi has no series resistor")
+    return "\n".join(f"alter @r.xdut.xcoil.{name}[resistance] = {DAMPING:g}" for name in resistors)
 
 
 def coil_values(netlist):

@@ -63,8 +63,11 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Phase after a band step (row ramp_band_step) | 0.38 to 0.56 rad | ramp, three corners |
 | Lock from reset (stretch row lock_from_reset) | 13.2 to 17.8 us | ramp, three corners |
 | Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
-| Interpolator mean step, largest step (own row pi_step_max) | 1.15 ps, 1.65 ps at the 15 to 16 carry (unmet, listed) | pi, tt |
-| Interpolator coherent update (own row pi_coherent_update, design review R1) | 66 of the edges of 96 updates outside the window at tt (unmet, listed) | pi, tt |
+| Interpolator largest step (own row pi_step_max) | 1.41 ps at tt, 2.14 ps at ss_hot (unmet, listed), 0.84 ps at ff_cold | pi, three corners, fed by cgm_bias |
+| Interpolator carry against the mean step (own rows pi_step_uniform_low, pi_step_uniform_high) | 0.32, -1.26 and 0.61 at tt, ss_hot and ff_cold (unmet, listed) | pi, three corners |
+| Interpolator span either side of code 16 (own row pi_span_side) | 16.9 ps at tt, 24.3 ps at ss_hot, 9.08 ps at ff_cold (unmet, listed) | pi, three corners |
+| Interpolator coherent update (own row pi_coherent_update, design review R1) | 0 edges of 96 updates outside the window at tt and ff_cold, 4 at ss_hot (unmet, listed) | pi, three corners |
+| Power of one interpolator unit with its driver (own row pi_power) | 7.16 mW (unmet, listed) | pi, tt |
 | Area of the drawn quadcore (stretch row area) | 437,540 um2; the outline changes between builds (doc/notes/layout.md) | signoff run of signoff/quadcore.toml, drawn layout |
 
 ![Settling run](doc/loop_settling.png)
