@@ -391,3 +391,19 @@ XSPICE digital models, whose bridges add their own delays.
   converges), and REF's edges are placed on FB's from the probe's first FB edge, which holds the loop
   in lock through the warm-up. The baseline turns the pump off by EN, which takes effect in a few
   nanoseconds because the pump's off devices are strong.
+- Loop bench timed out at ff_cold in CI. The probe's operating point did not converge at ff_cold (band
+  12), and ngspice fell back to its transient search, which runs 10 us by default. The tank started
+  during the search, and the probe ran for over 90 minutes until signoff stopped the bench. The same
+  fallback had finished in under three minutes in an earlier run whose search left the tank at rest.
+  Single operating points of the probe deck failed by Newton, gmin and source stepping alike, with or
+  without any `.ic`, with node sets on every bias node from cgm_bias's own operating point, with
+  `rshunt` and with more iterations. Fix: every chip deck stops the search at 20 ns, which is too short
+  for the bias to start, so the uic start is seeded by a separate 10 ps run whose search has both coil
+  resistors raised to 1 kohm. That tank cannot oscillate, the search ends in about a minute with the
+  bias at its own operating point (degeneration node 76.7 mV, as in cgm_bias alone at ff_cold), and
+  the tank, filter and detector nodes are then moved to their `.ic` values as before.
+- Detector not clear in the probe, repaired interpolator. At ss_hot the operating point of the chip
+  with the R22 interpolator left FB low and the detector clear, so REF's clearing pulse set UP, which
+  stayed high for 1.4 ns until the first FB edge. Fix: the bench drops the clearing pulse where the
+  probe shows that the detector started clear (no output high before the pulse, DN not set before the
+  first FB edge), and checks in the warm-up that no detector output rises before that edge.
