@@ -25,18 +25,21 @@ figure is from the schematics.
      - LOAD synchronised by two TSPC flip-flops in each unit, word captured once and forwarded stage to
        stage with the edge
      - ``pi`` bench, updates 15/16, 7/8 and 23/24 at 16 phases of the period, every output edge within
-       the old and new delays and half a step (own row ``pi_coherent_update``, every corner). Covered,
-       and unmet: 66 edges outside at tt, 864 at ss_hot and 2 at ff_cold (pi bench, schematic), so the
-       row is on the pending list.
+       the old and new delays and half a step (own row ``pi_coherent_update``, every corner). Covered.
+       Met at tt and ff_cold (0 edges outside) and unmet at ss_hot (4 edges, worst 0.57 ps, the first
+       falling edge after a 16 to 15 update), pi bench, schematic fed by cgm_bias, so the row is on the
+       pending list. The attempts are in the phaseinterp note.
    * - R2
      - The quadrature budget used half an LSB, while a sign-only loop can stop a whole step off, and
        the step grows at ss_hot. 2.2 degrees at tt, up to 2.7 at ss_hot.
      - breaks ``quad_trimmed``
      - budget a whole step; unit-element loads starved from the flat reference; comparator sigma at
        most 2.5 mV
-     - ``pi`` bench prints every step, the carry and the largest step (own row ``pi_step_max``, unmet
-       and pending). Comparator offset sigma 2.09 mV from ten fixed-seed samples
-       (``clkcomp_offset.sp``, tt, schematic). Quad bench: not yet.
+     - ``pi`` bench prints both 32-code tables, every step, the carry and the largest step (own rows
+       ``pi_step_max``, ``pi_step_uniform_low``, ``pi_step_uniform_high`` and ``pi_span_side``; the
+       largest step is 1.41 ps at tt, 2.14 ps at ss_hot and 0.84 ps at ff_cold, and the carry is 0.32 of
+       the mean step at tt, so these rows are pending). Comparator offset sigma 2.09 mV from ten
+       fixed-seed samples (``clkcomp_offset.sp``, tt, schematic). Quad bench: not yet.
    * - R3
      - Holding the tank at 0.8 V left the pair at 0.35 V overdrive, and gm Rp / 2 fell to about 1 at
        ss_hot.
@@ -214,8 +217,14 @@ figure is from the schematics.
      - breaks ``quad_trimmed``
      - select held two clock periods with the word captured once in the second; a shorter path from the
        capture latch to stage 1; the pi bench fed by cgm_bias
-     - Not yet (the quadrature path's rework). The crossings show the same failure at ss, -40 C and at
-       ss with low passives (bits 4, 2 and 0 never taken).
+     - A fourth TSPC flip-flop holds the select muxes on S for two periods (msel = ld2 XOR ld4), and a
+       registered capture enable (cen) lets L0 take all five bits together at the end of the second;
+       a static feed buffer and larger forwarding shorten the path to stage 1. The pi bench feeds the
+       unit from cgm_bias and prints the 32-code tables. Every bit is taken at tt, ss_hot and ff_cold
+       and at ss, -40 C (pi bench, schematic). Covered. The step rows that depend on it stay open:
+       ``pi_step_max`` 2.14 ps at ss_hot, ``pi_step_uniform_low`` (the carry 0.32 of the mean step at
+       tt), ``pi_span_side`` 9.08 ps at ff_cold and ``pi_power`` 7.16 mW at tt, all on the pending
+       list.
    * - R23
      - The V_LO window comparator gave no decision at ss, -40 C, 1.71 V, where a cooling stack drives
        VCTRL toward VLO.
@@ -242,7 +251,11 @@ figure is from the schematics.
      - The detector's averages sit at 0.61 V common mode at ss, -40 C, 1.71 V, with a -17 mV asymmetry.
      - erodes ``quad_trimmed``
      - bring the common mode back toward VDD / 2
-     - Not yet (the quadrature path's rework). The crossing run of quaddet reads 0.61 V at ss, -40 C.
+     - The XOR and XNOR gates' pfets are 5 um and the first average capacitor 0.75 pF: the design deck
+       (``quaddet_tb.sp``) reads 0.75 to 1.02 V common mode at the five points of the ranges, 0.61 V
+       before, with ripple at most 0.81 mV. The asymmetry is not repaired: on the interpolator's slow
+       output edges a quad bench run outside CI read -2.3 mV at tt but -75 to -230 mV at ss_hot, which
+       moves the null by several degrees (quaddet note). Open.
    * - R27
      - A 64-cycle count is uncertain by one count, two to three band steps, so band search could not
        undo a wrong coarse decision (73 % of starts off the best band).

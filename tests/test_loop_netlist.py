@@ -57,7 +57,7 @@ class Netlist(unittest.TestCase):
 
     def test_coil_damping_alters_both_series_resistors(self):
         self.assertEqual(loop.coil_damping(NETLIST).splitlines(),
-                         ["alter @r.xdut.xcoil.r1[resistance] = 1000", "alter @r.xdut.xcoil.r2[resistance] = 1000"])
+                         ["alter @r.xdut.xcoil.r1[resistance] = 25", "alter @r.xdut.xcoil.r2[resistance] = 25"])
         with self.assertRaises(loop.BenchError):
             loop.coil_damping(NETLIST.replace("R1 TURN_P CT", "C9 TURN_P CT").replace("R2 CT TURN_N", "C8 CT TURN_N"))
 

@@ -58,7 +58,7 @@ REF_LAG = 5e-12           # s, REF after FB while the loop is held in lock
 # instead and runs the default length, which the bias needs to start.
 OPTRAN_SHORT = "optran 1 1 1 5p 20n 0"
 OPTRAN_DAMPED = "optran 1 1 1 100n 10u 0"
-DAMPING = 1e3             # ohm, each coil resistor in the damped search, for a tank Q far below 1
+DAMPING = 25.0            # ohm, each coil resistor in the damped search: tank Q about 0.25, 0.1 V of DC drop
 SNAPSHOTS = 8             # stops at the end of the warm-up, one of which lies between FB edges
 SNAPSHOT_SPACING = 1e-9
 TSPC_CLOCKS = ("clk2", "clk3", "clk4")   # inner stage clocks of tspcdiv16

@@ -399,9 +399,14 @@ XSPICE digital models, whose bridges add their own delays.
   without any `.ic`, with node sets on every bias node from cgm_bias's own operating point, with
   `rshunt` and with more iterations. Fix: every chip deck stops the search at 20 ns, which is too short
   for the bias to start, so the uic start is seeded by a separate 10 ps run whose search has both coil
-  resistors raised to 1 kohm. That tank cannot oscillate, the search ends in about a minute with the
-  bias at its own operating point (degeneration node 76.7 mV, as in cgm_bias alone at ff_cold), and
-  the tank, filter and detector nodes are then moved to their `.ic` values as before.
+  series resistors raised to 25 ohm (tank Q about 0.25, about 0.1 V of DC drop). That tank cannot
+  oscillate, the search ends in about a minute with the bias at its own operating point, and the tank,
+  filter and detector nodes are then moved to their `.ic` values as before. A first try at 1 kohm also
+  brought the bias up (degeneration node 76.7 mV, as in cgm_bias alone at ff_cold), but it left the
+  tank's common mode at 0.84 V and the center tap at 1.86 V, and the warm-up's tank was still rising
+  through 3944 MHz at 40 ns, so the chip's own lock voltage fell outside the window and the bench
+  stopped. At 25 ohm the warm-up ran 3969 to 3980 MHz and the bench finished (loop bench, ff_cold,
+  schematic, 2546 CPU s with the machine loaded).
 - Detector not clear in the probe, repaired interpolator. At ss_hot the operating point of the chip
   with the R22 interpolator left FB low and the detector clear, so REF's clearing pulse set UP, which
   stayed high for 1.4 ns until the first FB edge. Fix: the bench drops the clearing pulse where the
