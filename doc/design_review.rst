@@ -78,7 +78,7 @@ figure is from the schematics.
      - warm start from a snapshot (R28), REF placed 200 ps either side of the next FB edge
      - ``loop`` bench, REF 200 ps late and early from the warm start, every corner; ``wake`` bench at
        tt carries the planted UP/DN swap, which fails ``wake_wiring`` (charge ratio -1.17). Covered;
-       ``lock_hold_typical`` met at tt, ``lock_hold`` met at tt and unmet at ss_hot and ff_cold (on the
+       ``lock_hold_typical`` met at tt, ``lock_hold`` met at tt and ss_hot and unmet at ff_cold (on the
        pending list).
    * - R7
      - The lock counter's window edge sits on the FB edge, so locked windows read 255 to 257 and a slip
