@@ -62,7 +62,9 @@ run
 let diff = v(avgp) - v(avgn)
 let vh = vsup/2
 
-* skew of Q behind I at the cell pins, less a quarter period, near the end of each segment
+* skew of Q behind I at the cell pins, less a quarter period, near the end of each segment.
+* Each Q edge is the first after its I edge, because with slow edges and unequal duty the last
+* falling edges of I and Q before a given time can lie a period apart.
 let ends = vector(3)
 let ends[0] = tb - 2n
 let ends[1] = tc - 2n
@@ -73,10 +75,11 @@ let ripples = vector(3)
 let k = 0
 while k < 3
   let stop = ends[k]
-  meas tran ri when v(clki)=vh rise=last to=$&stop
-  meas tran rq when v(clkq)=vh rise=last to=$&stop
-  meas tran fi when v(clki)=vh fall=last to=$&stop
-  meas tran fq when v(clkq)=vh fall=last to=$&stop
+  let early = stop - 1n
+  meas tran ri when v(clki)=vh rise=last to=$&early
+  meas tran fi when v(clki)=vh fall=last to=$&early
+  meas tran rq when v(clkq)=vh rise=1 td=$&ri
+  meas tran fq when v(clkq)=vh fall=1 td=$&fi
   let skews[k] = (rq - ri + fq - fi)/2 - period/4
   let start = stop - 4n
   meas tran level avg diff from=$&start to=$&stop

@@ -44,7 +44,27 @@ Notes on the figures:
 - The settling figure depends on where the ladder starts. With the mid nodes left to the operating point instead of the deck's .ic, the offset read at 43 ns was 16 mV off, so the slow mode of the ladder needs about 50 ns to forget a large start.
 - The common mode still moves by 0.27 V between ss at -40 C and ff at 125 C, because the pull-up and pull-down strengths of the two-high stacks do not track. It stays inside the comparator's 0.45 to 1.1 V range.
 
-In the quad bench the detector is driven by the interpolator outputs, and its offset there is much larger than in this deck (see below and doc/notes/quad.md).
+### Interpolator edges
+
+In the quad bench the detector is driven by the interpolator outputs, and its offset there is much larger than in the design deck (doc/notes/quad.md). The second deck, `benches/cells/quaddet_pi_tb.sp`, reproduces those inputs. Each clock passes through the last stages of phaseinterp as drawn (restorer p 8 / n 4, driver p 11 / n 5.5 and p 20 / n 10, 5 fF of wire) and carries the lane spine of the quad bench (200 fF and a kit clkbuf_8 with 20 fF behind it) beside the detector. The sources have 60 ps edges behind 100 ohm and are low for 51.5 % of the period, which gives about 46 % duty cycle at the taps at tt. The steps, windows and figures are those of the design deck. In both decks each Q edge is now paired with the I edge before it, because with slow edges and unequal duty the last falling edges of I and Q before a given time can lie a period apart. The rerun design deck gives the same figures as the table above.
+
+The table gives both decks at the nine points. Edges are the 20 to 80 % rise and fall times of CLKI at the taps, and the offset is given in mV and, in parentheses, in ps at the measured slope. CPU is user and system seconds of one ngspice run (interpolator deck / design deck), with other simulations running beside it.
+
+| Point | Edges (ps) | Duty (%) | Offset, interpolator deck (mV) | Slope (mV/ps) | Common mode (V) | Offset, design deck (mV) | Slope (mV/ps) | Common mode (V) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 103 / 58 | 44.9 | +22.4 (+0.82) | 27.3 | 0.86 | +3.6 (+0.19) | 19.5 | 0.84 | 0.76 | 38 / 16 |
+| tt, 27 C | 101 / 65 | 46.7 | +28.8 (+1.05) | 27.5 | 0.94 | +1.5 (+0.08) | 19.5 | 0.90 | 0.81 | 35 / 15 |
+| tt, 125 C | 100 / 74 | 48.9 | +11.1 (+0.43) | 26.0 | 1.06 | -0.1 (-0.01) | 20.0 | 1.00 | 0.87 | 33 / 12 |
+| ss_hot, -40 C | 129 / 68 | 40.5 | -107.0 (-3.29) | 32.5 | 0.82 | +1.8 (+0.09) | 20.5 | 0.75 | 0.57 | 31 / 16 |
+| ss_hot, 27 C | 122 / 75 | 43.6 | -96.3 (-3.15) | 30.6 | 0.96 | -1.9 (-0.09) | 21.7 | 0.84 | 0.61 | 41 / 19 |
+| ss_hot, 125 C | 116 / 85 | 47.7 | -79.9 (-3.40) | 23.5 | 1.12 | -1.0 (-0.04) | 24.3 | 1.00 | 0.67 | 41 / 20 |
+| ff_cold, -40 C | 86 / 47 | 46.2 | -1.2 (-0.06) | 20.7 | 0.93 | +0.3 (+0.02) | 18.8 | 0.91 | 0.97 | 48 / 23 |
+| ff_cold, 27 C | 87 / 57 | 47.7 | +3.3 (+0.16) | 20.8 | 0.98 | -0.1 (-0.01) | 18.9 | 0.95 | 1.02 | 49 / 19 |
+| ff_cold, 125 C | 91 / 70 | 48.7 | +7.9 (+0.36) | 21.9 | 1.04 | -0.6 (-0.03) | 19.1 | 1.02 | 1.12 | 47 / 20 |
+
+Run for every row: both decks on the quaddet schematic (build/spice/quaddet.spice at this commit), plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at that corner's process, supply and passives (high with ss, low with ff) and at the row's temperature. Power is from the interpolator deck.
+
+The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's.
 
 ## Problems met
 
@@ -55,7 +75,45 @@ In the quad bench the detector is driven by the interpolator outputs, and its of
 - Splitter mismatch at ss_hot. With equal inverter and pass gate sizes (p 6 / n 3 and n 3 / p 6) the true copy led the complement by up to 19 ps at ss_hot, and the offset there was -33 mV (-1.2 ps). Cross-coupled inverters between the pair did not help. Resizing to inverter p 10 / n 5 and pass gate n 2 / p 4 brought it to -0.3 mV.
 - Common mode at ss and -40 C (design review R26). With p 4 um gates the averages sat at 0.61 V at ss, -40 C, 1.71 V and 0.78 V at tt. The gate outputs reached only 1.1 to 1.3 V in a 125 ps pulse, because the pfet stacks are weak against the 5 k first resistor there. Wider pfets raise the common mode, but they also load the pass gate of the splitter, which delays the true copy, and the common mode then overshoots: p 8 um gave 1.13 to 1.29 V with 3 to 4 mV of offset, and p 12 um 1.52 V. Driving the gates from CLKI itself in place of the pass gate gave -4.6 mV of offset. p 5 um with the pass gate as it was brings the common mode to 0.75 to 1.02 V over the five columns with offsets within 1.8 mV. Other pass gate sizes (n 2.5 / p 4 and n 2.5 / p 5) held ss at -40 C but gave -4 to -10 mV at ss_hot.
 
+## Attempts on the interpolator's edges
+
+Before the second deck existed, the design deck with its last driver at p 20 / n 10, 220 fF on each clock and 46.4 % duty reproduced the offset at tt (+20.7 mV). Two restoring inverters on each input (p 6 / n 3, then p 16 / n 8) brought that deck to +1.7 mV at tt, but gave +52 mV at ss_hot and a common mode of 0.63 V at ss, -40 C, so they were not kept.
+
+Each attempt below was a netlist variant of the cell run in both decks (design deck "fast", interpolator deck "slow"), at the points given, with the headers described above. None of them replaced the schematic. Offsets are in mV with ps at the measured slope in parentheses.
+
+| # | Change | Figures | Cause found | Kept |
+|---|---|---|---|---|
+| 1 | Splitter of four inverters per clock (p 4 / n 2, last stage p 8 / n 4), the complement one stage after the first, the true copy two. Gates and ladders as now | tt: fast -32 mV, slow -42 mV; ss_hot, 27 C: slow -114 mV. 2.1 mW | The true copy lags the complement by 45 ps, so the XOR pulses are a quarter period plus and minus 45 ps while the XNOR pulses stay a quarter period. The gate outputs do not reach the rails within a pulse, so the averages are not linear in pulse width | no |
+| 2 | As 1, with two inverters (p 3 / n 1.5, p 12 / n 6) between each gate and its ladder | tt, fast: -387 mV, slope 59 mV/ps | The buffers slice gate pulses that never settle, which makes the average far more nonlinear | no |
+| 3 | Restoring inverters (p 4 / n 2, p 16 / n 8) in front of the present splitter, buffers as in 2 | tt, fast: +138 mV, slope 103 mV/ps | As 2 | no |
+| 4 | Restoring inverters as in 3, gates driving the ladders as now | tt: fast -1.5 mV, slow +3.1 mV; ss_hot, 27 C: fast +8.4 mV, slow +44 mV. 2.2 mW | True copy and complement are within 4 to 9 ps, yet the offset follows the duty cycle (53.6 % at the taps in the design deck at ss_hot, 46 % in the interpolator deck). With a duty cycle other than 50 % the two XNOR pulses differ in width, and an unsettled gate output weighs a short pulse less than a long one | no |
+| 5 | Doubled gates (p 10 / n 4) with restoring inverters and a stronger splitter | ss_hot, 27 C: fast +86 mV, slow +39 mV. 3.2 mW | The larger gates load the splitter, whose edges then dominate | no |
+| 6 | Current steering in place of the gates: two cells of six nfets (W 4), one with I on the upper quad and Q on the lower pair and one the other way round, sharing two 5 k loads to VDD that carry C1 and the existing second pole. Each cell has a resistor tail (res_high_po 1 x 12.5 um). The splitter is that of attempt 1 | tt: fast -1.1 mV (-0.11 ps), slow +1.6 mV (+0.15 ps); ss_hot, 27 C: fast -11.5 mV (-1.24 ps), slow +1.1 mV (+0.12 ps). Slope 9.3 to 10.3 mV/ps, common mode 1.16 to 1.17 V, 1.6 to 1.9 mW | The cell current moves between the loads as a whole, so the average is linear in pulse width and the true and complement skew cancels between the cells. The remaining offset follows the duty cycle. The common mode is too high | no |
+| 7 | As 6 with the splitter of the present design (inverter and pass gate after restoring inverters) and a 1 x 9 um tail | tt: fast -1.4 mV, slow -4.4 mV; ss_hot, 27 C: fast -3.3 mV, slow -16.9 mV | Matching true copy and complement does not help | no |
+| 8 | As 6 with nfet current sources (W 16 / L 1) as tails, mirrored from a diode fed by a resistor | tt: fast -21 mV, slow -15 mV; ss_hot, 27 C: fast -94 mV, slow -35 mV | While both switches of a pair are off (up to 59 ps on each rising edge), the tail source leaves saturation and recovers slowly | no |
+| 9 | As 6 with W 2 switches, a cross-coupled NAND pair per clock that makes the true copy and the complement overlap on both edges, tail 1 x 6 um | tt: fast -0.2 mV (-0.02 ps), slow -2.4 mV (-0.25 ps); ss_hot, 27 C: fast -0.9 mV (-0.09 ps), slow -10.2 mV (-1.00 ps). Slope 10 mV/ps, 1.9 to 2.3 mW | The overlap does not remove the dependence on the duty cycle | no |
+| 10 | As 9 with resistors (1 x 30 um) from each common source to VSS, so that the idle side keeps a current | Within 0.26 ps at tt, -40 C and ss_hot, 27 C in both decks, and at tt, 27 C, ss_hot, -40 C and ff_cold, 125 C in the slow deck (the other runs were not made). Slope 3.5 to 4.3 mV/ps, common mode 0.59 to 0.64 V, 2.1 to 3.0 mW | The idle common source carries its resistor current to the opposite load, which cancels much of the signal. A slope of 4 mV/ps turns the comparator's 7.5 mV (3 sigma) into about 1.9 ps | no |
+| 11 | Static gates fed by the NAND pair of attempt 9 | ss_hot, 27 C: fast -3.5 mV, slow -319 mV, common mode 0.14 to 0.24 V | While true copy and complement overlap, both gates pull low | no |
+| 12 | Attempt 6 with a 1 x 8 um tail, run at the nine points (table below) | Within 0.23 ps at every tt and ff_cold point in both decks. ss_hot: up to +1.50 ps slow (-40 C, 43 % duty) and -0.45 ps fast. Slope 7.9 to 13.5 mV/ps, common mode 0.93 to 1.01 V, ripple up to 1.5 mV at ff_cold, 1.7 to 2.5 mW | The dependence on the duty cycle remains at ss_hot | no |
+
+Attempt 12 at the nine points (offset in mV, ps in parentheses):
+
+| Point | Edges (ps) | Duty (%) | Slow deck offset | Slope | Fast deck offset | Slope | Common mode (V) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 90 / 52 | 46.4 | +1.8 (+0.18) | 9.7 | +2.0 (+0.21) | 9.6 | 0.96 | 2.04 | 47 / 25 |
+| tt, 27 C | 87 / 57 | 48.0 | +1.9 (+0.21) | 8.7 | +1.8 (+0.20) | 8.7 | 0.96 | 2.06 | 48 / 23 |
+| tt, 125 C | 85 / 65 | 49.9 | +1.8 (+0.23) | 7.9 | +1.7 (+0.22) | 7.9 | 0.96 | 2.11 | 39 / 17 |
+| ss_hot, -40 C | 114 / 61 | 43.3 | +20.2 (+1.50) | 13.5 | -3.8 (-0.31) | 12.0 | 1.01 | 1.71 | 34 / 19 |
+| ss_hot, 27 C | 107 / 66 | 45.9 | +5.3 (+0.45) | 11.9 | -5.2 (-0.45) | 11.5 | 1.00 | 1.73 | 43 / 23 |
+| ss_hot, 125 C | 99 / 74 | 49.1 | +1.3 (+0.13) | 10.1 | -3.2 (-0.33) | 9.9 | 0.98 | 1.77 | 35 / 20 |
+| ff_cold, -40 C | 75 / 42 | 47.2 | -0.2 (-0.03) | 8.8 | +1.6 (+0.18) | 8.8 | 0.93 | 2.45 | 34 / 19 |
+| ff_cold, 27 C | 75 / 50 | 48.6 | +0.5 (+0.06) | 8.5 | +1.6 (+0.19) | 8.5 | 0.95 | 2.46 | 40 / 26 |
+| ff_cold, 125 C | 77 / 60 | 49.5 | +0.9 (+0.11) | 8.0 | +1.6 (+0.20) | 8.0 | 0.96 | 2.53 | 53 / 26 |
+
+We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. The detector must settle every input and gate transition well within the shortest interval between edges (about 100 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
+
 ## Open problems
 
-- Offset with the interpolator's edges. In the quad bench at tt the detector reads +29.4 mV (about 0.9 ps) at the null, against +1.5 mV in the design deck, and 0.0 mV at ff_cold, -40 C (quad bench, schematic, doc/notes/quad.md). The interpolator's outputs reach the detector with 20 to 80 % edges of 114 ps rising and 72 ps falling behind the spine load, and 46.4 % duty cycle, while the design deck's edges are about 40 ps. The design deck with its last driver at p 20 / n 10, 220 fF on each clock and 46.4 % duty reproduces the offset at tt (+20.7 mV). The splitter's inverter and pass gate then cross at different points of the slow edge, so the true copy and the complement no longer switch together. Two restoring inverters on each input (p 6 / n 3, then p 16 / n 8) brought the slow-edge deck to +1.7 mV at tt, but gave +52 mV at ss_hot and a common mode of 0.63 V at ss, -40 C, so they were not kept. The own row quad_detector_asymmetry stays open.
-- On the repaired interpolator (pi7) the offset is -2.3 mV at tt, 27 C, but -75 mV at ss_hot, 125 C, -170 mV at ss_hot, 27 C and about -230 mV at ss_hot, -40 C, and the common mode reaches 1.2 V at ss_hot, 125 C, above the comparator's range (quad bench, schematic). The detector must be made insensitive to the edge rate and duty cycle of its inputs at every corner before the quadrature rows can close. Restoring the edges at the cell's inputs and checking the splitter with slow, unequal edges in the design deck are the next steps.
+- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. The quad bench gave -75 to about -230 mV at ss_hot on the repaired interpolator (doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets.
+- The quad bench divides the asymmetry by an ideal detector's slope, not by the measured one. A detector with a lower slope than 14.4 mV/ps then reads better in degrees than it is.
+- Slope and power. Any replacement must keep a slope near 14 mV/ps for the comparator's budget, which the steering cells do not reach with the loads to VDD, and the cell's power near 1 mW.
