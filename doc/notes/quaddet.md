@@ -95,6 +95,7 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 10 | As 9 with resistors (1 x 30 um) from each common source to VSS, so that the idle side keeps a current | Within 0.26 ps at tt, -40 C and ss_hot, 27 C in both decks, and at tt, 27 C, ss_hot, -40 C and ff_cold, 125 C in the slow deck (the other runs were not made). Slope 3.5 to 4.3 mV/ps, common mode 0.59 to 0.64 V, 2.1 to 3.0 mW | The idle common source carries its resistor current to the opposite load, which cancels much of the signal. A slope of 4 mV/ps turns the comparator's 7.5 mV (3 sigma) into about 1.9 ps | no |
 | 11 | Static gates fed by the NAND pair of attempt 9 | ss_hot, 27 C: fast -3.5 mV, slow -319 mV, common mode 0.14 to 0.24 V | While true copy and complement overlap, both gates pull low | no |
 | 12 | Attempt 6 with a 1 x 8 um tail, run at the nine points (table below) | Within 0.23 ps at every tt and ff_cold point in both decks. ss_hot: up to +1.50 ps slow (-40 C, 43 % duty) and -0.45 ps fast. Slope 7.9 to 13.5 mV/ps, common mode 0.93 to 1.01 V, ripple up to 1.5 mV at ff_cold, 1.7 to 2.5 mW | The dependence on the duty cycle remains at ss_hot | no |
+| 13 | Steering cells driven from one side only: each clock (two inverters, p 2 / n 1 and p 6 / n 3) against a reference at 0.8 VDD on the upper quad and 0.68 VDD on the lower pair, from a resistor divider with MIM decoupling, and nfet current-source tails (W 48 / L 1) from a resistor-fed diode. No complement is needed | ss_hot, 27 C: fast -119 mV (-19.6 ps), slow -59 mV (-7.9 ps). 0.94 to 0.97 mW | The reference-side switch of the upper quad is not off while its clock is high (0.33 V above the reference at 1.71 V), so part of the current goes to the wrong load in that state only, and the offset grows with the duty cycle's distance from 50 %. We estimate that a lower reference on the upper quad leaves too little headroom for the lower pair and the tail at ss_hot, -40 C, and did not run one | no |
 
 Attempt 12 at the nine points (offset in mV, ps in parentheses):
 
