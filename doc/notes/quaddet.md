@@ -96,6 +96,7 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 11 | Static gates fed by the NAND pair of attempt 9 | ss_hot, 27 C: fast -3.5 mV, slow -319 mV, common mode 0.14 to 0.24 V | While true copy and complement overlap, both gates pull low | no |
 | 12 | Attempt 6 with a 1 x 8 um tail, run at the nine points (table below) | Within 0.23 ps at every tt and ff_cold point in both decks. ss_hot: up to +1.50 ps slow (-40 C, 43 % duty) and -0.45 ps fast. Slope 7.9 to 13.5 mV/ps, common mode 0.93 to 1.01 V, ripple up to 1.5 mV at ff_cold, 1.7 to 2.5 mW | The dependence on the duty cycle remains at ss_hot | no |
 | 13 | Steering cells driven from one side only: each clock (two inverters, p 2 / n 1 and p 6 / n 3) against a reference at 0.8 VDD on the upper quad and 0.68 VDD on the lower pair, from a resistor divider with MIM decoupling, and nfet current-source tails (W 48 / L 1) from a resistor-fed diode. No complement is needed | ss_hot, 27 C: fast -119 mV (-19.6 ps), slow -59 mV (-7.9 ps). 0.94 to 0.97 mW | The reference-side switch of the upper quad is not off while its clock is high (0.33 V above the reference at 1.71 V), so part of the current goes to the wrong load in that state only, and the offset grows with the duty cycle's distance from 50 %. We estimate that a lower reference on the upper quad leaves too little headroom for the lower pair and the tail at ss_hot, -40 C, and did not run one | no |
+| 14 | Attempt 12 with weak cross-coupled inverters (p 4 / n 2) between true copy and complement, or with a weaker complement driver (p 3 / n 1.5) so that the two cross together | ss_hot, -40 C: cross-coupled, fast -64 mV (-6.94 ps), slow +1.8 mV (+0.14 ps), 2.4 mW; weaker driver, fast -14.0 mV (-1.26 ps), slow +0.6 mV (+0.05 ps), 1.6 mW | Aligning the pair moves the duty cycle at which the offset is zero, but the offset still changes by 0.1 ps or more per percent of duty cycle, and the two decks differ by about 10 % in duty cycle there | no |
 
 Attempt 12 at the nine points (offset in mV, ps in parentheses):
 
@@ -111,7 +112,7 @@ Attempt 12 at the nine points (offset in mV, ps in parentheses):
 | ff_cold, 27 C | 75 / 50 | 48.6 | +0.5 (+0.06) | 8.5 | +1.6 (+0.19) | 8.5 | 0.95 | 2.46 | 40 / 26 |
 | ff_cold, 125 C | 77 / 60 | 49.5 | +0.9 (+0.11) | 8.0 | +1.6 (+0.20) | 8.0 | 0.96 | 2.53 | 53 / 26 |
 
-We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. The detector must settle every input and gate transition well within the shortest interval between edges (about 100 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
+We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. Attempts 12 and 14 change by 0.1 to 0.6 ps per percent of duty cycle, and holding 0.2 degree (0.28 ps) from 43 to 54 % duty cycle needs about 0.02 ps per percent. The detector must settle every input and gate transition well within the shortest interval between edges (about 100 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
 
 ## Open problems
 
