@@ -62,7 +62,7 @@ The table gives both decks at the nine points. Edges are the 20 to 80 % rise and
 | ff_cold, 27 C | 87 / 57 | 47.7 | +3.3 (+0.16) | 20.8 | 0.98 | -0.1 (-0.01) | 18.9 | 0.95 | 1.02 | 49 / 19 |
 | ff_cold, 125 C | 91 / 70 | 48.7 | +7.9 (+0.36) | 21.9 | 1.04 | -0.6 (-0.03) | 19.1 | 1.02 | 1.12 | 47 / 20 |
 
-Run for every row: both decks on the quaddet schematic (build/spice/quaddet.spice at this commit), plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at that corner's process, supply and passives (high with ss, low with ff) and at the row's temperature. Power is from the interpolator deck.
+Run for every row: both decks on the quaddet schematic (build/spice/quaddet.spice at this commit), plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at that corner's process, supply and passives (high with ss, low with ff) and at the row's temperature. Power is from the interpolator deck. The design deck's drivers give 50.8 to 53.7 % duty cycle at the taps (highest at ss_hot, -40 C), read from the same runs.
 
 The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's.
 
@@ -96,7 +96,7 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 11 | Static gates fed by the NAND pair of attempt 9 | ss_hot, 27 C: fast -3.5 mV, slow -319 mV, common mode 0.14 to 0.24 V | While true copy and complement overlap, both gates pull low | no |
 | 12 | Attempt 6 with a 1 x 8 um tail, run at the nine points (table below) | Within 0.23 ps at every tt and ff_cold point in both decks. ss_hot: up to +1.50 ps slow (-40 C, 43 % duty) and -0.45 ps fast. Slope 7.9 to 13.5 mV/ps, common mode 0.93 to 1.01 V, ripple up to 1.5 mV at ff_cold, 1.7 to 2.5 mW | The dependence on the duty cycle remains at ss_hot | no |
 | 13 | Steering cells driven from one side only: each clock (two inverters, p 2 / n 1 and p 6 / n 3) against a reference at 0.8 VDD on the upper quad and 0.68 VDD on the lower pair, from a resistor divider with MIM decoupling, and nfet current-source tails (W 48 / L 1) from a resistor-fed diode. No complement is needed | ss_hot, 27 C: fast -119 mV (-19.6 ps), slow -59 mV (-7.9 ps). 0.94 to 0.97 mW | The reference-side switch of the upper quad is not off while its clock is high (0.33 V above the reference at 1.71 V), so part of the current goes to the wrong load in that state only, and the offset grows with the duty cycle's distance from 50 %. We estimate that a lower reference on the upper quad leaves too little headroom for the lower pair and the tail at ss_hot, -40 C, and did not run one | no |
-| 14 | Attempt 12 with weak cross-coupled inverters (p 4 / n 2) between true copy and complement, or with a weaker complement driver (p 3 / n 1.5) so that the two cross together | ss_hot, -40 C: cross-coupled, fast -64 mV (-6.94 ps), slow +1.8 mV (+0.14 ps), 2.4 mW; weaker driver, fast -14.0 mV (-1.26 ps), slow +0.6 mV (+0.05 ps), 1.6 mW | Aligning the pair moves the duty cycle at which the offset is zero, but the offset still changes by 0.1 ps or more per percent of duty cycle, and the two decks differ by about 10 % in duty cycle there | no |
+| 14 | Attempt 12 with weak cross-coupled inverters (p 4 / n 2) between true copy and complement, or with a weaker complement driver (p 3 / n 1.5) so that the two cross together | ss_hot, -40 C: cross-coupled, fast -64 mV (-6.94 ps), slow +1.8 mV (+0.14 ps), 2.4 mW; weaker driver, fast -14.0 mV (-1.26 ps), slow +0.6 mV (+0.05 ps), 1.6 mW | Aligning the pair moves the duty cycle at which the offset is zero, but the offset still changes by 0.1 ps or more per percent of duty cycle, and the two decks differ by about 12 % in duty cycle there (55.0 and 43.3 %) | no |
 
 Attempt 12 at the nine points (offset in mV, ps in parentheses):
 
