@@ -88,7 +88,7 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 3 | Restoring inverters (p 4 / n 2, p 16 / n 8) in front of the present splitter, buffers as in 2 | tt, fast: +138 mV, slope 103 mV/ps | As 2 | no |
 | 4 | Restoring inverters as in 3, gates driving the ladders as now | tt: fast -1.5 mV, slow +3.1 mV; ss_hot, 27 C: fast +8.4 mV, slow +44 mV. 2.2 mW | True copy and complement are within 4 to 9 ps, yet the offset follows the duty cycle (53.6 % at the taps in the design deck at ss_hot, 46 % in the interpolator deck). With a duty cycle other than 50 % the two XNOR pulses differ in width, and an unsettled gate output weighs a short pulse less than a long one | no |
 | 5 | Doubled gates (p 10 / n 4) with restoring inverters and a stronger splitter | ss_hot, 27 C: fast +86 mV, slow +39 mV. 3.2 mW | The larger gates load the splitter, whose edges then dominate | no |
-| 6 | Current steering in place of the gates: two cells of six nfets (W 4), one with I on the upper quad and Q on the lower pair and one the other way round, sharing two 5 k loads to VDD that carry C1 and the existing second pole. Each cell has a resistor tail (res_high_po 1 x 12.5 um). The splitter is that of attempt 1 | tt: fast -1.1 mV (-0.11 ps), slow +1.6 mV (+0.15 ps); ss_hot, 27 C: fast -11.5 mV (-1.24 ps), slow +1.1 mV (+0.12 ps). Slope 9.3 to 10.3 mV/ps, common mode 1.16 to 1.17 V, 1.6 to 1.9 mW | The cell current moves between the loads as a whole, so the average is linear in pulse width and the true and complement skew cancels between the cells. The remaining offset follows the duty cycle. The common mode is too high | no |
+| 6 | Current steering in place of the gates: two cells of six nfets (W 4), one with I on the upper quad and Q on the lower pair and one the other way round, sharing two 5 k loads to VDD that carry C1 and the existing second pole. Each cell has a resistor tail (res_high_po 1 x 12.5 um). The splitter is that of attempt 1 | tt: fast -1.1 mV (-0.11 ps), slow +1.6 mV (+0.15 ps); ss_hot, 27 C: fast -11.5 mV (-1.24 ps), slow +1.1 mV (+0.12 ps). Slope 9.3 to 10.3 mV/ps, common mode 1.16 to 1.17 V, 1.6 to 1.9 mW | The cell current moves between the loads as a whole, so the average is linear in pulse width and the skew between true copy and complement cancels between the cells to first order. The remaining offset follows the duty cycle. The common mode is too high | no |
 | 7 | As 6 with the splitter of the present design (inverter and pass gate after restoring inverters) and a 1 x 9 um tail | tt: fast -1.4 mV, slow -4.4 mV; ss_hot, 27 C: fast -3.3 mV, slow -16.9 mV | Matching true copy and complement does not help | no |
 | 8 | As 6 with nfet current sources (W 16 / L 1) as tails, mirrored from a diode fed by a resistor | tt: fast -21 mV, slow -15 mV; ss_hot, 27 C: fast -94 mV, slow -35 mV | While both switches of a pair are off (up to 59 ps on each rising edge), the tail source leaves saturation and recovers slowly | no |
 | 9 | As 6 with W 2 switches, a cross-coupled NAND pair per clock that makes the true copy and the complement overlap on both edges, tail 1 x 6 um | tt: fast -0.2 mV (-0.02 ps), slow -2.4 mV (-0.25 ps); ss_hot, 27 C: fast -0.9 mV (-0.09 ps), slow -10.2 mV (-1.00 ps). Slope 10 mV/ps, 1.9 to 2.3 mW | The overlap does not remove the dependence on the duty cycle | no |
@@ -112,7 +112,7 @@ Attempt 12 at the nine points (offset in mV, ps in parentheses):
 | ff_cold, 27 C | 75 / 50 | 48.6 | +0.5 (+0.06) | 8.5 | +1.6 (+0.19) | 8.5 | 0.95 | 2.46 | 40 / 26 |
 | ff_cold, 125 C | 77 / 60 | 49.5 | +0.9 (+0.11) | 8.0 | +1.6 (+0.20) | 8.0 | 0.96 | 2.53 | 53 / 26 |
 
-We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. Attempts 12 and 14 change by 0.1 to 0.6 ps per percent of duty cycle, and holding 0.2 degree (0.28 ps) from 43 to 54 % duty cycle needs about 0.02 ps per percent. The detector must settle every input and gate transition well within the shortest interval between edges (about 100 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
+We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. Attempts 12 and 14 change by 0.1 to 0.6 ps per percent of duty cycle, and holding 0.2 degree (0.28 ps) from 43 to 55 % duty cycle needs about 0.05 ps per percent. The detector must settle every input and gate transition well within the shortest interval between edges (about 90 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
 
 ## Open problems
 
