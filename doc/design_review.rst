@@ -253,9 +253,13 @@ figure is from the schematics.
      - bring the common mode back toward VDD / 2
      - The XOR and XNOR gates' pfets are 5 um and the first average capacitor 0.75 pF: the design deck
        (``quaddet_tb.sp``) reads 0.75 to 1.02 V common mode at the five points of the ranges, 0.61 V
-       before, with ripple at most 0.81 mV. The asymmetry is not repaired: on the interpolator's slow
-       output edges a quad bench run outside CI read -2.3 mV at tt but -75 to -230 mV at ss_hot, which
-       moves the null by several degrees (quaddet note). Open.
+       before, with ripple at most 0.81 mV. The asymmetry is not repaired: a second design deck
+       (``quaddet_pi_tb.sp``) drives the cell through the interpolator's last stages and the lane spine
+       load, and reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt over -40 to
+       125 C, with the common mode at 1.12 V at ss_hot, 125 C, above the comparator's range. Once the
+       edges are slow the offset follows the input duty cycle at 0.1 to 0.6 ps per percent; fourteen
+       redesigns (static gates, current-steering cells, bleed resistors) are in the quaddet note, and
+       none held at the nine points. Open.
    * - R27
      - A 64-cycle count is uncertain by one count, two to three band steps, so band search could not
        undo a wrong coarse decision (73 % of starts off the best band).
