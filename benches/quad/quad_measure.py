@@ -1,0 +1,149 @@
+import numpy as np
+
+from spicebench import MeasureError, read_table  # noqa: F401
+
+POINTS_PER_PERIOD = 1000
+MIN_PERIODS = 4
+
+
+# PHASE OF THE FUNDAMENTALS
+
+def fundamental(time, value, frequency, start, periods):
+    """Complex amplitude of the fundamental over whole periods from start, from a uniform resampling."""
+    if periods != int(periods) or periods < 1:
+        raise MeasureError(f"not a whole number of periods: {periods}")
+    period = 1 / frequency
+    stop = start + periods * period
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    count = int(periods) * POINTS_PER_PERIOD
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    samples = np.interp(grid, time, value)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not finite")
+    swing = samples.max() - samples.min()
+    amplitude = 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    # a clock swinging rail to rail has a fundamental of 2/pi of its swing
+    if swing <= 0 or abs(amplitude) < 0.3 * swing:
+        raise MeasureError("no clock at the expected frequency in the window")
+    return amplitude
+
+
+def quadrature_error_deg(time, clock_i, clock_q, frequency, start, periods):
+    """Lag of Q's fundamental behind I's, less 90 degrees, wrapped to within half a turn."""
+    phase_i = np.angle(fundamental(time, clock_i, frequency, start, periods), deg=True)
+    phase_q = np.angle(fundamental(time, clock_q, frequency, start, periods), deg=True)
+    return float((phase_i - phase_q - 90 + 180) % 360 - 180)
+
+
+def whole_periods(start, stop, frequency):
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < MIN_PERIODS:
+        raise MeasureError(f"fewer than {MIN_PERIODS} whole periods between {start:.4g} and {stop:.4g} s")
+    return periods
+
+
+def edge_rate(time, value, vdd):
+    """Mean magnitude of dV/dt at the mid-supply crossings of a clock."""
+    moments = toggles(time, value, vdd)
+    if len(moments) < 2:
+        raise MeasureError("fewer than two edges for the edge rate")
+    slope = np.gradient(value, time)
+    return float(np.mean([abs(np.interp(moment, time, slope)) for moment in moments]))
+
+
+# CODES ON THE PINS
+
+def level(value, moment, time, vdd):
+    """Logic level of a pin at a moment; a pin between the rails is an error."""
+    volts = float(np.interp(moment, time, value))
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise MeasureError(f"pin at {volts:.3f} V at {moment:.4g} s, between the rails")
+
+
+def toggles(time, value, vdd):
+    """Times at which a toggle pin crosses mid-supply, either way."""
+    above = value > vdd / 2
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    moments = []
+    for k in index:
+        fraction = (vdd / 2 - value[k]) / (value[k + 1] - value[k])
+        moments.append(float(time[k] + fraction * (time[k + 1] - time[k])))
+    return moments
+
+
+def code_at(time, bits, moment, vdd):
+    """Five-bit code from the pins S4..S0 (given in that order) at a moment."""
+    if len(bits) != 5:
+        raise MeasureError("five code pins are needed")
+    code = 0
+    for value in bits:
+        code = 2 * code + level(value, moment, time, vdd)
+    return code
+
+
+def code_windows(time, bits, load, vdd, capture, stop):
+    """(code, start, stop) for each QLOAD toggle: the code on the pins at the toggle, from the toggle
+    plus the capture time to the next toggle."""
+    moments = toggles(time, load, vdd)
+    if not moments:
+        raise MeasureError("QLOAD never toggles")
+    windows = []
+    for index, moment in enumerate(moments):
+        end = moments[index + 1] if index + 1 < len(moments) else stop
+        windows.append((code_at(time, bits, moment, vdd), moment + capture, end))
+    return windows
+
+
+def last_window(windows, code):
+    found = [window for window in windows if window[0] == code]
+    if not found:
+        raise MeasureError(f"code {code} was never loaded")
+    return found[-1]
+
+
+def worst(errors):
+    """The error of largest magnitude among (code, error) pairs, and its code."""
+    if not errors:
+        raise MeasureError("no error to judge")
+    return max(errors, key=lambda item: abs(item[1]))
+
+
+def null_code(pair):
+    """Fractional code of the null and the step in degrees, from the errors of two adjacent codes."""
+    (high, error_high), (low, error_low) = sorted(pair, reverse=True)
+    if high != low + 1 or error_high <= error_low:
+        raise MeasureError(f"codes {low} and {high} do not bracket a rising step: "
+                           f"{error_low:.3f}, {error_high:.3f} deg")
+    step = error_high - error_low
+    return low - error_low / step, step
+
+
+# DETECTOR
+
+def detector_at_strobe(time, positive, negative, strobe, vdd, start, stop, span):
+    """Mean difference, mean common mode and peak-to-peak difference over the span before the last
+    rising strobe edge of a window, which is what the comparator decides on."""
+    rising = [moment for moment in toggles(time, strobe, vdd)
+              if start + span <= moment <= stop and np.interp(moment + 1e-12, time, strobe) > vdd / 2]
+    if not rising:
+        raise MeasureError(f"no strobe between {(start + span) * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    mask = (time >= rising[-1] - span) & (time <= rising[-1])
+    if mask.sum() < 3:
+        raise MeasureError("too few samples before the strobe")
+    width = time[mask][-1] - time[mask][0]
+    difference = positive[mask] - negative[mask]
+    common = (positive[mask] + negative[mask]) / 2
+    return (float(np.trapezoid(difference, time[mask]) / width), float(np.trapezoid(common, time[mask]) / width),
+            float(difference.max() - difference.min()))
+
+
+def null_offset(skew_a, level_a, skew_b, level_b):
+    """Detector difference at zero skew and its slope, from two points on either side or one side."""
+    if skew_a == skew_b:
+        raise MeasureError("two different skews are needed")
+    slope = (level_b - level_a) / (skew_b - skew_a)
+    return level_a - slope * skew_a, slope
