@@ -1,3 +1,4 @@
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -50,6 +51,18 @@ class QuadratureError(unittest.TestCase):
         time, clock_i, clock_q = self.pair(3 * PS)
         error = measure.quadrature_error_deg(time, clock_q, clock_i, FREQUENCY, PERIOD, 8)
         self.assertAlmostEqual(abs(error), 180 - 2.16, delta=0.01)
+
+    def test_delay_change_between_windows(self):
+        # 7 ps later from the sixth period on
+        time, early = clock(100 * PS, periods=12)
+        _, late = clock(107 * PS, periods=12)
+        value = np.where(time < 5.5 * PERIOD, early, late)
+        later = measure.delay_change(time, value, FREQUENCY, (PERIOD, 4), (6 * PERIOD, 5))
+        self.assertAlmostEqual(later, 7 * PS, delta=0.05 * PS)
+        earlier = measure.delay_change(time, value, FREQUENCY, (6 * PERIOD, 5), (PERIOD, 4))
+        self.assertAlmostEqual(earlier, -7 * PS, delta=0.05 * PS)
+        with self.assertRaises(measure.MeasureError):
+            measure.delay_change(time, value, FREQUENCY, (PERIOD, 4), (9 * PERIOD, 5))
 
     def test_wrong_period_count_fails(self):
         time, clock_i, clock_q = self.pair(0.0)
@@ -161,6 +174,29 @@ class Detector(unittest.TestCase):
             self.assertAlmostEqual(slope * PS, 0.020, delta=1e-9)
         with self.assertRaises(measure.MeasureError):
             measure.null_offset(PS, 0.01, PS, 0.02)
+
+
+class StartState(unittest.TestCase):
+    def levels(self, code):
+        import quad
+        line = quad.register_state({"xpq": code}, 1.8)
+        return dict(re.findall(r"v\(xqc\.xpq\.(\w+)\)=([\d.]+)", line))
+
+    def test_each_bit_on_its_own_stage(self):
+        # 28 is bits 4, 3 and 2, which select stages 1, 2 and 3
+        levels = self.levels(28)
+        self.assertEqual([levels[f"sel{stage}"] for stage in range(1, 6)], ["1.8", "1.8", "1.8", "0", "0"])
+        self.assertEqual((levels["q0_4"], levels["a1_4"], levels["q0_3"]), ("0", "0", "1.8"))
+        levels = self.levels(3)
+        self.assertEqual([levels[f"sel{stage}"] for stage in range(1, 6)], ["0", "0", "0", "1.8", "1.8"])
+        self.assertEqual((levels["h1_0"], levels["a5_0"], levels["f4_0"]), ("1.8", "0", "0"))
+
+    def test_every_node_once(self):
+        import quad
+        line = quad.register_state({"xpi": 3}, 1.8)
+        nodes = re.findall(r"v\((\S+)\)=", line)
+        self.assertEqual(len(nodes), len(set(nodes)))
+        self.assertEqual(len(nodes), sum(len((a + " " + b).split()) for a, b in quad.REGISTER_NODES.values()))
 
 
 if __name__ == "__main__":

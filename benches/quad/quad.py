@@ -19,13 +19,16 @@ from spicebench import BenchError, environment, ngspice  # noqa: E402
 FIN = 4.0e9
 PERIOD = 2 / FIN                 # CLK_I and CLK_Q
 CLK_PERIOD = 6e-9                # clk_sys, strobe every two cycles
-PRELOAD = 2.5e-9                 # wrong code into Q while reset is held
-RESET_END = 8e-9
-STOP = 200e-9                    # the run ends AFTER_SETTLED after the loop settles
-AFTER_SETTLED = 14e-9            # the last load, its capture and ten periods
+CLK_DELAY = 0.2e-9               # the first rising edge falls in reset, the second starts the loop
+RESET_END = 0.5e-9
+STOP = 200e-9                    # backstop; the wrapper gives up at a third move near 150 ns
 MAX_STEP = 10e-12
+RELTOL = float(os.environ.get("QUAD_RELTOL", "2e-3"))    # the finer run of the notes sets 1e-3 and 1e-14
+CHGTOL = float(os.environ.get("QUAD_CHGTOL", "1e-13"))
 CAPTURE = 3e-9                   # QLOAD toggle to the new code at the outputs, with margin
-WRONG_CODE = 28                  # loaded into Q before the loop starts (quad_logic.sv)
+START_CODES = {"xpi": 3, "xpq": 4}    # capture registers at the operating point, within a step (see notes)
+START_SETTLED = 2.5e-9           # divider, converters and units out of the operating point
+MIN_STEP = 0.4e-12               # a unit that takes its first load moves at least this per code
 DETECTOR_SPAN = 1e-9             # detector levels are read over 1 ns before a strobe
 SKEW_FROM_CODE = 0.1             # the skew case puts the null this far from a code, in steps
 SPINE_LOAD = 480e-15             # effective load for the delay per fF, twice the spine estimate (see notes)
@@ -33,7 +36,7 @@ SPINE_LOAD = 480e-15             # effective load for the delay per fF, twice th
 # Capacitors of the analog top on nets that this bench has
 LEVEL_NETS = {"CLK2G_FB": "clk2g_fb", "FB": "fb"}
 COLUMNS = ["v(ckp)", "v(clk_i)", "v(clk_q)", "v(avgp)", "v(avgn)", "v(strobe_q)", "v(q_sign)",
-           "v(qs4)", "v(qs3)", "v(qs2)", "v(qs1)", "v(qs0)", "v(qload)", "v(settled)"]
+           "v(qs4)", "v(qs3)", "v(qs2)", "v(qs1)", "v(qs0)", "v(qload)", "v(settled)", "v(gave_up)"]
 
 
 def wire_estimates():
@@ -51,6 +54,30 @@ def wire_estimates():
                 lines.append(f"Ctop_{words[0]} {LEVEL_NETS[net]} 0 {words[3]}")
     if len(lines) != len(LEVEL_NETS):
         raise BenchError("wire estimates of the analog top not found for " + " ".join(LEVEL_NETS))
+    return "\n".join(lines)
+
+
+# Nodes of one bit's capture register and forwarding latches in the phaseinterp schematic: those
+# at the bit's level, then those at its complement.
+REGISTER_NODES = {
+    4: ("sel1 d1_4 d2_4 e_4 a0_4", "eb_4 q0_4 a1_4"),
+    3: ("q0_3 d1_3 d2_3 a1_3 sel2", "eb_3 a0_3 h1_3 a2_3"),
+    2: ("h1_2 d1_2 d2_2 e_2 a0_2 a2_2 sel3", "eb_2 q0_2 a1_2 f2_2 a3_2"),
+    1: ("q0_1 d1_1 d2_1 a1_1 f2_1 a3_1 sel4", "eb_1 a0_1 h1_1 a2_1 f3_1 a4_1"),
+    0: ("h1_0 d1_0 d2_0 e_0 a0_0 a2_0 f3_0 a4_0 sel5", "eb_0 q0_0 a1_0 f2_0 a3_0 f4_0 a5_0"),
+}
+
+
+def register_state(codes, vdd):
+    """.ic lines that put each unit's capture register on its code at the operating point."""
+    lines = []
+    for unit, code in codes.items():
+        values = []
+        for bit, (same, other) in REGISTER_NODES.items():
+            level = (code >> bit) & 1
+            values += [f"v(xqc.{unit}.{node})={vdd * level:g}" for node in same.split()]
+            values += [f"v(xqc.{unit}.{node})={vdd * (1 - level):g}" for node in other.split()]
+        lines.append(".ic " + " ".join(values))
     return "\n".join(lines)
 
 
@@ -73,12 +100,12 @@ def simulate(env, name, vvp, skew_load=""):
     ngspice(env, name, spicebench.render(HERE / "quad_tb.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "STDCELLS": env["stdcells"],
         "LEVELS": ROOT / "build" / "spice", "WIRES": wire_estimates(),
-        "SKEW_LOAD": skew_load or "* no skew load",
+        "SKEW_LOAD": skew_load or "* no skew load", "REGISTERS": register_state(START_CODES, vdd),
         "TANK_CM": TANK_CM, "AMPLITUDE": AMPLITUDE, "FIN": f"{FIN:g}",
-        "CLK_DELAY": "1n", "CLK_HIGH": f"{CLK_PERIOD / 2 * 1e9 - 0.1:g}n", "CLK_PERIOD": f"{CLK_PERIOD * 1e9:g}n",
-        "RESET_END": f"{RESET_END * 1e9:g}n", "PRELOAD": f"{PRELOAD * 1e9:g}n",
+        "CLK_DELAY": f"{CLK_DELAY * 1e9:g}n", "CLK_HIGH": f"{CLK_PERIOD / 2 * 1e9 - 0.1:g}n", "CLK_PERIOD": f"{CLK_PERIOD * 1e9:g}n",
+        "RESET_END": f"{RESET_END * 1e9:g}n", "RELTOL": f"{RELTOL:g}", "CHGTOL": f"{CHGTOL:g}",
         "HALF": f"{vdd / 2:g}", "SETTLED_LEVEL": f"{0.8 * vdd:g}", "VDD": f"{vdd:g}", "VVP": vvp,
-        "STOP": f"{STOP * 1e9:g}n", "AFTER_SETTLED": f"{AFTER_SETTLED * 1e9:g}n",
+        "STOP": f"{STOP * 1e9:g}n",
         "MAX_STEP": f"{MAX_STEP * 1e12:g}p", "TABLE": table,
     }))
     log = (env["folder"] / f"{name}.log").read_text()
@@ -92,12 +119,13 @@ def search(data, vdd):
     time = data["time"]
     bits = [data[f"v(qs{bit})"] for bit in (4, 3, 2, 1, 0)]
     windows = measure.code_windows(time, bits, data["v(qload)"], vdd, CAPTURE, time[-1])
-    if len(windows) < 2 or windows[0][0] != WRONG_CODE or windows[1][0] != 16:
-        raise BenchError("the run must load the wrong code and then code 16: " +
-                         " ".join(str(window[0]) for window in windows))
+    if windows[0][0] != 16:
+        raise BenchError("the first load must be code 16: " + " ".join(str(window[0]) for window in windows))
     settled_at = measure.toggles(time, data["v(settled)"], vdd)
     if not settled_at:
-        raise BenchError(f"the search did not settle in {time[-1] * 1e9:.0f} ns; codes loaded: " +
+        reason = "asked for a third move" if measure.toggles(time, data["v(gave_up)"], vdd) else \
+            f"ran out of time at {time[-1] * 1e9:.0f} ns"
+        raise BenchError(f"the search did not settle: it {reason}; codes loaded: " +
                          " ".join(str(window[0]) for window in windows))
     settled = measure.code_at(time, bits, time[-1], vdd)
     if windows[-1][0] != settled:
@@ -162,10 +190,25 @@ def main():
     print("codes loaded: " + " ".join(str(window[0]) for window in windows))
     print(f"settled_ns = {measure.toggles(time, data['v(settled)'], vdd)[0] * 1e9:.1f}")
 
+    # START: both units leave their wrong codes at the loop's first load
+    first_load = windows[0][1] - CAPTURE
+    before = (START_SETTLED, measure.whole_periods(START_SETTLED, first_load, FIN / 2))
+    _, start, stop = windows[0]
+    after = (start, measure.whole_periods(start, stop, FIN / 2))
+    print("start codes: I {xpi}, Q {xpq} in the capture registers at the operating point".format(**START_CODES))
+    start_error = measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2, *before)
+    print(f"error_at_start_deg = {start_error:.4f}")
+    for unit, name in (("xpi", "i"), ("xpq", "q")):
+        moved = measure.delay_change(time, data[f"v(clk_{name})"], FIN / 2, before, after)
+        codes = 16 - START_CODES[unit]
+        print(f"start_shift_{name}_ps = {moved * 1e12:.3f}")
+        if moved * np.sign(codes) < abs(codes) * MIN_STEP:
+            raise BenchError(f"CLK_{name.upper()} moved {moved * 1e12:+.2f} ps at the first load, "
+                             f"against at least {codes * MIN_STEP * 1e12:+.2f} ps from code "
+                             f"{START_CODES[unit]} to 16: its unit kept its start code")
+
     # UNTRIMMED: the first hold of code 16 in both units
-    _, start, stop = windows[1]
-    untrimmed = measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2, start,
-                                             measure.whole_periods(start, stop, FIN / 2))
+    untrimmed = measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2, *after)
     print(f"error_untrimmed_deg = {abs(untrimmed):.4f}")
     print(f"error_untrimmed_signed_deg = {untrimmed:.4f}")
     print(f"error_untrimmed_ps = {untrimmed / 360 * PERIOD * 1e12:.4f}")
@@ -179,9 +222,6 @@ def main():
     print(f"error_deg = {abs(worst_error):.4f}")
     print(f"error_signed_deg = {worst_error:.4f}")
     print(f"worst code of the pair: {worst_code}")
-    wrong = measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2, windows[0][1],
-                                         measure.whole_periods(windows[0][1], windows[0][2], FIN / 2))
-    print(f"error_at_wrong_code_deg = {wrong:.4f}")
 
     # DETECTOR: its difference at the pair's two codes, interpolated to zero skew
     points = []

@@ -4,7 +4,6 @@ module quad_logic (
   input  logic clk_sys,
   input  logic rst_n,
   input  logic q_sign,
-  input  logic preload,        // bench only: loads a wrong code into Q before reset ends
   output logic strobe_q,
   output logic qcode4,
   output logic qcode3,
@@ -12,13 +11,17 @@ module quad_logic (
   output logic qcode1,
   output logic qcode0,
   output logic qload,
-  output logic settled
+  output logic settled,
+  output logic done,           // bench only: settled, and the held code is in both units
+  output logic gave_up         // bench only: a third move without settling
 );
-  localparam logic [4:0] WRONG_CODE = 5'd28;
+  localparam int MOVES = 2;     // moves allowed after code 16
 
   logic       q_sign_sync;
   logic [4:0] qcode;
-  logic       loop_qload;
+  logic       qload_before;
+  logic [4:0] loaded;
+  logic [2:0] loads;
 
   sync_bit q_sign_synchroniser (.clk(clk_sys), .rst_n(rst_n), .in(q_sign), .out(q_sign_sync));
 
@@ -27,11 +30,31 @@ module quad_logic (
     .clk_sys, .rst_n, .enable(1'b1), .restart(1'b0),
     .run_length(4'd2), .settle(8'd2), .trial_interval(16'd256),
     .override(1'b0), .override_code(5'd16), .q_sign(q_sign_sync),
-    .strobe_q, .qcode, .qload(loop_qload), .settled
+    .strobe_q, .qcode, .qload, .settled
   );
 
-  // The loop drives code 16 from reset, so the pins carry a wrong code while reset is held, and the
-  // preload toggle stays folded into QLOAD afterwards.
-  assign {qcode4, qcode3, qcode2, qcode1, qcode0} = rst_n ? qcode : WRONG_CODE;
-  assign qload = loop_qload ^ preload;
+  assign {qcode4, qcode3, qcode2, qcode1, qcode0} = qcode;
+
+  // LOAD COUNT
+  // Two moves and the reversal that settles the loop reach a null up to two codes from 16, as the
+  // 200 ns stop of the first bench did, and a run that needs more ends at its third move.
+  always_ff @(posedge clk_sys or negedge rst_n) begin
+    if (!rst_n) begin
+      qload_before <= 1'b0;
+      loaded       <= 5'd16;
+      loads        <= '0;
+    end else begin
+      qload_before <= qload;
+      if (qload != qload_before) begin
+        loaded <= qcode;
+        if (loads != 3'd7)
+          loads <= loads + 3'd1;
+      end
+    end
+  end
+
+  // A reversal upward loads the upper code after settled rises, and done waits for it: one cycle
+  // after the toggle, which covers the capture and six output periods.
+  assign done    = settled && qcode == loaded && qload == qload_before;
+  assign gave_up = !settled && loads > MOVES + 1;
 endmodule

@@ -36,6 +36,14 @@ def quadrature_error_deg(time, clock_i, clock_q, frequency, start, periods):
     return float((phase_i - phase_q - 90 + 180) % 360 - 180)
 
 
+def delay_change(time, value, frequency, before, after):
+    """How much later a clock's fundamental sits in the window after than in the window before, each
+    given as (start, periods), wrapped to within half a period."""
+    phases = [np.angle(fundamental(time, value, frequency, start, periods)) for start, periods in (before, after)]
+    turns = (phases[0] - phases[1]) / (2 * np.pi)
+    return float((turns + 0.5) % 1 - 0.5) / frequency
+
+
 def whole_periods(start, stop, frequency):
     periods = int(np.floor((stop - start) * frequency + 1e-9))
     if periods < MIN_PERIODS:

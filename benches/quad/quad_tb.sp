@@ -39,12 +39,12 @@ Xcmp vdd 0 avgp avgn strobe_q q_sign clkcomp
 * inverters for the strobe and through 1 kohm for the static code and load.
 Vclk clk_src 0 pulse(0 {vdd} @CLK_DELAY@ 100p 100p @CLK_HIGH@ @CLK_PERIOD@)
 Vrst rst_src 0 pwl(0 0 @RESET_END@ 0 {@RESET_END@ + 100p} {vdd})
-Vpre pre_src 0 pwl(0 0 @PRELOAD@ 0 {@PRELOAD@ + 100p} {vdd})
-Aadc [clk_src rst_src q_sign pre_src] [d_clk d_rst d_sign d_pre] adc
+Aadc [clk_src rst_src q_sign] [d_clk d_rst d_sign] adc
 .model adc adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=1p fall_delay=1p)
-Alogic [d_clk d_rst d_sign d_pre] [d_strobe d_q4 d_q3 d_q2 d_q1 d_q0 d_load d_settled] logic
+Alogic [d_clk d_rst d_sign] [d_strobe d_q4 d_q3 d_q2 d_q1 d_q0 d_load d_settled d_done d_gave_up] logic
 .model logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
-Adac [d_strobe d_q4 d_q3 d_q2 d_q1 d_q0 d_load d_settled] [strobe_src qs4_src qs3_src qs2_src qs1_src qs0_src qload_src settled] dac
+Adac [d_strobe d_q4 d_q3 d_q2 d_q1 d_q0 d_load d_settled d_done d_gave_up]
++ [strobe_src qs4_src qs3_src qs2_src qs1_src qs0_src qload_src settled done gave_up] dac
 .model dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=@HALF@ t_rise=100p t_fall=100p)
 Xstrobe_n1 strobe_b strobe_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 Xstrobe_p1 strobe_b strobe_src vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
@@ -63,28 +63,28 @@ Cqs1 qs1 0 5f
 Cqs0 qs0 0 5f
 Cqload qload 0 5f
 
-.ic v(avgp)=@HALF@ v(avgn)=@HALF@
+* START STATE
+* Both capture registers hold a wrong code at the operating point. Both poles of each detector
+* average start at mid-supply, because the operating point leaves the gate outputs at the rails and
+* the slow mode of the ladder would then take about 50 ns to forget it.
+.ic v(avgp)=@HALF@ v(avgn)=@HALF@ v(xqd.xor_mid)=@HALF@ v(xqd.xnor_mid)=@HALF@
+@REGISTERS@
 
-.options method=trap klu
-.save v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled)
+* The charge tolerance leaves the step to the 10 ps limit, about 50 points a period of the outputs.
+.options method=trap klu reltol=@RELTOL@ chgtol=@CHGTOL@
+.save v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(done) v(gave_up)
 .tran 1p @STOP@ 0 @MAX_STEP@
 
 .control
-* The run ends a fixed time after the loop flags settled, or at the stop time if it never does.
-* The threshold sits above the bridge's unknown level, so an unknown output cannot end the run.
-stop when v(settled) > @SETTLED_LEVEL@
+* The run ends when the loop has settled and its held code is in both units, or when the wrapper
+* gives up at a third move. The threshold sits above the bridge's unknown level, so an unknown
+* output cannot end the run.
+stop when v(done) > @SETTLED_LEVEL@
+stop when v(gave_up) > @SETTLED_LEVEL@
 run
-let settled_time = time[length(time) - 1]
-let settled_level = v(settled)[length(time) - 1]
-let last_time = settled_time + @AFTER_SETTLED@
-if settled_level > @SETTLED_LEVEL@
-  delete all
-  stop when time > $&last_time
-  resume
-end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata @TABLE@ v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled)
+wrdata @TABLE@ v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(gave_up)
 .endc
 .end
