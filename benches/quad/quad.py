@@ -21,7 +21,7 @@ PERIOD = 2 / FIN                 # CLK_I and CLK_Q
 CLK_PERIOD = 6e-9                # clk_sys, strobe every two cycles
 CLK_DELAY = 0.2e-9               # the first rising edge falls in reset, the second starts the loop
 RESET_END = 0.5e-9
-STOP = 200e-9                    # backstop; the wrapper gives up at a third move near 150 ns
+STOP = 200e-9                    # backstop; the wrapper gives up at a third move, at 168 ns
 MAX_STEP = 10e-12
 RELTOL = float(os.environ.get("QUAD_RELTOL", "2e-3"))    # the finer run of the notes sets 1e-3 and 1e-14
 CHGTOL = float(os.environ.get("QUAD_CHGTOL", "1e-13"))
@@ -250,5 +250,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, spicebench.MeasureError) as error:
+        spicebench.print_cpu()
         print(f"quad: {error}", file=sys.stderr)
         sys.exit(1)
