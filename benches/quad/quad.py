@@ -111,16 +111,26 @@ def simulate(env, name, vvp, skew_load=""):
     log = (env["folder"] / f"{name}.log").read_text()
     if log.count("Initial Transient Solution") != 1 or "can not be reused" in log:
         raise BenchError(f"{name}: the transient restarted, and the logic in d_cosim can't restart with it")
+    if "IC on non-existent node" in log:
+        raise BenchError(f"{name}: an .ic of the start state names a node that the netlist lacks")
     return measure.read_table(table, COLUMNS)
 
 
-def search(data, vdd):
-    """Code windows, settled code and the final dither pair from the pins of one run."""
+def loads(data, vdd):
+    """Code windows from the pins of one run; the first load must be code 16."""
     time = data["time"]
     bits = [data[f"v(qs{bit})"] for bit in (4, 3, 2, 1, 0)]
     windows = measure.code_windows(time, bits, data["v(qload)"], vdd, CAPTURE, time[-1])
     if windows[0][0] != 16:
         raise BenchError("the first load must be code 16: " + " ".join(str(window[0]) for window in windows))
+    return windows
+
+
+def search(data, vdd):
+    """Code windows and the settled code of one run."""
+    time = data["time"]
+    bits = [data[f"v(qs{bit})"] for bit in (4, 3, 2, 1, 0)]
+    windows = loads(data, vdd)
     settled_at = measure.toggles(time, data["v(settled)"], vdd)
     if not settled_at:
         reason = "asked for a third move" if measure.toggles(time, data["v(gave_up)"], vdd) else \
@@ -186,9 +196,7 @@ def main():
     vvp = compile_logic(env["folder"])
     data = simulate(env, "quad_tb", vvp)
     time = data["time"]
-    windows, settled = search(data, vdd)
-    print("codes loaded: " + " ".join(str(window[0]) for window in windows))
-    print(f"settled_ns = {measure.toggles(time, data['v(settled)'], vdd)[0] * 1e9:.1f}")
+    windows = loads(data, vdd)
 
     # START: both units leave their wrong codes at the loop's first load
     first_load = windows[0][1] - CAPTURE
@@ -206,6 +214,10 @@ def main():
             raise BenchError(f"CLK_{name.upper()} moved {moved * 1e12:+.2f} ps at the first load, "
                              f"against at least {codes * MIN_STEP * 1e12:+.2f} ps from code "
                              f"{START_CODES[unit]} to 16: its unit kept its start code")
+
+    windows, settled = search(data, vdd)
+    print("codes loaded: " + " ".join(str(window[0]) for window in windows))
+    print(f"settled_ns = {measure.toggles(time, data['v(settled)'], vdd)[0] * 1e9:.1f}")
 
     # UNTRIMMED: the first hold of code 16 in both units
     untrimmed = measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2, *after)
