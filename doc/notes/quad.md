@@ -20,7 +20,7 @@ The quad bench (`benches/quad/quad.py`, bench `quad`) runs quadcore with quaddet
 
 quadcore ties the I unit's code pins to 16 inside the level, and both units take QLOAD. No port can therefore give the I unit a wrong code, and a toggle of QLOAD while the pins carry a wrong code loads 16 into I. The bench sets both capture registers through .ic at the operating point instead: I holds code 3 and Q code 4. The .ic covers every node of each bit's register loop and of its forwarding latches, as named in the phaseinterp schematic (`REGISTER_NODES` in quad.py), so the operating point is consistent and the registers keep their codes until the first load. The logic bench starts the registers at I 3 and Q 28.
 
-The two codes are one step apart because the detector must not start far from its level at code 16. With Q at 28 the detector sat at +440 mV at the first load and still read +200 mV 18 ns later, so the first decisions of the bench's short settle count were taken on the start and not on the codes. The chip waits four decisions of 32 ns after each load, which covers that recovery.
+The two codes are one step apart because the detector must not start far from its level at code 16. In a trial with Q at 28 (the first 40 ns of the deck with plain ngspice, first load at 19 ns), the detector rose to +440 mV just after the first load and still read +200 mV 18 ns after it, so the first decisions of the bench's short settle count were taken on the start and not on the codes. The chip waits four decisions of 32 ns after each load, which covers that recovery.
 
 At the loop's first load both units must move to code 16. The bench reads the delay of each output's fundamental over the start window (2.5 ns to the first load) and over the first hold of code 16, and prints the change (`start_shift_i_ps`, `start_shift_q_ps`). It fails when either output moves by less than 0.4 ps a code in the expected direction (the smallest mean step of the pi bench is 0.61 ps, at ff_cold). A unit whose LOAD is not wired keeps its start code, and the run then fails. The .ic names follow the schematic, so the extracted units must carry the same net names. ngspice only warns about an .ic on a node that does not exist, so the bench fails on that warning.
 
@@ -42,7 +42,7 @@ The run goes as follows:
 | Run length, settle decisions | 2, 2 | 4, 4 (reset values) |
 | First counted decision after a load | 12 ns | about 100 ns |
 | Start | registers at I 3, Q 4 from the operating point, loop from reset | registers at their power-up codes, loop after calibration |
-| End | at `done` or at a third move | runs on (tracking, trial of the code below) |
+| End | at `done`, or at the give-up count | runs on (tracking, trial of the code below) |
 
 ## Measurements
 
@@ -83,7 +83,7 @@ What the runs show:
 - The step as built is set by the charge tolerance and not by the 10 ps limit, with one point in four rejected. With chgtol 1e-13 the step runs at its limit, no point is rejected, and the iterations fall to 0.59 of those as built. A longer limit moves the error by 0.13 degree or more.
 - CPU figures of identical runs differ by up to 50 % with the machine's load (88 and 113 s for the same 16449 iterations), so the iteration counts are the better measure.
 
-The run itself is shorter too. The first load comes at 12.3 ns instead of 19 ns, the run ends at `done` instead of 14 ns after settled, and a run that can't settle ends one cycle after the load of its third move, at 168 ns, instead of at 200 ns. The search always needs at least a move and a reversal, 96 ns from the first load.
+The run itself is shorter too. The first load comes at 12.3 ns instead of 19 ns, the run ends at `done` instead of 14 ns after settled (108.3 ns against 129.1 ns at tt, 27 C), and a run that can't settle ends one cycle after the load of its third move, at 168 ns, instead of at 200 ns. The search always needs at least a move and a reversal, 96 ns from the first load.
 
 The skew case is a second transient of the whole search. The skew row used to run as a point of its own at tt, so the first version ran the skew case twice. With `at = {temp = [27]}` it shares the point at tt and 27 C.
 
@@ -142,11 +142,17 @@ The skew case at tt and 27 C placed 0.39 fF on CLK_Q for +0.055 ps (null at code
 What the figures show:
 
 - Both capture registers start on their wrong codes and both take code 16 at the first load in every run: CLK_I moves by 8.7 to 26.1 ps over 13 codes and CLK_Q by 8.2 to 24.4 ps over 12 codes, in step with the mean step of each corner.
-- At tt and ff_cold the loop moves once and reverses, and settles within 0.37 to 0.78 degree. The untrimmed error is 0.04 to 0.37 degree there.
-- At ss_hot the detector reads -75 to -274 mV at the null, so the loop walks the Q code up by two or three steps. It settles 2.90 and 3.29 degrees from quadrature at 125 and 27 C and gives up at -40 C with code 19 at 4.90 degrees, although the untrimmed error is under 0.2 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V.
+- At the three tt points and at ff_cold -40 and 27 C the loop moves once (16 to 17) and reverses, and error_deg is 0.37 to 0.78 degree. The untrimmed error is 0.04 to 0.37 degree there, and the detector's common mode 0.82 to 1.09 V.
+- At ss_hot the detector reads -75 to -274 mV at the null, so the loop walks the Q code up by two or three steps. It settles 2.90 and 3.29 degrees from quadrature at 125 and 27 C and gives up at -40 C with code 19 at 4.90 degrees, although the untrimmed error is under 0.2 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V, and is 0.77 to 0.79 V at ss_hot -40 C (read from that run's record at codes 16 to 18).
 - At ff_cold 125 C the loop walked 16, 15, 14 and then read alternating signs at 14 until the 200 ns backstop (the later strobe count ends such a run at 168 ns).
 - With mismatch the six samples that settled read -46.4 to +32.5 mV at the null and error_deg 0.52 to 1.64 degree. Samples 2, 8, 9 and 10 walked 16, 15, 14, 13 and gave up, with the detector still reading +6 to +52 mV at code 14, where Q already led by 0.2 to 0.5 degree in three of them. In those samples the 16 to 15 step is only 0.14 to 0.33 degree, the small carry step of row pi_step_uniform_low, so the loop needs one move more to cross the offset.
 - The detector's figure at tt moved from -21.2 to -8.2 mV when both first poles were started at mid-supply, so the asymmetry read at the end of the first code's 45 ns window still carries some of the start. The row quad_detector_asymmetry is judged on it as read.
+
+## Open problems
+
+- The bench is over its budget as run: 271 to 533 CPU s a run under a load of 7 to 10 on 8 cores, 136 minutes in all against 95. A run that settles costs 108 ns of simulation, and the six that did not settle cost 168 to 200 ns each, about a third of the total. A detector within its budget would let those runs settle. A strobe faster than 12 ns or a step limit above 10 ps would shorten every run, but the first departs from the plan's bench and reads a less settled detector, and the second moves the error by 0.13 degree or more.
+- The detector's offset decides where the loop stops at ss_hot and in the mismatch samples, and row quad_detector_asymmetry is open at every point but ff_cold 27 C (doc/notes/quaddet.md).
+- The small 15 to 16 carry step of the interpolator (row pi_step_uniform_low) costs the samples that walk down from 16 one more move.
 
 ## Earlier runs
 
@@ -158,7 +164,7 @@ The first version of the bench started Q at code 28 through a QLOAD toggle durin
 - With the loop's synchroniser, a settle count of one let the decision from the strobe at the load itself count, which still reads the old code. Two are needed at a 12 ns strobe.
 - The quaddet offset in this bench is far larger than in its design deck (see doc/notes/quaddet.md).
 - An early control section always resumed after its first stop, and a resume after the stop time started a second transient, in which the Icarus model can't run again ("This VVP simulation has already run"). The bench still fails on any second transient in the log, and the present deck never resumes.
-- "XSPICE time is behind vtime" is printed when ngspice rejects a time step after the Icarus model has already advanced. The messages show the model 0.06 to 0.08 ps ahead of ngspice. We accept this, because the logic samples q_sign only on clk_sys edges 6 ns apart.
-- Reset released before the first clock edge left the logic unknown: d_cosim gives Icarus no falling edge of rst_n at time zero, so the asynchronous reset never ran, the pins stayed low and the run went to 200 ns with "QLOAD never toggles". Reset is now held over the first edge.
+- "XSPICE time is behind vtime" was printed by the first version when ngspice rejected a time step after the Icarus model had already advanced, with the model 0.06 to 0.08 ps ahead of ngspice. We accept this, because the logic samples q_sign only on clk_sys edges 6 ns apart. None of the runs above printed it.
+- Reset released before the first clock edge left the logic unknown. The pins stayed low and the run went to 200 ns and failed with "QLOAD never toggles". We take it that d_cosim gives Icarus no falling edge of rst_n at time zero, so the asynchronous reset never ran. Reset is now held over the first edge, where the flip-flops take it synchronously.
 - With Q started at code 28 and I at code 3, the detector charged to several hundred millivolts before the first load, and the bench's first decisions read that start (see Start state).
 - With only AVGP and AVGN set at the operating point, the detector's first poles start at the rails, because the operating point holds the gate outputs there, and the ladder's slow mode then needs about 50 ns. Both first poles now start at mid-supply as well.
