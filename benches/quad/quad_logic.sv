@@ -44,7 +44,7 @@ module quad_logic (
   // signs keep alternating ends after three rounds of strobes.
   always_ff @(posedge clk_sys or negedge rst_n) begin
     if (!rst_n) begin
-      qload_before <= 1'b0;
+      qload_before  <= 1'b0;
       loaded        <= 5'd16;
       loads         <= '0;
       strobe_before <= 1'b0;
