@@ -133,8 +133,12 @@ def search(data, vdd):
     windows = loads(data, vdd)
     settled_at = measure.toggles(time, data["v(settled)"], vdd)
     if not settled_at:
-        reason = "asked for a third move" if measure.toggles(time, data["v(gave_up)"], vdd) else \
-            f"ran out of time at {time[-1] * 1e9:.0f} ns"
+        if not measure.toggles(time, data["v(gave_up)"], vdd):
+            reason = f"ran out of time at {time[-1] * 1e9:.0f} ns"
+        elif len(windows) > 3:
+            reason = "asked for a third move"
+        else:
+            reason = "found no run of two equal signs in thirteen strobes"
         raise BenchError(f"the search did not settle: it {reason}; codes loaded: " +
                          " ".join(str(window[0]) for window in windows))
     settled = measure.code_at(time, bits, time[-1], vdd)

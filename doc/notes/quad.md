@@ -101,7 +101,15 @@ The row's figure moves by 0.040 degree. The error at code 16 moves by 0.052 degr
 
 ## Budget
 
-The nine points and ten samples below took 8153 CPU s in all (136 minutes, user and system of the whole `signoff sim`, 50.6 minutes of wall time at three runs at a time), against the architecture's 95 minutes for the bench, and 271 to 533 s a run. The tt, 27 C point took 591.5 s with its skew case (307.0 s for the main run). Six runs did not settle and ran to their limit, 168 ns or 200 ns. On a less loaded machine (load average near 7) the same tt, 27 C point took 248.2 s for its main run and 547.1 s with the skew case. The bench is therefore left out of the configuration's [[bench]] list, and `bench-quad` stays on the pending list with these figures. The runs above used this block, which goes back into signoff/easyquad.toml once the bench fits:
+The nine points and ten samples below took 8153 CPU s in all (136 minutes, user and system of the whole `signoff sim`, 50.6 minutes of wall time at three runs at a time), against the architecture's 95 minutes for the bench, and 271 to 533 s a run. The tt, 27 C point took 591.5 s with its skew case (307.0 s for the main run). Six runs did not settle and ran to their limit, 168 ns or 200 ns. On a less loaded machine (load average near 7) the tt, 27 C point of an earlier commit (before the .ic on the detector's first poles) took 248.2 s for its main run and 547.1 s with the skew case. After the sweep, four points ran again with the committed bench at a load of 3 to 5 (`signoff sim signoff/easyquad.toml quad --corner tt,ff_cold --at temp=27,125 --samples 0 -j 3` with the block below added for the run, 1858 CPU s and 13.4 minutes of wall time in all). Every figure came out the same as in the sweep, and the CPU times were:
+
+| Point | CPU s |
+|---|---|
+| tt, 27 C, main run and with the skew case | 347.0, 646.6 |
+| tt, 125 C | 289.7 |
+| ff_cold, 27 C | 408.4 |
+| ff_cold, 125 C, given up after thirteen strobes at 168.3 ns | 507.8 |
+ The bench is therefore left out of the configuration's [[bench]] list, and `bench-quad` stays on the pending list with these figures. The runs above used this block, which goes back into signoff/easyquad.toml once the bench fits:
 
 ```
 [[bench]]
@@ -144,7 +152,7 @@ What the figures show:
 - Both capture registers start on their wrong codes and both take code 16 at the first load in every run: CLK_I moves by 8.7 to 26.1 ps over 13 codes and CLK_Q by 8.2 to 24.4 ps over 12 codes, in step with the mean step of each corner.
 - At the three tt points and at ff_cold -40 and 27 C the loop moves once (16 to 17) and reverses, and error_deg is 0.37 to 0.78 degree. The untrimmed error is 0.04 to 0.37 degree there, and the detector's common mode 0.82 to 1.09 V.
 - At ss_hot the detector reads -75 to -274 mV at the null, so the loop walks the Q code up by two or three steps. It settles 2.90 and 3.29 degrees from quadrature at 125 and 27 C and gives up at -40 C with code 19 at 4.90 degrees, although the untrimmed error is under 0.2 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V, and is 0.77 to 0.79 V at ss_hot -40 C (read from that run's record at codes 16 to 18).
-- At ff_cold 125 C the loop walked 16, 15, 14 and then read alternating signs at 14 until the 200 ns backstop (the later strobe count ends such a run at 168 ns).
+- At ff_cold 125 C the loop walked 16, 15, 14 and then read alternating signs at 14 until the 200 ns backstop. The rerun with the strobe count gave up at 168.3 ns with the same codes and start shifts.
 - With mismatch the six samples that settled read -46.4 to +32.5 mV at the null and error_deg 0.52 to 1.64 degree. Samples 2, 8, 9 and 10 walked 16, 15, 14, 13 and gave up, with the detector still reading +6 to +52 mV at code 14, where Q already led by 0.2 to 0.5 degree in three of them. In those samples the 16 to 15 step is only 0.14 to 0.33 degree, the small carry step of row pi_step_uniform_low, so the loop needs one move more to cross the offset.
 - The detector's figure at tt moved from -21.2 to -8.2 mV when both first poles were started at mid-supply, so the asymmetry read at the end of the first code's 45 ns window still carries some of the start. The row quad_detector_asymmetry is judged on it as read.
 
