@@ -101,7 +101,7 @@ The row's figure moves by 0.040 degree. The error at code 16 moves by 0.052 degr
 
 ## Budget
 
-The nine points and ten samples below took 8153 CPU s in all (136 minutes, user and system of the whole `signoff sim`, 50.6 minutes of wall time at three runs at a time), against the architecture's 95 minutes for the bench, and 271 to 533 s a run. The tt, 27 C point took 591.5 s with its skew case (307.0 s for the main run). Six runs did not settle and ran to their limit, 168 ns or 200 ns. On a less loaded machine (load average near 7) the tt, 27 C point of an earlier commit (before the .ic on the detector's first poles) took 248.2 s for its main run and 547.1 s with the skew case. After the sweep, four points ran again with the committed bench at a load of 3 to 5 (`signoff sim signoff/easyquad.toml quad --corner tt,ff_cold --at temp=27,125 --samples 0 -j 3` with the block below added for the run, 1858 CPU s and 13.4 minutes of wall time in all). Every figure came out the same as in the sweep, and the CPU times were:
+The nine points and ten samples below took 8153 CPU s in all (136 minutes, user and system of the whole `signoff sim`, 50.6 minutes of wall time at three runs at a time), against the architecture's 95 minutes for the bench, and 271 to 533 s a run. The tt, 27 C point took 591.5 s with its skew case (307.0 s for the main run). Six runs did not settle and ran to their limit, 168 ns or 200 ns. On a less loaded machine (load average near 7) the tt, 27 C point of an earlier commit (before the .ic on the detector's first poles) took 248.2 s for its main run and 547.1 s with the skew case. After the sweep, four points ran again with the committed bench at a load of 3 to 5 (`signoff sim signoff/easyquad.toml quad --corner tt,ff_cold --at temp=27,125 --samples 0 -j 3` with the block below added for the run, 1858 CPU s and 13.4 minutes of wall time in all). Every error, shift and detector figure came out the same as in the sweep, and the CPU times were:
 
 | Point | CPU s |
 |---|---|
@@ -109,7 +109,8 @@ The nine points and ten samples below took 8153 CPU s in all (136 minutes, user 
 | tt, 125 C | 289.7 |
 | ff_cold, 27 C | 408.4 |
 | ff_cold, 125 C, given up after thirteen strobes at 168.3 ns | 507.8 |
- The bench is therefore left out of the configuration's [[bench]] list, and `bench-quad` stays on the pending list with these figures. The runs above used this block, which goes back into signoff/easyquad.toml once the bench fits:
+
+The bench is over its budget at either load. It is therefore left out of the configuration's [[bench]] list, and `bench-quad` stays on the pending list with these figures. The runs above used this block, which goes back into signoff/easyquad.toml once the bench fits:
 
 ```
 [[bench]]
