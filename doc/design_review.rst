@@ -39,7 +39,12 @@ figure is from the schematics.
        ``pi_step_max``, ``pi_step_uniform_low``, ``pi_step_uniform_high`` and ``pi_span_side``; the
        largest step is 1.41 ps at tt, 2.14 ps at ss_hot and 0.84 ps at ff_cold, and the carry is 0.32 of
        the mean step at tt, so these rows are pending). Comparator offset sigma 2.09 mV from ten
-       fixed-seed samples (``clkcomp_offset.sp``, tt, schematic). Quad bench: not yet.
+       fixed-seed samples (``clkcomp_offset.sp``, tt, schematic). The ``quad`` bench measures the error
+       from the outputs' fundamentals at the settled code and at the worse code of the final dither
+       pair, and its own row ``quad_skew_trimmed`` puts the null 0.084 step above code 16 with 0.39 fF
+       on CLK_Q: the loop settles on 17, the worse code, at 0.75 deg (tt, 27 C, schematic, run outside
+       CI). ``quad_trimmed`` reads 0.37 to 0.78 deg at tt and ff_cold and 2.90 to 3.29 deg at ss_hot,
+       where the detector's offset (R26) decides it. Covered, and unmet at ss_hot.
    * - R3
      - Holding the tank at 0.8 V left the pair at 0.35 V overdrive, and gm Rp / 2 fell to about 1 at
        ss_hot.
@@ -114,7 +119,11 @@ figure is from the schematics.
      - costs CI time
      - per-bench CPU budgets, short quad transient
      - CPU seconds printed by every bench (``cpu_s``) and the wall time of ``.ci/run``, recorded in the
-       README. The last run's figures are in the README's CI section.
+       README. The last run's figures are in the README's CI section. The ``quad`` bench (looser
+       tolerances checked against a finer run, first load at 12.3 ns, the run ending when the held code
+       is in both units) took 8,153 CPU s for its nine points and ten samples on the schematics, 136
+       minutes against 95, at 271 to 533 s a run on a loaded machine, so it is not in CI yet
+       (``bench-quad`` on the pending list).
    * - R12
      - A one-bit detector reads "too late" on both sides once the null drifts below the settled upper
        code, so a loop that holds that code freezes while the null moves 3.6 steps away.
@@ -122,7 +131,8 @@ figure is from the schematics.
      - from the settled code, try the code below at a fixed interval and follow the sign
      - ``logic`` bench: the null drifting both ways at 0.1 and 0.2 code/us is followed within 1.00 and
        1.20 codes (check 1.5 codes, little margin at the faster drift); ``ramp`` bench moves the null 3
-       codes. Covered in the logic; the quad bench on transistors: not yet.
+       codes. Covered in the logic. The ``quad`` bench stops once the search settles, so neither
+       tracking nor the trial of the code below runs on transistors: not yet.
    * - R13
      - The I unit's LOAD was tied to a level, so it never takes code 16 and keeps its power-up code; Q
        is undefined until the first toggle.
@@ -130,7 +140,10 @@ figure is from the schematics.
      - both units take QLOAD (``quadcore``); the logic toggles QLOAD once at code 16 before the
        quadrature loop starts
      - ``logic`` bench starts both capture registers at wrong codes (I 3, Q 28) and passes. Covered in
-       the logic; the quad bench case on transistors: not yet.
+       the logic. The ``quad`` bench starts the I unit's register at code 3 and the Q unit's at 4 by
+       ``.ic`` on the units' register nets (quadcore ties I's code pins to 16, so no port can), checks
+       that each output moves by at least 0.4 ps a code at the first load, and both units take code 16
+       in all 19 runs (schematic, run outside CI). Covered on transistors.
    * - R14
      - The model uses Kvco at the lock point, but tracking lets VCTRL cross the whole window, where the
        slope can be 30 % lower and the bandwidth below 1.5 MHz.
