@@ -24,8 +24,9 @@ and `easyquad_analog` (every analog cell) only wire cells together. The control 
 synthesisable SystemVerilog on clk_sys with real-number models of the loop around it (doc/logic.md),
 and `model/` holds the loop model with its noise budget (doc/notes/model.md). quadcore is drawn in
 Magic by `layout/draw.py` and checked by `signoff/quadcore.toml` (doc/notes/layout.md), but no bench
-simulates its extraction yet. The bring-up code, the logic's OpenROAD flow and the quad bench are not
-in this state yet.
+simulates its extraction yet. The quad bench (`benches/quad/`) runs quadcore, quaddet and clkcomp with
+the logic's quadrature loop in the transient, but it is over its CPU budget and not in CI yet
+(doc/notes/quad.md). The bring-up code and the logic's OpenROAD flow are not in this state yet.
 
 ## Results
 
@@ -68,6 +69,11 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Interpolator span either side of code 16 (own row pi_span_side) | 16.9 ps at tt, 24.3 ps at ss_hot, 9.08 ps at ff_cold (unmet, listed) | pi, three corners |
 | Interpolator coherent update (own row pi_coherent_update, design review R1) | 0 edges of 96 updates outside the window at tt and ff_cold, 4 at ss_hot (unmet, listed) | pi, three corners |
 | Power of one interpolator unit with its driver (own row pi_power) | 7.16 mW (unmet, listed) | pi, tt |
+| Quadrature error after trim (row quad_trimmed) | 0.37 to 0.78 deg at tt and ff_cold; 2.90 and 3.29 deg at ss_hot 125 and 27 C, and no settled code at ss_hot -40 C and ff_cold 125 C (unmet, listed) | quad, nine points, run outside CI |
+| Quadrature error before trim, both units at code 16 | 0.04 to 0.37 deg | quad, tt and ff_cold, run outside CI |
+| Quadrature error with mismatch (row quad_trimmed_mismatch) | 0.52 to 1.64 deg in six samples; four samples did not settle (unmet, listed) | quad, tt, ten samples, run outside CI |
+| Detector offset at the null (own row quad_detector_asymmetry) | 0.17 to 0.43 deg at tt and ff_cold, 4.01 and 10.25 deg at ss_hot (unmet, listed) | quad, run outside CI |
+| Null 0.084 step above a code (own row quad_skew_trimmed, design review R2) | 0.75 deg, settled on the worse code | quad, tt, 27 C, run outside CI |
 | Area of the drawn quadcore (stretch row area) | 437,540 um2; the outline changes between builds (doc/notes/layout.md) | signoff run of signoff/quadcore.toml, drawn layout |
 
 ![Settling run](doc/loop_settling.png)
@@ -119,7 +125,7 @@ committed bench tables, and `make model-figures` runs those benches again first.
 | `xschem/` | one schematic and symbol for each cell, and the two wiring levels |
 | `rtl/` | the control logic, and under `rtl/models/` its real-number models and their parameters |
 | `benches/loop/` | the loop and wake benches: decks, measurement code and the script that runs them |
-| `benches/osc/`, `conv/`, `spur/`, `model/`, `pi/` | the block benches of the oscillator, divider and converters, detector and pump, loop model, and interpolator |
+| `benches/osc/`, `conv/`, `spur/`, `model/`, `pi/`, `quad/` | the block benches of the oscillator, divider and converters, detector and pump, loop model, interpolator, and the quadrature path with its trim loop |
 | `benches/logic/`, `ramp/` | the logic bench with its reset test, and the temperature ramp |
 | `benches/cells/` | design decks of the cells |
 | `model/` | the loop model and its noise shaping |
