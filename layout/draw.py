@@ -21,15 +21,17 @@ STUB_WIDTH = 0.2
 PAD = 0.32              # metal around a via1 or via2
 TAP_SPACING = 5.0       # longest stretch of a row without a substrate or well tap
 GAP = 0.8               # between neighbouring devices
-ROW_GAP = 1.0           # between a device row and the channel
+ROW_GAP = 0.5           # between a device row and the channel
 FINGER_MAX = 13.0       # widest finger of a long-channel bank, for the latch-up distance to its tap strip
+FOLD = 3.0              # widest finger of a short-channel device, for short gate bars and drain strips
 
-# Cells drawn as two mirror halves about a centre group, so that the true and complement paths get
-# equal wiring: the left half in order, the centre, then each left element's twin in reverse order.
+# Cells drawn as two mirror halves, so that the true and complement paths get equal wiring: the
+# untwinned group first, then the left half in order and each left element's twin in reverse order.
+# The keepers that cross between the halves meet in the middle.
 MIRRORED = {
     "cml2cmos": {
-        "left": ["XC1", "XR1", "XMa5", "XMa1", "XMa2", "XMa3", "XMa4", "XMa6", "XMa7", "XMK1p", "XMK1n",
-                 "XMa10", "XMa11", "XMK3p", "XMK3n"],
+        "left": ["XC1", "XR1", "XMa5", "XMa1", "XMa2", "XMa3", "XMa4", "XMa6", "XMa7", "XMa10", "XMa11",
+                 "XMK3p", "XMK3n", "XMK1p", "XMK1n"],
         "centre": ["XR3", "XR4"],
         "twin": {"XC1": "XC2", "XR1": "XR2", "XMK1p": "XMK2p", "XMK1n": "XMK2n", "XMK3p": "XMK4p",
                  "XMK3n": "XMK4n", "XMa": "XMb"},
@@ -39,6 +41,10 @@ MIRRORED = {
 # Nets kept short ahead of the others when the row is ordered (by name prefix): the interpolator's
 # stage nodes, whose wiring adds to the delay that the unit capacitors step.
 CRITICAL = {"phaseinterp": ("mid", "bot", "dum", "in", "xp", "xn")}
+
+# Cells whose stages are drawn as compact groups in signal order: per stage, the devices on its
+# core nets (by name prefix and stage number) and then its bank, which only feeds the core.
+STAGED = {"phaseinterp": {"core": ("mid", "bot", "dum"), "bank": ("xp", "xn")}}
 
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -112,6 +118,12 @@ def classify(words):
             total = width * fingers
             fingers = math.ceil(total / FINGER_MAX)
             width = total / fingers
+        # Wide switching devices are folded into fingers of at most 3 um: their gate bars and drain
+        # strips are the wiring of the nodes they drive.
+        elif length < 0.5 and width > FOLD:
+            total = width * fingers
+            fingers = math.ceil(total / FOLD)
+            width = total / fingers
         params = {"w": snap(width), "l": length, "nf": fingers}
         return (model, params, {"d": drain, "g": gate, "s": source, "b": body})
     if model == "sky130_fd_pr__res_high_po":
@@ -147,7 +159,10 @@ def generator_params(kind, params):
     if kind == "mim":
         return "sky130_fd_pr__cap_mim_m3_1", params
     if "fet" in kind:
-        extra = {"guard": 0, "topc": 1, "botc": 1, "viasrc": 100, "viadrn": 100,
+        # Gate contacts on the channel side, where the gate pin is. The generator still alternates
+        # them between both ends on short gates.
+        facing = {"topc": 1, "botc": 0} if "nfet" in kind else {"topc": 0, "botc": 1}
+        extra = {"guard": 0, **facing, "viasrc": 100, "viadrn": 100,
                  "viagate": 100, "full_metal": 1}
         return kind, {**params, **extra}
     return kind, {**params, "guard": 0}
@@ -370,7 +385,7 @@ def order_items(items, widths, critical=(), steps=40000):
     generator = random.Random(1)
     nets = {}
     for index, (_, _, _, terminals) in enumerate(items):
-        for net in set(terminals.values()):
+        for net in sorted(set(terminals.values())):
             nets.setdefault(net, []).append(index)
     weight = {net: 0.05 if net in ("VDD", "VSS") else 10.0 if net.startswith(critical) else 1.0
               for net in nets}
@@ -404,6 +419,38 @@ def order_items(items, widths, critical=(), steps=40000):
     return [items[i] for i in order]
 
 
+def stage_order(items, plan):
+    """The annealed order with each stage's core and bank gathered where its first core device
+    stood: the core first, in annealed order, then the bank."""
+    def stage_of(nets, prefixes):
+        for net in nets.values():
+            match = re.fullmatch(r"([a-z]+)(\d+)", net)
+            if match and match.group(1) in prefixes:
+                return int(match.group(2))
+        return None
+
+    groups = {}
+    for item in items:
+        core = stage_of(item[3], plan["core"])
+        if core is not None:
+            groups.setdefault(core, ([], []))[0].append(item)
+            continue
+        bank = stage_of(item[3], plan["bank"])
+        if bank is not None:
+            groups.setdefault(bank, ([], []))[1].append(item)
+    order, placed = [], set()
+    for item in items:
+        stage = stage_of(item[3], plan["core"])
+        if stage is None:
+            stage = stage_of(item[3], plan["bank"])
+        if stage is None:
+            order.append(item)
+        elif stage not in placed:
+            placed.add(stage)
+            order += groups[stage][0] + groups[stage][1]
+    return order
+
+
 def mirror_order(items, plan):
     """Left half, centre, right half in reverse; twin nets by matching the twins' terminals."""
     by_name = {item[0]: item for item in items}
@@ -426,7 +473,7 @@ def mirror_order(items, plan):
             if net != other and net not in ("VDD", "VSS"):
                 twins[net], twins[other] = other, net
     pairs = {a[0]: b[0] for a, b in zip(left, right)}
-    return left + centre + right[::-1], twins, pairs
+    return centre + left + right[::-1], twins, pairs
 
 
 def risers_after(cell, nets, x):
@@ -436,7 +483,7 @@ def risers_after(cell, nets, x):
     return x
 
 
-def place_leaf(name, spice, workdir):
+def place_leaf(name, spice, workdir, push=None, cache={}):
     ports, elements = read_subckt(spice, name)
     items = []
     for words in elements:
@@ -448,21 +495,28 @@ def place_leaf(name, spice, workdir):
         if element_key(kind, params) not in [element_key(*v) for v in variants]:
             variants.append((kind, params))
     keys = [element_key(*v) for v in variants]
-    shapes = probe(f"{name}_dev", variants, workdir)
+    if name not in cache:
+        cache[name] = probe(f"{name}_dev", variants, workdir)
+    shapes = cache[name]
+    push = push or {}
 
     widths = [shapes_bbox(shapes[keys.index(element_key(kind, params))]) for _, kind, params, _ in items]
     twins, pairs = {}, {}
     if name in MIRRORED:
         items, twins, pairs = mirror_order(items, MIRRORED[name])
     else:
-        items = order_items(items, [b[2] - b[0] + 2.0 for b in widths], CRITICAL.get(name, ()))
+        if (name, "order") not in cache:
+            cache[name, "order"] = order_items(items, [b[2] - b[0] + 2.0 for b in widths],
+                                               CRITICAL.get(name, ()))
+        items = cache[name, "order"]
+        if name in STAGED:
+            items = stage_order(items, STAGED[name])
 
     cell = Cell(name)
     cell.twins = twins
+    cell.owner = []
     cell.devices = {key: f"{name}_dev{i}" for i, key in enumerate(keys)}
     supplies = {"n": "VSS", "p": "VDD"}
-    x = 0.0
-    since_tap = TAP_SPACING
     # each port rises just before its first device; in a mirrored cell the twin net rises just
     # after the twin device, with no label where it is no port
     before, after, risen = {}, {}, set()
@@ -482,38 +536,66 @@ def place_leaf(name, spice, workdir):
             if net in ports and net not in risen:
                 before.setdefault(element, []).append(net)
                 risen.add(net)
+
+    # The N and P rows keep their own cursors, and a device starts no earlier than the last device
+    # of the other row, so the nfet and pfet of a gate share a column.
+    cursor = {"n": 0.0, "p": 0.0}
+    start = {"n": 0.0, "p": 0.0}
+    since_tap = {"n": TAP_SPACING, "p": TAP_SPACING}
+
+    def risers(nets):
+        if nets:
+            x = risers_after(cell, nets, max(cursor.values()))
+            cursor["n"] = cursor["p"] = start["n"] = start["p"] = x
+
     for element, kind, params, nets in items:
         shape = shapes[keys.index(element_key(kind, params))]
-        for net in before.get(element, []):
-            cell.port_x[net] = x + 0.6
-            x += 1.2
-        wanted = after.get(element, [])
-        if kind == "mim":
-            used = draw_mim(cell, params, nets, shape, x)
-            x += used + 2.5 * GAP
-            since_tap += used + 2.5 * GAP
-            x = risers_after(cell, wanted, x)
-            continue
-        row = "p" if "pfet" in kind else "n"
+        risers(before.get(element, []))
+        row = "p" if "pfet" in kind or kind == "mim" else "n"
+        other = "n" if row == "p" else "p"
+        x = max(cursor[row], start[other]) + push.get(element, 0.0)
         if "fet" in kind and nets["b"] != supplies[row]:
             sys.exit(f"{name}/{element}: body on {nets['b']}; the drawn rows tie it to {supplies[row]}")
-        if since_tap >= TAP_SPACING and not twins:
-            draw_tap(cell, "n", x)
-            draw_tap(cell, "p", x + 0.7)
-            x += 1.2 + GAP
-            since_tap = 0.0
-        if "fet" in kind:
+        if kind != "mim" and since_tap[row] >= TAP_SPACING and not twins:
+            draw_tap(cell, row, x)
+            x += 0.5 + GAP
+            since_tap[row] = 0.0
+        start[row] = x
+        if kind == "mim":
+            used = draw_mim(cell, params, nets, shape, x) + 1.5 * GAP
+        elif "fet" in kind:
             used = draw_mos(cell, kind, params, nets, shape, x, row)
         else:
             used = draw_res(cell, kind, params, nets, shape, x)
-        x += used + GAP
-        since_tap += used + GAP
-        x = risers_after(cell, wanted, x)
+        cell.owner += [element] * (len(cell.pins) - len(cell.owner))
+        cursor[row] = x + used + GAP
+        since_tap[row] += used + GAP
+        risers(after.get(element, []))
+    x = max(cursor.values())
     draw_tap(cell, "n", x)
     draw_tap(cell, "p", x + 0.7)
+    cell.owner += [None] * (len(cell.pins) - len(cell.owner))
     x += 1.2 + GAP
     well_end = x
-    return cell, ports, x, well_end
+    return cell, ports, x, well_end, [item[0] for item in items]
+
+
+def stub_clashes(cell, track_y):
+    """Pairs of an N-row and a P-row pin whose metal2 stubs would meet, or of one net would pass
+    closer than the spacing rule without lining up."""
+    clashes = []
+    lower = [(p, o) for p, o in zip(cell.pins, cell.owner) if p[3] == "n"]
+    upper = [(p, o) for p, o in zip(cell.pins, cell.owner) if p[3] == "p"]
+    upper.sort(key=lambda entry: entry[0][0])
+    xs = [entry[0][0] for entry in upper]
+    import bisect
+    for (nx, _, nnet, _, _), nowner in lower:
+        low = bisect.bisect_left(xs, nx - 0.55)
+        high = bisect.bisect_right(xs, nx + 0.55)
+        for (px, _, pnet, _, _), powner in upper[low:high]:
+            if track_y[nnet] + 0.6 > track_y[pnet] and (pnet != nnet or abs(px - nx) > 0.001):
+                clashes.append((nowner, powner))
+    return clashes
 
 
 def route_leaf(cell, ports, well_end):
@@ -562,6 +644,7 @@ def route_leaf(cell, ports, well_end):
     track_of = {net: index for index, group in enumerate(members) for net in group if net in spans}
     height = (len(tracks) + 1) * TRACK_PITCH
     track_y = {net: (i + 1) * TRACK_PITCH for net, i in track_of.items()}
+    cell.track_y = track_y
     for net, (low, high) in spans.items():
         y = track_y[net]
         cell.paint("c", "metal1", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2, y + TRACK_WIDTH / 2)
@@ -590,8 +673,20 @@ def write_leaf(name, spice, workdir):
     for old in os.listdir(workdir):
         if old.startswith(f"{name}.") or old.startswith(f"{name}_dev"):
             os.remove(os.path.join(workdir, old))
-    cell, ports, _, well_end = place_leaf(name, spice, workdir)
-    offsets = route_leaf(cell, ports, well_end)
+    # Where an N-row stub would meet a P-row stub of another net, the later device moves right
+    # and the cell is placed again.
+    push = {}
+    for attempt in range(400):
+        cell, ports, _, well_end, order = place_leaf(name, spice, workdir, push)
+        offsets = route_leaf(cell, ports, well_end)
+        clashes = stub_clashes(cell, cell.track_y)
+        if not clashes:
+            break
+        a, b = clashes[0]
+        later = max((e for e in (a, b) if e), key=order.index)
+        push[later] = push.get(later, 0.0) + 0.6
+    else:
+        sys.exit(f"{name}: stubs still clash after {attempt + 1} placements")
     script = [f"load {name} -force", "snap internal", cell.emit(offsets),
               "select top cell", f"save {name}", f"gds write {name}.gds"]
     magic_drc(name, script, workdir)
