@@ -43,18 +43,6 @@ C {devices/lab_pin.sym} -660 350 0 0 {name=l9 sig_type=std_logic lab=ckgn}
 N -680 300 -700 300 {lab=VSS}
 C {devices/lab_pin.sym} -700 300 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {matches R1} -720 360 0 0 0.25 0.25 {}
-C {devices/capa.sym} -860 520 0 0 {name=C3 m=1 value=5f}
-N -860 490 -860 470 {lab=CKP}
-C {devices/lab_pin.sym} -860 470 0 0 {name=l11 sig_type=std_logic lab=CKP}
-N -860 550 -860 570 {lab=VSS}
-C {devices/lab_pin.sym} -860 570 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {bottom plate estimate 5 fF} -920 580 0 0 0.25 0.25 {}
-C {devices/capa.sym} -660 520 0 0 {name=C4 m=1 value=5f}
-N -660 490 -660 470 {lab=CKN}
-C {devices/lab_pin.sym} -660 470 0 0 {name=l13 sig_type=std_logic lab=CKN}
-N -660 550 -660 570 {lab=VSS}
-C {devices/lab_pin.sym} -660 570 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {bottom plate estimate 5 fF} -720 580 0 0 0.25 0.25 {}
 T {MASTER LATCH} -40 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 60 -420 0 0 {name=Rm1 W=2.85 L=3.1 model=res_high_po spiceprefix=X mult=1}
 N 60 -450 60 -470 {lab=VDD}
@@ -229,28 +217,3 @@ C {devices/lab_pin.sym} 1450 310 0 0 {name=l81 sig_type=std_logic lab=VSS}
 N 1450 260 1470 260 {lab=VSS}
 C {devices/lab_pin.sym} 1470 260 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {NBIAS x30, 1.2 mA} 1370 320 0 0 0.25 0.25 {}
-T {OUTPUT WIRES} 1900 -40 0 0 0.4 0.4 {}
-C {devices/capa.sym} 1950 80 0 0 {name=C5 m=1 value=10f}
-N 1950 50 1950 30 {lab=IP}
-C {devices/lab_pin.sym} 1950 30 0 0 {name=l83 sig_type=std_logic lab=IP}
-N 1950 110 1950 130 {lab=VSS}
-C {devices/lab_pin.sym} 1950 130 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {wire estimate 10 fF} 1890 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2100 80 0 0 {name=C6 m=1 value=10f}
-N 2100 50 2100 30 {lab=IN}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l85 sig_type=std_logic lab=IN}
-N 2100 110 2100 130 {lab=VSS}
-C {devices/lab_pin.sym} 2100 130 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {wire estimate 10 fF} 2040 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2250 80 0 0 {name=C7 m=1 value=10f}
-N 2250 50 2250 30 {lab=QP}
-C {devices/lab_pin.sym} 2250 30 0 0 {name=l87 sig_type=std_logic lab=QP}
-N 2250 110 2250 130 {lab=VSS}
-C {devices/lab_pin.sym} 2250 130 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {wire estimate 10 fF} 2190 140 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2400 80 0 0 {name=C8 m=1 value=10f}
-N 2400 50 2400 30 {lab=QN}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l89 sig_type=std_logic lab=QN}
-N 2400 110 2400 130 {lab=VSS}
-C {devices/lab_pin.sym} 2400 130 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {wire estimate 10 fF} 2340 140 0 0 0.25 0.25 {}
