@@ -46,6 +46,10 @@ CRITICAL = {"phaseinterp": ("mid", "bot", "dum", "in", "xp", "xn")}
 # core nets (by name prefix and stage number) and then its bank, which only feeds the core.
 STAGED = {"phaseinterp": {"core": ("mid", "bot", "dum"), "bank": ("xp", "xn")}}
 
+# Differential pairs whose tracks run side by side over the same length, next to the row that feeds
+# them, so that both nets of a pair get nearly the same wiring.
+PAIRED = {"cmldiv2": [("IP", "IN"), ("QP", "QN")]}
+
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
 
@@ -613,6 +617,9 @@ def route_leaf(cell, ports, well_end):
     for net, px in port_x.items():
         low, high = spans.get(net, (px, px))
         spans[net] = (min(low, px), max(high, px))
+    for first, second in PAIRED.get(cell.name, []):
+        both = spans[first] + spans[second]
+        spans[first] = spans[second] = (min(both), max(both))
     # The ground track runs next to the N row and the supply track next to the P row; the others
     # are packed left to right and then sorted so that nets fed mostly from one row lie near it.
     tracks = []                                    # last x end of each track
@@ -639,6 +646,12 @@ def route_leaf(cell, ports, well_end):
     for _, _, net, row, _ in cell.pins:
         side.setdefault(net, []).append(1.0 if row == "p" else -1.0)
     members.sort(key=lambda group: sum(sum(side.get(n, [0])) / len(side.get(n, [0])) for n in group) / len(group))
+    for first, second in reversed(PAIRED.get(cell.name, [])):
+        pair = [group for group in members if first in group or second in group]
+        if len(pair) != 2:
+            sys.exit(f"{cell.name}: {first} and {second} share a track")
+        rest = [group for group in members if group not in pair]
+        members = pair + rest if sum(side.get(first, [0])) < 0 else rest + pair
     members = [["VSS"]] + members + [["VDD"]]
     tracks = members
     track_of = {net: index for index, group in enumerate(members) for net in group if net in spans}
