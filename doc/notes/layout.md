@@ -6,7 +6,7 @@ The cells are cml2cmos, cmldiv2 and phaseinterp, each drawn as its own cell, and
 
 ## Floorplan
 
-Each leaf is one row of devices on either side of a routing channel. The N row hangs below the channel and holds the nfets and the resistors. The P row stands above it in one n-well and holds the pfets and the MIM arrays. Each device has its own slot along the row, so no pin of the N row shares an x position with a pin of the P row. The channel holds one metal1 track for each net, and every pin comes down or up to its track in metal2. The ground track lies next to the N row and the supply track next to the P row. The other tracks are packed left to right and sorted so that nets fed mostly from one row lie near it. Each port rises in metal2 beside its first device to the cell's top edge, where it is labelled.
+Each leaf is one row of devices on either side of a routing channel. The N row hangs below the channel and holds the nfets and the resistors. The P row stands above it in one n-well and holds the pfets and the MIM arrays. The two rows keep their own positions along the cell, and a device starts no earlier than the last device placed in the other row, so the nfet and pfet of a gate share a column. Where an N-row stub would come within the metal2 spacing of a P-row stub, the later device moves right by 0.6 um and the cell is placed again. The channel holds one metal1 track for each net, and every pin comes down or up to its track in metal2. The ground track lies next to the N row and the supply track next to the P row. The other tracks are packed left to right and sorted so that nets fed mostly from one row lie near it. Each port rises in metal2 beside its first device to the cell's top edge, where it is labelled.
 
 quadcore is one row of the seven instances, with the I side the mirror image of the Q side about the divider:
 
@@ -22,73 +22,102 @@ quadcore is one row of the seven instances, with the I side the mirror image of 
 
 The nets between the cells run in metal3 above the row, one track each, and the port risers of the cells climb to them in metal2. CLK_I and CLK_Q share the lowest track and end 3 um either side of the divider's centre, where they are labelled. Their routes are mirror images, so the two detector taps see equal wiring.
 
-| Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) | Devices matched |
+| Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) | Devices compared by netgen |
 |---|---|---|---|---|---|
-| cml2cmos | 131.0 | 89.4 | 11,718 | 469 | 32 |
-| cmldiv2 | 152.5 | 49.7 | 7,585 | 593 | 22 |
-| phaseinterp | | | 84,228 | | 256 |
-| quadcore | | | 437,540 | | |
+| cml2cmos | 106.3 | 88.4 | 9,403 | 392 | 38 |
+| cmldiv2 | 169.2 | 49.4 | 8,365 | 653 | 32 |
+| phaseinterp | 1,243.6 | 50.6 | 62,964 | 6,542 | 325 |
+| quadcore | 3,117.7 | 111.9 | 348,919 | 16,239 | 793 |
 
-Areas are from `signoff run signoff/quadcore.toml -j 8` on the present schematics (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only), where all four cells pass DRC and LVS and the fault check took 55 s. The run ends OPEN, because no bench measures quadcore itself yet and its one row, the area, is reported only. The widths, heights and wiring of cml2cmos and cmldiv2 come from the same drawing in an earlier run. Those of the interpolator and quadcore were not recorded for the present unit, and the device counts are the schematic's device lines. The device order of a row depends on Python's string hashing, so the interpolator's and quadcore's outlines change from one build to the next (441,603 um2 for quadcore in the build that drew the picture).
+The figures are from `signoff run signoff/quadcore.toml -j 2` on the present script and schematics (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only). All four cells pass DRC and LVS, and the layout fault is caught. The run ends OPEN, because no bench measures quadcore itself and its one row, the area, is reported only. The run took 4.4 CPU minutes (user and system) and 3.1 minutes of wall time.
+
+The drawing is the same from one build to the next. Three builds of the present script (`make layout`, then `layout/draw.py` with PYTHONHASHSEED at 7 and at 99) wrote identical .mag files, timestamps aside, and the areas above. The single-row drawing that came before read the nets of each device from a set, so its annealed order followed Python's string hashing and quadcore's area moved between 437,540 and 519,999 um2.
 
 ## What is drawn how
 
-- Transistors are generated without guard rings, with gate contacts at both ends (the generator alternates them for short gates). The gate fingers are strapped in metal1 above and below the device and joined on its right, where the gate pin is. Each source and drain strip gets its own via to metal2.
+- Transistors are generated without guard rings, with gate contacts on the channel side. The generator still alternates them between both ends on short gates. The gate fingers are strapped in metal1 above and below the device and joined on its right, where the gate pin is. Each source and drain strip gets its own via to metal2.
 - Every transistor has a substrate (N row) or well (P row) contact strip along its far side, tied to its own track, so every finger lies within the latch-up distance of a tap. The rows also carry taps at their ends, and every 5 um along them in all cells but cml2cmos.
 - Long-channel banks (current sources with L of 0.5 um and eight or more fingers) are drawn as fewer, wider fingers of the same total width, at most 13 um each. The interpolator's starve banks (77 and 27 fingers of 10 um) become 60 and 21 fingers of 12.8 um, because Magic extracts every finger as its own device.
+- Short-channel devices wider than 3 um are folded into fingers of at most 3 um of the same total width (cml2cmos's 12 um output pfet becomes four fingers of 3 um). Their gate bars and drain strips are part of the wiring of the nodes they drive.
 - Resistors are the kit's res_high_po generators, standing in the N row. The lower end leaves sideways and climbs past the body in metal2.
 - The MIM capacitors are arrays of the kit's unit. The schematic's element with mult = N becomes N units in one generator array, each its own device, on shared plates: the top plates join in metal4 below the array, the bottom plates in metal4 above it. Each bit of phaseinterp is therefore 2^k separate 1 um x 1 um units on its own bottom-plate net, with its one multi-finger switch, as the schematic has it.
-- The device order along the row is found by annealing on the summed span of every net, from the schematic's order with a fixed seed. The interpolator's stage nodes (mid, bot, dum, in, xp, xn) count ten times as much as other nets, and the supplies a twentieth.
-- cml2cmos is drawn as two mirror halves about its gate-bias divider, the true path on the left and the complement path on the right. Each net of one half shares its track with its twin in the other, and OUT's riser has an unlabelled twin on OUTB.
-- The schematics keep their wire-estimate capacitors, because no bench simulates an extracted leaf yet. LVS compares each cell with its netlist less those estimates (`tools/lvs_netlist.py`, called by `make layout`), because LVS refuses ideal capacitors.
+- The device order along the row is found by annealing on the summed span of every net, from the schematic's order with a fixed seed. The interpolator's stage nodes (mid, bot, dum, in, xp, xn) count ten times as much as other nets, and the supplies a twentieth. In phaseinterp each stage is then gathered into one group in signal order where its first device stood: the devices on its mid, bot and dum nets (inverter pair, unit arrays, switches, clamps and the next stage's input inverter) and after them its two starve banks.
+- cml2cmos is drawn as two mirror halves, the true path on the left and the complement path on the right, with its gate-bias divider at the left end. The cross-coupled keepers of both halves meet in the middle. Each net of one half shares its track with its twin in the other, and OUT's riser has an unlabelled twin on OUTB.
+- The device rows stand 0.5 um from the channel.
+- The divider's outputs are differential pairs (IP and IN, QP and QN). Each pair gets two tracks side by side next to the N row, which feeds them, and both tracks run over the union of the two nets' spans, so the two nets of a pair carry wiring within 0.7 fF of each other.
+- LVS compares each cell with its netlist less the schematic's ideal capacitors (`tools/lvs_netlist.py`, called by `make layout`), because LVS refuses ideal elements. cmldiv2 has none left. cml2cmos and phaseinterp keep their wire estimates, because the benches still simulate their schematics.
 
-xschem/quadcore.sch was redrawn with wires on its signal path, the divider in the middle, the I path above and the Q path below as its mirror. Its netlist is the same as before, line for line after `make netlist` with the instance names set aside.
+xschem/quadcore.sch has wires on its signal path, the divider in the middle, the I path above and the Q path below as its mirror.
 
 ![quadcore, centre 800 um: divider, four converters and the inner ends of both units](../quadcore_layout.png)
 
 The picture is made by `make layout-png` (layout/render.py, KLayout) from build/layout/quadcore.gds.
 
+## Critical nets
+
+Wiring below is the extracted capacitance from a node to every other net, summed from `signoff extract signoff/quadcore.toml` on the present drawing. The single-row column is the drawing before the compaction, in which every device had its own slot along the row (the interpolator's figures there are from an earlier revision of the unit).
+
+| Cell | Node | Single row (fF) | Present (fF) |
+|---|---|---|---|
+| cml2cmos | net2, net3 (pair gates) | 37.1, 33.5 | 31.9, 29.6 |
+| cml2cmos | net7, net11 (swing nodes) | 27.8, 26.8 | 20.0, 19.2 |
+| cml2cmos | net12, OUT (outputs) | 21.8, 21.6 | 17.5, 17.1 |
+| cmldiv2 | IP, IN, QP, QN | | 29.7, 29.1, 27.0, 27.7 |
+| cmldiv2 | CKP, CKN | | 19.4, 18.5 |
+| phaseinterp | mid1 to mid5 | 55 to 78 | 48.9, 54.5, 55.1, 58.4, 56.2 |
+| phaseinterp | bot1 | 37 | 34.7 |
+
+The converter's swing nodes need about 10 fF to switch at ss_hot (see the open points), and the interpolator's middle nodes carry sixteen to nineteen times the schematic's 3 fF estimate.
+
 ## Benches on the extracted cells
 
-The runs in this section and the next were made on a revision with the repaired interpolator of the quadrature path's rework (two-period select, registered capture), which is not in the present schematic. The drawing script draws whichever netlist the schematic gives.
+Each leaf was tried in the benches with a temporary layout key (`parasitics = "c"`) in a copy of signoff/easyquad.toml before it was keyed for good.
 
-Magic writes every finger and every unit capacitor as its own device, so the extracted netlists are longer than the schematics:
+### cmldiv2
 
-| Cell | Device lines, schematic | Device lines, extracted | Capacitors, extracted |
-|---|---|---|---|
-| cml2cmos | 32 | 44 | 100 |
-| cmldiv2 | 22 | 52 | 94 |
-| phaseinterp | 313 | 927 | 2,807 |
+Conv bench on the extracted divider with the converters' schematics (`signoff sim signoff/easyquad.toml conv --corner C -j 2`, each corner with its 20 mismatch samples), present drawing. Each figure is the worst of the four converter outputs.
 
-For these runs the interpolator was simulated from build/layout/phaseinterp.merged.spice, where `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m. It has 313 device lines, like the schematic, and all 2,807 capacitors. A run of the pi bench at tt on the unmerged netlist (the previous revision of the unit) had not finished when signoff stopped it at 30 minutes.
+| Corner | -40 C | 27 C | 125 C | 20 samples | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 49.76 % | 50.13 % | 50.56 % | 48.11 to 51.28 % | 285 |
+| ss_hot | 49.31 % | 49.67 % | 50.44 % | 47.82 to 51.95 % | 234 |
+| ff_cold | 49.82 % | 50.21 % | 50.56 % | 48.17 to 50.80 % | 377 |
 
-The conv bench was run on the extracted cml2cmos and cmldiv2, with the interpolator's input transistors taken from its extracted netlist (`signoff sim signoff/easyquad.toml conv --corner C -j 2`, mismatch samples at tt only):
+Row duty (48 to 52 %) holds at every point, as on the schematics (49.32 to 50.59 %). Row duty_mismatch binds at tt only, where it holds at 48.11 to 51.28 % against 48.92 to 51.60 % on the schematics. Its worst case is sample 16 at the feedback converter, 0.11 % inside the limit. At ss_hot, where the row does not bind, the same sample reads 47.82 %. The CPU column is user and system time of the whole corner run, three points and 20 samples, at 9.0 to 15.6 s a point and 7.0 to 22.6 s a sample.
 
-| Corner | -40 C | 27 C | 125 C | CPU (s) |
-|---|---|---|---|---|
-| tt | no edges | 49.83 to 51.47 % | 50.10 to 50.59 % | 261 |
-| ss_hot | no edges | no edges | no edges | 48 |
-| ff_cold | no value (periods 494.7 to 500.4 ps with the smallest swing) | 50.06 to 50.51 % | 50.57 to 51.05 % | 69 |
+Before the output pairs were balanced, IP carried 3.2 fF more than IN, the I outputs sat 0.45 % below the Q outputs at tt and 27 C, and sample 16 read 47.997 % at tt, just outside the row. With the balanced tracks I and Q agree within 0.04 % at that point.
 
-Of the 20 mismatch samples at tt, 2 had no edges. The CPU column covers the run's three temperatures and one more point at tt 27 C, and at tt also the 20 samples, about 10 CPU seconds a run, as on the schematics. The duty rows would be unmet on the drawn converters, so the converters keep their schematics in the benches. The extracted swing nodes carry 27 to 28 fF and the pair gates 34 to 37 fF, against the few femtofarads of gate load that the converter's sizes were chosen with, so its keepers hold the swing nodes. Swing keepers of 3/1 fixed tt and ff_cold in one trial but not ss_hot, so that change was not kept.
+The divider is therefore keyed in signoff/easyquad.toml, so the conv, loop, ramp and spur benches simulate its extraction, and its schematic lost its wire and bottom-plate estimates (5 fF on CKP and CKN, 10 fF on each output) in the same commit. The loop, ramp and spur benches were not run on the extracted divider here.
 
-The pi bench (`signoff sim signoff/easyquad.toml pi --corner tt -j 2`) on the merged extraction of the repaired unit gave no value: CLKOUT had no edge for 668 input edges, and the run took 413 CPU seconds against a budget of 7 minutes a point. In a 4 ns run of the same deck the swing falls along the chain, from 0 to 1.25 V at mid1 to 0 to 0.56 V at mid2, and mid3 to mid5 stay at 0 V, so CLKOUT stays high. The wiring adds 55 to 78 fF to each middle node on top of the units and gates of the schematic, and the starved stages no longer finish an edge within half a period. Of that, 15 to 26 fF is coupling to the stage's own bottom-plate nets (bot, dum) around the capacitor arrays, and most of the rest comes from the channel tracks and their stubs. Every row of the pi bench therefore has no value on the drawn unit.
+### cml2cmos
 
-## Cells in the sign-off
+Conv bench on the extracted divider and converters (`signoff sim CONFIG conv --corner C -j 2`). The tt and ss_hot rows are from the present drawing. The ff_cold row is from the drawing before the divider's output pairs were balanced, with the same converter.
 
-No leaf cell has its layout key in signoff/easyquad.toml, so every bench simulates the schematics with their wire estimates, and signoff/quadcore.toml checks the drawing. The divider was tried with its key. The conv bench on the extracted divider with the converters' schematics (`signoff sim signoff/easyquad.toml conv --corner C -j 2`, each corner with its 20 mismatch samples) gave these duty cycles:
+| Corner | -40 C | 27 C | 125 C | 20 samples | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 48.66 % | 49.48 % | 50.90 % | 43.22 to 54.81 %, 17 outside | 505 |
+| ss_hot | no edges | 48.71 % | 52.01 % | 8 of 20 with no edges | 407 |
+| ff_cold | 49.43 % | 50.27 % | 50.70 % | 2 of 20 with unequal periods (494.7 to 500.4 ps) | 636 |
 
-| Corner | -40 C | 27 C | 125 C | 20 samples |
-|---|---|---|---|---|
-| tt | 49.86 % | 50.30 % | 50.69 % | 48.60 to 51.91 % |
-| ss_hot | 49.39 % | | 50.49 % | 48.41 to 52.57 % |
-| ff_cold | 50.13 % | 50.36 % | 50.67 % | 48.57 to 51.55 % |
+Row duty is missed at ss_hot, at -40 C (no edges) and at 125 C (52.01 % at the dummy converter). Row duty_mismatch is missed at tt, where the samples spread with a standard deviation of 2.0 to 2.7 % per output against 0.5 to 0.7 % on the schematic. A point takes 15 to 27 CPU seconds and a sample 18 to 27 s. At ss_hot and 27 C the unbalanced divider gave 41.38 % at the I converter and 49.95 % at the Q converter, and the balanced one gives 51.27 % and 48.71 %, so near its stopping point the converter's duty follows small changes of the wiring on its inputs. The four converters draw 13.1 mW at tt and 27 C against 10.1 mW with the divider alone extracted, most likely because the slower swing nodes hold both devices of the output inverters on for longer. cml2cmos is not keyed and keeps its schematic and its wire estimates.
 
-Each figure is the worst of the four converter outputs at that point. In a whole CI run of that revision, duty_mismatch read 52.04 % in sample 9 at tt, and the loop bench stopped at ss_hot because the detector did not clear on REF's first edge in the warm start's probe. That revision also carried the repaired interpolator and detector, so the cause was not isolated, and the divider keeps its schematic until it is.
+### phaseinterp
+
+The pi bench was run at tt on the merged extraction of the present unit (`signoff sim CONFIG pi --corner tt -j 1`, with `extracted = "build/layout/phaseinterp.merged.spice"` beside the layout key). `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m, so the netlist has as many device lines as the schematic and keeps every extracted capacitor. CLKOUT switches, with 666 rising and 666 falling output edges for 668 input edges, but the code does not move the delay:
+
+| Code | Rising delay (ps) | Falling delay (ps) |
+|---|---|---|
+| 0 | 973.56 | 990.57 |
+| 16 | 974.94 | 989.98 |
+| 31 | 975.50 | 989.83 |
+
+Both tables change smoothly, in steps of 0.03 to 0.12 ps that shrink along the table, and the falling one runs backwards, so the bench stops with "the mean step is not positive" and every pi row has no value. The table is run in code order, so the drift looks like the unit settling over time. On the schematic the code spans 34.1 ps (rising) at tt around 591.8 ps at code 16 (phaseinterp note). The table was read from the run's edge record with the bench's own functions. The run took 449 CPU seconds, over the budget of 7 CPU minutes a point. phaseinterp is not keyed and keeps its schematic and its wire estimates.
+
+The middle nodes carry 49 to 58 fF of wiring on top of the units and gates of the schematic. Of mid2's 54.5 fF, 10.5 fF is to VSS, 4.7 fF to VDD and 8.5 fF each to bot2 and dum2, the fringe between the plates of the 1 um x 1 um units and their metal4 joins. The kit's generator spaces the units about 3.8 um x 2.6 um apart and gives each its own bottom plate, so an array of 16 units is 15 um x 10.4 um.
 
 ## Layout fault
 
-The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch) leaves out the via between the drain of cml2cmos's output pfet and the OUT track, so OUT rises through its keeper alone. Because no bench simulates the extracted converter yet, the fault is aimed at the LVS check of signoff/quadcore.toml (`fails = "lvs:cml2cmos"`), where the open drain is a net mismatch. A run on a configuration that simulated the extracted converters (the conv bench's duty at tt and 27 C) also caught it, at 23.17 % against 51.47 % on the clean copy, in 75 CPU seconds.
+The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch) leaves out the vias between the drains of cml2cmos's output pfet and the OUT track, so OUT rises through its keeper alone. The output pfet is folded into four fingers of 3 um, so the patch picks it by its four fingers. Because no bench simulates the extracted converter, the fault is aimed at the LVS check of signoff/quadcore.toml (`fails = "lvs:cml2cmos"`), where the open drains are a net mismatch. It is caught there, in 77 s of the run above.
 
 ## Failures met on the way
 
@@ -96,13 +125,17 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 - `load CELL -force` reads a cell that is already on disk, so a second run drew over the first. The script now deletes a cell's files before drawing it.
 - Via pads of 0.32 um were 0.12 um apart at the 0.44 um pitch of a pfet's contacts (met1.2). The pads are 0.26 um across the row.
 - The metal3 island that takes a MIM's top plate down lay closer than capm.11 allows to the capacitor. It now sits 1.4 um below the array.
-- Fingers 10 um tall with taps only at the rows' ends failed the latch-up rules (LU.2, LU.3) in the middle of the wide banks. Each transistor now has its own tap strip, and a bank's fingers are at most 13 um; 40 um fingers had failed LU.2 again.
-- With one slot per unit capacitor at the end of the row, the interpolator's middle nodes carried 93 to 104 fF of wiring and its bottom-plate nets up to 75 fF. Arrays on shared plates, placed beside their stage, and the ordering brought the middle nodes to 55 to 78 fF and bot1 to 37 fF in the present unit.
-- The extracted converters missed the duty row in both directions as the row order changed: 45.6 % (I) with the schematic's order and 54.9 % with the first annealed order, at tt and 27 C. The mirror-loaded pairs' output nodes carried 17 and 12 fF in the first and 9 and 17 fF in the second, and duty moves by about 0.7 % per femtofarad of that difference. The mirror halves with twin tracks bring the pair to 10.1 and 9.6 fF.
+- Fingers 10 um tall with taps only at the rows' ends failed the latch-up rules (LU.2, LU.3) in the middle of the wide banks. Each transistor now has its own tap strip, and a bank's fingers are at most 13 um. Fingers of 40 um had failed LU.2 again.
+- With one slot per unit capacitor at the end of the row, the interpolator's middle nodes carried 93 to 104 fF of wiring and its bottom-plate nets up to 75 fF. Arrays on shared plates, placed beside their stage, and the ordering brought the middle nodes to 55 to 78 fF.
+- The extracted converters missed the duty row in both directions as the row order changed: 45.6 % (I) with the schematic's order and 54.9 % with the first annealed order, at tt and 27 C. The mirror-loaded pairs' output nodes carried 17 and 12 fF in the first and 9 and 17 fF in the second, and duty moves by about 0.7 % per femtofarad of that difference. The mirror halves with twin tracks bring the pair (net5 and net9) to 8.2 and 7.8 fF.
+- The single-row drawing stopped the extracted converters at ss_hot and at tt -40 C, and its extracted interpolator gave no output edge at tt, because its swing nodes carried 27 to 37 fF and its middle nodes 55 to 78 fF. Shared N and P columns, folded devices and per-stage groups brought them to the figures above.
+- With the N and P rows sharing columns, a P-row stub came 0.08 um from an N-row stub of the same net, which Magic flags as metal2 spacing (met2.2) in phaseinterp. The stub check now also moves a device whose stub would pass one of its own net without lining up.
+- The annealed order depended on Python's string hashing, because the nets of each device were read from a set, so two runs could draw different cells. They are now read in sorted order.
+- Wider track pitches (1.1 and 1.5 um) and 2 um fingers raised the swing nodes' wiring, because the stubs grew longer. A 0.5 um pitch left net7 at 20.4 fF and raised the pair gates by 3 fF, so the pitch stays at 0.7 um. Moving the rows from 1 um to 0.5 um from the channel took 0.7 fF off net7.
 
 ## Open points
 
-- The extracted converters stop at ss_hot and at -40 C, and the extracted interpolator gives no edge, so neither is simulated from its layout yet. Their layouts must carry much less wiring, or the converter's sizes must allow for it.
-- Each device has a slot of its own along the row, so no N and P devices share an x position, and every pin reaches its track across the channel in metal2. The cells are therefore long and their nets carry more wiring than a layout that pairs the N and P devices of a gate. phaseinterp is 1,744 um long, and quadcore's aspect ratio is 34 to 1.
-- The benches simulate the leaves' netlists, so the metal3 buses of quadcore (about 1.1 pF of its 24.0 pF of wiring) are in no bench.
+- The extracted converters stop at ss_hot, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved, the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The swing nodes therefore need about 10 fF, against 20.0 and 19.2 fF now. The channel of cml2cmos holds ten tracks (7 um), and six of them carry nets that span the whole cell (net1, net2, net3, NBIAS and the supplies). net7's nine pins reach their track through 45 um of metal2 stubs beside the stubs of the neighbouring strips, and its track is 17 um long. Taking the long nets out of the channel (over the P row in metal3), or sizing the converter for its wiring, are the next steps. Neither was tried.
+- Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,244 um long, and quadcore's aspect ratio is 28 to 1. Several shorter rows, each stage with its own channel, were not tried.
+- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.94 pF of its 16.2 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
 - Antenna rules were not run.
