@@ -87,7 +87,11 @@ Row duty (48 to 52 %) holds at every point, as on the schematics (49.32 to 50.59
 
 Before the output pairs were balanced, IP carried 3.2 fF more than IN, the I outputs sat 0.45 % below the Q outputs at tt and 27 C, and sample 16 read 47.997 % at tt, just outside the row. With the balanced tracks I and Q agree within 0.04 % at that point.
 
-The divider is therefore keyed in signoff/easyquad.toml, so the conv, loop, ramp and spur benches simulate its extraction, and its schematic lost its wire and bottom-plate estimates (5 fF on CKP and CKN, 10 fF on each output) in the same commit. The ramp bench on the extracted divider (`signoff sim signoff/easyquad.toml ramp -j 2`, three corners) meets its rows ramp_no_lol, ramp_no_slip, ramp_band_step (0.39 to 0.54 rad) and lock_from_reset (11.0 to 16.1 us). It took 6.8 CPU minutes by the bench's own count (126.7, 125.6 and 154.4 s), against 6 minutes in the plan and 5.0 minutes in the last CI run on the schematic. The machine carried a load of 6 to 9 busy cores during the run, which lengthens CPU times, so the two figures are not strictly comparable. The loop bench at ss_hot on the extracted divider (`signoff sim signoff/easyquad.toml loop --corner ss_hot -j 2`) meets every row it prints there, lock_hold included: the late-REF run's span change is 17.4 % above the model's (78.4 ps against 66.8 ps, limit 20 %), where the schematic gave 23.5 %. It took 2,246 CPU seconds by the bench's own count. The loop bench was not run at tt or ff_cold on the extracted divider. The spur bench was not run on the extracted divider.
+The divider is therefore keyed in signoff/easyquad.toml, so the conv, loop, ramp and spur benches simulate its extraction, and its schematic lost its wire and bottom-plate estimates (5 fF on CKP and CKN, 10 fF on each output) in the same commit.
+
+The ramp bench on the extracted divider (`signoff sim signoff/easyquad.toml ramp -j 2`, three corners) meets its rows ramp_no_lol, ramp_no_slip, ramp_band_step (0.39 to 0.54 rad) and lock_from_reset (11.0 to 16.1 us). It took 6.8 CPU minutes by the bench's own count (126.7, 125.6 and 154.4 s), against 6 minutes in the plan and 5.0 minutes in the last CI run on the schematic. The machine carried a load of 6 to 9 busy cores during the run, which lengthens CPU times, so the two figures are not strictly comparable.
+
+The loop bench at ss_hot on the extracted divider (`signoff sim signoff/easyquad.toml loop --corner ss_hot -j 2`) meets every row it prints there, lock_hold included: the late-REF run's span change is 17.4 % above the model's (78.4 ps against 66.8 ps, limit 20 %), where the schematic gave 23.5 %. It took 2,246 CPU seconds by the bench's own count. The loop bench was not run at tt or ff_cold, nor the spur bench at any corner, on the extracted divider.
 
 ### cml2cmos
 
