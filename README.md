@@ -23,14 +23,15 @@ outside every cell that will be drawn. `quadcore` (divider, four converters, bot
 and `easyquad_analog` (every analog cell) only wire cells together. The control logic (`rtl/`) is
 synthesisable SystemVerilog on clk_sys with real-number models of the loop around it (doc/logic.md),
 and `model/` holds the loop model with its noise budget (doc/notes/model.md). quadcore is drawn in
-Magic by `layout/draw.py` and checked by `signoff/quadcore.toml` (doc/notes/layout.md), but no bench
-simulates its extraction yet. The quad bench (`benches/quad/`) runs quadcore, quaddet and clkcomp with
+Magic by `layout/draw.py` and checked by `signoff/quadcore.toml` (doc/notes/layout.md). The benches
+simulate the divider (cmldiv2) from its extraction; the converters and interpolator units keep their
+schematics with wire estimates, because their extractions do not hold their rows yet. The quad bench (`benches/quad/`) runs quadcore, quaddet and clkcomp with
 the logic's quadrature loop in the transient, but it is over its CPU budget and not in CI yet
 (doc/notes/quad.md). The bring-up code and the logic's OpenROAD flow are not in this state yet.
 
 ## Results
 
-Every figure below is from the schematics and names its bench. The benches run through `signoff`
+Every figure below is from the schematics, with the divider extracted where the figure's run says so, and names its bench. The benches run through `signoff`
 at tt, ss_hot and ff_cold, and the rows marked in the specification at -40, 27 and 125 C at each.
 The report of the last CI run gives every point, and the rows still open are in `signoff/pending`.
 
@@ -74,7 +75,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Quadrature error with mismatch (row quad_trimmed_mismatch) | 0.52 to 1.64 deg in six samples; four samples did not settle (unmet, listed) | quad, tt, ten samples, run outside CI |
 | Detector offset at the null (own row quad_detector_asymmetry) | 0.17 to 0.43 deg at tt and ff_cold, 4.01 and 10.25 deg at ss_hot (unmet, listed) | quad, run outside CI |
 | Null 0.084 step above a code (own row quad_skew_trimmed, design review R2) | 0.75 deg, settled on the worse code | quad, tt, 27 C, run outside CI |
-| Area of the drawn quadcore (stretch row area) | 437,540 um2; the outline changes between builds (doc/notes/layout.md) | signoff run of signoff/quadcore.toml, drawn layout |
+| Area of the drawn quadcore (stretch row area) | 348,919 um2, the same in every build | signoff run of signoff/quadcore.toml, drawn layout |
 
 ![Settling run](doc/loop_settling.png)
 

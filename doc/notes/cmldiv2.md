@@ -60,4 +60,4 @@ The conv bench runs the divider from the cgm_bias cell at all nine points of the
 ## Open points
 
 - The clock pair's source sits at 0.19 V at the operating point with VCK = 1.10 V, just above the tail mirror's saturation voltage (0.17 V). A VCK near 1.25 V would give the tail about 0.15 V of margin. It still divides at ss_hot.
-- The MIM model has no bottom-plate capacitance, so the 5 fF estimate stands in for it until the layout is extracted.
+- The MIM model has no bottom-plate capacitance. The schematic carried a 5 fF estimate for it on CKP and CKN and 10 fF of wiring on each output until the cell was drawn; the benches now simulate the cell from its extraction, and the schematic has no estimates left (doc/notes/layout.md).
