@@ -19,7 +19,7 @@ The clock inputs are AC-coupled, because the tank sits near 0.6 V and the clock 
 - Load. res_high_po W = 2.85 um, L = 3.1 um, about 500 Ohm, so the swing is 0.6 V per side.
 - Pairs at minimum length: clock W = 16 um, data W = 12 um, hold (cross-coupled) W = 16 um, all two fingers. The hold pair is wider than the data pair to keep the regeneration gain above one in the overlap of the two clock phases.
 - Coupling. The 300 fF MIM is about five times the clock gate load, and with 20 kOhm the high-pass corner is near 30 MHz.
-- Estimates placed in the cell: 5 fF on each clock input for the MIM bottom plate and 10 fF of wire on each output.
+- Estimates placed in the cell until it was drawn: 5 fF on each clock input for the MIM bottom plate and 10 fF of wire on each output. The figures below were taken with them; the benches now use the extraction.
 
 ## Figures
 
