@@ -223,7 +223,11 @@ figure is from the schematics.
        code's delay at tt within 2e-6 ps of the separate units, pi bench 347 to 184 CPU s at tt
        (schematic). Ten-cycle run at tt before and after the merge with KLU: FB edges within 2e-5 ps,
        charge identical, 604 to 329 CPU s. The loop bench runs its restarts in parallel and takes 33 to
-       34 CPU minutes a corner with the chip's warm-up, over its 25-minute budget.
+       34 CPU minutes a corner with the chip's warm-up, over its 25-minute budget. The drawn interpolator
+       has each bit's units as separate unit capacitors on their shared bottom-plate net with one
+       multi-finger switch, and ``layout/merge_parallel.py`` writes its extraction back with m, so its
+       device count matches the schematic's. On that extraction the code moves the delay by under 2 ps
+       (pi bench, tt), so the benches keep the schematic (layout note).
    * - R22
      - At ss_hot the Q unit takes almost none of its code (only bit 3), so the trim range is about 10
        ps; the pi bench biased the units from ideal sources.
