@@ -37,13 +37,13 @@ The report of the last CI run gives every point, and the rows still open are in 
 
 | Figure | Value | Run |
 |---|---|---|
-| Settling runs, phase step 1 ns and frequency step 60 mV (rows lock_settle_typical, lock_settle) | settle in 1.60 and 2.53 us at tt, final error under 9 ps, VCTRL within 0.02 mV of the lock voltage | loop, tt, transistor PFD, pump and filter with the fitted oscillator and dividers |
-| Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.42 MHz from 4.000 GHz, charge ratio 0.87 (REF late) and 1.27 (early), span change within 18.1 % of the model; met at ss_hot (late-REF span change 19.8 % above the model, charge ratio 0.80); unmet at ff_cold (warm-up drift 8.12 mV, early-REF span 26.7 %), listed | loop, every corner, schematic |
+| Settling runs, phase step 1 ns and frequency step 60 mV (rows lock_settle_typical, lock_settle) | settle in 1.59 and 2.40 us at tt, 1.51 to 3.30 us at every corner | loop, every corner, transistor PFD, pump and filter with the fitted oscillator and dividers |
+| Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.44 MHz from 4.000 GHz, charge ratio 0.85 (REF late) and 1.31 (early), span change within 17.8 % of the model; met at ss_hot (span change within 17.4 %, charge ratio 0.81 and 1.37); unmet at ff_cold (warm-up drift 8.48 mV, early-REF span 38.6 %), listed | loop, every corner, divider extracted |
 | Three cycles on transistors (own row wake_wiring) | charge ratio 0.94, FB moves 15.7 ps against 13.6 ps in the model | wake, tt |
-| Power with the outputs loaded (row power) | 44.8 mW | loop, tt, ten-cycle run |
-| Model against the settling runs (row model_agreement) | 8.5 % at tt, 2.9 % at ss_hot, 6.3 % at ff_cold | loop, every corner, model and schematic |
-| Band nearest 4.0 GHz, fitted lock voltage, Kvco at lock | band 12, 0.747 V, 223 MHz/V | loop, tt |
-| Whole chip against the oscillator deck's fit | 13.8 to 15.8 MHz below it (22.3 MHz at ff_cold); the ten-cycle run places its snapshot at the chip's own lock voltage | loop, every corner |
+| Power with the outputs loaded (row power) | 44.8 mW | loop, tt, ten-cycle run, divider extracted |
+| Model against the settling runs (row model_agreement) | 3.8 to 8.1 % | loop, every corner, model and schematic with the divider extracted |
+| Band nearest 4.0 GHz, fitted lock voltage, Kvco at lock | band 12, 0.793 V, 225 MHz/V | loop, tt, divider extracted |
+| Whole chip against the oscillator deck's fit | 13.7 to 16.1 MHz below it (21.9 MHz at ff_cold); the ten-cycle run places its snapshot at the chip's own lock voltage | loop, every corner |
 | Pump current up, down; filter R, C1, C2 with the VCTRL node | 159, 160 uA; 10.0 kOhm, 80.4 pF, 3.88 pF | loop, tt |
 | Bank, lowest and highest frequency over the control range (rows bank_low, bank_high) | 3.418 to 3.584 GHz, 4.329 to 4.476 GHz | osc, nine points |
 | Smallest overlap of adjacent bands (row bank_overlap) | 116 MHz | osc, ff_cold, -40 C |
