@@ -31,7 +31,7 @@ the logic's quadrature loop in the transient, but it is over its CPU budget and 
 
 ## Results
 
-Every figure below is from the schematics, with the divider extracted where the figure's run says so, and names its bench. The benches run through `signoff`
+Every figure below names its bench. The figures of the osc, conv, spur, model, ramp, loop and wake benches are from the last CI run, in which every cell but the divider (cmldiv2, extracted) is simulated from its schematic; the quad figures are from runs outside CI. The benches run through `signoff`
 at tt, ss_hot and ff_cold, and the rows marked in the specification at -40, 27 and 125 C at each.
 The report of the last CI run gives every point, and the rows still open are in `signoff/pending`.
 
@@ -45,25 +45,25 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Band nearest 4.0 GHz, fitted lock voltage, Kvco at lock | band 12, 0.793 V, 225 MHz/V | loop, tt, divider extracted |
 | Whole chip against the oscillator deck's fit | 13.7 to 16.1 MHz below it (21.9 MHz at ff_cold); the ten-cycle run places its snapshot at the chip's own lock voltage | loop, every corner |
 | Pump current up, down; filter R, C1, C2 with the VCTRL node | 159, 160 uA; 10.0 kOhm, 80.4 pF, 3.88 pF | loop, tt |
-| Bank, lowest and highest frequency over the control range (rows bank_low, bank_high) | 3.418 to 3.584 GHz, 4.329 to 4.476 GHz | osc, nine points |
-| Smallest overlap of adjacent bands (row bank_overlap) | 116 MHz | osc, ff_cold, -40 C |
-| Start-up gain gm Rp / 2 in band 31 (own row startup_gain) | 2.65 to 5.24, lowest at ss_hot, 125 C | osc, nine points |
-| Band step near 4.0 GHz | 20.3 to 29.1 MHz | osc, nine points |
-| Kvco over the window, band nearest 4.0 GHz | 139 to 255 MHz/V (plan 170 to 250) | osc, nine points |
+| Bank, lowest and highest frequency over the control range (rows bank_low, bank_high) | 3.411 to 3.576 GHz, 4.316 to 4.462 GHz | osc, nine points |
+| Smallest overlap of adjacent bands (row bank_overlap) | 115.5 MHz | osc, ff_cold, -40 C |
+| Start-up gain gm Rp / 2 in band 31 (own row startup_gain) | 2.64 to 5.22, lowest at ss_hot, 125 C | osc, nine points |
+| Band step near 4.0 GHz | 20.1 to 28.8 MHz | osc, nine points |
+| Kvco over the window, band nearest 4.0 GHz | 145 to 254 MHz/V (plan 170 to 250) | osc, nine points |
 | VCTRL step of a one-code band change through the wells | 0.01 to 0.30 mV | osc, nine points |
-| Closed-loop bandwidth at the window's smallest and largest Kvco (rows bandwidth_low, bandwidth_high) | 1.58 to 2.79 MHz | model, nine points |
+| Closed-loop bandwidth at the window's smallest and largest Kvco (rows bandwidth_low, bandwidth_high) | 1.59 to 2.79 MHz | model, nine points |
 | Peaking (row peaking) | 0.86 to 1.48 dB | model, nine points |
-| Phase margin at lock (own row phase_margin_lock) | 59.6 to 64.8 degrees | model, three corners |
+| Phase margin at lock (own row phase_margin_lock) | 58.7 to 64.8 degrees | model, three corners |
 | Jitter, 10 kHz to 100 MHz (row jitter) | not printed: six blocks have no noise estimate yet; oscillator, pump, filter resistor and reference floor alone give 0.19 to 0.31 ps (estimate) | model, nine points |
-| Duty cycle of every converter output (row duty) | 49.32 to 50.59 % | conv, nine points |
-| Duty cycle with mismatch (row duty_mismatch) | 48.92 to 51.60 % | conv, tt, 20 samples |
-| Reference spur (rows ref_spur, ref_spur_mismatch) | -87.6 dBc worst of nine points, -85.4 dBc worst of 10 samples | spur, nine points and tt samples |
+| Duty cycle of every converter output (row duty) | 49.31 to 50.56 % | conv, nine points |
+| Duty cycle with mismatch (row duty_mismatch) | 48.11 to 51.28 % | conv, tt, 20 samples |
+| Reference spur (rows ref_spur, ref_spur_mismatch) | -85.5 dBc worst of nine points, -87.9 dBc worst of 10 samples | spur, nine points and tt samples |
 | Comparator decisions at 1 mV, 0.45 to 1.1 V common mode (own row comparator_range) | 0 wrong of 30 | spur, nine points |
-| Window comparator strobe as timing error (own row window_strobe_time, design review R9) | 0.008 to 0.041 ps | spur, nine points |
+| Window comparator strobe as timing error (own row window_strobe_time, design review R9) | 0.007 to 0.046 ps | spur, nine points |
 | Comparator offset sigma | 2.09 mV | clkcomp_offset.sp, tt, 10 samples |
 | Temperature ramp, -40 to 125 C in 1 ms and back (rows ramp_no_lol, ramp_no_slip) | no loss of lock, no slip | ramp, three corners, model with the logic |
-| Phase after a band step (row ramp_band_step) | 0.38 to 0.56 rad | ramp, three corners |
-| Lock from reset (stretch row lock_from_reset) | 13.2 to 17.8 us | ramp, three corners |
+| Phase after a band step (row ramp_band_step) | 0.39 to 0.54 rad | ramp, three corners |
+| Lock from reset (stretch row lock_from_reset) | 11.0 to 16.1 us | ramp, three corners |
 | Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
 | Interpolator largest step (own row pi_step_max) | 1.41 ps at tt, 2.14 ps at ss_hot (unmet, listed), 0.84 ps at ff_cold | pi, three corners, fed by cgm_bias |
 | Interpolator carry against the mean step (own rows pi_step_uniform_low, pi_step_uniform_high) | 0.32, -1.26 and 0.61 at tt, ss_hot and ff_cold (unmet, listed) | pi, three corners |
@@ -137,25 +137,26 @@ committed bench tables, and `make model-figures` runs those benches again first.
 
 ## CI time
 
-CI ran from a clean clone with an empty HOME in 2435 s (40.6 minutes) of wall time on 8 cores, and
-printed SIGNOFF OPEN. The spec check took 2060 s and the three faults 366 s. Three design runs shared
-the machine during that run, so the wall time is longer than CI alone. The spec check of the same
-benches alone took 1475 s in the run before it, which puts CI alone near 32 minutes, above the 30-minute
-aim. The CPU minutes of each bench below are summed over its corners and samples from the `cpu_s` line
-that each bench prints, by `tools/bench_cpu.py`, which `.ci/run` calls.
+CI ran from a clean clone with an empty HOME in 3788 s (63.1 minutes) of wall time on 8 cores, and
+printed SIGNOFF OPEN for both configurations. The spec check took 3111 s, the three faults of the chip
+468 s and the quadcore configuration about 3 minutes. Two layout runs and a model run outside CI shared
+the machine during that run (load 8 to 13), so both the wall time and the CPU minutes are above what CI
+alone takes. The CPU minutes of each bench below are summed over its corners and samples from the
+`cpu_s` line that each bench prints, by `tools/bench_cpu.py`, which `.ci/run` calls. The quad bench is
+not in CI yet; its nine points and ten samples took 136 CPU minutes outside CI against 95.
 
 | Bench | CPU minutes | Budget in the plan |
 |---|---|---|
-| loop | 88.3 | 75 |
-| model | 36.0 | 18 |
-| osc | 20.1 | 18 |
-| spur | 19.1 | 13 |
-| pi | 12.6 | 21 |
-| wake | 9.3 | 5 |
-| ramp | 5.0 | 6 |
-| conv | 3.8 | 9 |
-| logic | 0.4 | 11 (with firmware and flow) |
-| all | 194.7 | |
+| loop | 137.2 | 75 |
+| model | 55.0 | 18 |
+| osc | 41.9 | 18 |
+| spur | 26.5 | 13 |
+| pi | 23.3 | 21 |
+| wake | 13.6 | 5 |
+| conv | 9.0 | 9 |
+| ramp | 6.9 | 6 |
+| logic | 0.5 | 11 (with firmware and flow) |
+| all | 313.8 | |
 
-The loop, model, osc, spur and wake benches are over their budgets. The loop bench's ten-cycle runs
+The loop, model, osc, spur, pi, wake and ramp benches are over their budgets in this run. The loop bench's ten-cycle runs
 on the whole chip take most of its time.
