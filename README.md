@@ -39,7 +39,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 |---|---|---|
 | Settling runs, phase step 1 ns and frequency step 60 mV (rows lock_settle_typical, lock_settle) | settle in 1.59 and 2.40 us at tt, 1.51 to 3.30 us at every corner | loop, every corner, transistor PFD, pump and filter with the fitted oscillator and dividers |
 | Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.44 MHz from 4.000 GHz, charge ratio 0.85 (REF late) and 1.31 (early), span change within 17.8 % of the model; met at ss_hot (span change within 17.4 %, charge ratio 0.81 and 1.37); unmet at ff_cold (warm-up drift 8.48 mV, early-REF span 38.6 %), listed | loop, every corner, divider extracted |
-| Three cycles on transistors (own row wake_wiring) | charge ratio 0.94, FB moves 15.7 ps against 13.6 ps in the model | wake, tt |
+| Three cycles on transistors (own row wake_wiring) | charge ratio 0.95, FB moves 15.8 ps against 13.7 ps in the model | wake, tt, divider extracted |
 | Power with the outputs loaded (row power) | 44.8 mW | loop, tt, ten-cycle run, divider extracted |
 | Model against the settling runs (row model_agreement) | 3.8 to 8.1 % | loop, every corner, model and schematic with the divider extracted |
 | Band nearest 4.0 GHz, fitted lock voltage, Kvco at lock | band 12, 0.793 V, 225 MHz/V | loop, tt, divider extracted |

@@ -64,7 +64,7 @@ The table gives both decks at the nine points. Edges are the 20 to 80 % rise and
 
 Run for every row: both decks on the quaddet schematic (build/spice/quaddet.spice at this commit), plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at that corner's process, supply and passives (high with ss, low with ff) and at the row's temperature. Power is from the interpolator deck. The design deck's drivers give 50.8 to 53.7 % duty cycle at the taps (highest at ss_hot, -40 C), read from the same runs.
 
-The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's.
+The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). Those quad bench figures are from its earlier runs. On the repaired interpolator with the final quad bench, tt, -40 and 27 C read -3.9 and -8.2 mV at the null, so the deck's +22 to +29 mV at tt does not match them, while ss_hot, 27 and 125 C read -194 and -75 mV (quad bench, schematic, run outside CI). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's.
 
 ## Problems met
 
@@ -116,6 +116,6 @@ We kept the present schematic, because no variant was better at every point. The
 
 ## Open problems
 
-- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. The quad bench gave -75 to about -230 mV at ss_hot on the repaired interpolator (doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets.
+- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. On the repaired interpolator the quad bench read -194 and -75 mV at the null at ss_hot, 27 and 125 C, and -274 mV at code 16 at ss_hot, -40 C, where its search did not settle (quad bench, schematic, run outside CI; doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets.
 - The quad bench divides the asymmetry by an ideal detector's slope, not by the measured one. A detector with a lower slope than 14.4 mV/ps then reads better in degrees than it is.
 - Slope and power. Any replacement must keep a slope near 14 mV/ps for the comparator's budget, which the steering cells do not reach with the loads to VDD, and the cell's power near 1 mW.
