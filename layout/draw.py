@@ -44,7 +44,9 @@ CRITICAL = {"phaseinterp": ("mid", "bot", "dum", "in", "xp", "xn")}
 
 # Cells whose stages are drawn as compact groups in signal order: per stage, the devices on its
 # core nets (by name prefix and stage number) and then its bank, which only feeds the core.
-STAGED = {"phaseinterp": {"core": ("mid", "bot", "dum"), "bank": ("xp", "xn")}}
+STAGED = {"phaseinterp": {"core": ("mid", "bot", "dum"), "bank": ("xp", "xn"),
+                          "code": ("ck", "ckb", "sel", "selb"), "spread": ("VDD", "VSS", "vbleed"),
+                          "clocks": ("ck", "in"), "flops": r"XM[PN](SY[0-9A-Z])[a-z]"}}
 
 # Differential pairs whose tracks run side by side over the same length, next to the row that feeds
 # them, so that both nets of a pair get nearly the same wiring.
@@ -382,9 +384,10 @@ def element_key(kind, params):
     return (kind, tuple(sorted(params.items())))
 
 
-def order_items(items, widths, critical=(), steps=40000):
+def order_items(items, widths, critical=(), steps=40000, fixed=()):
     """Device order along the row that keeps signal nets short: annealing on the summed span of
-    every net, supplies weighted lightly, from the schematic's order and a fixed seed."""
+    every net, supplies weighted lightly, from the given order and a fixed seed. The items whose
+    indices are in fixed keep their order among themselves."""
     import random
     generator = random.Random(1)
     nets = {}
@@ -413,8 +416,12 @@ def order_items(items, widths, critical=(), steps=40000):
         a, b = generator.sample(range(len(order)), 2)
         trial = order[:]
         if generator.random() < 0.5:
+            if trial[a] in fixed or trial[b] in fixed:
+                continue
             trial[a], trial[b] = trial[b], trial[a]
         else:
+            if trial[a] in fixed:
+                continue
             trial.insert(b, trial.pop(a))
         value = cost(trial)
         heat = temperature * (1 - step / steps) + 1e-9
@@ -453,6 +460,78 @@ def stage_order(items, plan):
             placed.add(stage)
             order += groups[stage][0] + groups[stage][1]
     return order
+
+
+def home_order(items, widths, plan):
+    """The staged order with the code path cut into pieces, each placed just ahead of the stage whose
+    clock or select it uses. A device with neither goes with most of the devices it shares a net
+    with, and one that no such vote reaches leads the row."""
+    def stage_of(nets, prefixes):
+        for net in nets.values():
+            match = re.fullmatch(r"([a-z]+)(\d+)", net)
+            if match and match.group(1) in prefixes:
+                return int(match.group(2))
+        return None
+
+    order = stage_order(items, plan)
+    staged = {item[0] for item in order if stage_of(item[3], plan["core"] + plan["bank"]) is not None}
+    home = {}
+    for item in order:
+        if item[0] not in staged:
+            stage = stage_of(item[3], plan["code"])
+            if stage is not None:
+                home[item[0]] = stage
+    logic = [item for item in order if item[0] not in staged]
+    shared = {}
+    for item in logic:
+        for net in set(item[3].values()) - set(plan["spread"]):
+            shared.setdefault(net, []).append(item[0])
+    for _ in range(len(logic)):
+        changed = False
+        for item in logic:
+            if item[0] in home:
+                continue
+            votes = [home[other] for net in set(item[3].values()) - set(plan["spread"])
+                     for other in shared[net] if other in home]
+            if votes:
+                home[item[0]] = max(sorted(set(votes)), key=votes.count)
+                changed = True
+        if not changed:
+            break
+    stages = sorted({stage_of(item[3], plan["core"] + plan["bank"]) for item in order if item[0] in staged})
+    result = [item for item in logic if home.get(item[0], 0) < stages[0]]
+    for stage in stages:
+        result += [item for item in logic if home.get(item[0]) == stage]
+        result += [item for item in order if stage_of(item[3], plan["core"] + plan["bank"]) == stage
+                   and item[0] in staged]
+    if len(result) != len(items):
+        sys.exit("the staged order lost a device")
+
+    # The code path is then annealed between the stages, which stay whole and in order. Each
+    # synchroniser flip-flop moves as one piece, where its first device stood. The clocks and stage
+    # inputs count ten times as much as the other nets, because they must swing within half a
+    # period through small inverters.
+    units, unit_of = [], {}
+    for item in result:
+        flop = re.fullmatch(plan["flops"], item[0])
+        if item[0] in staged:
+            key = ("stage", stage_of(item[3], plan["core"] + plan["bank"]))
+        elif flop:
+            key = ("flop", flop.group(1))
+        else:
+            key = ("device", item[0])
+        if key not in unit_of:
+            unit_of[key] = len(units)
+            units.append((key[1] if key[0] == "stage" else None, []))
+        units[unit_of[key]][1].append(item)
+    blocks = []
+    for index, (_, members) in enumerate(units):
+        nets = sorted({net for member in members for net in member[3].values()})
+        blocks.append((index, None, None, dict(enumerate(nets))))
+    sizes = [sum(widths[member[0]] for member in members) for _, members in units]
+    fixed = {index for index, (stage, _) in enumerate(units) if stage is not None}
+    ordered = order_items(blocks, sizes, plan["clocks"], steps=150000, fixed=fixed)
+    return [item for block in ordered for item in units[block[0]][1]]
 
 
 def mirror_order(items, plan):
@@ -509,12 +588,14 @@ def place_leaf(name, spice, workdir, push=None, cache={}):
     if name in MIRRORED:
         items, twins, pairs = mirror_order(items, MIRRORED[name])
     else:
+        room = [b[2] - b[0] + 2.0 for b in widths]
         if (name, "order") not in cache:
-            cache[name, "order"] = order_items(items, [b[2] - b[0] + 2.0 for b in widths],
-                                               CRITICAL.get(name, ()))
+            order = order_items(items, room, CRITICAL.get(name, ()))
+            if name in STAGED:
+                by_element = {item[0]: span for item, span in zip(items, room)}
+                order = home_order(order, by_element, STAGED[name])
+            cache[name, "order"] = order
         items = cache[name, "order"]
-        if name in STAGED:
-            items = stage_order(items, STAGED[name])
 
     cell = Cell(name)
     cell.twins = twins
