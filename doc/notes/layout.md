@@ -26,12 +26,12 @@ The nets between the cells run in metal3 above the row, one track each, and the 
 |---|---|---|---|---|---|
 | cml2cmos | 106.3 | 88.4 | 9,403 | 392 | 38 |
 | cmldiv2 | 169.2 | 49.4 | 8,365 | 653 | 32 |
-| phaseinterp | 1,243.6 | 50.6 | 62,964 | 6,542 | 325 |
-| quadcore | 3,117.7 | 111.9 | 348,919 | 16,239 | 793 |
+| phaseinterp | 1,233.7 | 45.7 | 56,419 | 5,749 | 313 |
+| quadcore | 3,098.0 | 107.0 | 331,530 | 14,717 | 776 |
 
-The figures are from `signoff run signoff/quadcore.toml -j 2` on the present script and schematics (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only). All four cells pass DRC and LVS, and the layout fault is caught. The run ends OPEN, because no bench measures quadcore itself and its one row, the area, is reported only. The run took 4.4 CPU minutes (user and system) and 3.1 minutes of wall time.
+The figures are from `signoff run signoff/quadcore.toml -j 2` on the script and schematics before the code path of phaseinterp was placed beside its stages (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only). The phaseinterp and quadcore rows are from `signoff run signoff/quadcore.toml -j 1` on the present script, which reports 313 and 776 devices for them. All four cells pass DRC and LVS in both runs, and the layout fault is caught. The runs end OPEN, because no bench measures quadcore itself and its one row, the area, is reported only. The first run took 4.4 CPU minutes (user and system) and 3.1 minutes of wall time, the second 5.1 CPU minutes and 5.0 minutes of wall time.
 
-The drawing is the same from one build to the next. Three builds of the present script (`make layout`, then `layout/draw.py` with PYTHONHASHSEED at 7 and at 99) wrote identical .mag files, timestamps aside, and the areas above. The single-row drawing that came before read the nets of each device from a set, so its annealed order followed Python's string hashing and quadcore's area moved between 437,540 and 519,999 um2.
+The drawing is the same from one build to the next. Three builds of the script before the code path was placed (`make layout`, then `layout/draw.py` with PYTHONHASHSEED at 7 and at 99) wrote identical .mag files, timestamps aside, and the areas above. For the present script, the placement of phaseinterp was computed with PYTHONHASHSEED at 7 and at 99 and gave the same device order and positions. The single-row drawing that came before read the nets of each device from a set, so its annealed order followed Python's string hashing and quadcore's area moved between 437,540 and 519,999 um2.
 
 ## What is drawn how
 
@@ -42,6 +42,7 @@ The drawing is the same from one build to the next. Three builds of the present 
 - Resistors are the kit's res_high_po generators, standing in the N row. The lower end leaves sideways and climbs past the body in metal2.
 - The MIM capacitors are arrays of the kit's unit. The schematic's element with mult = N becomes N units in one generator array, each its own device, on shared plates: the top plates join in metal4 below the array, the bottom plates in metal4 above it. Each bit of phaseinterp is therefore 2^k separate 1 um x 1 um units on its own bottom-plate net, with its one multi-finger switch, as the schematic has it.
 - The device order along the row is found by annealing on the summed span of every net, from the schematic's order with a fixed seed. The interpolator's stage nodes (mid, bot, dum, in, xp, xn) count ten times as much as other nets, and the supplies a twentieth. In phaseinterp each stage is then gathered into one group in signal order where its first device stood: the devices on its mid, bot and dum nets (inverter pair, unit arrays, switches, clamps and the next stage's input inverter) and after them its two starve banks.
+- The code path of phaseinterp is then cut into pieces. A device on a stage clock or select (ck, ckb, sel, selb with the stage number) goes just ahead of that stage, and any other device goes with most of the devices it shares a signal net with. Each synchroniser flip-flop moves as one piece. The pieces are then annealed again between the stages, which stay whole and in order, with the clocks and stage inputs counted ten times.
 - cml2cmos is drawn as two mirror halves, the true path on the left and the complement path on the right, with its gate-bias divider at the left end. The cross-coupled keepers of both halves meet in the middle. Each net of one half shares its track with its twin in the other, and OUT's riser has an unlabelled twin on OUTB.
 - The device rows stand 0.5 um from the channel.
 - The divider's outputs are differential pairs (IP and IN, QP and QN). Each pair gets two tracks side by side next to the N row, which feeds them, and both tracks run over the union of the two nets' spans, so the two nets of a pair carry wiring within 0.7 fF of each other.
@@ -64,10 +65,10 @@ Wiring below is the extracted capacitance from a node to every other net, summed
 | cml2cmos | net12, OUT (outputs) | 21.8, 21.6 | 17.5, 17.1 |
 | cmldiv2 | IP, IN, QP, QN | | 29.7, 29.1, 27.0, 27.7 |
 | cmldiv2 | CKP, CKN | | 19.4, 18.5 |
-| phaseinterp | mid1 to mid5 | 55 to 78 | 48.9, 54.5, 55.1, 58.4, 56.2 |
-| phaseinterp | bot1 | 37 | 34.7 |
+| phaseinterp | mid1 to mid5 | 55 to 78 | 48.9, 48.5, 49.4, 52.1, 47.4 |
+| phaseinterp | bot1 | 37 | 32.4 |
 
-The converter's swing nodes need about 10 fF to switch at ss_hot (see the open points), and the interpolator's middle nodes carry sixteen to nineteen times the schematic's 3 fF estimate.
+The converter's swing nodes need about 10 fF to switch at ss_hot (see the open points), and the interpolator's middle nodes carry sixteen to seventeen times the schematic's 3 fF estimate.
 
 ## Benches on the extracted cells
 
@@ -109,7 +110,9 @@ Row duty is missed at ss_hot, at -40 C (no edges) and at 125 C (52.01 % at the d
 
 ### phaseinterp
 
-The pi bench was run at tt on the merged extraction of the present unit (`signoff sim CONFIG pi --corner tt -j 1`, with `extracted = "build/layout/phaseinterp.merged.spice"` beside the layout key). `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m, so the netlist has as many device lines as the schematic and keeps every extracted capacitor. CLKOUT switches, with 666 rising and 666 falling output edges for 668 input edges, but the code does not move the delay:
+The pi bench is run at tt on the merged extraction (`signoff sim CONFIG pi --corner tt -j 1`, with `extracted = "build/layout/phaseinterp.merged.spice"` beside the layout key). `layout/merge_parallel.py` writes each set of parallel copies (same model, size, gate, body and source-drain pair, or the same plates) once with m and the mean of the copies' source and drain junctions, so the netlist has as many device lines as the schematic and keeps every extracted capacitor.
+
+On the drawing before the code path was placed beside its stages, with the merge that copied the first finger's junctions, CLKOUT switched (666 rising and 666 falling output edges for 668 input edges), but the code did not move the delay:
 
 | Code | Rising delay (ps) | Falling delay (ps) |
 |---|---|---|
@@ -117,9 +120,13 @@ The pi bench was run at tt on the merged extraction of the present unit (`signof
 | 16 | 974.94 | 989.98 |
 | 31 | 975.50 | 989.83 |
 
-Both tables change smoothly, in steps of 0.03 to 0.12 ps that shrink along the table, and the falling one runs backwards, so the bench stops with "the mean step is not positive" and every pi row has no value. The table is run in code order, so the drift looks like the unit settling over time. On the schematic the code spans 34.1 ps (rising) at tt around 591.8 ps at code 16 (phaseinterp note). The table was read from the run's edge record with the bench's own functions. The run took 449 CPU seconds, over the budget of 7 CPU minutes a point. phaseinterp is not keyed and keeps its schematic and its wire estimates.
+Both tables changed smoothly, in steps of 0.03 to 0.12 ps, and the falling one ran backwards, so the bench stopped with "the mean step is not positive". On the schematic the code spans 34.1 ps (rising) at tt around 591.8 ps at code 16 (phaseinterp note). That run took 449 CPU seconds.
 
-The middle nodes carry 49 to 58 fF of wiring on top of the units and gates of the schematic. Of mid2's 54.5 fF, 10.5 fF is to VSS, 4.7 fF to VDD and 8.5 fF each to bot2 and dum2, the fringe between the plates of the 1 um x 1 um units and their metal4 joins. The kit's generator spaces the units about 3.8 um x 2.6 um apart and gives each its own bottom plate, so an array of 16 units is 15 um x 10.4 um.
+The devices of the merged extraction match the schematic's one for one (model, total width, length, multiplier, MIM units and nets per bit), so the units were not the cause. The design deck (benches/cells/phaseinterp_tb.sp with the merged extraction in place of the schematic, tt, 65 CPU s) showed that the selects never changed. sel1 stayed low and sel2 to sel5 high, the word the unit powers up with, so every code gave the delay of that word, and the drift was the unit settling. The code path's clocks could not swing through their wiring (see Failures met on the way). The unit drew 11.7 mW in that deck against 7.16 mW on the schematic.
+
+On the present drawing and merge the LOAD synchronisers toggle, but the enable synchroniser does not. In the design deck (61 CPU s) ld1 to ld4 and toggled swing fully, cen reaches only 0.58 V, and the selects again keep their power-up word. ckf still carries 57 fF of wiring on its 3/1.5 inverter and swings with slow edges. A trial in the same deck, with the ckf inverters made three and four times wider in the netlist, gave a full ckf swing, but toggled then reached 1.05 V and cen 1.25 V, so the XOR and the enable need sizing for their wiring as well. The code path is therefore sized for its gates alone, and only a resized schematic with wire estimates on these nets can make the extraction step. The pi bench on the present drawing (559 CPU s by `/usr/bin/time`, beside a CI run) gives delays of 997.5 to 1,024.2 ps with no code staircase, loses the first two output edges because the delay exceeds two periods, and stops with "update at cycle 658 runs past the record", so every pi row has no value. phaseinterp is not keyed and keeps its schematic and its wire estimates.
+
+The middle nodes carry 47 to 52 fF of wiring on top of the units and gates of the schematic. Of mid2's 48.5 fF, 9.6 fF is to VSS, 4.6 fF to VDD and 8.2 and 8.7 fF to bot2 and dum2, the fringe between the plates of the 1 um x 1 um units and their metal4 joins. The kit's generator spaces the units about 3.8 um x 2.6 um apart and gives each its own bottom plate, so an array of 16 units is 15 um x 10.4 um.
 
 ## Layout fault
 
@@ -137,11 +144,14 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 - The single-row drawing stopped the extracted converters at ss_hot and at tt -40 C, and its extracted interpolator gave no output edge at tt, because its swing nodes carried 27 to 37 fF and its middle nodes 55 to 78 fF. Shared N and P columns, folded devices and per-stage groups brought them to the figures above.
 - With the N and P rows sharing columns, a P-row stub came 0.08 um from an N-row stub of the same net, which Magic flags as metal2 spacing (met2.2) in phaseinterp. The stub check now also moves a device whose stub would pass one of its own net without lining up.
 - The annealed order depended on Python's string hashing, because the nets of each device were read from a set, so two runs could draw different cells. They are now read in sorted order.
+- On the merged extraction of phaseinterp the code did not move the delay (973.56 to 975.50 ps rising over the table at tt). The unit's devices, sizes, MIM arrays and nets per bit matched the schematic, and the selects never changed: in the design deck (benches/cells/phaseinterp_tb.sp on the merged extraction, tt) sel1 stayed low and sel2 to sel5 high, the power-up word, for the whole run. The code path stood in one piece at the far end of the row from stage 1, so ck1 carried 242 fF of wiring, ckf 148 fF, ckf_b 83 fF and ckb1 89 fF. Its inverters and flip-flops are sized for their gates alone, ck1 swung only from 0.19 to 1.16 V and the LOAD synchroniser never toggled. The code path is now placed beside the stages it clocks (see What is drawn how), which brings ck1 to 51 fF, ckf to 57 fF and ckf_b to 14 fF.
+- `layout/merge_parallel.py` wrote the first copy's source and drain areas and perimeters times m. Magic gives an outer finger whole strips and an inner one half of each shared strip, so the merged netlist overstated the junctions, by 78 % in drain area on the 16-finger switch of bit 4 and by 67 % on the output driver's pfet. In a 7 ns deck at tt the merged and the unmerged extraction differed by 0.29 V on ckf, and the synchronisers settled in opposite states. The merge now writes the mean of the copies' junctions on each net, and the two netlists agree within 0.1 mV in that deck.
 - Wider track pitches (1.1 and 1.5 um) and 2 um fingers raised the swing nodes' wiring, because the stubs grew longer. A 0.5 um pitch left net7 at 20.4 fF and raised the pair gates by 3 fF, so the pitch stays at 0.7 um. Moving the rows from 1 um to 0.5 um from the channel took 0.7 fF off net7.
 
 ## Open points
 
 - The extracted converters stop at ss_hot, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved, the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The swing nodes therefore need about 10 fF, against 20.0 and 19.2 fF now. The channel of cml2cmos holds ten tracks (7 um), and six of them carry nets that span the whole cell (net1, net2, net3, NBIAS and the supplies). net7's nine pins reach their track through 45 um of metal2 stubs beside the stubs of the neighbouring strips, and its track is 17 um long. Taking the long nets out of the channel (over the P row in metal3), or sizing the converter for its wiring, are the next steps. Neither was tried.
-- Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,244 um long, and quadcore's aspect ratio is 28 to 1. Several shorter rows, each stage with its own channel, were not tried.
-- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.94 pF of its 16.2 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
+- Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,234 um long, and quadcore's aspect ratio is 29 to 1. Several shorter rows, each stage with its own channel, were not tried.
+- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 1.0 pF of its 14.7 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
+- The extracted interpolator's code path does not work at tt, because its clock and enable inverters and flip-flops are sized for their gates alone and its nets carry 30 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF). The schematic needs wire estimates on these nets and stronger drivers for ckf, the XOR that makes toggled and the enable synchroniser before phaseinterp can be keyed.
 - Antenna rules were not run.
