@@ -122,9 +122,14 @@ On the drawing before the code path was placed beside its stages, with the merge
 
 Both tables changed smoothly, in steps of 0.03 to 0.12 ps, and the falling one ran backwards, so the bench stopped with "the mean step is not positive". On the schematic the code spans 34.1 ps (rising) at tt around 591.8 ps at code 16 (phaseinterp note). That run took 449 CPU seconds.
 
-The devices of the merged extraction match the schematic's one for one (model, total width, length, multiplier, MIM units and nets per bit), so the units were not the cause. The design deck (benches/cells/phaseinterp_tb.sp with the merged extraction in place of the schematic, tt, 65 CPU s) showed that the selects never changed. sel1 stayed low and sel2 to sel5 high, the word the unit powers up with, so every code gave the delay of that word, and the drift was the unit settling. The code path's clocks could not swing through their wiring (see Failures met on the way). The unit drew 11.7 mW in that deck against 7.16 mW on the schematic.
+The devices of the merged extraction match the schematic's one for one (model, total width, length, multiplier, MIM units and nets per bit), so the units were not the cause. The design deck (benches/cells/phaseinterp_tb.sp with the merged extraction in place of the schematic, tt, 65 CPU s) showed that the selects never changed. sel1 stayed low and sel2 to sel5 high, the word the unit powers up with, so every code gave the delay of that word, and the drift was most likely the unit settling. The code path's clocks could not swing through their wiring (see Failures met on the way). The unit drew 11.7 mW in that deck, where the pi bench gives 7.16 mW on the schematic.
 
-On the present drawing and merge the LOAD synchronisers toggle, but the enable synchroniser does not. In the design deck (61 CPU s) ld1 to ld4 and toggled swing fully, cen reaches only 0.58 V, and the selects again keep their power-up word. ckf still carries 57 fF of wiring on its 3/1.5 inverter and swings with slow edges. A trial in the same deck, with the ckf inverters made three and four times wider in the netlist, gave a full ckf swing, but toggled then reached 1.05 V and cen 1.25 V, so the XOR and the enable need sizing for their wiring as well. The code path is therefore sized for its gates alone, and only a resized schematic with wire estimates on these nets can make the extraction step. The pi bench on the present drawing (559 CPU s by `/usr/bin/time`, beside a CI run) gives delays of 997.5 to 1,024.2 ps with no code staircase, loses the first two output edges because the delay exceeds two periods, and stops with "update at cycle 658 runs past the record", so every pi row has no value. phaseinterp is not keyed and keeps its schematic and its wire estimates.
+On the present drawing and merge the LOAD synchronisers toggle, but the enable synchroniser does not. In the design deck (61 CPU s) ld1 to ld4 and toggled swing fully, cen reaches only 0.58 V, and the selects again keep their power-up word. ckf still carries 57 fF of wiring on its 3/1.5 inverter and swings with slow edges. Two trials in the same deck widened devices in the merged netlist (through m) without redrawing them:
+
+- The ckf inverters three and four times wider: ckf swings fully, but toggled reaches only 1.05 V and cen 0.52 V.
+- In addition the XOR that makes toggled and its input inverters three times, the enable synchroniser and the cen_b inverter twice: cen swings fully and the word is taken. sel1 and sel2 (bits 4 and 3) follow the table 1.1 to 1.8 ns after LOAD up to code 16, but sel2 has not returned for code 31 when the run ends 4 ns later, sel3 and sel5 never change and sel4 changes at the wrong times. The delays (995.7 to 1,017.2 ps) follow no staircase, and the unit draws 12.7 mW.
+
+The lower bits pass through the latches clocked by ck2 to ck5, whose data nets still run 100 to 400 um between the stages. The code path is therefore sized and timed for its gates alone, and only a schematic reworked with wire estimates on these nets can make the extraction step. The pi bench on the present drawing (559 CPU s by `/usr/bin/time`, beside a CI run) gives delays of 997.5 to 1,024.2 ps with no code staircase and 666 output edges for 668 input edges, as before, and stops with "update at cycle 658 runs past the record", so every pi row has no value. phaseinterp is not keyed and keeps its schematic and its wire estimates.
 
 The middle nodes carry 47 to 52 fF of wiring on top of the units and gates of the schematic. Of mid2's 48.5 fF, 9.6 fF is to VSS, 4.6 fF to VDD and 8.2 and 8.7 fF to bot2 and dum2, the fringe between the plates of the 1 um x 1 um units and their metal4 joins. The kit's generator spaces the units about 3.8 um x 2.6 um apart and gives each its own bottom plate, so an array of 16 units is 15 um x 10.4 um.
 
