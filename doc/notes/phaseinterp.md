@@ -107,6 +107,44 @@ Input inverter trials for the carry (design deck, rising carry at tt, ss_hot, ff
 - The pi bench takes 317 to 354 CPU s a corner, close to its 420 s budget, and up to 447 s when the machine is busier.
 - The falling delay is 14 ps longer than the rising one at tt, so CLKOUT has about 47 % duty cycle. The detector averages both edges, so the quadrature does not depend on it, but the duty cycle of the lane clock does.
 
+## Code path with the drawn wiring
+
+The drawn unit carries 10 to 120 fF of wiring on most nets of its code path, where the schematic has none (table in the layout note). We tried to size the code path for that wiring in two ways, and neither gave a unit that steps at every corner, so xschem/phaseinterp.sch and the drawing are unchanged. The design deck runs below are benches/cells/phaseinterp_tb.sp with an ideal flat bias, 37 to 50 CPU s each. The current is that of the unit's own supply in that deck, where the schematic draws 3.96 mA at tt.
+
+First, the extraction's figure for every code path net of 10 fF or more (83 nets, the capacitance to every other net summed) went on the schematic netlist as a capacitor to VSS, and devices were widened in that netlist. The rule "1 um of nfet per N fF" sizes every code path driver, the transmission gates included, for the wiring and gate load on its output, with the clock taps left alone unless stated.
+
+| Trial at tt, schematic with the estimates | Result | Current |
+|---|---|---|
+| No change | cen stays below 0.03 V and the selects keep their power-up word, as on the extraction (cen 0.58 V, 6.03 mA) | 4.47 mA |
+| ckf inverters 3 and 3.3 times, the toggled XOR and its inverters 3 times, the enable synchroniser 2 times, cen_b 1.33 times | cen swings, but toggled peaks at 1.54 V and a1_4 at 0.54 V, and no bit follows the table | 5.41 mA |
+| 1 um per 15 fF, at most 4 times, ckf_b 3 times | bit 4 follows the table, but sel1 moves 296 to 348 ps after mid1 falls, after mid1 has risen again; bits 3 to 0 are late or wrong | 6.14 mA |
+| As above, clock taps, clock inverters and the stage 1 select driver 2 times | sel1 moves 249 to 260 ps after mid1 falls, bit 3 is a slot late, bits 2 to 0 are wrong | 6.76 mA |
+| 1 um per 8 fF, at most 6 times, taps as above | bit 1 follows the table, but sel4 moves 383 to 478 ps after mid4 falls; bits 4, 3, 2 and 0 are wrong | 7.63 mA |
+| 1 um per 5 fF, at most 10 times, taps as above | ck1 and ck2 reach only 1.43 and 1.45 V under the latch gates; the selects move 177 to 374 ps after their middle nodes fall | 10.58 mA |
+| 1 um per 8 fF with half of the extracted wiring | bits 4 to 1 follow the table, with selects 223 to 285 ps after their middle nodes fall; bit 0 is wrong | 7.13 mA |
+
+Second, the sizes went into the schematic, which was drawn and extracted again (`make layout`, 90 CPU s) and simulated from its merged extraction. Trial 1 is the 1 um per 8 fF sizing capped at 4 times, with ckf_b 3 times and the taps unchanged. Later trials add to trial 1.
+
+| Trial on the extraction | Design deck at tt | Current |
+|---|---|---|
+| 1 | every slot after the first capture ends on its code, and 43 output edges come without a gap; the selects move up to 471 ps after their middle nodes fall, and ck1 and ck2 peak at 1.68 and 1.65 V | 8.54 mA |
+| 2: taps 16/8 (stage 1) and 8/4, clock inverters as large, latch gates at most 2/4 | 30 of 45 output edges | 7.72 mA |
+| 4: taps of stages 2 to 5 at 10/2 with 4/6 clock inverters, so that ck rises early on a falling middle node, latch gates 3/3 | the selects move 209 to 437 ps after their middle nodes fall; 39 of 45 output edges | 7.95 mA |
+| 5: forwarding inverters 6/3 to 12/6, latch gates 4/4, stage 1 tap 20/8 with a 10/10 clock inverter | 32 of 45 output edges | 7.85 mA |
+
+A third trial, with skewed taps in stage 1 as well (20/4 and an 8/12 clock inverter), shortened the window of the L0 latches, which open on the other phase of ck1 and ckb1, and no bit was taken.
+
+The pi bench on these extractions (`signoff sim` with a copy of the configuration that has a layout key for phaseinterp) gives no figures. Trial 1 passes 665 of 668 edges at tt, but the output period departs from 500 ps by 20 to 75 ps at 137 places, at code changes as well as at updates, and one edge is lost at 253 ns, so the bench stops with "delays spread over 589.7 ps" (369 CPU s). At ss_hot trial 1 passes only 306 of 668 edges (304 CPU s), and trial 5 passes 531 of 668 at tt (405 CPU s). The present drawing, whose code path never takes a word, passes 659 of 668 edges at ss_hot, and the code does not move its delay (347 CPU s). The design deck at ss_hot gives 40 of 45 output edges on the present drawing and 25 on trial 1.
+
+What we learnt from these runs:
+
+- The extracted stages are about twice as slow as the schematic's. A middle node falls 127 to 155 ps after the one before it at tt (75 to 77 ps in the schematic) and 151 to 199 ps at ss_hot, so mid5 falls 560 ps after mid1 at tt, more than a period. A hop of the forwarding may take one stage delay, which sizing can meet.
+- What sizing cannot meet is the part of each stage that comes after its middle node falls: the tap, the clock inverter, the latch and the select driver together must end inside a low phase of 250 to 310 ps. In trial 4 at tt, stage 1 takes 97 ps to ck1 (77 fF of wiring and about 95 fF of gates on a 16/8 tap), 49 ps to ckb1, 26 ps through the latch and 82 ps through the select driver into 83 fF of wiring and the 16 switches, 254 ps in all. Stage 5 takes 49 ps to ck5 and 18 ps to ckb5, its data arrives 34 ps later, and the latch and the select driver take 36 and 102 ps.
+- Larger taps load the middle nodes, and the extracted core then swallows pulses, because a stage barely finishes its swing within half a period once the units switch in. This also costs edges at ss_hot in trial 1, whose taps are unchanged, so the core and the code path have to be fixed together.
+- The clock nets alone (ckf, ckf_b, ck1 to ck5, ckb1 to ckb5 and in1) carry 354 fF of wiring that switches every cycle, about 2.3 mW at 2 GHz and 1.8 V, and the sized code path draws 8.54 mA in the design deck against 3.96 mA for the schematic. The drawn unit cannot meet the 6 mW power row while its clocks are this long.
+
+The next step is a drawing in which each stage's latches, select driver and switches sit together, with short clocks. ck1 and sel1 now cross the capture register and the hold muxes, and the middle nodes carry 47 to 57 fF. A placement rule that puts each forwarding inverter with the latch that drives it (a device whose gate is a latch node goes to that latch's stage) brought a2_3 from 45.0 to 14.4 fF and a4_1 from 34.1 to 16.9 fF with the present sizes. It passed DRC and LVS (`signoff run signoff/quadcore.toml -j 1`, 4.4 CPU minutes), but the cell grew to 61,523 um2 and 5,870 fF of wiring (quadcore 342,547 um2), so we did not keep it.
+
 ## First cut, ideal bias
 
 These figures are from the first cut (one-cycle take, ideal flat bias), before the repair above.
