@@ -141,7 +141,7 @@ On the present drawing and merge the LOAD synchronisers toggle, but the enable s
 
 The lower bits pass through the latches clocked by ck2 to ck5, whose data nets still run 100 to 400 um between the stages. The code path is therefore sized and timed for its gates alone, and only a schematic reworked with wire estimates on these nets can make the extraction step. The pi bench on the present drawing (559 CPU s by `/usr/bin/time`, beside a CI run) gives delays of 997.5 to 1,024.2 ps with no code staircase and 666 output edges for 668 input edges, as before, and stops with "update at cycle 658 runs past the record", so every pi row has no value. phaseinterp is not keyed and keeps its schematic and its wire estimates.
 
-The design deck on a rebuilt merged extraction of the present drawing gives the same picture (cen peaks at 0.58 V, no word is taken, 6.03 mA at tt), and so does the schematic with the extraction's wiring on its code path nets. With the code path sized for that wiring in the schematic and drawn again, the word is taken at tt, but the selects move up to 471 ps after their middle nodes fall, after the low phase has ended, and the extracted core loses output edges once its units switch (pi bench, 665 of 668 edges at tt and 306 of 668 at ss_hot). Larger clock taps lose more. The trials are in the phaseinterp note.
+The design deck on a rebuilt merged extraction of the present drawing gives the same picture (cen peaks at 0.58 V, no word is taken, 6.03 mA at tt), and so does the schematic with the extraction's wiring on its code path nets. With the code path sized for that wiring in the schematic and drawn again, the word is taken at tt, but the selects move up to 471 ps after their middle nodes fall, after the low phase has ended, and the unit loses output edges (pi bench, 665 of 668 edges at tt and 306 of 668 at ss_hot), more of them with larger clock taps. At a fixed code the present drawing passes every edge. The trials are in the phaseinterp note.
 
 The middle nodes carry 47 to 52 fF of wiring on top of the units and gates of the schematic. Of mid2's 48.5 fF, 9.6 fF is to VSS, 4.6 fF to VDD and 8.2 and 8.7 fF to bot2 and dum2, the fringe between the plates of the 1 um x 1 um units and their metal4 joins. The kit's generator spaces the units about 3.8 um x 2.6 um apart and gives each its own bottom plate, so an array of 16 units is 15 um x 10.4 um.
 
@@ -170,5 +170,5 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 - The extracted converters stop at ss_hot, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved, the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The swing nodes therefore need about 10 fF, against 20.0 and 19.2 fF now. The channel of cml2cmos holds ten tracks (7 um), and six of them carry nets that span the whole cell (net1, net2, net3, NBIAS and the supplies). net7's nine pins reach their track through 45 um of metal2 stubs beside the stubs of the neighbouring strips, and its track is 17 um long. Taking the long nets out of the channel (over the P row in metal3), or sizing the converter for its wiring, are the next steps. Neither was tried.
 - Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,234 um long, and quadcore's aspect ratio is 29 to 1. Several shorter rows, each stage with its own channel, were not tried.
 - The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 1.0 pF of its 14.7 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
-- The extracted interpolator's code path does not work at tt, because its nets carry 10 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF, h1_2 91 fF). Sized for that wiring, it takes the word, but each stage's tap, clock inverter, latch and select driver then take longer than the stage's low phase, and the extracted stages (127 to 155 ps each at tt, twice the schematic's) lose edges once the units switch. Each stage's latches, select driver and switches drawn together with short clocks, and middle nodes with less wiring, are the next steps (phaseinterp note).
+- The extracted interpolator's code path does not work at tt, because its nets carry 10 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF, h1_2 91 fF). Sized for that wiring, it takes the word, but each stage's tap, clock inverter, latch and select driver then take longer than the stage's low phase, and the unit loses output edges, most likely through the coupling of the code path to the stage nets. The extracted stages take 127 to 155 ps each at tt, twice the schematic's. The stage nets also share the channel with the code path (in1 has 47.4 fF to code path nets). Each stage's latches, select driver and switches drawn together with short clocks, no code path track beside a stage net, and middle nodes with less wiring are the next steps (phaseinterp note).
 - Antenna rules were not run.

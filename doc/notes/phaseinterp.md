@@ -109,7 +109,7 @@ Input inverter trials for the carry (design deck, rising carry at tt, ss_hot, ff
 
 ## Code path with the drawn wiring
 
-The drawn unit carries 10 to 120 fF of wiring on most nets of its code path, where the schematic has none (table in the layout note). We tried to size the code path for that wiring in two ways, and neither gave a unit that steps at every corner, so xschem/phaseinterp.sch and the drawing are unchanged. The design deck runs below are benches/cells/phaseinterp_tb.sp with an ideal flat bias, 37 to 50 CPU s each. The current is that of the unit's own supply in that deck, where the schematic draws 3.96 mA at tt.
+The drawn unit carries 10 to 120 fF of wiring on most nets of its code path, where the schematic has none (table in the layout note). We tried to size the code path for that wiring in two ways, and neither gave a unit whose selects move inside the low phase of their stages, so xschem/phaseinterp.sch and the drawing are unchanged. The design deck runs below are benches/cells/phaseinterp_tb.sp with an ideal flat bias, 37 to 50 CPU s each. The current is that of the unit's own supply in that deck, where the schematic draws 3.96 mA at tt.
 
 First, the extraction's figure for every code path net of 10 fF or more (83 nets, the capacitance to every other net summed) went on the schematic netlist as a capacitor to VSS, and devices were widened in that netlist. The rule "1 um of nfet per N fF" sizes every code path driver, the transmission gates included, for the wiring and gate load on its output, with the clock taps left alone unless stated.
 
@@ -138,12 +138,14 @@ The pi bench on these extractions (`signoff sim` with a copy of the configuratio
 
 What we learnt from these runs:
 
-- The extracted stages are about twice as slow as the schematic's. A middle node falls 127 to 155 ps after the one before it at tt (75 to 77 ps in the schematic) and 151 to 199 ps at ss_hot, so mid5 falls 560 ps after mid1 at tt, more than a period. A hop of the forwarding may take one stage delay, which sizing can meet.
+- The extracted stages are about twice as slow as the schematic's. A middle node falls 127 to 155 ps after the one before it at tt (75 to 77 ps in the schematic) and 151 to 199 ps at ss_hot, so mid5 falls 560 ps after mid1 at tt, more than a period. A hop of the forwarding may take up to one stage delay.
 - What sizing cannot meet is the part of each stage that comes after its middle node falls: the tap, the clock inverter, the latch and the select driver together must end inside a low phase of 250 to 310 ps. In trial 4 at tt, stage 1 takes 97 ps to ck1 (77 fF of wiring and about 95 fF of gates on a 16/8 tap), 49 ps to ckb1, 26 ps through the latch and 82 ps through the select driver into 83 fF of wiring and the 16 switches, 254 ps in all. Stage 5 takes 49 ps to ck5 and 18 ps to ckb5, its data arrives 34 ps later, and the latch and the select driver take 36 and 102 ps.
-- Larger taps load the middle nodes, and the extracted core then swallows pulses, because a stage barely finishes its swing within half a period once the units switch in. This also costs edges at ss_hot in trial 1, whose taps are unchanged, so the core and the code path have to be fixed together.
+- With larger taps on the middle nodes the extracted unit loses output edges (trials 2, 4 and 5). Trial 1, whose taps are unchanged, loses them at ss_hot.
+- The drawn core itself passes every edge at a fixed code. With the latch nodes of the present extraction held by sources in a copy of the design deck (code 0 and code 31), every output edge comes at tt and at ss_hot, and code 31 is 20.2 ps (rising) and 51.5 ps (falling) later than code 0 at tt, and 36.8 and 46.8 ps at ss_hot. The pi bench gives 34.1 and 40.0 ps for the schematic at tt, with cgm_bias in place of the ideal bias.
+- The stage nets share the channel with the code path. In the present extraction in1 carries 47.4 fF to code path nets (19.7 fF to h1_2 alone), in2 and in3 about 11 fF each and mid1 10.5 fF, and in3 has 9.4 fF to sel2. In trial 1 at ss_hot the high time of mid1 varies from 210 to 270 ps and that of mid3 falls to 91 ps, where the present drawing holds 249 to 265 ps, so the sharper edges of the sized code path most likely disturb the starved stages through this coupling. We did not separate the two effects.
 - The clock nets alone (ckf, ckf_b, ck1 to ck5, ckb1 to ckb5 and in1) carry 354 fF of wiring that switches every cycle, about 2.3 mW at 2 GHz and 1.8 V, and the sized code path draws 8.54 mA in the design deck against 3.96 mA for the schematic. The drawn unit cannot meet the 6 mW power row while its clocks are this long.
 
-The next step is a drawing in which each stage's latches, select driver and switches sit together, with short clocks. ck1 and sel1 now cross the capture register and the hold muxes, and the middle nodes carry 47 to 57 fF. A placement rule that puts each forwarding inverter with the latch that drives it (a device whose gate is a latch node goes to that latch's stage) brought a2_3 from 45.0 to 14.4 fF and a4_1 from 34.1 to 16.9 fF with the present sizes. It passed DRC and LVS (`signoff run signoff/quadcore.toml -j 1`, 4.4 CPU minutes), but the cell grew to 61,523 um2 and 5,870 fF of wiring (quadcore 342,547 um2), so we did not keep it.
+The next step is a drawing in which each stage's latches, select driver and switches sit together, with short clocks, and in which no code path track runs beside a stage net. ck1 and sel1 now cross the capture register and the hold muxes, and the middle nodes carry 47 to 57 fF. A placement rule that puts each forwarding inverter with the latch that drives it (a device whose gate is a latch node goes to that latch's stage) brought a2_3 from 45.0 to 14.4 fF and a4_1 from 34.1 to 16.9 fF with the present sizes. It passed DRC and LVS (`signoff run signoff/quadcore.toml -j 1`, 4.4 CPU minutes), but the cell grew to 61,523 um2 and 5,870 fF of wiring (quadcore 342,547 um2), so we did not keep it.
 
 ## First cut, ideal bias
 
