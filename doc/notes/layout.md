@@ -170,5 +170,5 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 - The extracted converters stop at ss_hot, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved, the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The swing nodes therefore need about 10 fF, against 20.0 and 19.2 fF now. The channel of cml2cmos holds ten tracks (7 um), and six of them carry nets that span the whole cell (net1, net2, net3, NBIAS and the supplies). net7's nine pins reach their track through 45 um of metal2 stubs beside the stubs of the neighbouring strips, and its track is 17 um long. Taking the long nets out of the channel (over the P row in metal3), or sizing the converter for its wiring, are the next steps. Neither was tried.
 - Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,234 um long, and quadcore's aspect ratio is 29 to 1. Several shorter rows, each stage with its own channel, were not tried.
 - The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 1.0 pF of its 14.7 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
-- The extracted interpolator's code path does not work at tt, because its nets carry 10 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF, h1_2 91 fF). Sized for that wiring, it takes the word, but each stage's tap, clock inverter, latch and select driver then take longer than the stage's low phase, and the unit loses output edges, most likely through the coupling of the code path to the stage nets. The extracted stages take 127 to 155 ps each at tt, twice the schematic's. The stage nets also share the channel with the code path (in1 has 47.4 fF to code path nets). Each stage's latches, select driver and switches drawn together with short clocks, no code path track beside a stage net, and middle nodes with less wiring are the next steps (phaseinterp note).
+- The extracted interpolator's code path does not work at tt, because its nets carry 10 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF, h1_2 91 fF). Sized for that wiring, it takes the word, but each stage's tap, clock inverter, latch and select driver then take longer than the stage's low phase, and the unit loses output edges through the coupling of the code path to the stage nets. The extracted stages take 127 to 155 ps each at tt, twice the schematic's. The stage nets also share the channel with the code path (in1 has 47.4 fF to code path nets). Each stage's latches, select driver and switches drawn together with short clocks, no code path track beside a stage net, and middle nodes with less wiring are the next steps (phaseinterp note).
 - Antenna rules were not run.

@@ -142,7 +142,7 @@ What we learnt from these runs:
 - What sizing cannot meet is the part of each stage that comes after its middle node falls: the tap, the clock inverter, the latch and the select driver together must end inside a low phase of 250 to 310 ps. In trial 4 at tt, stage 1 takes 97 ps to ck1 (77 fF of wiring and about 95 fF of gates on a 16/8 tap), 49 ps to ckb1, 26 ps through the latch and 82 ps through the select driver into 83 fF of wiring and the 16 switches, 254 ps in all. Stage 5 takes 49 ps to ck5 and 18 ps to ckb5, its data arrives 34 ps later, and the latch and the select driver take 36 and 102 ps.
 - With larger taps on the middle nodes the extracted unit loses output edges (trials 2, 4 and 5). Trial 1, whose taps are unchanged, loses them at ss_hot.
 - The drawn core itself passes every edge at a fixed code. With the latch nodes of the present extraction held by sources in a copy of the design deck (code 0 and code 31), every output edge comes at tt and at ss_hot, and code 31 is 20.2 ps (rising) and 51.5 ps (falling) later than code 0 at tt, and 36.8 and 46.8 ps at ss_hot. The pi bench gives 34.1 and 40.0 ps for the schematic at tt, with cgm_bias in place of the ideal bias.
-- The stage nets share the channel with the code path. In the present extraction in1 carries 47.4 fF to code path nets (19.7 fF to h1_2 alone), in2 and in3 about 11 fF each and mid1 10.5 fF, and in3 has 9.4 fF to sel2. In trial 1 at ss_hot the high time of mid1 varies from 210 to 270 ps and that of mid3 falls to 91 ps, where the present drawing holds 249 to 265 ps, so the sharper edges of the sized code path most likely disturb the starved stages through this coupling. We did not separate the two effects.
+- The stage nets share the channel with the code path. In the present extraction in1 carries 47.4 fF to code path nets (19.7 fF to h1_2 alone), in2 and in3 about 11 fF each and mid1 10.5 fF, and in3 has 9.4 fF to sel2. In trial 1 at ss_hot the high time of mid1 varies from 210 to 270 ps and that of mid3 falls to 91 ps, where the present drawing holds 249 to 265 ps, With the 214 capacitors between stage nets and code path nets of trial 1 moved to ground in a copy of its netlist, the high times at ss_hot hold 245 to 265 ps, so the sharper edges of the sized code path disturb the starved stages through this coupling. In that copy the code path of trial 1 takes no word at ss_hot (ck1 peaks at 1.46 V), and at tt its selects are as late as before.
 - The clock nets alone (ckf, ckf_b, ck1 to ck5, ckb1 to ckb5 and in1) carry 354 fF of wiring that switches every cycle, about 2.3 mW at 2 GHz and 1.8 V, and the sized code path draws 8.54 mA in the design deck against 3.96 mA for the schematic. The drawn unit cannot meet the 6 mW power row while its clocks are this long.
 
 The next step is a drawing in which each stage's latches, select driver and switches sit together, with short clocks, and in which no code path track runs beside a stage net. ck1 and sel1 now cross the capture register and the hold muxes, and the middle nodes carry 47 to 57 fF. A placement rule that puts each forwarding inverter with the latch that drives it (a device whose gate is a latch node goes to that latch's stage) brought a2_3 from 45.0 to 14.4 fF and a4_1 from 34.1 to 16.9 fF with the present sizes. It passed DRC and LVS (`signoff run signoff/quadcore.toml -j 1`, 4.4 CPU minutes), but the cell grew to 61,523 um2 and 5,870 fF of wiring (quadcore 342,547 um2), so we did not keep it.
