@@ -64,7 +64,7 @@ The table gives both decks at the nine points. Edges are the 20 to 80 % rise and
 
 Run for every row: both decks on the quaddet schematic (build/spice/quaddet.spice at this commit), plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at that corner's process, supply and passives (high with ss, low with ff) and at the row's temperature. Power is from the interpolator deck. The design deck's drivers give 50.8 to 53.7 % duty cycle at the taps (highest at ss_hot, -40 C), read from the same runs.
 
-The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). Those quad bench figures are from its earlier runs. On the repaired interpolator with the final quad bench, tt, -40 and 27 C read -3.9 and -8.2 mV at the null, so the deck's +22 to +29 mV at tt does not match them, while ss_hot, 27 and 125 C read -194 and -75 mV (quad bench, schematic, run outside CI). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's.
+The interpolator deck reproduces the quad bench at the points where both ran. At tt, 27 C it reads +28.8 mV against +29.4 mV in the quad bench on the first interpolator, and at ss_hot, 125 C it reads -79.9 mV with a common mode of 1.12 V against -75.3 mV and 1.21 V. At ss_hot, 27 C and -40 C it has the sign and about half the size of the quad bench figures (-170 and about -230 mV). Those quad bench figures are from its earlier runs. On the repaired interpolator with the final quad bench, tt, -40 and 27 C read -3.9 and -8.2 mV at the null, so the deck's +22 to +29 mV at tt does not match them, while ss_hot, 27 and 125 C read -194 and -75 mV (quad bench, schematic, run outside CI). The deck drives the restorer from a 60 ps source, and its edges at tt are 101 and 65 ps against 114 and 72 ps in the quad bench. The offset is worst at ss_hot, where the edges are slowest and the duty cycle lowest. At -40 and 27 C the slope there is 40 to 60 % above the design deck's. Moving the duty cycle at the taps from 43.6 to 51.4 or 56.2 % at ss_hot, 27 C leaves this offset near -95 mV, so it comes from the slow, unequal edges and not from the duty cycle (Duty cycle or edges, below).
 
 ## Problems met
 
@@ -97,6 +97,13 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 12 | Attempt 6 with a 1 x 8 um tail, run at the nine points (table below) | Within 0.23 ps at every tt and ff_cold point in both decks. ss_hot: up to +1.50 ps slow (-40 C, 43 % duty) and -0.45 ps fast. Slope 7.9 to 13.5 mV/ps, common mode 0.93 to 1.01 V, ripple up to 1.5 mV at ff_cold, 1.7 to 2.5 mW | The dependence on the duty cycle remains at ss_hot | no |
 | 13 | Steering cells driven from one side only: each clock (two inverters, p 2 / n 1 and p 6 / n 3) against a reference at 0.8 VDD on the upper quad and 0.68 VDD on the lower pair, from a resistor divider with MIM decoupling, and nfet current-source tails (W 48 / L 1) from a resistor-fed diode. No complement is needed | ss_hot, 27 C: fast -119 mV (-19.6 ps), slow -59 mV (-7.9 ps). 0.94 to 0.97 mW | The reference-side switch of the upper quad is not off while its clock is high (0.33 V above the reference at 1.71 V), so part of the current goes to the wrong load in that state only, and the offset grows with the duty cycle's distance from 50 %. We estimate that a lower reference on the upper quad leaves too little headroom for the lower pair and the tail at ss_hot, -40 C, and did not run one | no |
 | 14 | Attempt 12 with weak cross-coupled inverters (p 4 / n 2) between true copy and complement, or with a weaker complement driver (p 3 / n 1.5) so that the two cross together | ss_hot, -40 C: cross-coupled, fast -64 mV (-6.94 ps), slow +1.8 mV (+0.14 ps), 2.4 mW; weaker driver, fast -14.0 mV (-1.26 ps), slow +0.6 mV (+0.05 ps), 1.6 mW | Aligning the pair moves the duty cycle at which the offset is zero, but the offset still changes by 0.1 ps or more per percent of duty cycle, and the two decks differ by about 12 % in duty cycle there (55.0 and 43.3 %) | no |
+| 15 | Duty correction by feedback: each clock AC-coupled (MIM, 150 fF) into an inverter whose input is biased through 40 k from a five-transistor amplifier (lvt pair W 1 / L 1, resistor tail). The amplifier compares RC averages (20 k, 50 fF) of the two gate inputs of that clock | ss_hot, 27 C: slow -869 mV at the first reading | When the clocks start, the coupling capacitor's charge must change by about 100 fC, and the amplifier's 4 uA tail moves the bias node by about 24 mV/ns. The bias needed 35 ns, and meanwhile the gates saw duty cycles near 0 and 100 %, which drove the averages up to 1.6 V apart | no |
+| 16 | Duty correction with a DC-coupled front inverter whose pull-up is starved by a series pfet, the amplifier of 15 driving the starving gate (with 50 to 200 fF on it) | ss_hot, 27 C: control at its limit (p 8 in series with p 8 against n 3), or ringing, or settled only after 20 to 30 ns. With the averages balanced, slow -52.7 mV and the gate inputs at 43.5 % duty at VDD/2 | At the operating point the clocks are static, so the amplifier starts at a rail and slews. The averages of the gate inputs differ from their duty cycles at VDD/2 by several percent, because the inputs of the gates have slow, unequal edges | no |
+| 17 | As 16 with a restoring inverter (p 8 / n 4) after the starved stage and small inverters (p 1 / n 0.5) in front of the averages, so that the loop senses full-swing copies | ss_hot, 27 C: slow -20.5 mV (-0.63 ps), -40 C: -24.0 mV (-0.70 ps); fast -145.6 mV with the control at its limit, and -83.0 mV with a wider pull-up, which made the loop oscillate in the slow deck. 1.6 to 1.9 mW | The first 10 ns after the start push the ladders up to 1 V apart, and the ladders' slow mode has not recovered at the first reading (43 ns) | no |
+| 18 | AC-coupled front inverter biased through 14 k from its own output, the amplifier trimming its starved pull-up, a restoring inverter after it | ss_hot, 27 C: -100 mV in both decks | The bias at the operating point and the one needed with the clocks running lie more than 0.6 V apart on the control, beyond its range | no |
+| 19 | Duty correction by filtering: each clock through one or two RC poles near 2 GHz (2 k with 40 fF, 4 k with 20 fF), AC-coupled (100 fF) and sliced by an inverter (p 6 / n 3) biased from a shorted replica inverter (p 1 / n 0.5), then a restoring inverter | ss_hot, 27 C: gate inputs at 71.6 % (slow) and 57.2 % (fast) duty, offsets -456 and -110 mV | With 0.3 to 0.4 V of swing at 2 GHz the slicer switches far from its DC threshold | no |
+| 20 | Restorer biased from the average of its own output: each clock through a MIM capacitor into node x, x biased through R_B from node m, m the average of the first inverter's output through R_F with C_M to VSS, then a second inverter into the present splitter. With 150 fF, 20 k, 20 k, 100 fF and inverters p 6 / n 3, p 12 / n 6 (20a), then 60 fF, 10 k, 10 k, 50 fF (20b), then 40 fF and p 4 / n 2, p 10 / n 5 (20c, table below) | ss_hot, 27 C, 20a: slow -24.9 mV, fast -33.9 mV, with x settling over 20 ns. 20b at ss_hot, -40, 27, 125 C: slow -0.15, +0.46, 0.00 ps, fast -0.84, -0.40, +0.14 ps, 1.77 to 1.99 mW | The passive loop has no amplifier to slew, so x settles within about 6 ns in 20b. It holds the first inverter's duty cycle near where its input crosses the average of its output, which moves the gate inputs at ss_hot, 27 C from 40 % to 46 % duty (slow deck) with the edges of a strong inverter. The start still kicks the ladders by about 90 mV, and part of the fast deck's offset at ss_hot, -40 C is that kick (below) | no, see below |
+| 21 | Attempt 20 with a smaller restorer (p 3 / n 1.5, p 6 / n 3), with one stage (p 8 / n 4, or p 16 / n 8 with 100 fF) ahead of the splitter, with a smaller second stage and splitter (p 8 / n 4, splitter p 6 / n 3 and n 1.2 / p 2.4), or with everything after the front end at half width (gates p 2.5 / n 1, R1 10 k, C1 0.375 pF) | ss_hot, 27 C: smaller restorer, slow -93.7 mV; one stage p 8 / n 4, slow -90.8 mV; one stage p 16 / n 8, slow -0.40 ps and fast +1.17 ps; smaller splitter, slow -0.22 ps and fast +0.12 ps at 1.42 mW, but -1.98 and -1.08 ps at 125 C; half width, slow -2.25 ps and fast -1.18 ps at 1.03 mW | The offset returns whenever the gate inputs or the gate outputs are slow again. The power of attempt 20 is the charging of the splitter and gate inputs inside the cell, which the interpolator's driver did before | no |
 
 Attempt 12 at the nine points (offset in mV, ps in parentheses):
 
@@ -114,8 +121,42 @@ Attempt 12 at the nine points (offset in mV, ps in parentheses):
 
 We kept the present schematic, because no variant was better at every point. The steering cells bring the offset with the interpolator's edges from 3.3 ps to 1.5 ps or less at ss_hot, but they are worse than the present cell in the design deck, draw about twice the power, and halve the slope, which the comparator's offset budget assumes near 14 mV/ps. What they show is that the offset of a linear detector is set by the duty cycle of its inputs once the edges are slow. Attempts 12 and 14 change by 0.1 to 0.6 ps per percent of duty cycle, and holding 0.2 degree (0.28 ps) from 43 to 55 % duty cycle needs about 0.05 ps per percent. The detector must settle every input and gate transition well within the shortest interval between edges (about 90 ps at 43 % duty), or the duty cycle must be corrected ahead of it.
 
+### Duty cycle or edges
+
+Attempts 15 to 21 followed the reading above. Two sets of runs of the slow deck at ss_hot, 27 C then showed that, for the present cell, the duty cycle is not the cause. With the source duty moved so that the taps carry 34.5, 37.0, 43.6, 51.4 and 56.2 % (edges about 122 / 75 ps in each run), the present cell reads -190.5, -147.9, -96.3, -89.2 and -101.0 mV. Between 44 and 56 % the offset stays near -95 mV, so it comes from the slow and unequal edges themselves. With two restoring inverters (p 6 / n 3, p 12 / n 6) ahead of the present splitter and nothing else changed, the same deck reads +65.1, +0.3 and -7.4 mV (+2.85, +0.01, -0.34 ps) at 45.7, 50.6 and 54.9 % at the taps, which is 42.4, 47.4 and 51.9 % at the gate inputs (1.81 mW). Once the edges are restored the offset does follow the duty cycle, and it stays within 0.34 ps from 47 to 52 % at the gate inputs. A fix therefore needs both strong edges at the gates and a duty cycle held near 50 % behind them.
+
+### Attempt 20c at the nine points
+
+Front end per clock: MIM 4.4 x 4.4 um (about 40 fF) from the pin to x, R_B 10 k (1 x 28.4 um) from x to m, R_F 10 k from the first inverter's output to m, MIM 5 x 5 um (about 50 fF) from m to VSS, first inverter p 4 / n 2, second inverter p 10 / n 5, then the present splitter, gates and ladders. Offsets in mV with ps in parentheses, gate duty is the duty cycle of the true gate input at VDD/2, ripple is at 90 degrees and power is from the slow deck.
+
+| Point | Slow deck offset | Slope | Gate duty (%) | Fast deck offset | Slope | Gate duty (%) | Common mode, slow / fast (V) | Ripple, slow / fast (mV pp) | Settling, slow (ns) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | +2.2 (+0.11) | 19.6 | 45.8 | -3.4 (-0.18) | 19.2 | 49.1 | 0.84 / 0.84 | 0.58 / 0.45 | 26.6 | 1.99 | 42 / 20 |
+| tt, 27 C | +4.9 (+0.25) | 19.9 | 47.2 | -2.3 (-0.12) | 19.3 | 49.6 | 0.90 / 0.90 | 0.53 / 0.41 | 26.9 | 2.06 | 36 / 22 |
+| tt, 125 C | +8.6 (+0.40) | 21.6 | 48.5 | +1.4 (+0.07) | 20.6 | 49.7 | 1.01 / 1.00 | 0.50 / 0.42 | 27.6 | 2.17 | 36 / 18 |
+| ss_hot, -40 C | +10.5 (+0.39) | 26.7 | 43.4 | -18.4 (-0.83) | 22.3 | 46.3 | 0.81 / 0.76 | 1.31 / 0.76 | 29.5 | 1.62 | 44 / 18 |
+| ss_hot, 27 C | +15.3 (+0.57) | 27.0 | 45.0 | -2.9 (-0.12) | 25.5 | 47.6 | 0.90 / 0.86 | 1.33 / 0.69 | 29.5 | 1.70 | 45 / 21 |
+| ss_hot, 125 C | -12.0 (-0.50) | 24.1 | 47.0 | -1.7 (-0.07) | 25.0 | 48.5 | 1.04 / 1.03 | 0.86 / 0.46 | 29.2 | 1.80 | 40 / 17 |
+| ff_cold, -40 C | +2.6 (+0.14) | 18.9 | 46.8 | +0.1 (+0.01) | 18.9 | 49.7 | 0.91 / 0.91 | 0.86 / 0.74 | 23.5 | 2.34 | 38 / 20 |
+| ff_cold, 27 C | +3.4 (+0.18) | 18.7 | 47.8 | +0.5 (+0.03) | 18.7 | 49.6 | 0.96 / 0.96 | 0.77 / 0.64 | 23.8 | 2.43 | 37 / 19 |
+| ff_cold, 125 C | +2.0 (+0.11) | 18.9 | 49.4 | -1.2 (-0.06) | 18.7 | 50.6 | 1.03 / 1.02 | 0.61 / 0.54 | 24.3 | 2.59 | 36 / 19 |
+
+Run for every row: both decks with the cell replaced by a netlist variant of build/spice/quaddet.spice, plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at the row's process, temperature, supply and passives (high with ss, low with ff). The same headers give the present cell's -96.3 mV at ss_hot, 27 C in the slow deck, as in the table of the present cell. CPU is user and system seconds of one run (slow / fast), with other helpers' simulations running beside it. The taps' edges in the slow deck are 6 to 14 ps faster than with the present cell (107 / 67 ps at ss_hot, 27 C), because the pins now see the coupling capacitor in series with the first inverter.
+
+Against the present cell, 20c brings the slow deck from between -3.40 and +1.05 ps to between -0.50 and +0.57 ps, but it does not hold 0.2 degree (0.28 ps) at every point either. The fast deck is as good as today's at tt and ff_cold and worse at ss_hot, -40 C (-0.83 against +0.09 ps). Part of that is the start: with the first segment of the fast deck lengthened to 95 ns, 20c reads -0.36 ps and the present cell +0.30 ps at that point. The power is 1.6 to 2.6 mW against 0.57 to 1.12 mW, and the ripple at ss_hot in the slow deck 1.3 mV against 0.8 mV. The front end adds two inverters, two resistors and two capacitors to each clock path, and their mismatch adds to the detector's asymmetry. Three mismatch samples of the slow deck at tt, 27 C (the kit's tt_mm section, ngspice seeds 11, 12 and 13, the whole deck drawn) read +0.75, +0.41 and -1.17 ps for 20c against its nominal +0.25 ps, and +1.09, +1.87 and +0.84 ps for the present cell against +1.05 ps. Three samples give no sigma, and the instance order differs between the two netlists, so the bench drivers draw differently, but the spread of 20c (1.9 ps) is about twice that of the present cell (1.0 ps).
+
+We kept the present schematic, because attempt 20c is not better at every point of both decks and draws two to three times the power of the present cell. It is the first variant that brings the interpolator deck near the budget at ss_hot with the present slope, gates and ladders.
+
+### Rising edges only
+
+A detector on the rising edges alone (a latch set by I and reset by Q) carries one pulse of width phi per period, against the two of an XOR, so its average moves by VDD/T per unit of skew, 3.6 mV/ps at 1.8 V. Compared with a third of the complementary average (a ratio of matched resistors), which keeps the common mode near VDD/2, AVGP-AVGN moves 4.8 mV/ps. That is a third of the slope that the comparator's budget assumes, so we did not simulate it. This is arithmetic, not a run.
+
 ## Open problems
 
-- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. On the repaired interpolator the quad bench read -194 and -75 mV at the null at ss_hot, 27 and 125 C, and -274 mV at code 16 at ss_hot, -40 C, where its search did not settle (quad bench, schematic, run outside CI; doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets.
+- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. On the repaired interpolator the quad bench read -194 and -75 mV at the null at ss_hot, 27 and 125 C, and -274 mV at code 16 at ss_hot, -40 C, where its search did not settle (quad bench, schematic, run outside CI; doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets. The offset of the present cell comes from the slow, unequal edges at its pins. The nearest variant, attempt 20c (restoring front end biased from its own output), reads within 0.57 ps in the interpolator deck and 0.83 ps in the design deck at the nine points, at about twice the power.
 - The quad bench divides the asymmetry by an ideal detector's slope, not by the measured one. A detector with a lower slope than 14.4 mV/ps then reads better in degrees than it is.
 - Slope and power. Any replacement must keep a slope near 14 mV/ps for the comparator's budget, which the steering cells do not reach with the loads to VDD, and the cell's power near 1 mW.
+- Power of a restoring front end. Restoring the edges inside the cell moves the charging of the splitter and gate inputs from the interpolator's driver into the detector, which costs 0.9 to 1.5 mW at the present gate sizes. Narrower gates and a higher-impedance ladder brought attempt 21 to 1.03 mW but gave back the offset (-2.25 ps), so a front end within about 1 mW needs the gates and ladder redesigned together.
+- Start of a front end. Any front end that is not at its final state when the clocks start pushes the two ladders apart, and their slow mode then takes tens of ns to recover. A feedback front end with an amplifier starts from a rail and slews (attempts 15 to 18). The passive loop of attempt 20 settles in about 6 ns but still kicks the ladders by about 90 mV.
+- Duty cycle of the interpolator outputs. The plan aims for 50 +/- 1 % at every corner, and the taps in the interpolator deck, which reproduces the quad bench, carry 40.5 to 48.9 %.
+- Mismatch of a front end. The runs above are nominal. In three mismatch samples at tt, 27 C the offset of attempt 20c spread over 1.9 ps and that of the present cell over 1.0 ps in the interpolator deck, both well above the 0.28 ps share, so the detector's mismatch needs its own estimate over more samples before any front end is chosen.
