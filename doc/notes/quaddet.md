@@ -102,7 +102,7 @@ Each attempt below was a netlist variant of the cell run in both decks (design d
 | 17 | As 16 with a restoring inverter (p 8 / n 4) after the starved stage and small inverters (p 1 / n 0.5) in front of the averages, so that the loop senses full-swing copies | ss_hot, 27 C: slow -20.5 mV (-0.63 ps), -40 C: -24.0 mV (-0.70 ps); fast -145.6 mV with the control at its limit, and -83.0 mV with a wider pull-up, which made the loop oscillate in the slow deck. 1.6 to 1.9 mW | The first 10 ns after the start push the ladders up to 1 V apart, and the ladders' slow mode has not recovered at the first reading (43 ns) | no |
 | 18 | AC-coupled front inverter biased through 14 k from its own output, the amplifier trimming its starved pull-up, a restoring inverter after it | ss_hot, 27 C: -100 mV in both decks | The bias at the operating point and the one needed with the clocks running lie more than 0.6 V apart on the control, beyond its range | no |
 | 19 | Duty correction by filtering: each clock through one or two RC poles near 2 GHz (2 k with 40 fF, 4 k with 20 fF), AC-coupled (100 fF) and sliced by an inverter (p 6 / n 3) biased from a shorted replica inverter (p 1 / n 0.5), then a restoring inverter | ss_hot, 27 C: gate inputs at 71.6 % (slow) and 57.2 % (fast) duty, offsets -456 and -110 mV | With 0.3 to 0.4 V of swing at 2 GHz the slicer switches far from its DC threshold | no |
-| 20 | Restorer biased from the average of its own output: each clock through a MIM capacitor into node x, x biased through R_B from node m, m the average of the first inverter's output through R_F with C_M to VSS, then a second inverter into the present splitter. With 150 fF, 20 k, 20 k, 100 fF and inverters p 6 / n 3, p 12 / n 6 (20a), then 60 fF, 10 k, 10 k, 50 fF (20b), then 40 fF and p 4 / n 2, p 10 / n 5 (20c, table below) | ss_hot, 27 C, 20a: slow -24.9 mV, fast -33.9 mV, with x settling over 20 ns. 20b at ss_hot, -40, 27, 125 C: slow -0.15, +0.46, 0.00 ps, fast -0.84, -0.40, +0.14 ps, 1.77 to 1.99 mW | The passive loop has no amplifier to slew, so x settles within about 6 ns in 20b. It holds the first inverter's duty cycle near where its input crosses the average of its output, which moves the gate inputs at ss_hot, 27 C from 40 % to 46 % duty (slow deck) with the edges of a strong inverter. The start still kicks the ladders by about 90 mV, and part of the fast deck's offset at ss_hot, -40 C is that kick (below) | no, see below |
+| 20 | Restorer biased from the average of its own output: each clock through a MIM capacitor into node x, x biased through R_B from node m, m the average of the first inverter's output through R_F with C_M to VSS, then a second inverter into the present splitter. With 150 fF, 20 k, 20 k, 100 fF and inverters p 6 / n 3, p 12 / n 6 (20a), then 60 fF, 10 k, 10 k, 50 fF (20b), then 40 fF and p 4 / n 2, p 10 / n 5 (20c, table below) | ss_hot, 27 C, 20a: slow -24.9 mV, fast -33.9 mV, with x settling over 20 ns. 20b at ss_hot, -40, 27, 125 C: slow -0.15, +0.46, 0.00 ps, fast -0.84, -0.40, +0.14 ps, 1.77 to 1.99 mW | The passive loop has no amplifier to slew, so x settles within about 6 ns in 20b. It biases the first inverter's input at the average of that inverter's output, which moves the gate inputs at ss_hot, 27 C from 40 % to 46 % duty (slow deck) with the edges of a strong inverter. The start still kicks the ladders by about 90 mV, and part of the fast deck's offset at ss_hot, -40 C is that kick (below) | no, see below |
 | 21 | Attempt 20 with a smaller restorer (p 3 / n 1.5, p 6 / n 3), with one stage (p 8 / n 4, or p 16 / n 8 with 100 fF) ahead of the splitter, with a smaller second stage and splitter (p 8 / n 4, splitter p 6 / n 3 and n 1.2 / p 2.4), with R_F 40 k and C_M 13 fF, alone or with p 3 / n 1.5 and p 8 / n 4, or with everything after the front end at half width (gates p 2.5 / n 1, R1 10 k, C1 0.375 pF) | ss_hot, 27 C: smaller restorer, slow -93.7 mV; one stage p 8 / n 4, slow -90.8 mV; one stage p 16 / n 8, slow -0.40 ps and fast +1.17 ps; smaller splitter, slow -0.22 ps and fast +0.12 ps at 1.42 mW, but -1.98 and -1.08 ps at 125 C; R_F 40 k, slow -0.43 ps and fast -0.61 ps at 1.73 mW, and -1.69 and -0.90 ps at 1.58 mW with the smaller inverters; half width, slow -2.25 ps and fast -1.18 ps at 1.03 mW | The offset returns whenever the gate inputs or the gate outputs are slow again. The power of attempt 20 is the charging of the splitter and gate inputs inside the cell, which the interpolator's driver did before. At tt, 27 C (fast deck) the two front ends draw 1.24 mW, the splitter inverters 0.36 mW and the gates and ladders 0.50 mW, read from separate supplies | no |
 
 Attempt 12 at the nine points (offset in mV, ps in parentheses):
