@@ -143,7 +143,7 @@ Front end per clock: MIM 4.4 x 4.4 um (about 40 fF) from the pin to x, R_B 10 k 
 
 Run for every row: both decks with the cell replaced by a netlist variant of build/spice/quaddet.spice, plain ngspice with one thread and the ss model flags, with the corner include replaced by a header of the kit's sections at the row's process, temperature, supply and passives (high with ss, low with ff). The same headers give the present cell's -96.3 mV at ss_hot, 27 C in the slow deck, as in the table of the present cell. CPU is user and system seconds of one run (slow / fast), with other helpers' simulations running beside it. The taps' edges in the slow deck are 6 to 14 ps faster than with the present cell (107 / 67 ps at ss_hot, 27 C), because the pins now see the coupling capacitor in series with the first inverter.
 
-Against the present cell, 20c brings the slow deck from between -3.40 and +1.05 ps to between -0.50 and +0.57 ps, but it does not hold 0.2 degree (0.28 ps) at every point either. The fast deck is as good as today's at tt and ff_cold and worse at ss_hot, -40 C (-0.83 against +0.09 ps). Part of that is the start: with the first segment of the fast deck lengthened to 95 ns, 20c reads -0.36 ps and the present cell +0.30 ps at that point. The power is 1.6 to 2.6 mW against 0.57 to 1.12 mW, and the ripple at ss_hot in the slow deck 1.3 mV against 0.8 mV. The front end adds two inverters, two resistors and two capacitors to each clock path, and their mismatch adds to the detector's asymmetry. Three mismatch samples of the slow deck at tt, 27 C (the kit's tt_mm section, ngspice seeds 11, 12 and 13, the whole deck drawn) read +0.75, +0.41 and -1.17 ps for 20c against its nominal +0.25 ps, and +1.09, +1.87 and +0.84 ps for the present cell against +1.05 ps. Three samples give no sigma, and the instance order differs between the two netlists, so the bench drivers draw differently, but the spread of 20c (1.9 ps) is about twice that of the present cell (1.0 ps).
+Against the present cell, 20c brings the slow deck from between -3.40 and +1.05 ps to between -0.50 and +0.57 ps, but it does not hold 0.2 degree (0.28 ps) at every point either. The fast deck is as good as today's at tt and ff_cold and worse at ss_hot, -40 C (-0.83 against +0.09 ps). Part of that is the start: with the first segment of the fast deck lengthened to 95 ns, 20c reads -0.36 ps and the present cell +0.30 ps at that point. The power is 1.6 to 2.6 mW against 0.57 to 1.12 mW, and the ripple at ss_hot in the slow deck 1.3 mV against 0.8 mV. The front end adds two inverters, two resistors and two capacitors to each clock path, and their mismatch adds to the detector's asymmetry. Ten mismatch samples of the slow deck at tt, 27 C (the kit's tt_mm section, ngspice seeds 11 to 20, every device of the deck drawn) give 20c a mean of -0.21 ps and a standard deviation of 1.39 ps (-2.06 to +2.74 ps), against +0.81 ps and 0.55 ps (-0.14 to +1.87 ps) for the present cell, whose nominal reading there is +1.05 ps. The instance order differs between the two netlists, so the bench drivers draw differently in the two sets. The front end's own mismatch raises the spread about two and a half times, and one sigma of either is above the 0.28 ps share.
 
 We kept the present schematic, because attempt 20c is not better at every point of both decks and draws two to three times the power of the present cell. It is the first variant that brings the interpolator deck near the budget at ss_hot with the present slope, gates and ladders.
 
@@ -159,4 +159,4 @@ A detector on the rising edges alone (a latch set by I and reset by Q) carries o
 - Power of a restoring front end. Restoring the edges inside the cell moves the charging of the splitter and gate inputs from the interpolator's driver into the detector, which costs 0.9 to 1.5 mW at the present gate sizes. Narrower gates and a higher-impedance ladder brought attempt 21 to 1.03 mW but gave back the offset (-2.25 ps), so a front end within about 1 mW needs the gates and ladder redesigned together.
 - Start of a front end. Any front end that is not at its final state when the clocks start pushes the two ladders apart, and their slow mode then takes tens of ns to recover. A feedback front end with an amplifier starts from a rail and slews (attempts 15 to 18). The passive loop of attempt 20 settles in about 6 ns but still kicks the ladders by about 90 mV.
 - Duty cycle of the interpolator outputs. The plan aims for 50 +/- 1 % at every corner, and the taps in the interpolator deck, which reproduces the quad bench, carry 40.5 to 48.9 %.
-- Mismatch of a front end. The runs above are nominal. In three mismatch samples at tt, 27 C the offset of attempt 20c spread over 1.9 ps and that of the present cell over 1.0 ps in the interpolator deck, both well above the 0.28 ps share, so the detector's mismatch needs its own estimate over more samples before any front end is chosen.
+- Mismatch of the detector. Over ten mismatch samples at tt, 27 C in the interpolator deck the offset of the present cell has a standard deviation of 0.55 ps and that of attempt 20c 1.39 ps, both above the 0.28 ps share. The quadrature budget has no term for the detector's own mismatch, and a front end ahead of the gates makes it larger.
