@@ -158,5 +158,5 @@ A detector on the rising edges alone (a latch set by I and reset by Q) carries o
 - Slope and power. Any replacement must keep a slope near 14 mV/ps for the comparator's budget, which the steering cells do not reach with the loads to VDD, and the cell's power near 1 mW.
 - Power of a restoring front end. Restoring the edges inside the cell moves the charging of the splitter and gate inputs from the interpolator's driver into the detector, which costs 0.9 to 1.5 mW at the present gate sizes. Narrower gates and a higher-impedance ladder brought attempt 21 to 1.03 mW but gave back the offset (-2.25 ps), so a front end within about 1 mW needs the gates and ladder redesigned together.
 - Start of a front end. Any front end that is not at its final state when the clocks start pushes the two ladders apart, and their slow mode then takes tens of ns to recover. A feedback front end with an amplifier starts from a rail and slews (attempts 15 to 18). The passive loop of attempt 20 settles in about 6 ns but still kicks the ladders by about 90 mV.
-- Duty cycle of the interpolator outputs. The plan aims for 50 +/- 1 % at every corner, and the taps in the interpolator deck, which reproduces the quad bench, carry 40.5 to 48.9 %.
+- Duty cycle of the interpolator outputs. The architecture aims for 49 to 51 % at every corner, and the taps in the interpolator deck, which reproduces the quad bench, carry 40.5 to 48.9 %.
 - Mismatch of the detector. Over ten mismatch samples at tt, 27 C in the interpolator deck the offset of the present cell has a standard deviation of 0.55 ps and that of attempt 20c 1.39 ps, both above the 0.28 ps (0.2 degree) share of ripple and asymmetry and the 0.21 ps (0.15 degree) of path mismatch in the quadrature budget. A front end ahead of the gates makes it larger.
