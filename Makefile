@@ -166,3 +166,10 @@ layout: netlist
 # the picture in doc/, from the built GDS: the divider, the four converters and the ends of both units
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/quadcore.gds doc/quadcore_layout.png --span 800
+
+# INTERPOLATOR ON THE CAPACITOR-REFERENCED BIAS
+# Design runs outside signoff: capbias on REF biases one interpolator unit at tt, ss and ff, each at
+# -40, 27 and 125 C; the fixed and tracked modes of the same script run the ideal-current analysis.
+.PHONY: capbias-step
+capbias-step: build/spice/capbias.spice build/spice/cgm_bias.spice build/spice/phaseinterp.spice
+	$(PYTHON) benches/cells/capbias_step.py cell

@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from spicebench import MeasureError  # noqa: E402
+
+
+def _checked(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    return time, value
+
+
+def window(time, value, start, stop):
+    """Samples from start to stop; fails on a window outside the record or without samples."""
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the window")
+    return time[inside], value[inside]
+
+
+def average(time, value, start, stop):
+    """Time average over the window, trapezoidal, so uneven steps weigh by their length."""
+    t, v = window(time, value, start, stop)
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
+def ripple(time, value, start, stop):
+    """Peak-to-peak over the window."""
+    _, v = window(time, value, start, stop)
+    return float(np.ptp(v))
+
+
+def settle_time(time, value, final, tolerance):
+    """Time after which the value stays within tolerance of final; fails if it never gets there."""
+    time, value = _checked(time, value)
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("the value is still outside the tolerance at the end of the record")
+    return float(time[last + 1])
+
+
+def code_steps(delay):
+    """Step figures of a few codes of a 32-code table: codes 0, 1, 15, 16, 30 and 31 must be there."""
+    needed = (0, 1, 15, 16, 30, 31)
+    missing = [code for code in needed if code not in delay]
+    if missing:
+        raise MeasureError("no delay for code " + ", ".join(str(code) for code in missing))
+    if not all(np.isfinite(delay[code]) for code in needed):
+        raise MeasureError("a delay is not finite")
+    return {
+        "delay16": delay[16],
+        "mean": (delay[31] - delay[0]) / 31,
+        "carry": delay[16] - delay[15],
+        "first": delay[1] - delay[0],
+        "last": delay[31] - delay[30],
+        "below": delay[16] - delay[0],
+        "above": delay[31] - delay[16],
+    }

@@ -1,0 +1,302 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -1700 -400 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -1700 -370 0 0 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -1700 0 0 0 {name=p_REF lab=REF}
+C {devices/ipin.sym} 60 560 0 0 {name=p_NBIAS lab=NBIAS}
+C {devices/opin.sym} 1500 -60 0 0 {name=p_PCAP lab=PCAP}
+C {devices/opin.sym} 1500 300 0 0 {name=p_NCAP lab=NCAP}
+T {CLOCK PHASES} -1700 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -120 0 0 {name=MI1p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1480 -120 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 120 0 0 {name=MI1n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1480 120 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 -150 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1480 150 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {min inverter} -1540 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -220 0 0 {name=MNR1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -220 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -110 0 0 {name=MNR2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -110 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 120 0 0 {name=MNR3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 120 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 120 0 0 {name=MNR4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1280 -250 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1280 150 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1180 150 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1320 -110 0 0 {name=l31 sig_type=std_logic lab=gpb}
+C {devices/lab_pin.sym} -1220 120 0 0 {name=l32 sig_type=std_logic lab=gpb}
+T {NOR, series pfets 4x} -1340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -180 0 0 {name=MND1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -980 -180 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -180 0 0 {name=MND2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -180 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 60 0 0 {name=MND3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -980 60 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 170 0 0 {name=MND4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -980 170 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -980 -210 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -880 -210 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -980 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -920 -180 0 0 {name=l45 sig_type=std_logic lab=gnb}
+C {devices/lab_pin.sym} -1020 170 0 0 {name=l46 sig_type=std_logic lab=gnb}
+T {NAND, series nfets 2x} -1040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -120 0 0 {name=MI2p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 -120 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -700 120 0 0 {name=MI2n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 120 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 -150 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 150 0 0 {name=l53 sig_type=std_logic lab=VSS}
+T {min inverter} -740 170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -680 0 0 0 {name=l55 sig_type=std_logic lab=gpb}
+C {sky130_fd_pr/pfet_01v8.sym} -700 280 0 0 {name=MI3p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 280 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -700 520 0 0 {name=MI3n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 520 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 250 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 550 0 0 {name=l61 sig_type=std_logic lab=VSS}
+T {min inverter} -740 570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -720 400 0 0 {name=l63 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -680 400 0 0 {name=l64 sig_type=std_logic lab=gnb}
+T {SWITCHED CAPACITOR, I = Cs f (VDD - VREF)} -500 -620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MSP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -200 0 0 {name=l67 sig_type=std_logic lab=VDD}
+T {small, so its junction and overlap stay 2 % of Cs} -370 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MSN W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {X at VDD/6 leaves 0.7 V of overdrive} -370 105 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 -230 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -30 0 0 {name=CS model=cap_mim_m3_1 W=1 L=1 MF=32 spiceprefix=X}
+T {32 interpolator units, so Cs tracks their MIM} -240 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -260 0 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 100 0 0 {name=l76 sig_type=std_logic lab=gn}
+C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=MCF W=10 L=10 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
+T {Cf 6 pF, X pole} -70 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 270 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 330 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 300 0 0 {name=l81 sig_type=std_logic lab=VDD}
+T {REFERENCE VDD/6} 40 -1120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1020 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -1020 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -920 0 0 {name=R2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -920 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -820 0 0 {name=R3 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -820 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -720 0 0 {name=R4 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -720 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -620 0 0 {name=R5 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -620 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -520 0 0 {name=R6 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 -520 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {six 200 k units} 120 -1020 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -1050 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 -490 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {OTA, DIODE LOADS} 300 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 0 {name=MT1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 560 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {10 uA from NBIAS} 130 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MT2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=MT3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l105 sig_type=std_logic lab=VDD}
+T {tail 10 uA, wide for headroom} 490 -295 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 590 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -330 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MA W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l111 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MB W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l113 sig_type=std_logic lab=VDD}
+T {pair 4/0.5} 520 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {diodes 2/1} 540 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNX W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {sink 4x, 15 uA} 830 305 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l125 sig_type=std_logic lab=VSS}
+T {OUTPUTS AND START-UP} 900 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNO W=2 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {5x, 19 uA} 1030 105 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {PCAP diode, 2.5 uA/um} 1130 -195 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -230 0 0 {name=l134 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPN W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -200 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {copy into NCAP} 1330 -195 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 -230 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MNN W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {NCAP diode, 5 uA/um} 1330 305 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 330 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 560 0 0 {name=MK1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 560 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {senses NCAP} 1330 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 440 0 0 {name=MK2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 440 0 0 {name=l147 sig_type=std_logic lab=VDD}
+T {weak pull-up} 1130 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MK3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {pulls PCAP down at start} 1130 105 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 590 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 410 0 0 {name=l153 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 440 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -100 200 0 0 {name=l156 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l157 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 200 -570 0 0 {name=l158 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1040 500 0 0 {name=l159 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} -260 -60 0 0 {name=l160 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -800 -80 0 0 {name=l161 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -1100 40 0 0 {name=l162 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -1400 0 0 0 {name=l163 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 480 -160 0 0 {name=l164 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 260 -340 0 0 {name=l165 sig_type=std_logic lab=ptd}
+C {devices/lab_pin.sym} 360 0 0 0 {name=l166 sig_type=std_logic lab=na}
+N -1520 -120 -1520 0 {lab=REF}
+N -1520 0 -1520 120 {lab=REF}
+N -1480 -90 -1480 0 {lab=clkb}
+N -1480 0 -1480 90 {lab=clkb}
+N -1700 0 -1520 0 {lab=REF}
+N -1280 -190 -1280 -140 {lab=nr1}
+N -1280 -80 -1280 40 {lab=gn}
+N -1280 40 -1280 90 {lab=gn}
+N -1280 40 -1180 40 {lab=gn}
+N -1180 40 -1180 90 {lab=gn}
+N -1480 0 -1400 0 {lab=clkb}
+N -1400 -220 -1400 0 {lab=clkb}
+N -1400 0 -1400 120 {lab=clkb}
+N -1400 -220 -1320 -220 {lab=clkb}
+N -1400 120 -1320 120 {lab=clkb}
+N -980 -150 -980 -80 {lab=gp}
+N -980 -80 -980 30 {lab=gp}
+N -880 -150 -880 -80 {lab=gp}
+N -880 -80 -980 -80 {lab=gp}
+N -980 90 -980 140 {lab=nd1}
+N -1400 120 -1400 260 {lab=clkb}
+N -1400 260 -1060 260 {lab=clkb}
+N -1060 260 -1060 60 {lab=clkb}
+N -1060 60 -1020 60 {lab=clkb}
+N -1060 -180 -1020 -180 {lab=clkb}
+N -1060 -180 -1060 60 {lab=clkb}
+N -720 -120 -720 0 {lab=gp}
+N -720 0 -720 120 {lab=gp}
+N -680 -90 -680 0 {lab=gpb}
+N -680 0 -680 90 {lab=gpb}
+N -880 -80 -800 -80 {lab=gp}
+N -800 -80 -800 0 {lab=gp}
+N -800 0 -720 0 {lab=gp}
+N -720 280 -720 400 {lab=gn}
+N -720 400 -720 520 {lab=gn}
+N -680 310 -680 400 {lab=gnb}
+N -680 400 -680 490 {lab=gnb}
+N -1180 40 -1100 40 {lab=gn}
+N -1100 40 -1100 320 {lab=gn}
+N -1100 320 -760 320 {lab=gn}
+N -760 320 -760 400 {lab=gn}
+N -760 400 -720 400 {lab=gn}
+N -800 -80 -800 -200 {lab=gp}
+N -800 -200 -420 -200 {lab=gp}
+N -380 -170 -380 -60 {lab=top}
+N -380 -60 -380 70 {lab=top}
+N -380 -60 -260 -60 {lab=top}
+N -380 130 -380 200 {lab=x}
+N -380 200 -140 200 {lab=x}
+N -140 200 -100 200 {lab=x}
+N -100 200 -140 200 {lab=x}
+N -140 200 -140 300 {lab=x}
+N -140 300 -120 300 {lab=x}
+N 100 -990 100 -950 {lab=vr1}
+N 100 -890 100 -850 {lab=vr2}
+N 100 -790 100 -750 {lab=vr3}
+N 100 -690 100 -650 {lab=vr4}
+N 100 -590 100 -570 {lab=vref}
+N 100 -570 100 -550 {lab=vref}
+N 100 -570 200 -570 {lab=vref}
+N 200 -570 200 -220 {lab=vref}
+N 60 560 80 560 {lab=NBIAS}
+N 120 530 120 440 {lab=ptd}
+N 120 440 320 440 {lab=ptd}
+N 320 440 320 -230 {lab=ptd}
+N 320 -230 320 -270 {lab=ptd}
+N 280 -300 260 -300 {lab=ptd}
+N 260 -300 260 -340 {lab=ptd}
+N 260 -340 360 -340 {lab=ptd}
+N 360 -340 360 -300 {lab=ptd}
+N 360 -300 440 -300 {lab=ptd}
+N 320 -230 360 -230 {lab=ptd}
+N 360 -230 360 -300 {lab=ptd}
+N 480 -270 480 -160 {lab=tail}
+N 480 -160 420 -160 {lab=tail}
+N 420 -160 420 -130 {lab=tail}
+N 480 -160 620 -160 {lab=tail}
+N 620 -160 620 -130 {lab=tail}
+N -100 200 340 200 {lab=x}
+N 340 200 340 -100 {lab=x}
+N 340 -100 380 -100 {lab=x}
+N 200 -220 560 -220 {lab=vref}
+N 560 -220 560 -100 {lab=vref}
+N 560 -100 580 -100 {lab=vref}
+N 420 -70 420 0 {lab=na}
+N 420 0 420 70 {lab=na}
+N 420 0 360 0 {lab=na}
+N 360 0 360 100 {lab=na}
+N 360 100 380 100 {lab=na}
+N 620 -70 620 0 {lab=nb}
+N 620 0 620 70 {lab=nb}
+N 620 0 560 0 {lab=nb}
+N 560 0 560 100 {lab=nb}
+N 560 100 580 100 {lab=nb}
+N 620 0 760 0 {lab=nb}
+N 760 0 760 300 {lab=nb}
+N 760 300 780 300 {lab=nb}
+N 820 270 820 220 {lab=x}
+N 820 220 340 220 {lab=x}
+N 340 220 340 200 {lab=x}
+N 760 0 960 0 {lab=nb}
+N 960 0 960 100 {lab=nb}
+N 960 100 980 100 {lab=nb}
+N 1020 70 1020 -60 {lab=PCAP}
+N 1020 -60 1120 -60 {lab=PCAP}
+N 1120 -60 1120 -100 {lab=PCAP}
+N 1120 -100 1120 -170 {lab=PCAP}
+N 1080 -200 1060 -200 {lab=PCAP}
+N 1060 -200 1060 -260 {lab=PCAP}
+N 1060 -260 1160 -260 {lab=PCAP}
+N 1160 -260 1160 -100 {lab=PCAP}
+N 1160 -100 1120 -100 {lab=PCAP}
+N 1120 -60 1500 -60 {lab=PCAP}
+N 1160 -260 1240 -260 {lab=PCAP}
+N 1240 -260 1240 -200 {lab=PCAP}
+N 1240 -200 1280 -200 {lab=PCAP}
+N 1320 -170 1320 240 {lab=NCAP}
+N 1320 240 1320 270 {lab=NCAP}
+N 1280 300 1260 300 {lab=NCAP}
+N 1260 300 1260 240 {lab=NCAP}
+N 1260 240 1320 240 {lab=NCAP}
+N 1320 240 1420 240 {lab=NCAP}
+N 1420 240 1500 240 {lab=NCAP}
+N 1500 240 1500 300 {lab=NCAP}
+N 1120 470 1120 500 {lab=kick}
+N 1120 500 1320 500 {lab=kick}
+N 1320 500 1320 530 {lab=kick}
+N 1120 500 1040 500 {lab=kick}
+N 1040 500 1040 100 {lab=kick}
+N 1040 100 1080 100 {lab=kick}
+N 1120 70 1120 -60 {lab=PCAP}
+N 1280 560 1240 560 {lab=NCAP}
+N 1240 560 1240 360 {lab=NCAP}
+N 1240 360 1420 360 {lab=NCAP}
+N 1420 360 1420 240 {lab=NCAP}
