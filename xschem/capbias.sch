@@ -67,12 +67,12 @@ T {SWITCHED CAPACITOR, I = Cs f (VDD - VREF)} -500 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MSP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l67 sig_type=std_logic lab=VDD}
 T {small, so its junction and overlap stay 2 % of Cs} -370 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MSN W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MSN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 100 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {X at VDD/6 leaves 0.7 V of overdrive} -370 105 0 0 0.2 0.2 {}
+T {1.5/0.15, settles Cs within a phase at ss -40 C} -370 105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -30 0 0 {name=CS model=cap_mim_m3_1 W=1 L=1 MF=32 spiceprefix=X}
-T {32 interpolator units, so Cs tracks their MIM} -240 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -30 0 0 {name=CS model=cap_mim_m3_1 W=1 L=1 MF=40 spiceprefix=X}
+T {40 interpolator units, so Cs tracks their MIM} -240 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -260 0 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -420 100 0 0 {name=l76 sig_type=std_logic lab=gn}
 C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=MCF W=10 L=10 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ T {Cf 6 pF, X pole} -70 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 270 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 330 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 300 0 0 {name=l81 sig_type=std_logic lab=VDD}
-T {REFERENCE VDD/6} 40 -1120 0 0 0.4 0.4 {}
+T {REFERENCE VDD/3} 40 -1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1020 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -1020 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -920 0 0 {name=R2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -97,37 +97,37 @@ T {six 200 k units} 120 -1020 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -1050 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -490 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {OTA, DIODE LOADS} 300 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 0 {name=MT1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 0 {name=MT1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 560 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {10 uA from NBIAS} 130 565 0 0 0.2 0.2 {}
+T {2 uA from NBIAS} 130 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MT2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=MT3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l105 sig_type=std_logic lab=VDD}
-T {tail 10 uA, wide for headroom} 490 -295 0 0 0.2 0.2 {}
+T {tail 2 uA, wide for headroom} 490 -295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 590 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -330 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MA W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MA W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MB W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MB W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l113 sig_type=std_logic lab=VDD}
-T {pair 4/0.5} 520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low-threshold pair 8/0.5, weak inversion} 440 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {diodes 2/1} 540 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNX W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {diodes 1/1, 1 uA} 540 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNX W=1 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {sink 4x, 15 uA} 830 305 0 0 0.2 0.2 {}
+T {sink 16x, loop gain about 20} 830 305 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l125 sig_type=std_logic lab=VSS}
 T {OUTPUTS AND START-UP} 900 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNO W=2 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNO W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {5x, 19 uA} 1030 105 0 0 0.2 0.2 {}
+T {20x, 20 uA} 1030 105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l132 sig_type=std_logic lab=VDD}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1120 130 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 440 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -100 200 0 0 {name=l156 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l157 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 200 -570 0 0 {name=l158 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 200 -670 0 0 {name=l158 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1040 500 0 0 {name=l159 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} -260 -60 0 0 {name=l160 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -800 -80 0 0 {name=l161 sig_type=std_logic lab=gp}
@@ -221,11 +221,11 @@ N -140 300 -120 300 {lab=x}
 N 100 -990 100 -950 {lab=vr1}
 N 100 -890 100 -850 {lab=vr2}
 N 100 -790 100 -750 {lab=vr3}
-N 100 -690 100 -650 {lab=vr4}
-N 100 -590 100 -570 {lab=vref}
-N 100 -570 100 -550 {lab=vref}
-N 100 -570 200 -570 {lab=vref}
-N 200 -570 200 -220 {lab=vref}
+N 100 -690 100 -670 {lab=vref}
+N 100 -670 100 -650 {lab=vref}
+N 100 -590 100 -550 {lab=vr5}
+N 100 -670 200 -670 {lab=vref}
+N 200 -670 200 -220 {lab=vref}
 N 60 560 80 560 {lab=NBIAS}
 N 120 530 120 440 {lab=ptd}
 N 120 440 320 440 {lab=ptd}

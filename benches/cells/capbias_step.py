@@ -144,6 +144,7 @@ def main():
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
     parser.add_argument("--temp", action="append", type=float)
     parser.add_argument("--scale", type=float, default=1.0, help="factor on the flat current")
+    parser.add_argument("--settle-only", action="store_true", help="cell mode: the power-up run alone")
     args = parser.parse_args()
     failed = False
     for corner in args.corner or list(CORNERS):
@@ -161,6 +162,8 @@ def main():
                     levels, settled = settle((process, passives, vdd), temp, folder / "settle")
                     print(f"{name} settle: " + " ".join(f"{key}={value:.4g}" for key, value in settled.items()),
                           flush=True)
+                    if args.settle_only:
+                        continue
                     bias = cell_bias(levels)
                 else:
                     bias = ideal_bias(current)

@@ -184,3 +184,100 @@ The merged schematic with KLU gives these figures at the other corners:
 - The take pulse of one cycle arrived at ss_hot about 200 ps after mid1 rose, close to the moment L0 closed, and the captured bit 4 fell back on the next cycle. A two-cycle take alone lets the first window close on a half-way level. We now hold the mux for two cycles and let a registered enable take the word in the second.
 - With the registered enable, L0 and the 3/1.5 feed inverter of bit 4 were still charged through three minimum transmission gates and reached 0.9 V at ss_hot. A static feed buffer after the muxes fixed it.
 - The pi bench moved S one cycle before the next toggle. With the capture a cycle later than before, a LOAD late in the period was captured after S had moved, and a 16 to 15 update at ss_hot settled on code 0. S now moves just before the next toggle.
+
+## Current referenced to the unit capacitor
+
+The flat current is k*VDD/R, so a capacitor-referenced current (I proportional to C*V*f) should cancel the MIM corner if the step is dC*V/I. We tried it with a new bias cell, capbias, which copies the current of a REF-clocked switched capacitor made of interpolator unit MIMs into the NCAP and PCAP diodes. It leaves the step where it was, because the stage's edge is not set by its starve current. The schematic, the decks and every run are below, and the cell is not used in quadcore.
+
+### What the stage's step follows
+
+For an inverter whose edge is slewed by its bias current, the step is dC*Vtrip/I. With I = Cs*f*(VDD - VREF) and VREF a fixed fraction of VDD, the step becomes (dC/Cs)*(Vtrip/VDD)*T times a constant, so it follows the REF period and what is left is the following:
+
+- An off unit still loads the node through its bottom plate (switch drain, clamp source and their overlaps, which we estimate at 1 to 1.5 fF from the kit's junction and overlap parameters at the drawn widths), so dC = Cmim^2/(Cmim + Cp). A 1 um x 1 um unit is 2.65 fF typical, 3.46 fF high and 1.98 fF low in the kit's sections (the 0.095 um edge term dominates at this size), and dC/Cmim then moves by about +8 % and -10 %.
+- Vtrip/VDD of the restorer, which we expect to move by a few percent.
+- The carry, which depends on stage 1's input drive and not on the bias.
+
+That ceiling holds only if the step really is dC*V/I. We checked it first with the flat diodes fed by a fixed current (20 uA times VDD/1.8, typical passives) and a scale on that current. The deck is benches/cells/capbias_step.py in its `fixed` mode (codes 0, 1, 15, 16, 30 and 31, each settled as the pi bench reads its table, schematic).
+
+| Point (tt) | Current | Mean step, rising, falling | Delay at code 16, rising |
+|---|---|---|---|
+| tt, 27 C | 0.7 x | 1.134 ps, 1.276 ps | 595.7 ps |
+| tt, 27 C | 1 x | 1.083 ps, 1.273 ps | 591.6 ps |
+| tt, 27 C | 1.4 x | 1.065 ps, 1.292 ps | 588.6 ps |
+| ss, 125 C, 1.71 V | 1 x, 1.4 x | 1.178 and 1.157 ps, 1.399 and 1.399 ps | 733.8 ps, 731.2 ps |
+| ff, -40 C, 1.89 V | 1 x, 0.7 x | 0.957 and 0.986 ps, 1.160 and 1.060 ps | 452.0 ps, 457.1 ps |
+
+Doubling the current moves the mean step by -6 % (rising) and +1 % (falling) and the delay by 7 ps of 590 ps, where a current-slewed stage would halve both. A probe of stage 1 at tt (same deck, 8 ns) shows why. The middle node falls from 1.83 to 0.13 V in about 80 ps while the starve nfet's drain (xn1) rises by only 0.09 V, and the starve pfet's drain (xp1) dips by only 0.04 V on the rising edge. The 270 um and 770 um starve devices hang so much drain capacitance on xn and xp that these nodes act as rails during an edge, the switching devices (5.5 um and 11 um) set the edge current, and the starve devices only recharge xn and xp between edges. The step is therefore dC times a switching-device resistance, and a bias current cannot cancel the capacitor.
+
+With the current scaled by the unit MIM's corner and the passives moved (`tracked` mode, an ideal capacitor-referenced current), the step goes as the unit capacitance to a power of about 1.1 to 1.6 (from 1.178 to 1.559 ps rising at ss 125 C, from 0.957 to 0.651 ps at ff -40 C), that is as dC with the current dropping out.
+
+The `fixed` runs are the transistors' own spread at fixed current and capacitance:
+
+| Fixed current, typical passives | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt, mean step rising, falling | 1.058, 1.393 ps | 1.083, 1.273 ps | 1.083, 1.150 ps |
+| tt, carry rising, falling | 0.356, 0.547 ps | 0.256, 0.316 ps | 0.234, 0.319 ps |
+| ss 1.71 V, mean step rising, falling | 0.897, 1.873 ps | 1.113, 1.649 ps | 1.178, 1.399 ps |
+| ss 1.71 V, carry rising, falling | -2.046, 0.882 ps | -1.229, 0.487 ps | -0.715, 0.146 ps |
+| ff 1.89 V, mean step rising, falling | 0.957, 1.160 ps | 0.933, 1.027 ps | 1.022, 0.987 ps |
+| ff 1.89 V, carry rising, falling | 1.892, 1.927 ps | 0.728, 0.299 ps | 0.610, 0.548 ps |
+
+Even with the capacitor cancelled, the transistors alone spread the mean step by 1.23 (rising) and 1.21 (falling) between ss_hot and ff_cold, and by 1.89 over all nine points (falling, ss -40 C against ff 125 C). The carry alone breaks the rows at fixed current and capacitance. It is 1.93 ps falling at ff -40 C (and the 0 to 1 step 2.12 ps), against 1.44 ps, and it is 0.24 of the mean at tt and negative at ss.
+
+### The capbias cell
+
+xschem/capbias.sch. A 40-unit MIM (the interpolator's 1 um x 1 um unit) is charged to VDD while REF is low and emptied into node x while REF is high, through a non-overlapping NOR and NAND phase pair. An OTA compares x with VREF = VDD/3 from six equal high-resistance units and steers the sink of x, whose current is copied into the PCAP diode (W=8, L=0.5) and from there into the NCAP diode (W=4, L=0.5), the sizes of cgm_bias's flat diodes. The OTA tail comes from NBIAS. A weak pull-up and an NCAP sense pull PCAP down at power-up until NCAP rises. The sizes and their reasons are on the schematic.
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V |
+| REF | in | 125 MHz CMOS reference clock |
+| NBIAS | in | constant-gm gate from cgm_bias (2 uA tail) |
+| NCAP | out | nfet diode gate, replaces NFLAT at the units |
+| PCAP | out | pfet diode gate, replaces PFLAT at the units and at the vbleed mirror |
+
+Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain ngspice, one thread, a header of the kit's sections per point with the passives moved as signoff moves them). Each point runs a power-up deck (capbias_settle.sp, cgm_bias and capbias from a 10 ns supply ramp with REF from the ramp's end, static starve gates of both units, 1.5 us) and then the step deck (capbias_step.sp), which starts the cell's internal nodes from the power-up run's last 50 ns. REF runs with 100 ps edges behind 300 ohm, in phase with CLKIN.
+
+| Point | x - VREF | Current against Cs*f*(VDD - VREF) | Settled within 1 % (NCAP, PCAP) | Ripple NCAP, PCAP (p-p) | Cell power |
+|---|---|---|---|---|---|
+| tt, -40 C | -5 mV | +0.4 % | 519, 559 ns | 0.6, 19 uV | 118 uW |
+| tt, 27 C | -29 mV | +2.4 % | 586, 600 ns | 0.9, 17 uV | 124 uW |
+| tt, 125 C | -61 mV | +5.1 % | 664, 641 ns | 2.4, 16 uV | 132 uW |
+| ss, -40 C | +51 mV | -4.5 % | 486, 556 ns | 0.5, 16 uV | 121 uW |
+| ss, 27 C | +25 mV | -2.2 % | 559, 603 ns | 0.8, 16 uV | 127 uW |
+| ss, 125 C | -7 mV | +0.6 % | 639, 647 ns | 1.6, 16 uV | 135 uW |
+| ff, -40 C | -52 mV | +4.2 % | 546, 556 ns | 0.7, 15 uV | 113 uW |
+| ff, 27 C | -80 mV | +6.3 % | 616, 599 ns | 1.7, 14 uV | 120 uW |
+| ff, 125 C | -119 mV | +9.4 % | 697, 642 ns | 4.0, 13 uV | 129 uW |
+
+Settling is timed from 0 (the supply ramp ends at 10 ns) and includes cgm_bias's own start. The ripple is at the REF rate over the last two REF periods. Node x itself carries 20 to 30 mV of ripple. In the step deck the cell draws 131 to 150 uW, and the unit's edges kick NCAP and PCAP by 5.8 and 3.3 mV peak to peak at tt, as they kick the flat diodes.
+
+The step on capbias, one unit loaded as on the pi bench (the I unit's starve gates as a static load, spine load, CLKIN with 30 ps edges behind 300 ohm):
+
+| Point | Mean step, rising, falling | Carry, rising, falling | Span 16 to 31, rising, falling | Delay at code 16, rising |
+|---|---|---|---|---|
+| tt, -40 C | 1.053, 1.393 ps | 0.333, 0.551 ps | 16.1, 21.5 ps | 575.7 ps |
+| tt, 27 C | 1.082, 1.291 ps | 0.244, 0.457 ps | 16.7, 19.8 ps | 591.0 ps |
+| tt, 125 C | 1.075, 1.154 ps | 0.201, 0.382 ps | 16.6, 17.7 ps | 606.4 ps |
+| ss, -40 C | 0.683, 2.637 ps | -5.863, 1.100 ps | 7.0, 39.9 ps | 734.2 ps |
+| ss, 27 C | 1.372, 2.367 ps | -3.450, 0.885 ps | 21.6, 36.4 ps | 740.5 ps |
+| ss, 125 C | 1.548, 1.980 ps | -2.295, 0.072 ps | 24.9, 30.9 ps | 742.7 ps |
+| ff, -40 C | 0.634, 0.724 ps | 0.857, 0.307 ps | 9.4, 11.1 ps | 446.5 ps |
+| ff, 27 C | 0.650, 0.697 ps | 0.663, 0.203 ps | 9.8, 10.7 ps | 466.8 ps |
+| ff, 125 C | 0.706, 0.669 ps | 0.551, 0.367 ps | 10.7, 10.2 ps | 517.8 ps |
+
+These agree with the ideal `tracked` runs within 0.02 ps of mean step (except at ss -40 C rising, 0.683 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.44 rising and 2.73 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.11 ps (falling, 30 to 31), the span above code 16 at ff_cold is 9.4 ps, and the carry is 0.23, -1.48 and 1.35 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.22 mW at tt).
+
+The units under REF and the cell were run as a design deck only. One point of the `cell` mode takes about 65 CPU s (power-up and step runs), one point of the `fixed` or `tracked` mode about 25 s.
+
+### Verdict
+
+A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about ±9 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore.
+
+### Failures met with capbias
+
+- The first cell was clocked by the 2 GHz lane clock with 8 units and x at VDD/3. The 1 um nfet switch had about 0.35 V of overdrive with its source at x, so the capacitor's top plate only swung between 1.37 and 1.83 V, and the standard-threshold pfet pair left the tail 0.15 V, which held x 51 mV below VREF at tt.
+- With x at VDD/6 and 4 um and 2 um switches at 2 GHz, the top plate swung fully, but the switches' junction, overlap and channel charge added to the 21 fF of MIM about as much again (our estimate from the sink current), so the current no longer followed the MIM. x sat 105 mV above VREF at tt and the cell drew 566 uW. We moved to REF, where small switches (0.84 um and 1.5 um) and 40 units keep the parasitic charge to a few percent.
+- On REF with x at VDD/6 and a standard-threshold pair, x sat 253 mV above VREF at ss -40 C (tail crushed against VDD) and 109 mV below at ff 125 C. A low-threshold pair at the same level went into triode at ff 125 C (tail at 0.71 V, drains at 0.62 to 0.69 V) and x fell to 0.07 V. VREF at VDD/3 with the low-threshold pair in weak inversion fixed both.
+- The remaining error (-4.5 to +9.4 % of the current) comes from the loop's finite gain against a tail from NBIAS, which does not follow the capacitor. An integrating loop or a tail taken from the cell's own output would remove it. We did not do it, because the step does not follow the current.
+- The MIM instance passes its count as m and MF only, so the kit's mismatch would see one unit in a mismatch run.
