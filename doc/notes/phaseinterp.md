@@ -268,7 +268,7 @@ The step on capbias, one unit loaded as on the pi bench (the I unit's starve gat
 
 These agree with the ideal `tracked` runs within 0.02 ps of mean step (except at ss -40 C rising, 0.683 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.44 rising and 2.73 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.11 ps (falling, 30 to 31), the span above code 16 at ff_cold is 9.4 ps, and the carry is 0.23, -1.48 and 1.35 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.22 mW at tt).
 
-The units under REF and the cell were run as a design deck only. One point of the `cell` mode takes about 65 CPU s (power-up and step runs), one point of the `fixed` or `tracked` mode about 25 s.
+The unit on capbias was run as a design deck only. One point of the `cell` mode took 55 CPU s at tt, 27 C (user and system, power-up and step runs together), the power-up run alone 32 s at ss, 125 C, and one point of the `fixed` mode 24 s.
 
 ### Verdict
 
