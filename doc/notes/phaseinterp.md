@@ -191,7 +191,7 @@ The flat current is k*VDD/R, so a capacitor-referenced current (I proportional t
 
 ### What the stage's step follows
 
-For an inverter whose edge is slewed by its bias current, the step is dC*Vtrip/I. With I = Cs*f*(VDD - VREF) and VREF a fixed fraction of VDD, the step becomes (dC/Cs)*(Vtrip/VDD)*T times a constant, so it follows the REF period and what is left is the following:
+For an inverter whose edge is slewed by its bias current, the step is dC*Vtrip/I. With I = Cs*f*(VDD - VREF) and VREF a fixed fraction of VDD, the step becomes (dC/Cs)*(Vtrip/VDD)*T times a constant, so it follows the REF period. What is left:
 
 - An off unit still loads the node through its bottom plate (switch drain, clamp source and their overlaps, which we estimate at 1 to 1.5 fF from the kit's junction and overlap parameters at the drawn widths), so dC = Cmim^2/(Cmim + Cp). A 1 um x 1 um unit is 2.65 fF typical, 3.46 fF high and 1.98 fF low in the kit's sections (the 0.095 um edge term dominates at this size), and dC/Cmim then moves by about +8 % and -10 %.
 - Vtrip/VDD of the restorer, which we expect to move by a few percent.
@@ -199,7 +199,7 @@ For an inverter whose edge is slewed by its bias current, the step is dC*Vtrip/I
 
 That ceiling holds only if the step really is dC*V/I. We checked it first with the flat diodes fed by a fixed current (20 uA times VDD/1.8, typical passives) and a scale on that current. The deck is benches/cells/capbias_step.py in its `fixed` mode (codes 0, 1, 15, 16, 30 and 31, each settled as the pi bench reads its table, schematic).
 
-| Point (tt) | Current | Mean step, rising, falling | Delay at code 16, rising |
+| Point | Current | Mean step, rising, falling | Delay at code 16, rising |
 |---|---|---|---|
 | tt, 27 C | 0.7 x | 1.134 ps, 1.276 ps | 595.7 ps |
 | tt, 27 C | 1 x | 1.083 ps, 1.273 ps | 591.6 ps |
@@ -272,12 +272,12 @@ The unit on capbias was run as a design deck only. One point of the `cell` mode 
 
 ### Verdict
 
-A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about ±9 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore.
+A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NBIAS (already there), NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 113 to 135 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.7 us after REF starts.
 
 ### Failures met with capbias
 
 - The first cell was clocked by the 2 GHz lane clock with 8 units and x at VDD/3. The 1 um nfet switch had about 0.35 V of overdrive with its source at x, so the capacitor's top plate only swung between 1.37 and 1.83 V, and the standard-threshold pfet pair left the tail 0.15 V, which held x 51 mV below VREF at tt.
 - With x at VDD/6 and 4 um and 2 um switches at 2 GHz, the top plate swung fully, but the switches' junction, overlap and channel charge added to the 21 fF of MIM about as much again (our estimate from the sink current), so the current no longer followed the MIM. x sat 105 mV above VREF at tt and the cell drew 566 uW. We moved to REF, where small switches (0.84 um and 1.5 um) and 40 units keep the parasitic charge to a few percent.
-- On REF with x at VDD/6 and a standard-threshold pair, x sat 253 mV above VREF at ss -40 C (tail crushed against VDD) and 109 mV below at ff 125 C. A low-threshold pair at the same level went into triode at ff 125 C (tail at 0.71 V, drains at 0.62 to 0.69 V) and x fell to 0.07 V. VREF at VDD/3 with the low-threshold pair in weak inversion fixed both.
+- On REF with x at VDD/6 and a standard-threshold pair, x sat 253 mV above VREF at ss -40 C (tail crushed against VDD) and 109 mV below at ff 125 C. A low-threshold pair at the same level went into triode at ff 125 C (tail at 0.71 V, drains at 0.62 to 0.69 V) and x fell to 0.07 V. With VREF at VDD/3 and the low-threshold pair in weak inversion (the present cell), x lies within 51 mV of VREF at ss -40 C and within 119 mV at ff 125 C.
 - The remaining error (-4.5 to +9.4 % of the current) comes from the loop's finite gain against a tail from NBIAS, which does not follow the capacitor. An integrating loop or a tail taken from the cell's own output would remove it. We did not do it, because the step does not follow the current.
 - The MIM instance passes its count as m and MF only, so the kit's mismatch would see one unit in a mismatch run.
