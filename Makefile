@@ -171,5 +171,5 @@ layout-png: layout
 # Design runs outside signoff: capbias on REF biases one interpolator unit at tt, ss and ff, each at
 # -40, 27 and 125 C; the fixed and tracked modes of the same script run the ideal-current analysis.
 .PHONY: capbias-step
-capbias-step: build/spice/capbias.spice build/spice/cgm_bias.spice build/spice/phaseinterp.spice
+capbias-step: build/spice/capbias.spice build/spice/phaseinterp.spice
 	$(PYTHON) benches/cells/capbias_step.py cell

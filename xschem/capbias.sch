@@ -7,164 +7,156 @@ E {}
 C {devices/iopin.sym} -1700 -400 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -1700 -370 0 0 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -1700 0 0 0 {name=p_REF lab=REF}
-C {devices/ipin.sym} 60 560 0 0 {name=p_NBIAS lab=NBIAS}
 C {devices/opin.sym} 1500 -60 0 0 {name=p_PCAP lab=PCAP}
 C {devices/opin.sym} 1500 300 0 0 {name=p_NCAP lab=NCAP}
 T {CLOCK PHASES} -1700 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1500 -120 0 0 {name=MI1p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1480 -120 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1480 -120 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -1500 120 0 0 {name=MI1n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1480 120 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1480 -150 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1480 150 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 120 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 -150 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1480 150 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {min inverter} -1540 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -220 0 0 {name=MNR1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1280 -220 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1280 -220 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -110 0 0 {name=MNR2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1280 -110 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1280 -110 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 120 0 0 {name=MNR3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1280 120 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1280 120 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 120 0 0 {name=MNR4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 120 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1280 -250 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1280 150 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1180 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1320 -110 0 0 {name=l31 sig_type=std_logic lab=gpb}
-C {devices/lab_pin.sym} -1220 120 0 0 {name=l32 sig_type=std_logic lab=gpb}
+C {devices/lab_pin.sym} -1180 120 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1280 -250 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1280 150 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1180 150 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1320 -110 0 0 {name=l30 sig_type=std_logic lab=gpb}
+C {devices/lab_pin.sym} -1220 120 0 0 {name=l31 sig_type=std_logic lab=gpb}
 T {NOR, series pfets 4x} -1340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -180 0 0 {name=MND1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -980 -180 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -980 -180 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -180 0 0 {name=MND2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 -180 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -880 -180 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 60 0 0 {name=MND3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -980 60 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -980 60 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 170 0 0 {name=MND4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -980 170 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -980 -210 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -880 -210 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -980 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -920 -180 0 0 {name=l45 sig_type=std_logic lab=gnb}
-C {devices/lab_pin.sym} -1020 170 0 0 {name=l46 sig_type=std_logic lab=gnb}
+C {devices/lab_pin.sym} -980 170 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -980 -210 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -880 -210 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -980 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -920 -180 0 0 {name=l44 sig_type=std_logic lab=gnb}
+C {devices/lab_pin.sym} -1020 170 0 0 {name=l45 sig_type=std_logic lab=gnb}
 T {NAND, series nfets 2x} -1040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -120 0 0 {name=MI2p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 -120 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 -120 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -700 120 0 0 {name=MI2n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 120 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -680 -150 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -680 150 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 120 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 -150 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 150 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {min inverter} -740 170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -680 0 0 1 {name=l55 sig_type=std_logic lab=gpb}
+C {devices/lab_pin.sym} -680 0 0 1 {name=l54 sig_type=std_logic lab=gpb}
 C {sky130_fd_pr/pfet_01v8.sym} -700 280 0 0 {name=MI3p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 280 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 280 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -700 520 0 0 {name=MI3n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 520 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -680 250 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -680 550 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 520 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 250 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 550 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {min inverter} -740 570 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -720 400 0 0 {name=l63 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -680 400 0 1 {name=l64 sig_type=std_logic lab=gnb}
+C {devices/lab_pin.sym} -720 400 0 0 {name=l62 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -680 400 0 1 {name=l63 sig_type=std_logic lab=gnb}
 T {SWITCHED CAPACITOR, I = Cs f (VDD - VREF)} -500 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MSP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 -200 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -200 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {small, so its junction and overlap stay 2 % of Cs} -320 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MSN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 100 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 100 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {1.5/0.15, settles Cs within a phase at ss -40 C} -320 110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -380 -230 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -230 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -30 0 0 {name=CS model=cap_mim_m3_1 W=1 L=1 MF=40 spiceprefix=X}
 T {40 interpolator units, so Cs tracks their MIM} -240 -40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -260 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -420 100 0 0 {name=l76 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -260 0 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 100 0 0 {name=l75 sig_type=std_logic lab=gn}
 C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=MCF W=10 L=10 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
 T {Cf 6 pF, X pole} -70 330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -80 270 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 330 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 300 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 270 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 330 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 300 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {REFERENCE VDD/3} 40 -1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1020 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -1020 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -1020 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -920 0 0 {name=R2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -920 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -920 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -820 0 0 {name=R3 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -820 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -820 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -720 0 0 {name=R4 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -720 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -720 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -620 0 0 {name=R5 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -620 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -620 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -520 0 0 {name=R6 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 80 -520 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 -520 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {six 200 k units} 120 -1020 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 -1050 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 -490 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 -1050 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 -490 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {OTA, DIODE LOADS} 300 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 0 {name=MT1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 560 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {2 uA from NBIAS} 180 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MT2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=MT3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -300 0 1 {name=l105 sig_type=std_logic lab=VDD}
-T {tail 2 uA, wide for headroom} 540 -290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 120 590 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -330 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -300 0 1 {name=l99 sig_type=std_logic lab=VDD}
+T {copy of the PCAP diode, so the pair splits evenly only at x = VREF} 540 -290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 -330 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -300 0 0 {name=l102 sig_type=std_logic lab=PCAP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MA W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MB W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l113 sig_type=std_logic lab=VDD}
-T {low-threshold pair 8/0.5, weak inversion} 440 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {diodes 1/1, 1 uA} 540 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNX W=1 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {sink 16x, loop gain about 20} 880 310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l106 sig_type=std_logic lab=VDD}
+T {low-threshold pair 8/0.5} 440 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA W=1 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB W=1 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {diodes 5 x 1/1, 10 uA at balance} 520 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNX W=1 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {sink 8 units, 16 uA} 880 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {OUTPUTS AND START-UP} 900 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNO W=1 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 100 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {20x, 20 uA} 1080 110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNO W=1 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l121 sig_type=std_logic lab=VSS}
+T {10 units, 20 uA} 940 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPO W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -200 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=l125 sig_type=std_logic lab=VDD}
 T {PCAP diode, 2.5 uA/um} 1180 -190 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPN W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -200 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l129 sig_type=std_logic lab=VDD}
 T {copy into NCAP} 1380 -190 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1320 -230 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MNN W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 300 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 300 0 1 {name=l133 sig_type=std_logic lab=VSS}
 T {NCAP diode, 5 uA/um} 1380 310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 560 0 0 {name=MK1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 560 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 560 0 1 {name=l137 sig_type=std_logic lab=VSS}
 T {senses NCAP} 1380 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 440 0 0 {name=MK2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 440 0 1 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 440 0 1 {name=l140 sig_type=std_logic lab=VDD}
 T {weak pull-up} 1180 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MK3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 100 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 100 0 1 {name=l143 sig_type=std_logic lab=VSS}
 T {pulls PCAP down at start} 1180 110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1320 590 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 410 0 1 {name=l153 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 130 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 440 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -100 200 0 1 {name=l156 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 560 0 0 1 {name=l157 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 200 -670 0 1 {name=l158 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1040 500 0 1 {name=l159 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} -260 -60 0 1 {name=l160 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} -800 -80 0 1 {name=l161 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} -1100 40 0 1 {name=l162 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -1400 0 0 1 {name=l163 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 480 -160 0 1 {name=l164 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 260 -340 0 1 {name=l165 sig_type=std_logic lab=ptd}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l166 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1320 590 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 410 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 440 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -100 200 0 1 {name=l149 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 560 0 0 1 {name=l150 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 200 -670 0 1 {name=l151 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1040 500 0 1 {name=l152 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} -260 -60 0 1 {name=l153 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -800 -80 0 1 {name=l154 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -1100 40 0 1 {name=l155 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -1400 0 0 1 {name=l156 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 480 -160 0 1 {name=l157 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 360 0 0 1 {name=l158 sig_type=std_logic lab=na}
 N -1520 -120 -1520 0 {lab=REF}
 N -1520 0 -1520 120 {lab=REF}
 N -1480 -90 -1480 0 {lab=clkb}
@@ -226,18 +218,6 @@ N 100 -670 100 -650 {lab=vref}
 N 100 -590 100 -550 {lab=vr5}
 N 100 -670 200 -670 {lab=vref}
 N 200 -670 200 -220 {lab=vref}
-N 60 560 80 560 {lab=NBIAS}
-N 120 530 120 440 {lab=ptd}
-N 120 440 320 440 {lab=ptd}
-N 320 440 320 -230 {lab=ptd}
-N 320 -230 320 -270 {lab=ptd}
-N 280 -300 260 -300 {lab=ptd}
-N 260 -300 260 -340 {lab=ptd}
-N 260 -340 360 -340 {lab=ptd}
-N 360 -340 360 -300 {lab=ptd}
-N 360 -300 440 -300 {lab=ptd}
-N 320 -230 360 -230 {lab=ptd}
-N 360 -230 360 -300 {lab=ptd}
 N 480 -270 480 -160 {lab=tail}
 N 480 -160 420 -160 {lab=tail}
 N 420 -160 420 -130 {lab=tail}

@@ -6,15 +6,11 @@ bias referenced to the unit capacitor: power-up, settled levels, power and rippl
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vcap vcap vdd 0
 
-* FLAT AND CONSTANT-GM BIAS
-Vpd pd 0 0
-Xbias vdd 0 pd nbias pbias icp_ref itail_ref vmid vlo vhi nflat pflat vck cgm_bias
-
 * REF from the end of the ramp, 125 MHz with 100 ps edges behind 300 ohm
 Vref refsrc 0 pulse(0 {vdd} 10n 100p 100p 3.9n 8n)
 Rref refsrc ref 300
 
-Xcap vcap 0 ref nbias ncap pcap capbias
+Xcap vcap 0 ref ncap pcap capbias
 
 * LOAD: the starve pairs and clamp bias mirrors of the I and Q units, held static
 Xload_n 0 ncap 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=270 nf=27 m=10

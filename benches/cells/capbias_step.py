@@ -29,7 +29,7 @@ CODES = (0, 1, 15, 16, 30, 31)
 FLAT_CURRENT = 20e-6
 
 # capbias internal nodes started from the settle run, so the code table needs no microsecond of lead
-STARTED = ["x", "nb", "na", "tail", "ptd", "vref", "kick", "top"]
+STARTED = ["x", "nb", "na", "tail", "vref", "kick", "top"]
 SETTLE_STOP = 1.5e-6
 SETTLE_AVERAGE = 50e-9                # settled levels and power over the last 50 ns
 RIPPLE_SPAN = 16e-9                   # ripple over the last two REF cycles
@@ -49,15 +49,13 @@ def ideal_bias(current):
 def cell_bias(levels):
     ic = " ".join(f"v(xcap.{node})={levels[node]:.6f}" for node in STARTED)
     return "\n".join([
-        "Vpd pd 0 0",
-        "Xbias vdd 0 pd nbias pbias icp_ref itail_ref vmid vlo vhi nflat_cgm pflat_cgm vck cgm_bias",
-        "Xcap vbias 0 ref nbias nflat pflat capbias",
+        "Xcap vbias 0 ref nflat pflat capbias",
         f".ic {ic} v(nflat)={levels['ncap']:.6f} v(pflat)={levels['pcap']:.6f}",
     ])
 
 
 def settle(point, temp, folder):
-    """Power-up of capbias with cgm_bias: settled levels, settling times, power and ripple."""
+    """Power-up of capbias: settled levels, settling times, power and ripple."""
     process, passives, vdd = point
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(crossings.SPICEINIT)
@@ -65,7 +63,7 @@ def settle(point, temp, folder):
     header.write_text(crossings.header(process, passives, temp, vdd))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
-                               for cell in ("cgm_bias", "capbias")))
+                               for cell in ("capbias",)))
     table_file = folder / "settle.txt"
     if table_file.exists():
         table_file.unlink()
@@ -114,7 +112,7 @@ def run_point(point, temp, folder, bias_text):
     header.write_text(crossings.header(process, passives, temp, vdd))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
-                               for cell in ("cgm_bias", "phaseinterp", "capbias")))
+                               for cell in ("phaseinterp", "capbias")))
     env = {"folder": folder}
     slots = schedule()
     cycles = pi_bench.LEAD + len(slots) * pi_bench.SLOT + pi_bench.TAIL

@@ -226,58 +226,57 @@ Even with the capacitor cancelled, the transistors alone spread the mean step by
 
 ### The capbias cell
 
-xschem/capbias.sch. A 40-unit MIM (the interpolator's 1 um x 1 um unit) is charged to VDD while REF is low and emptied into node x while REF is high, through a non-overlapping NOR and NAND phase pair. An OTA compares x with VREF = VDD/3 from six equal high-resistance units and steers the sink of x, whose current is copied into the PCAP diode (W=8, L=0.5) and from there into the NCAP diode (W=4, L=0.5), the sizes of cgm_bias's flat diodes. The OTA tail comes from NBIAS. A weak pull-up and an NCAP sense pull PCAP down at power-up until NCAP rises. The sizes and their reasons are on the schematic.
+xschem/capbias.sch. A 40-unit MIM (the interpolator's 1 um x 1 um unit) is charged to VDD while REF is low and emptied into node x while REF is high, through a non-overlapping NOR and NAND phase pair. A low-threshold pfet pair compares x with VREF = VDD/3 from six equal high-resistance units and steers the sink of x, whose current is copied into the PCAP diode (W=8, L=0.5) and from there into the NCAP diode (W=4, L=0.5), the sizes of cgm_bias's flat diodes. The pair's tail is a copy of the PCAP diode, so the pair carries the output current and splits it evenly only when x equals VREF. The current level therefore integrates the error, and the cell needs no other bias. A weak pull-up and an NCAP sense pull PCAP down at power-up until NCAP rises, which also starts this self-biased loop. The sizes and their reasons are on the schematic.
 
 | Port | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V |
 | REF | in | 125 MHz CMOS reference clock |
-| NBIAS | in | constant-gm gate from cgm_bias (2 uA tail) |
 | NCAP | out | nfet diode gate, replaces NFLAT at the units |
 | PCAP | out | pfet diode gate, replaces PFLAT at the units and at the vbleed mirror |
 
-Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain ngspice, one thread, a header of the kit's sections per point with the passives moved as signoff moves them). Each point runs a power-up deck (capbias_settle.sp, cgm_bias and capbias from a 10 ns supply ramp with REF from the ramp's end, static starve gates of both units, 1.5 us) and then the step deck (capbias_step.sp), which starts the cell's internal nodes from the power-up run's last 50 ns. REF runs with 100 ps edges behind 300 ohm, in phase with CLKIN.
+Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain ngspice, one thread, a header of the kit's sections per point with the passives moved as signoff moves them). Each point runs a power-up deck (capbias_settle.sp, capbias from a 10 ns supply ramp with REF from the ramp's end, static starve gates of both units, 1.5 us) and then the step deck (capbias_step.sp), which starts the cell's internal nodes from the power-up run's last 50 ns. REF runs with 100 ps edges behind 300 ohm, in phase with CLKIN.
 
 | Point | x - VREF | Current against Cs*f*(VDD - VREF) | Settled within 1 % (NCAP, PCAP) | Ripple NCAP, PCAP (p-p) | Cell power |
 |---|---|---|---|---|---|
-| tt, -40 C | -5 mV | +0.4 % | 519, 559 ns | 0.6, 19 uV | 118 uW |
-| tt, 27 C | -29 mV | +2.4 % | 586, 600 ns | 0.9, 17 uV | 124 uW |
-| tt, 125 C | -61 mV | +5.1 % | 664, 641 ns | 2.4, 16 uV | 132 uW |
-| ss, -40 C | +51 mV | -4.5 % | 486, 556 ns | 0.5, 16 uV | 121 uW |
-| ss, 27 C | +25 mV | -2.2 % | 559, 603 ns | 0.8, 16 uV | 127 uW |
-| ss, 125 C | -7 mV | +0.6 % | 639, 647 ns | 1.6, 16 uV | 135 uW |
-| ff, -40 C | -52 mV | +4.2 % | 546, 556 ns | 0.7, 15 uV | 113 uW |
-| ff, 27 C | -80 mV | +6.3 % | 616, 599 ns | 1.7, 14 uV | 120 uW |
-| ff, 125 C | -119 mV | +9.4 % | 697, 642 ns | 4.0, 13 uV | 129 uW |
+| tt, -40 C | +16.5 mV | -1.4 % | 422, 436 ns | 2.0, 77 uV | 141 uW |
+| tt, 27 C | +11.8 mV | -1.0 % | 452, 436 ns | 1.4, 58 uV | 145 uW |
+| tt, 125 C | +3.3 mV | -0.3 % | 501, 452 ns | 1.0, 46 uV | 150 uW |
+| ss, -40 C | +24.4 mV | -2.1 % | 437, 491 ns | 2.9, 103 uV | 153 uW |
+| ss, 27 C | +19.8 mV | -1.7 % | 482, 506 ns | 1.9, 75 uV | 158 uW |
+| ss, 125 C | +11.7 mV | -1.0 % | 521, 504 ns | 1.4, 58 uV | 164 uW |
+| ff, -40 C | +9.8 mV | -0.8 % | 396, 370 ns | 1.1, 49 uV | 125 uW |
+| ff, 27 C | +4.6 mV | -0.4 % | 422, 375 ns | 0.9, 39 uV | 128 uW |
+| ff, 125 C | -4.2 mV | +0.3 % | 504, 442 ns | 1.4, 33 uV | 133 uW |
 
-Settling is timed from 0 (the supply ramp ends at 10 ns) and includes cgm_bias's own start. The ripple is at the REF rate over the last two REF periods. Node x itself carries 20 to 30 mV of ripple. In the step deck the cell draws 131 to 150 uW, and the unit's edges kick NCAP and PCAP by 5.8 and 3.3 mV peak to peak at tt, as they kick the flat diodes.
+Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 19 to 31 mV of ripple. In the step deck the cell draws 144 to 181 uW, and the unit's edges kick NCAP and PCAP by a few millivolts, as they kick the flat diodes.
 
 The step on capbias, one unit loaded as on the pi bench (the I unit's starve gates as a static load, spine load, CLKIN with 30 ps edges behind 300 ohm):
 
 | Point | Mean step, rising, falling | Carry, rising, falling | Span 16 to 31, rising, falling | Delay at code 16, rising |
 |---|---|---|---|---|
-| tt, -40 C | 1.053, 1.393 ps | 0.333, 0.551 ps | 16.1, 21.5 ps | 575.7 ps |
-| tt, 27 C | 1.082, 1.291 ps | 0.244, 0.457 ps | 16.7, 19.8 ps | 591.0 ps |
-| tt, 125 C | 1.075, 1.154 ps | 0.201, 0.382 ps | 16.6, 17.7 ps | 606.4 ps |
-| ss, -40 C | 0.683, 2.637 ps | -5.863, 1.100 ps | 7.0, 39.9 ps | 734.2 ps |
-| ss, 27 C | 1.372, 2.367 ps | -3.450, 0.885 ps | 21.6, 36.4 ps | 740.5 ps |
-| ss, 125 C | 1.548, 1.980 ps | -2.295, 0.072 ps | 24.9, 30.9 ps | 742.7 ps |
-| ff, -40 C | 0.634, 0.724 ps | 0.857, 0.307 ps | 9.4, 11.1 ps | 446.5 ps |
-| ff, 27 C | 0.650, 0.697 ps | 0.663, 0.203 ps | 9.8, 10.7 ps | 466.8 ps |
-| ff, 125 C | 0.706, 0.669 ps | 0.551, 0.367 ps | 10.7, 10.2 ps | 517.8 ps |
+| tt, -40 C | 1.056, 1.393 ps | 0.345, 0.544 ps | 16.2, 21.5 ps | 575.9 ps |
+| tt, 27 C | 1.081, 1.281 ps | 0.253, 0.417 ps | 16.7, 19.8 ps | 591.4 ps |
+| tt, 125 C | 1.081, 1.153 ps | 0.240, 0.376 ps | 16.6, 17.6 ps | 606.7 ps |
+| ss, -40 C | 0.669, 2.634 ps | -5.863, 1.097 ps | 6.7, 39.8 ps | 733.5 ps |
+| ss, 27 C | 1.371, 2.367 ps | -3.454, 0.881 ps | 21.6, 36.4 ps | 740.4 ps |
+| ss, 125 C | 1.550, 1.979 ps | -2.293, 0.052 ps | 24.9, 30.9 ps | 742.8 ps |
+| ff, -40 C | 0.643, 0.728 ps | 0.936, 0.301 ps | 9.5, 11.1 ps | 447.3 ps |
+| ff, 27 C | 0.655, 0.695 ps | 0.721, 0.185 ps | 9.9, 10.7 ps | 467.4 ps |
+| ff, 125 C | 0.707, 0.665 ps | 0.557, 0.330 ps | 10.8, 10.2 ps | 518.3 ps |
 
-These agree with the ideal `tracked` runs within 0.02 ps of mean step (except at ss -40 C rising, 0.683 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.44 rising and 2.73 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.11 ps (falling, 30 to 31), the span above code 16 at ff_cold is 9.4 ps, and the carry is 0.23, -1.48 and 1.35 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.22 mW at tt).
+These agree with the ideal `tracked` runs within 0.013 ps of mean step (except at ss -40 C rising, 0.669 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.41 rising and 2.72 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.11 ps (falling, 30 to 31), the span above code 16 at ff_cold is 9.5 ps, and the carry is 0.23, -1.48 and 1.46 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.18 mW at tt).
 
-The unit on capbias was run as a design deck only. One point of the `cell` mode took 55 CPU s at tt, 27 C (user and system, power-up and step runs together), the power-up run alone 32 s at ss, 125 C, and one point of the `fixed` mode 24 s.
+The unit on capbias was run as a design deck only. The nine points of the `cell` mode took 361 CPU s together (user and system, power-up and step runs), about 40 s a point, and one point of the `fixed` mode took 24 s.
 
 ### Verdict
 
-A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NBIAS (already there), NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 113 to 135 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.7 us after REF starts.
+A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 125 to 164 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.5 us after REF starts.
 
 ### Failures met with capbias
 
 - The first cell was clocked by the 2 GHz lane clock with 8 units and x at VDD/3. The 1 um nfet switch had about 0.35 V of overdrive with its source at x, so the capacitor's top plate only swung between 1.37 and 1.83 V, and the standard-threshold pfet pair left the tail 0.15 V, which held x 51 mV below VREF at tt.
 - With x at VDD/6 and 4 um and 2 um switches at 2 GHz, the top plate swung fully, but the switches' junction, overlap and channel charge added to the 21 fF of MIM about as much again (our estimate from the sink current), so the current no longer followed the MIM. x sat 105 mV above VREF at tt and the cell drew 566 uW. We moved to REF, where small switches (0.84 um and 1.5 um) and 40 units keep the parasitic charge to a few percent.
 - On REF with x at VDD/6 and a standard-threshold pair, x sat 253 mV above VREF at ss -40 C (tail crushed against VDD) and 109 mV below at ff 125 C. A low-threshold pair at the same level went into triode at ff 125 C (tail at 0.71 V, drains at 0.62 to 0.69 V) and x fell to 0.07 V. With VREF at VDD/3 and the low-threshold pair in weak inversion (the present cell), x lies within 51 mV of VREF at ss -40 C and within 119 mV at ff 125 C.
-- The remaining error (-4.5 to +9.4 % of the current) comes from the loop's finite gain against a tail from NBIAS, which does not follow the capacitor. An integrating loop or a tail taken from the cell's own output would remove it. We did not do it, because the step does not follow the current.
+- With the pair's tail taken from NBIAS (2 uA), the loop's finite gain left x between 119 mV below and 51 mV above VREF (-4.5 to +9.4 % of the current), because NBIAS does not follow the capacitor. A first tail from PCAP at a tenth of its width (0.8 um) left x 35 to 76 mV below VREF, from the narrow device's own threshold. The tail is now a full copy of the PCAP diode, with the diodes and sinks made of equal 1/1 units.
 - The MIM instance passes its count as m and MF only, so the kit's mismatch would see one unit in a mismatch run.
