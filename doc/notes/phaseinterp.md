@@ -249,7 +249,7 @@ Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain 
 | ff, 27 C | +4.6 mV | -0.4 % | 422, 375 ns | 0.9, 39 uV | 128 uW |
 | ff, 125 C | -4.2 mV | +0.3 % | 504, 442 ns | 1.4, 33 uV | 133 uW |
 
-Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 19 to 31 mV of ripple. In the step deck the cell draws 144 to 181 uW, and the unit's edges kick NCAP and PCAP by a few millivolts, as they kick the flat diodes.
+Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 19 to 31 mV of ripple. In the step deck the cell draws 144 to 181 uW, and the unit's edges kick NCAP and PCAP by 5.9 and 3.5 mV peak to peak at tt, 27 C, as they kick the flat diodes.
 
 The step on capbias, one unit loaded as on the pi bench (the I unit's starve gates as a static load, spine load, CLKIN with 30 ps edges behind 300 ohm):
 
