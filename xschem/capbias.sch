@@ -63,9 +63,9 @@ T {min inverter} -740 570 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -720 400 0 0 {name=l62 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} -680 400 0 1 {name=l63 sig_type=std_logic lab=gnb}
 T {SWITCHED CAPACITOR, I = Cs f (VDD - VREF)} -500 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MSP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MSP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l66 sig_type=std_logic lab=VDD}
-T {small, so its junction and overlap stay 2 % of Cs} -320 -190 0 0 0.2 0.2 {}
+T {2/0.15, charges Cs within a phase at ss -40 C} -320 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MSN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 100 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {1.5/0.15, settles Cs within a phase at ss -40 C} -320 110 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ T {40 interpolator units, so Cs tracks their MIM} -240 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -260 0 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -420 100 0 0 {name=l75 sig_type=std_logic lab=gn}
 C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=MCF W=10 L=10 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
-T {Cf 6 pF, X pole} -70 330 0 0 0.2 0.2 {}
+T {Cf 6 pF, x ripple 20 to 30 mV} -70 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 330 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l80 sig_type=std_logic lab=VDD}

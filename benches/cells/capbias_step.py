@@ -85,6 +85,8 @@ def settle(point, temp, folder):
     figures["x_v"] = levels["x"]
     figures["vref_v"] = levels["vref"]
     figures["x_ripple_mv"] = capbias_measure.ripple(time, data["v(xcap.x)"], end - RIPPLE_SPAN, end) * 1e3
+    swing = capbias_measure.ripple(time, data["v(xcap.top)"], end - RIPPLE_SPAN, end)
+    figures["charge_error_pct"] = (swing / (vdd - levels["vref"]) - 1) * 100
     figures["power_uw"] = -capbias_measure.average(time, data["i(vcap)"], end - SETTLE_AVERAGE, end) * vdd * 1e6
     return levels, figures
 

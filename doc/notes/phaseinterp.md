@@ -237,41 +237,41 @@ xschem/capbias.sch. A 40-unit MIM (the interpolator's 1 um x 1 um unit) is charg
 
 Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain ngspice, one thread, a header of the kit's sections per point with the passives moved as signoff moves them). Each point runs a power-up deck (capbias_settle.sp, capbias from a 10 ns supply ramp with REF from the ramp's end, static starve gates of both units, 1.5 us) and then the step deck (capbias_step.sp), which starts the cell's internal nodes from the power-up run's last 50 ns. REF runs with 100 ps edges behind 300 ohm, in phase with CLKIN.
 
-| Point | x - VREF | Current against Cs*f*(VDD - VREF) | Settled within 1 % (NCAP, PCAP) | Ripple NCAP, PCAP (p-p) | Cell power |
+| Point | x - VREF | Top-plate swing against VDD - VREF | Settled within 1 % (NCAP, PCAP) | Ripple NCAP, PCAP (p-p) | Cell power |
 |---|---|---|---|---|---|
-| tt, -40 C | +16.5 mV | -1.4 % | 422, 436 ns | 2.0, 77 uV | 141 uW |
-| tt, 27 C | +11.8 mV | -1.0 % | 452, 436 ns | 1.4, 58 uV | 145 uW |
-| tt, 125 C | +3.3 mV | -0.3 % | 501, 452 ns | 1.0, 46 uV | 150 uW |
-| ss, -40 C | +24.4 mV | -2.1 % | 437, 491 ns | 2.9, 103 uV | 153 uW |
-| ss, 27 C | +19.8 mV | -1.7 % | 482, 506 ns | 1.9, 75 uV | 158 uW |
-| ss, 125 C | +11.7 mV | -1.0 % | 521, 504 ns | 1.4, 58 uV | 164 uW |
-| ff, -40 C | +9.8 mV | -0.8 % | 396, 370 ns | 1.1, 49 uV | 125 uW |
-| ff, 27 C | +4.6 mV | -0.4 % | 422, 375 ns | 0.9, 39 uV | 128 uW |
-| ff, 125 C | -4.2 mV | +0.3 % | 504, 442 ns | 1.4, 33 uV | 133 uW |
+| tt, -40 C | +16.6 mV | +0.6 % | 421, 435 ns | 2.0, 78 uV | 143 uW |
+| tt, 27 C | +11.9 mV | +1.1 % | 450, 435 ns | 1.4, 59 uV | 147 uW |
+| tt, 125 C | +3.5 mV | +1.9 % | 500, 451 ns | 1.0, 47 uV | 152 uW |
+| ss, -40 C | +24.8 mV | -1.3 % | 435, 491 ns | 3.1, 108 uV | 159 uW |
+| ss, 27 C | +20.2 mV | -0.7 % | 480, 506 ns | 2.0, 78 uV | 163 uW |
+| ss, 125 C | +12.1 mV | +0.2 % | 521, 506 ns | 1.4, 61 uV | 169 uW |
+| ff, -40 C | +9.9 mV | +1.7 % | 394, 369 ns | 1.2, 51 uV | 127 uW |
+| ff, 27 C | +4.7 mV | +2.3 % | 420, 374 ns | 0.9, 40 uV | 130 uW |
+| ff, 125 C | -4.1 mV | +3.2 % | 501, 440 ns | 1.3, 33 uV | 136 uW |
 
-Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 19 to 31 mV of ripple. In the step deck the cell draws 144 to 181 uW, and the unit's edges kick NCAP and PCAP by 5.9 and 3.5 mV peak to peak at tt, 27 C, as they kick the flat diodes.
+The charge per REF period is Cs times the top plate's swing, so the swing column is the current's error against Cs*f*(VDD - VREF), apart from the switches' junctions on the top plate. The top plate falls short of VDD at ss and overshoots it at tt and ff, where the supply switch's gate pushes it up as it turns off. Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 20 to 32 mV of ripple. In the step deck the cell draws 150 to 192 uW, and the unit's edges kick NCAP and PCAP by 5.9 and 3.5 mV peak to peak at tt, 27 C, as they kick the flat diodes.
 
 The step on capbias, one unit loaded as on the pi bench (the I unit's starve gates as a static load, spine load, CLKIN with 30 ps edges behind 300 ohm):
 
 | Point | Mean step, rising, falling | Carry, rising, falling | Span 16 to 31, rising, falling | Delay at code 16, rising |
 |---|---|---|---|---|
-| tt, -40 C | 1.056, 1.393 ps | 0.345, 0.544 ps | 16.2, 21.5 ps | 575.9 ps |
-| tt, 27 C | 1.081, 1.281 ps | 0.253, 0.417 ps | 16.7, 19.8 ps | 591.4 ps |
-| tt, 125 C | 1.081, 1.153 ps | 0.240, 0.376 ps | 16.6, 17.6 ps | 606.7 ps |
-| ss, -40 C | 0.669, 2.634 ps | -5.863, 1.097 ps | 6.7, 39.8 ps | 733.5 ps |
-| ss, 27 C | 1.371, 2.367 ps | -3.454, 0.881 ps | 21.6, 36.4 ps | 740.4 ps |
-| ss, 125 C | 1.550, 1.979 ps | -2.293, 0.052 ps | 24.9, 30.9 ps | 742.8 ps |
-| ff, -40 C | 0.643, 0.728 ps | 0.936, 0.301 ps | 9.5, 11.1 ps | 447.3 ps |
-| ff, 27 C | 0.655, 0.695 ps | 0.721, 0.185 ps | 9.9, 10.7 ps | 467.4 ps |
-| ff, 125 C | 0.707, 0.665 ps | 0.557, 0.330 ps | 10.8, 10.2 ps | 518.3 ps |
+| tt, -40 C | 1.056, 1.397 ps | 0.337, 0.553 ps | 16.1, 21.5 ps | 575.8 ps |
+| tt, 27 C | 1.080, 1.279 ps | 0.226, 0.345 ps | 16.7, 19.8 ps | 591.3 ps |
+| tt, 125 C | 1.077, 1.152 ps | 0.210, 0.354 ps | 16.6, 17.7 ps | 606.7 ps |
+| ss, -40 C | 0.655, 2.631 ps | -5.849, 1.096 ps | 6.4, 39.8 ps | 732.9 ps |
+| ss, 27 C | 1.366, 2.360 ps | -3.450, 0.812 ps | 21.5, 36.4 ps | 740.0 ps |
+| ss, 125 C | 1.556, 1.994 ps | -2.277, 0.090 ps | 24.9, 30.8 ps | 742.6 ps |
+| ff, -40 C | 0.641, 0.728 ps | 0.916, 0.303 ps | 9.5, 11.1 ps | 447.1 ps |
+| ff, 27 C | 0.654, 0.694 ps | 0.731, 0.208 ps | 9.8, 10.7 ps | 467.3 ps |
+| ff, 125 C | 0.706, 0.665 ps | 0.556, 0.334 ps | 10.8, 10.2 ps | 518.2 ps |
 
-These agree with the ideal `tracked` runs within 0.013 ps of mean step (except at ss -40 C rising, 0.669 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.41 rising and 2.72 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.11 ps (falling, 30 to 31), the span above code 16 at ff_cold is 9.5 ps, and the carry is 0.23, -1.48 and 1.46 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.18 mW at tt).
+These agree with the ideal `tracked` runs within 0.010 ps of mean step (except at ss -40 C rising, 0.655 against 0.623 ps, where the rising table is out of order above code 16) and with the pi bench on cgm_bias (1.10 and 1.29 ps at tt, 1.62 and 1.96 ps at ss_hot, 0.61 and 0.73 ps at ff_cold). The ratio of the ss_hot to the ff_cold mean step is 2.43 rising and 2.74 falling, against the 1.8 that pi_step_max and pi_span_side allow together. Among the codes run, the steps at ss_hot reach 2.15 ps (falling, 0 to 1), the span above code 16 at ff_cold is 9.5 ps, and the carry is 0.21, -1.46 and 1.43 of the mean rising step at tt, ss_hot and ff_cold. The unit's power is unchanged (7.18 mW at tt).
 
-The unit on capbias was run as a design deck only. The nine points of the `cell` mode took 361 CPU s together (user and system, power-up and step runs), about 40 s a point, and one point of the `fixed` mode took 24 s.
+The unit on capbias was run as a design deck only. The nine points of the `cell` mode took 288 CPU s together (user and system, power-up and step runs), about 32 s a point, and one point of the `fixed` mode took 24 s.
 
 ### Verdict
 
-A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 125 to 164 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.5 us after REF starts.
+A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 127 to 169 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.5 us after REF starts.
 
 ### Failures met with capbias
 
