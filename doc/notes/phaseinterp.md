@@ -249,7 +249,7 @@ Figures from benches/cells/capbias_step.py in its `cell` mode (schematic, plain 
 | ff, 27 C | +4.7 mV | +2.3 % | 420, 374 ns | 0.9, 40 uV | 130 uW |
 | ff, 125 C | -4.1 mV | +3.2 % | 501, 440 ns | 1.3, 33 uV | 136 uW |
 
-The charge per REF period is Cs times the top plate's swing, so the swing column is the current's error against Cs*f*(VDD - VREF), apart from the switches' junctions on the top plate. The top plate falls short of VDD at ss and overshoots it at tt and ff, where the supply switch's gate pushes it up as it turns off. Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 20 to 32 mV of ripple. In the step deck the cell draws 150 to 192 uW, and the unit's edges kick NCAP and PCAP by 5.9 and 3.5 mV peak to peak at tt, 27 C, as they kick the flat diodes.
+The charge per REF period is Cs times the top plate's swing, so the swing column is the current's error against Cs*f*(VDD - VREF), apart from the switches' junctions on the top plate. The top plate falls short of VDD at ss and overshoots it at tt and ff, where the supply switch's gate pushes it up as it turns off. Settling is timed from 0 (the supply ramp ends at 10 ns). The ripple is at the REF rate over the last two REF periods. Node x itself carries 20 to 32 mV of ripple. In the step deck the cell draws 150 to 192 uW, and the unit's edges kick NCAP and PCAP by 5.9 and 3.6 mV peak to peak at tt, 27 C, as they kick the flat diodes.
 
 The step on capbias, one unit loaded as on the pi bench (the I unit's starve gates as a static load, spine load, CLKIN with 30 ps edges behind 300 ohm):
 
@@ -279,4 +279,5 @@ A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_
 - With x at VDD/6 and 4 um and 2 um switches at 2 GHz, the top plate swung fully, but the switches' junction, overlap and channel charge added to the 21 fF of MIM about as much again (our estimate from the sink current), so the current no longer followed the MIM. x sat 105 mV above VREF at tt and the cell drew 566 uW. We moved to REF, where small switches (0.84 um and 1.5 um) and 40 units keep the parasitic charge to a few percent.
 - On REF with x at VDD/6 and a standard-threshold pair, x sat 253 mV above VREF at ss -40 C (tail crushed against VDD) and 109 mV below at ff 125 C. A low-threshold pair at the same level went into triode at ff 125 C (tail at 0.71 V, drains at 0.62 to 0.69 V) and x fell to 0.07 V. With VREF at VDD/3 and the low-threshold pair in weak inversion (the present cell), x lies within 51 mV of VREF at ss -40 C and within 119 mV at ff 125 C.
 - With the pair's tail taken from NBIAS (2 uA), the loop's finite gain left x between 119 mV below and 51 mV above VREF (-4.5 to +9.4 % of the current), because NBIAS does not follow the capacitor. A first tail from PCAP at a tenth of its width (0.8 um) left x 35 to 76 mV below VREF, from the narrow device's own threshold. The tail is now a full copy of the PCAP diode, with the diodes and sinks made of equal 1/1 units.
+- With a 0.84 um supply switch the top plate stopped 24 mV short of VDD at ss -40 C (about 1 ns of time constant with the slow pfet), 4.4 % of its swing. The 2 um switch brings it within 1.3 %, at the cost of the overshoot at ff (+3.2 % at 125 C).
 - The MIM instance passes its count as m and MF only, so the kit's mismatch would see one unit in a mismatch run.
