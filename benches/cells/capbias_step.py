@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(HERE), str(ROOT / "benches" / "pi"), str(ROOT / "benches" / "conv"), str(ROOT / "benches")]
