@@ -271,7 +271,7 @@ The unit on capbias was run as a design deck only. The nine points of the `cell`
 
 ### Verdict
 
-A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with narrow starve devices next to the middle node, or with the switching devices at the rails and the starve devices between them and the middle node, so that no large drain node holds a rail during the edge. Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 127 to 169 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.5 us after REF starts.
+A capacitor-referenced current cannot meet pi_step_max, pi_span_side or pi_step_uniform_low with the present stage. The step does not follow the bias current, so no bias can take out the MIM corner. The stage would first have to be slewed by its bias current, for example with the switching devices at the rails and narrower starve devices between them and the middle node, so that no large drain node holds a rail during the edge (not simulated). Its delay would then grow, and the carry would still need its own repair. On such a stage the estimates above leave about +8 % and -10 % from the MIM and a few percent from Vtrip, and this cell would then be worth taking into quadcore. It would need a REF input on quadcore, NCAP and PCAP in place of NFLAT and PFLAT at both units and the vbleed mirrors, 127 to 169 uW, and about 1,700 um2 (our estimate from the device areas with the kit's spacings, not drawn). The units' bias would be valid about 0.5 us after REF starts.
 
 ### Failures met with capbias
 
