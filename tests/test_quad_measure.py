@@ -104,9 +104,14 @@ class Codes(unittest.TestCase):
         self.assertEqual([w[0] for w in windows], [28, 15])
         self.assertAlmostEqual(windows[0][1], 23.05e-9, delta=20 * PS)
         self.assertAlmostEqual(windows[0][2], 60.05e-9, delta=20 * PS)
-        self.assertEqual(measure.last_window(windows, 15)[0], 15)
+        self.assertEqual(measure.longest_window(windows, 15)[0], 15)
         with self.assertRaises(measure.MeasureError):
-            measure.last_window(windows, 16)
+            measure.longest_window(windows, 16)
+
+    def test_longest_hold_of_a_code(self):
+        windows = [(16, 11e-9, 55e-9), (15, 55e-9, 95e-9), (16, 95e-9, 96e-9)]
+        self.assertEqual(measure.longest_window(windows, 16), (16, 11e-9, 55e-9))
+        self.assertEqual(measure.longest_window(windows[::-1], 16), (16, 11e-9, 55e-9))
 
     def test_pin_between_the_rails_fails(self):
         time, bits, load = self.pins()
@@ -174,6 +179,54 @@ class Detector(unittest.TestCase):
             self.assertAlmostEqual(slope * PS, 0.020, delta=1e-9)
         with self.assertRaises(measure.MeasureError):
             measure.null_offset(PS, 0.01, PS, 0.02)
+
+    def test_error_at_the_measured_slope(self):
+        # 2 mV and half of 0.8 mV at 20 mV/ps is 0.12 ps, or 0.0864 deg of 500 ps
+        for asymmetry in (0.002, -0.002):
+            self.assertAlmostEqual(measure.detector_error_deg(asymmetry, 0.0008, 0.020 / PS, PERIOD), 0.0864, delta=1e-6)
+        self.assertAlmostEqual(measure.detector_error_deg(0.002, 0.0008, 0.040 / PS, PERIOD), 0.0432, delta=1e-6)
+
+    def test_garbled_detector_figures_fail(self):
+        for figures in [(np.nan, 0.0008, 0.020 / PS), (0.002, 0.0008, 0.0), (0.002, 0.0008, -0.020 / PS),
+                        (0.002, -0.0008, 0.020 / PS), (0.002, 0.0008, np.inf)]:
+            with self.assertRaises(measure.MeasureError):
+                measure.detector_error_deg(*figures, PERIOD)
+
+
+class Comparator(unittest.TestCase):
+    def record(self, delays):
+        # strobes rise at 1.2 + 8k ns, high for 4 ns; the output toggles the given delay after some
+        time = np.arange(0, 40e-9, 10 * PS)
+        strobe = np.where(((time - 1.2e-9) % 8e-9 < 4e-9) & (time > 1.2e-9), 1.8, 0.0)
+        level, points, values = 0.0, [0.0], [0.0]
+        for index, delay in enumerate(delays):
+            if delay is not None:
+                moment = 1.2e-9 + 8e-9 * index + delay
+                points += [moment - 20 * PS, moment + 20 * PS]
+                values += [level, 1.8 - level]
+                level = 1.8 - level
+        points.append(time[-1])
+        values.append(level)
+        return time, strobe, np.interp(time, points, values)
+
+    def test_resolution_and_late_toggles(self):
+        # clock edges at 1 + 4k ns sample the strobe of 1.2 ns at 5 ns
+        time, strobe, sign = self.record([2.5e-9, None, 3.9e-9, 1.0e-9])
+        found = measure.decisions(time, strobe, sign, 1.8)
+        self.assertEqual(len(found), 3)
+        self.assertAlmostEqual(found[1][1] - found[1][0], 3.9e-9, delta=20 * PS)
+        resolution, late = measure.comparator_timing(time, strobe, sign, 1.8, 1e-9, 4e-9)
+        self.assertAlmostEqual(resolution, 3.9e-9, delta=20 * PS)
+        self.assertEqual(late, 1)
+        _, late = measure.comparator_timing(time, strobe, sign, 1.8, 1e-9, 8e-9)
+        self.assertEqual(late, 0)
+
+    def test_no_toggle_fails(self):
+        time, strobe, sign = self.record([None, None, None])
+        with self.assertRaises(measure.MeasureError):
+            measure.decisions(time, strobe, sign, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.decisions(time, np.zeros_like(time), self.record([2e-9])[2], 1.8)
 
 
 class StartState(unittest.TestCase):

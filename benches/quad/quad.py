@@ -19,9 +19,11 @@ from spicebench import BenchError, environment, ngspice  # noqa: E402
 FIN = 4.0e9
 PERIOD = 2 / FIN                 # CLK_I and CLK_Q
 CLK_PERIOD = 6e-9                # clk_sys, strobe every two cycles
+CLK_EDGE = 100e-12
 CLK_DELAY = 0.2e-9               # the first rising edge falls in reset, the second starts the loop
 RESET_END = 0.5e-9
-STOP = 200e-9                    # backstop; the wrapper gives up at a third move, at 168 ns
+LOOP = {"RUN_LENGTH": 2, "SETTLE": 2, "MOVES": 5, "ROUNDS": 3}    # the wrapper's parameters (see notes)
+STOP = 450e-9                    # backstop; the wrapper ends every run before it
 MAX_STEP = 10e-12
 RELTOL = float(os.environ.get("QUAD_RELTOL", "2e-3"))    # the finer run of the notes sets 1e-3 and 1e-14
 CHGTOL = float(os.environ.get("QUAD_CHGTOL", "1e-13"))
@@ -35,7 +37,7 @@ SPINE_LOAD = 480e-15             # effective load for the delay per fF, twice th
 
 # Capacitors of the analog top on nets that this bench has
 LEVEL_NETS = {"CLK2G_FB": "clk2g_fb", "FB": "fb"}
-COLUMNS = ["v(ckp)", "v(clk_i)", "v(clk_q)", "v(avgp)", "v(avgn)", "v(strobe_q)", "v(q_sign)",
+COLUMNS = ["v(clk_i)", "v(clk_q)", "v(avgp)", "v(avgn)", "v(strobe_q)", "v(q_sign)",
            "v(qs4)", "v(qs3)", "v(qs2)", "v(qs1)", "v(qs0)", "v(qload)", "v(settled)", "v(gave_up)"]
 
 
@@ -85,7 +87,8 @@ def compile_logic(folder):
     """quad_loop and its synchroniser from rtl/, under the bench's wrapper, for Icarus in d_cosim."""
     vvp = folder / "quad_logic.vvp"
     sources = [HERE / "quad_logic.sv", ROOT / "rtl" / "sync_bit.sv", ROOT / "rtl" / "quad_loop.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in sources],
+    parameters = [f"-Pquad_logic.{name}={value}" for name, value in LOOP.items()]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + parameters + [str(s) for s in sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError("iverilog failed: " + done.stderr.strip())
@@ -102,7 +105,8 @@ def simulate(env, name, vvp, skew_load=""):
         "LEVELS": ROOT / "build" / "spice", "WIRES": wire_estimates(),
         "SKEW_LOAD": skew_load or "* no skew load", "REGISTERS": register_state(START_CODES, vdd),
         "TANK_CM": TANK_CM, "AMPLITUDE": AMPLITUDE, "FIN": f"{FIN:g}",
-        "CLK_DELAY": f"{CLK_DELAY * 1e9:g}n", "CLK_HIGH": f"{CLK_PERIOD / 2 * 1e9 - 0.1:g}n", "CLK_PERIOD": f"{CLK_PERIOD * 1e9:g}n",
+        "CLK_DELAY": f"{CLK_DELAY * 1e9:g}n", "CLK_EDGE": f"{CLK_EDGE * 1e12:g}p",
+        "CLK_HIGH": f"{(CLK_PERIOD / 2 - CLK_EDGE) * 1e9:g}n", "CLK_PERIOD": f"{CLK_PERIOD * 1e9:g}n",
         "RESET_END": f"{RESET_END * 1e9:g}n", "RELTOL": f"{RELTOL:g}", "CHGTOL": f"{CHGTOL:g}",
         "HALF": f"{vdd / 2:g}", "SETTLED_LEVEL": f"{0.8 * vdd:g}", "VDD": f"{vdd:g}", "VVP": vvp,
         "STOP": f"{STOP * 1e9:g}n",
@@ -135,10 +139,10 @@ def search(data, vdd):
     if not settled_at:
         if not measure.toggles(time, data["v(gave_up)"], vdd):
             reason = f"ran out of time at {time[-1] * 1e9:.0f} ns"
-        elif len(windows) > 3:
-            reason = "asked for a third move"
+        elif len(windows) > LOOP["MOVES"] + 1:
+            reason = f"asked for a move past the {LOOP['MOVES']}th"
         else:
-            reason = "found no run of two equal signs in thirteen strobes"
+            reason = f"held code {windows[-1][0]} for {LOOP['ROUNDS']} rounds of strobes without a run of equal signs"
         raise BenchError(f"the search did not settle: it {reason}; codes loaded: " +
                          " ".join(str(window[0]) for window in windows))
     settled = measure.code_at(time, bits, time[-1], vdd)
@@ -151,7 +155,7 @@ def errors_of(data, windows, codes):
     time = data["time"]
     errors = []
     for code in codes:
-        _, start, stop = measure.last_window(windows, code)
+        _, start, stop = measure.longest_window(windows, code)
         periods = measure.whole_periods(start, stop, FIN / 2)
         errors.append((code, measure.quadrature_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], FIN / 2,
                                                           start, periods)))
@@ -242,19 +246,24 @@ def main():
     # DETECTOR: its difference at the pair's two codes, interpolated to zero skew
     points = []
     for code, error in pair:
-        _, start, stop = max((w for w in windows if w[0] == code), key=lambda w: w[2] - w[1])
+        _, start, stop = measure.longest_window(windows, code)
         difference, common, ripple = measure.detector_at_strobe(time, data["v(avgp)"], data["v(avgn)"],
                                                                 data["v(strobe_q)"], vdd, start, stop, DETECTOR_SPAN)
         points.append((error / 360 * PERIOD, difference, common, ripple))
     asymmetry, slope = measure.null_offset(points[0][0], points[0][1], points[1][0], points[1][1])
     common = (points[0][2] + points[1][2]) / 2
     ripple = max(point[3] for point in points)
-    ideal = 4 * vdd / PERIOD
     print(f"detector_common_mode_v = {common:.4f}")
     print(f"detector_asymmetry_mv = {asymmetry * 1e3:.4f}")
     print(f"detector_ripple_mv = {ripple * 1e3:.4f}")
     print(f"detector_slope_mv_per_ps = {slope * 1e-9:.4f}")
-    print(f"detector_error_deg = {(abs(asymmetry) + ripple / 2) / ideal / PERIOD * 360:.4f}")
+    print(f"detector_error_deg = {measure.detector_error_deg(asymmetry, ripple, slope, PERIOD):.4f}")
+
+    # COMPARATOR: a toggle of q_sign after the clk_sys edge that samples it is read a strobe late
+    resolution, late = measure.comparator_timing(time, data["v(strobe_q)"], data["v(q_sign)"], vdd,
+                                                 CLK_DELAY + CLK_EDGE / 2, CLK_PERIOD)
+    print(f"comparator_resolution_max_ns = {resolution * 1e9:.3f}")
+    print(f"comparator_late_decisions = {late}")
 
     if skew_case(env):
         print(f"cpu_main_s = {cpu_seconds():.1f}")

@@ -106,11 +106,12 @@ def code_windows(time, bits, load, vdd, capture, stop):
     return windows
 
 
-def last_window(windows, code):
+def longest_window(windows, code):
+    """The longest hold of a code; an upward reversal holds the upper code again for one cycle at the end."""
     found = [window for window in windows if window[0] == code]
     if not found:
         raise MeasureError(f"code {code} was never loaded")
-    return found[-1]
+    return max(found, key=lambda window: window[2] - window[1])
 
 
 def worst(errors):
@@ -130,6 +131,35 @@ def null_code(pair):
     return low - error_low / step, step
 
 
+# COMPARATOR
+
+def decisions(time, strobe, sign, vdd):
+    """(strobe, toggle) for each rising strobe edge after which the comparator's output toggles
+    before the next rising edge."""
+    rising = [moment for moment in toggles(time, strobe, vdd) if np.interp(moment + 1e-12, time, strobe) > vdd / 2]
+    changes = toggles(time, sign, vdd)
+    found = []
+    for index, moment in enumerate(rising):
+        end = rising[index + 1] if index + 1 < len(rising) else time[-1]
+        after = [change for change in changes if moment < change <= end]
+        if after:
+            found.append((moment, after[0]))
+    if not found:
+        raise MeasureError("the comparator's output never toggles after a strobe")
+    return found
+
+
+def comparator_timing(time, strobe, sign, vdd, first_edge, period):
+    """Longest delay from a rising strobe to the toggle of the comparator's output, and how many
+    toggles came after the clock edge that samples them, the first edge after the strobe."""
+    found = decisions(time, strobe, sign, vdd)
+    late = 0
+    for moment, toggle in found:
+        sample = first_edge + np.ceil((moment - first_edge) / period) * period
+        late += int(toggle > sample)
+    return max(toggle - moment for moment, toggle in found), late
+
+
 # DETECTOR
 
 def detector_at_strobe(time, positive, negative, strobe, vdd, start, stop, span):
@@ -147,6 +177,19 @@ def detector_at_strobe(time, positive, negative, strobe, vdd, start, stop, span)
     common = (positive[mask] + negative[mask]) / 2
     return (float(np.trapezoid(difference, time[mask]) / width), float(np.trapezoid(common, time[mask]) / width),
             float(difference.max() - difference.min()))
+
+
+def detector_error_deg(asymmetry, ripple, slope, period):
+    """Skew in degrees that the difference at the null plus half the ripple stands for, at the slope
+    measured between the pair's codes (volts, volts, volts a second, seconds)."""
+    values = np.array([asymmetry, ripple, slope, period], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a detector figure is not finite")
+    if slope <= 0:
+        raise MeasureError(f"the detector's slope is {slope * 1e-9:.3f} mV/ps, not positive")
+    if ripple < 0 or period <= 0:
+        raise MeasureError("a negative ripple or period")
+    return float((abs(asymmetry) + ripple / 2) / slope / period * 360)
 
 
 def null_offset(skew_a, level_a, skew_b, level_b):

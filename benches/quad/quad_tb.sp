@@ -37,7 +37,7 @@ Xcmp vdd 0 avgp avgn strobe_q q_sign clkcomp
 * LOGIC
 * clk_sys of 6 ns gives the 12 ns strobe. The logic's outputs reach the analog pins through two kit
 * inverters for the strobe and through 1 kohm for the static code and load.
-Vclk clk_src 0 pulse(0 {vdd} @CLK_DELAY@ 100p 100p @CLK_HIGH@ @CLK_PERIOD@)
+Vclk clk_src 0 pulse(0 {vdd} @CLK_DELAY@ @CLK_EDGE@ @CLK_EDGE@ @CLK_HIGH@ @CLK_PERIOD@)
 Vrst rst_src 0 pwl(0 0 @RESET_END@ 0 {@RESET_END@ + 100p} {vdd})
 Aadc [clk_src rst_src q_sign] [d_clk d_rst d_sign] adc
 .model adc adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=1p fall_delay=1p)
@@ -72,19 +72,19 @@ Cqload qload 0 5f
 
 * The charge tolerance leaves the step to the 10 ps limit, about 50 points a period of the outputs.
 .options method=trap klu reltol=@RELTOL@ chgtol=@CHGTOL@
-.save v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(done) v(gave_up)
+.save v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(done) v(gave_up)
 .tran 1p @STOP@ 0 @MAX_STEP@
 
 .control
 * The run ends when the loop has settled and its held code is in both units, or when the wrapper
-* gives up at a third move. The threshold sits above the bridge's unknown level, so an unknown
-* output cannot end the run.
+* gives up. The threshold sits above the bridge's unknown level, so an unknown output cannot end
+* the run.
 stop when v(done) > @SETTLED_LEVEL@
 stop when v(gave_up) > @SETTLED_LEVEL@
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata @TABLE@ v(ckp) v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(gave_up)
+wrdata @TABLE@ v(clk_i) v(clk_q) v(avgp) v(avgn) v(strobe_q) v(q_sign) v(qs4) v(qs3) v(qs2) v(qs1) v(qs0) v(qload) v(settled) v(gave_up)
 .endc
 .end
