@@ -88,6 +88,7 @@ def compile_logic(folder):
     vvp = folder / "quad_logic.vvp"
     sources = [HERE / "quad_logic.sv", ROOT / "rtl" / "sync_bit.sv", ROOT / "rtl" / "quad_loop.sv"]
     parameters = [f"-Pquad_logic.{name}={value}" for name, value in LOOP.items()]
+    parameters.append(f"-Pquad_logic.START_CODE={START_CODES['xpq']}")
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + parameters + [str(s) for s in sources],
                           capture_output=True, text=True)
     if done.returncode != 0:

@@ -4,7 +4,8 @@ module quad_logic #(
   parameter int RUN_LENGTH = 2,   // equal signs before a move
   parameter int SETTLE     = 2,   // decisions ignored after each load
   parameter int MOVES      = 5,   // moves allowed after code 16
-  parameter int ROUNDS     = 3    // rounds of strobes that one code may hold without a move
+  parameter int ROUNDS     = 3,   // rounds of strobes that one code may hold without a move
+  parameter int START_CODE = 4    // Q unit's start code, on the pins until the loop starts
 ) (
   input  logic clk_sys,
   input  logic rst_n,
@@ -29,6 +30,7 @@ module quad_logic #(
   logic [3:0] loads;
   logic       strobe_before;
   logic [7:0] strobes;
+  logic       started;
 
   sync_bit q_sign_synchroniser (.clk(clk_sys), .rst_n(rst_n), .in(q_sign), .out(q_sign_sync));
 
@@ -39,7 +41,17 @@ module quad_logic #(
     .strobe_q, .qcode, .qload, .settled
   );
 
-  assign {qcode4, qcode3, qcode2, qcode1, qcode0} = qcode;
+  // START CODE ON THE PINS
+  // The pins carry the Q unit's start code until the loop takes its first cycle, a cycle before the
+  // first load. A unit whose LOAD synchroniser starts up with a false toggle then takes its start
+  // code again instead of 16, and the start check still sees it move at the first load.
+  always_ff @(posedge clk_sys or negedge rst_n)
+    if (!rst_n)
+      started <= 1'b0;
+    else
+      started <= 1'b1;
+
+  assign {qcode4, qcode3, qcode2, qcode1, qcode0} = started ? qcode : 5'(START_CODE);
 
   // LOAD AND STROBE COUNTS
   // Loads are counted from the first, and strobes from the last load. A run whose signs keep
