@@ -1,6 +1,6 @@
 # Quad bench
 
-The quad bench (`benches/quad/quad.py`, bench `quad`) runs quadcore with quaddet and clkcomp on transistors while the quadrature loop of the logic trims the Q code, and measures the quadrature error from the output waveforms. It runs at the three corners and at -40, 27 and 125 C, and with ten mismatch samples at tt. A run that settles at tt or ff_cold ends at 108 ns of simulated time, and the runs below took 271 to 533 CPU s each.
+The quad bench (`benches/quad/quad.py`, bench `quad`) runs quadcore with quaddet and clkcomp on transistors while the quadrature loop of the logic trims the Q code, and measures the quadrature error from the output waveforms. It runs at the three corners and at -40, 27 and 125 C, and with ten mismatch samples at tt. A run that settles after one move ends at 108.3 ns of simulated time, and the runs below took 277 to 526 CPU s each.
 
 ## The deck
 
@@ -24,16 +24,18 @@ The two codes are one step apart because the detector must not start far from it
 
 At the loop's first load both units must move to code 16. The bench reads the delay of each output's fundamental over the start window (2.5 ns to the first load) and over the first hold of code 16, and prints the change (`start_shift_i_ps`, `start_shift_q_ps`). It fails when either output moves by less than 0.4 ps a code in the expected direction (the smallest mean step of the pi bench is 0.61 ps, at ff_cold). A unit whose LOAD is not wired keeps its start code, and the run then fails. The .ic names follow the schematic, so the extracted units must carry the same net names. ngspice only warns about an .ic on a node that does not exist, so the bench fails on that warning.
 
+Until the loop's first cycle after reset (6.2 ns), a cycle before the first load, the wrapper puts Q's start code (4) on the code pins instead of the loop's reset code 16. At ss_hot and 125 C the Q unit's LOAD synchroniser starts up with a false toggle: as CLK_Q starts, ld1 rises to 0.80 V at 1 ns, a pulse passes ld2 to ld4, and cen rises at 2.5 ns, so the unit takes the word on its pins. With 16 on the pins, the error went from 0.7 to 14.5 degrees between 2 and 4 ns, CLK_Q moved by only 1.07 ps at the first load, and the run failed the start check (ss_hot, 125 C, in the first sweep with the five-move limit). An .ic on every node of the synchroniser at rest with LOAD low left the first 8 ns unchanged to 0.01 degree (plain ngspice on that deck), so the false toggle comes from the first clock edges and not from the operating point. With the start code on the pins, the unit takes code 4 again at 2.5 ns and the error stays between 0.47 and 0.62 degree up to 6 ns. On the chip the pins carry 16 while the clocks start, and the loop's first toggle loads 16 in any case. The I unit takes 16 from its tied pins, so a false toggle there would still fail the start check. None was seen.
+
 ## How the loop acts
 
-The logic runs in the transient itself. clk_sys is a 6 ns clock in the bench, so the strobe toggles every cycle and the comparator is strobed every 12 ns. The wrapper sets the loop's configuration inputs to a run length of two, two settle decisions and a trial interval of 256 decisions, and ties enable high and override low. The synchroniser delays each decision by two cycles, so the loop reads the strobe of three cycles earlier. Two ignored decisions therefore cover the strobe that sees the old code and the one at the load itself, and the first counted decision is taken 12 ns after the load. A code can move every 48 ns.
+The logic runs in the transient itself. clk_sys is a 6 ns clock in the bench, so the strobe toggles every cycle and the comparator is strobed every 12 ns. The wrapper sets the loop's configuration inputs to a run length of two, two settle decisions and a trial interval of 256 decisions, and ties enable high and override low. The synchroniser delays each decision by two cycles, so the loop reads the strobe of three cycles earlier. Two ignored decisions therefore cover the strobe that sees the old code and the one at the load itself, and the counted decisions read the strobes 12 and 24 ns after the load. A code can move every 48 ns. The wrapper's parameters (`LOOP` in quad.py) are passed to Icarus at compile time.
 
 The run goes as follows:
 
 - Reset is held over the first clock edge (0.2 ns) and released at 0.5 ns. The loop loads code 16 into both units with its first toggle (12.3 ns), as in every start.
 - The loop then searches with runs of two equal signs and flags settled when a move reverses the previous one, holding the upper code of the pair.
 - ngspice stops when the wrapper's `done` rises: settled, and the held code on the pins is the one last loaded, one clk_sys cycle after its toggle. A reversal downward holds the current code, so the run ends at the decision itself.
-- The wrapper gives up when the loop asks for a third move without settling, or when thirteen strobes have passed since the first load (`gave_up`), and the bench then fails. Two moves and the reversal that settles the loop reach a null up to two codes from 16, as the 200 ns stop of the first version did. Either limit ends such a run at 168 ns. The strobe count also ends a run whose signs keep alternating, so that no run of two equal signs comes. A stop at 200 ns remains as a backstop.
+- The wrapper gives up when the loop asks for a sixth move without settling, or when one code has been held for twelve strobes (three rounds) without a move (`gave_up`), and the bench then fails. Five moves and the reversal that settle the loop reach a null up to five codes from 16, and such a run ends at 300 to 312 ns. A run that asks for a sixth move ends at 312 ns. The strobe count ends a run whose signs keep alternating, so that no run of two equal signs comes. A stop at 450 ns remains as a backstop.
 
 | Setting | Bench | Chip |
 |---|---|---|
@@ -42,17 +44,19 @@ The run goes as follows:
 | Run length, settle decisions | 2, 2 | 4, 4 (reset values) |
 | First counted decision after a load | 12 ns | about 100 ns |
 | Start | registers at I 3, Q 4 from the operating point, loop from reset | registers at their power-up codes, loop after calibration |
-| End | at `done`, or at the give-up count | runs on (tracking, trial of the code below) |
+| Code pins before the loop's first cycle | Q's start code, 4 | the loop's reset code, 16 |
+| End | at `done`, or at the give-up count (five moves, or twelve strobes at one code) | runs on (tracking, trial of the code below) |
 
 ## Measurements
 
 Every figure comes from the waveforms. The code in effect is the word on QS4..QS0 at each QLOAD toggle, and it holds from 3 ns after the toggle (two TSPC flip-flops and the capture, with margin) to the next toggle.
 
-- The error of a code is the lag of CLK_Q's fundamental behind CLK_I's, less 90 degrees. Both fundamentals are taken by one DFT at 2 GHz over the whole periods that fit in the code's last window (at least four), on a uniform resampling of the record.
+- The error of a code is the lag of CLK_Q's fundamental behind CLK_I's, less 90 degrees. Both fundamentals are taken by one DFT at 2 GHz over the whole periods that fit in the code's longest hold (at least four), on a uniform resampling of the record. A reversal upward loads the upper code again one cycle before the end, so that short last hold is not used.
 - `error_untrimmed_deg` is the error during the first hold of code 16, with both units at 16 (the signed value and the value in ps are printed beside it). `error_at_start_deg` is the error in the start window.
 - `error_deg` is the worse of the settled code and the code below it, which are the two codes of the final dither pair. Both are always visited. `settled_code` and each code's error are printed.
-- The detector is read over the 1 ns before the last strobe of each code's longest window. `detector_asymmetry_mv` is AVGP-AVGN at zero skew, interpolated between the pair's two codes against their measured errors, and `detector_slope_mv_per_ps` is the slope between them. `detector_common_mode_v` is the mean of AVGP and AVGN there, and `detector_ripple_mv` the larger peak-to-peak difference.
-- `detector_error_deg` is the asymmetry plus half the ripple, divided by an ideal detector's slope at the supply (14.4 mV/ps at 1.8 V, 13.7 mV/ps at 1.71 V). Row quad_detector_asymmetry holds it to the 0.2 degree share of the budget.
+- The detector is read over the 1 ns before the last strobe of each code's longest hold. `detector_asymmetry_mv` is AVGP-AVGN at zero skew, interpolated between the pair's two codes against their measured errors, and `detector_slope_mv_per_ps` is the slope between them. `detector_common_mode_v` is the mean of AVGP and AVGN there, and `detector_ripple_mv` the larger peak-to-peak difference.
+- `detector_error_deg` is the asymmetry plus half the ripple, divided by the measured slope, in degrees of the 500 ps period. A slope that is not positive fails the run. Row quad_detector_asymmetry holds it to the 0.2 degree share of the budget. Up to commit 8af417d it was divided by an ideal detector's slope (14.4 mV/ps at 1.8 V, 13.7 mV/ps at 1.71 V). The measured slope is 13.5 to 60 mV/ps in the Results, so the figures at the ideal slope were up to four times the present ones at ss_hot and about the same at ff_cold.
+- `comparator_resolution_max_ns` is the longest time from a rising strobe to a toggle of q_sign, and `comparator_late_decisions` counts the toggles that came after the clk_sys edge that samples them. Such a decision is read one strobe late. Decisions that do not toggle q_sign can't be timed.
 
 The Q skew case (design review R2) runs once, in the point at tt and 27 C without mismatch, which the skew row shares with the other rows through its `at`. From the main run's pair it places the null and the step, and reruns the whole search with a capacitor on one output that moves the null to 0.1 step above the lower code, so that the upper code is the worse one. The capacitor is sized from the outputs' edge rate with an effective load of 480 fF on each output (twice the spine estimate, from where the first runs' nulls landed), so the placement is approximate. `skew_null_from_code_steps` gives where the null landed and `skew_error_deg` (row quad_skew_trimmed) the error of its pair.
 
@@ -83,7 +87,7 @@ What the runs show:
 - The step as built is set by the charge tolerance and not by the 10 ps limit, with one point in four rejected. With chgtol 1e-13 the step runs at its limit, no point is rejected, and the iterations fall to 0.59 of those as built. A longer limit moves the error by 0.13 degree or more.
 - CPU figures of identical runs differ by up to 50 % with the machine's load (88 and 113 s for the same 16449 iterations), so the iteration counts are the better measure.
 
-The run itself is shorter too. The first load comes at 12.3 ns instead of 19 ns, the run ends at `done` instead of 14 ns after settled (108.3 ns against 129.1 ns at tt, 27 C), and a run that can't settle ends one cycle after the load of its third move, at 168 ns, instead of at 200 ns. The search always needs at least a move and a reversal, 96 ns from the first load.
+The run itself is shorter too. The first load comes at 12.3 ns instead of 19 ns, the run ends at `done` instead of 14 ns after settled (108.3 ns against 129.1 ns at tt, 27 C), and a run that can't settle ends at the wrapper's limit instead of at 200 ns. The search always needs at least a move and a reversal, 96 ns from the first load. Each further move costs 48 ns.
 
 The skew case is a second transient of the whole search. The skew row used to run as a point of its own at tt, so the first version ran the skew case twice. With `at = {temp = [27]}` it shares the point at tt and 27 C.
 
@@ -99,71 +103,88 @@ To check the tolerances, the bench ran the tt, 27 C point (main run only) once w
 
 The row's figure moves by 0.040 degree. The error at code 16 moves by 0.052 degree, just over the 0.05 degree we aimed for, and we kept the setting because a 15 ps step limit already moves the error by 0.13 degree.
 
+### A faster strobe
+
+Every nanosecond of a run costs about the same, so the length of the run sets its CPU. The main run at tt and 27 C took 359.6 CPU s for 120.3 ns (3.0 s/ns, at a load average of 5 to 7, `signoff sim signoff/easyquad.toml quad --corner tt --at temp=27 --samples 0 -j 1`, schematic with the divider extracted). A move costs 48 ns, about 145 s. A shorter clk_sys shortens every hold, so we ran the same point with clk_sys at 4 ns and three settle decisions. The counted decisions then read the strobes 16 and 24 ns after a load instead of 12 and 24 ns, a code moves every 40 ns, and the first load comes at 8.3 ns. Both runs ran at the same time.
+
+| Figure | clk_sys 6 ns, settle 2 (kept) | clk_sys 4 ns, settle 3 |
+|---|---|---|
+| Codes loaded, settled at | 16 17, 120.3 ns | 16 17, 88.3 ns |
+| error_deg, code 17 (deg) | 0.586 | 0.593 |
+| Error at code 16, untrimmed (deg) | -0.339 | -0.349 |
+| Start shift of CLK_I, CLK_Q (ps) | 15.83, 15.24 | 15.75, 15.24 |
+| Detector asymmetry, ripple (mV) | -6.93, 0.51 | -11.56, 1.03 |
+| Detector slope (mV/ps) | 30.78 | 30.18 |
+| CPU of the main run (s) | 359.6 | 283.6 |
+
+The errors move by under 0.011 degree, and the run is 21 % cheaper. The run with the 6 ns clock needed a third round at code 17, because the strobe 12 ns after that load still read -2.6 mV, so it settled at 120.3 ns instead of 108.3 ns.
+
+We kept the 6 ns clock because of the detector figure. Its difference carries a slow tail from the start: CLK_I and CLK_Q stay high for the first 0.7 ns, out of the operating point, so the XOR output sits low and the XNOR output high, and the difference reaches -160 mV at 5 ns. It then decays with a time constant near 20 ns and still moves by 0.3 to 0.5 mV/ns at 40 to 85 ns. With the 4 ns clock the reads come 4 to 10 ns earlier after each load (code 16 at 44 ns instead of 54 ns, code 17 at 32 ns after its load instead of 36 to 48 ns). Read at the strobes that a normal round of the 6 ns run gives (54 and 102 ns), the 6 ns record yields -7.65 mV, against -11.57 mV in the 4 ns record. The residue of the start is negative, so an earlier read would make a positive offset look smaller, at ff_cold and in mismatch samples such as sample 1, and weaken row quad_detector_asymmetry there. A faster clock becomes possible once the start leaves the detector settled, for example with clocks that run from the first picosecond. The comparator sets a second bound: it resolved in up to 3.22 ns at ss_hot and 125 C (Results), and a 4 ns clock samples q_sign about 3.8 ns after the strobe.
+
+Fewer vectors are saved as well: v(ckp), which no figure uses, left the record.
+
 ## Budget
 
-The nine points and ten samples below took 8153 CPU s in all (136 minutes, user and system of the whole `signoff sim`, 50.6 minutes of wall time at three runs at a time), against the architecture's 95 minutes for the bench, and 271 to 533 s a run. The tt, 27 C point took 591.5 s with its skew case (307.0 s for the main run). Six runs did not settle and ran to their limit, 168 ns or 200 ns. On a less loaded machine (load average near 7) the tt, 27 C point of an earlier commit (before the .ic on the detector's first poles) took 248.2 s for its main run and 547.1 s with the skew case. After the sweep, four points ran again with the committed bench at a load of 3 to 5 (`signoff sim signoff/easyquad.toml quad --corner tt,ff_cold --at temp=27,125 --samples 0 -j 3` with the block below added for the run, 1858 CPU s and 13.4 minutes of wall time in all). Every error, shift and detector figure came out the same as in the sweep, and the CPU times were:
+The nine points and ten samples of the Results took 7909 CPU s in all (131.8 minutes, user and system of the whole `signoff sim signoff/easyquad.toml quad -j 3`, 46.9 minutes of wall time at three runs at a time, with the machine's load average at 4 to 7 on its 8 cores). That is 39 % over the architecture's 95 minutes for the bench. A run took 277 to 526 s, and the tt, 27 C point 537 s with its skew case (272 s for the main run). The bench is in the configuration's [[bench]] list all the same, as the loop bench is, so that CI judges the quadrature rows.
 
-| Point | CPU s |
-|---|---|
-| tt, 27 C, main run and with the skew case | 347.0, 646.6 |
-| tt, 125 C | 289.7 |
-| ff_cold, 27 C | 408.4 |
-| ff_cold, 125 C, given up after thirteen strobes at 168.3 ns | 507.8 |
+Where the CPU goes:
 
-The bench is over its budget at either load. It is therefore left out of the configuration's [[bench]] list, and `bench-quad` stays on the pending list with these figures. The runs above used this block, which goes back into signoff/easyquad.toml once the bench fits:
+- A run that settles after one move ends at 108.3 ns, or at 120.3 ns after an extra round, and took 272 to 373 s. Each further move adds 48 ns, about 145 s at 3 s/ns.
+- Fourteen of the 19 runs needed two to four moves (156.3 to 252.3 ns), because the detector's offset moves the null from code 16. With the earlier limit of two moves, the seven that needed three or four would have given up at 168 ns with no figure.
+- The skew case repeats the whole search once, 265 s at tt and 27 C.
+- ff_cold -40 C held code 17 for twelve strobes with alternating signs and gave up at 216.3 ns (526 s).
 
-```
-[[bench]]
-name = "quad"
-command = "python3 benches/quad/quad.py"
-cell = ["cgm_bias", "cmldiv2", "cml2cmos", "phaseinterp", "tspcdiv16", "quaddet", "clkcomp"]
-minutes = 30
-```
+`minutes = 45` bounds the wall time of one run. A run that uses all five moves ends at 300 to 312 ns, and one that alternates for twelve strobes at its last code at about 410 ns, 1,200 CPU s at 3 s/ns, so even that run fits with room for a CI machine running eight jobs.
 
 ## Results
 
-All figures below are from one run of `signoff sim signoff/easyquad.toml quad -j 3` over the nine points and ten samples, on the schematics of this branch (phaseinterp after the R22 repair, quaddet after the R26 repair), with the bench's [[bench]] block in the configuration (see Budget). The sweep ran the version of commit b02454f. The wrapper's strobe count and the CPU line of a failed run came during the sweep, so ff_cold 125 C ran to the 200 ns backstop, and ss_hot -40 C printed no CPU figure (its ngspice process had used about 400 s by ps when it ended). In that version a run that did not settle failed before its start check, so the start shifts and the errors of each code of those six runs were read afterwards from their records with the committed measurement code, which now checks the start first. Errors are in degrees, the detector difference in mV and CPU in seconds (user and system of the bench and its simulators, three runs at a time on a machine with a load average of 7 to 10 on its 8 cores). "Start shift" is the change of each output's delay at the first load, from codes 3 and 4 to 16.
+All figures below are from one run of `signoff sim signoff/easyquad.toml quad -j 3` over the nine points and ten samples (commit e4e1663, schematics with the divider extracted, as the configuration has it). Errors are in degrees, the detector difference in mV and CPU in seconds (user and system of the bench and its simulators). "Start shift" is the change of each output's delay at the first load, from codes 3 and 4 to 16. "Comparator" is `comparator_resolution_max_ns`. No run had a late decision. "CPU main" is given where the point also ran the skew case.
 
-| Point | Codes loaded | Start shift I, Q (ps) | Error of the final pair's codes (deg) | error_deg | Untrimmed (signed) | Detector common mode (V) | Asymmetry (mV) | Ripple (mV pp) | Slope (mV/ps) | detector_error_deg | CPU main (s) | CPU point (s) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, -40 C | 16 17 | 17.1, 15.7 | 17: +0.66, 16: -0.34 | 0.66 | -0.34 | 0.822 | -3.9 | 0.78 | 25.4 | 0.22 | 448 | 448 |
-| tt, 27 C | 16 17 | 16.0, 14.9 | 17: +0.70, 16: -0.12 | 0.70 | -0.12 | 0.925 | -8.2 | 0.64 | 29.1 | 0.43 | 307 | 592 |
-| tt, 125 C | 16 17 | 13.9, 12.9 | 17: +0.78, 16: -0.04 | 0.78 | -0.04 | 1.085 | -5.1 | 0.68 | 26.5 | 0.27 | 271 | 271 |
-| tt, sample 1 | 16 15 14 15 | 15.8, 14.3 | 15: -0.79, 14: -1.64 | 1.64 | -0.41 | 0.936 | +32.5 | 0.75 | 30.5 | 1.64 | 490 | 490 |
-| tt, sample 2 | 16 15 14 13 | 15.4, 14.4 | gave up at the third move; 16: +0.96, 15: +0.67, 14: -0.23, 13: -1.10; AVGP-AVGN +57, +49, +10 mV at 16, 15, 14 |  |  |  |  |  |  |  | 496 | 496 |
-| tt, sample 3 | 16 15 16 | 15.2, 14.9 | 16: -0.25, 15: -0.52 | 0.52 | -0.42 | 0.929 | -2.3 | 0.59 | 15.7 | 0.13 | 346 | 346 |
-| tt, sample 4 | 16 17 | 15.3, 14.3 | 17: +1.42, 16: +0.48 | 1.42 | +0.48 | 0.906 | -46.4 | 0.45 | 29.0 | 2.33 | 336 | 336 |
-| tt, sample 5 | 16 15 14 15 | 15.9, 15.0 | 15: +0.18, 14: -0.68 | 0.68 | +0.51 | 0.918 | -3.5 | 0.85 | 28.8 | 0.20 | 459 | 459 |
-| tt, sample 6 | 16 17 | 15.7, 13.4 | 17: +0.06, 16: -0.77 | 0.77 | -0.77 | 0.956 | +11.3 | 0.82 | 27.9 | 0.58 | 315 | 315 |
-| tt, sample 7 | 16 17 | 15.5, 14.6 | 17: +0.35, 16: -0.59 | 0.59 | -0.59 | 0.942 | -0.4 | 0.60 | 31.5 | 0.04 | 287 | 287 |
-| tt, sample 8 | 16 15 14 13 | 15.6, 14.2 | gave up at the third move; 16: +0.55, 15: +0.41, 14: -0.50, 13: -1.40; +44, +42, +6 mV |  |  |  |  |  |  |  | 469 | 469 |
-| tt, sample 9 | 16 15 14 13 | 15.1, 14.7 | gave up at the third move; 16: +0.72, 15: +0.50, 14: -0.44, 13: -1.39; +54, +52, +14 mV |  |  |  |  |  |  |  | 497 | 497 |
-| tt, sample 10 | 16 15 14 13 | 15.0, 14.2 | gave up at the third move; 16: +2.70, 15: +2.37, 14: +1.45, 13: +0.54; +95, +89, +52 mV |  |  |  |  |  |  |  | 511 | 511 |
-| ss_hot, -40 C | 16 17 18 19 | 26.1, 24.4 | gave up at the third move; 16: +0.17, 17: +1.76, 18: +3.38, 19: +4.90; AVGP-AVGN -274, -205, -97 mV at 16, 17, 18 |  |  |  |  |  |  |  | about 400 | about 400 |
-| ss_hot, 27 C | 16 17 18 | 24.1, 22.6 | 18: +3.29, 17: +1.70 | 3.29 | +0.18 | 0.996 | -194.0 | 1.34 | 60.5 | 10.25 | 509 | 509 |
-| ss_hot, 125 C | 16 17 18 | 20.5, 19.1 | 18: +2.90, 17: +1.46 | 2.90 | +0.07 | 1.204 | -75.4 | 1.46 | 31.8 | 4.01 | 379 | 379 |
-| ff_cold, -40 C | 16 17 | 9.2, 8.8 | 17: +0.47, 16: -0.11 | 0.47 | -0.11 | 0.926 | +5.0 | 0.74 | 17.8 | 0.26 | 404 | 404 |
-| ff_cold, 27 C | 16 17 | 8.9, 8.2 | 17: +0.14, 16: -0.37 | 0.37 | -0.37 | 0.981 | +3.1 | 0.76 | 17.3 | 0.17 | 388 | 388 |
-| ff_cold, 125 C | 16 15 14 | 8.7, 8.2 | alternating signs at 14 until the 200 ns backstop; 16: -0.16, 15: -0.41, 14: -0.90; AVGP-AVGN +20, +13, +1 mV |  |  |  |  |  |  |  | 533 | 533 |
+| Point | Codes loaded | Start shift I, Q (ps) | Error of the final pair's codes (deg) | error_deg | Untrimmed (signed) | Detector common mode (V) | Asymmetry (mV) | Ripple (mV pp) | Slope (mV/ps) | detector_error_deg | Comparator (ns) | Settled (ns) | CPU main (s) | CPU point (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -40 C | 16 17 | 16.9, 16.3 | 17: +0.76; 16: -0.14 | 0.76 | -0.14 | 0.822 | -6.6 | 0.55 | 24.1 | 0.21 | 1.50 | 108.3 |  | 373 |
+| tt, 27 C | 16 17 | 15.8, 15.2 | 17: +0.59; 16: -0.34 | 0.59 | -0.34 | 0.925 | -6.9 | 0.51 | 30.8 | 0.17 | 1.57 | 120.3 | 272 | 537 |
+| tt, 125 C | 16 17 18 | 13.9, 12.9 | 18: +0.89; 17: +0.05 | 0.89 | -0.77 | 1.088 | -4.3 | 0.75 | 26.1 | 0.13 | 2.15 | 156.3 |  | 337 |
+| tt, sample 1 | 16 17 18 | 15.0, 14.7 | 18: +0.57; 17: -0.33 | 0.57 | -1.19 | 0.931 | -4.5 | 0.68 | 29.1 | 0.12 | 1.97 | 156.3 |  | 312 |
+| tt, sample 2 | 16 15 14 13 14 | 16.0, 14.6 | 14: +0.29; 13: -0.72 | 0.72 | +1.34 | 0.912 | +9.3 | 0.57 | 29.9 | 0.23 | 1.47 | 216.3 |  | 429 |
+| tt, sample 3 | 16 15 14 13 14 | 15.3, 14.6 | 14: -0.56; 13: -1.55 | 1.55 | +0.51 | 0.941 | +45.6 | 0.78 | 30.8 | 1.08 | 1.96 | 204.3 |  | 438 |
+| tt, sample 4 | 16 17 18 | 15.9, 14.4 | 18: +0.13; 17: -0.78 | 0.78 | -1.65 | 0.915 | +2.0 | 0.51 | 28.8 | 0.06 | 1.71 | 168.3 |  | 422 |
+| tt, sample 5 | 16 17 18 | 15.9, 15.0 | 18: +0.71; 17: -0.16 | 0.71 | -1.09 | 0.913 | -18.7 | 0.50 | 30.0 | 0.46 | 1.66 | 168.3 |  | 395 |
+| tt, sample 6 | 16 17 18 19 | 15.9, 14.9 | 19: +0.91; 18: +0.03 | 0.91 | -1.87 | 0.950 | +4.0 | 0.72 | 31.1 | 0.10 | 1.73 | 204.3 |  | 452 |
+| tt, sample 7 | 16 17 18 19 | 15.1, 15.1 | 19: +1.05; 18: +0.15 | 1.05 | -1.76 | 0.921 | -24.6 | 0.54 | 31.4 | 0.57 | 1.84 | 216.3 |  | 520 |
+| tt, sample 8 | 16 17 18 | 15.9, 14.0 | 18: +1.05; 17: +0.10 | 1.05 | -0.71 | 0.919 | -2.2 | 0.62 | 28.3 | 0.07 | 2.37 | 168.3 |  | 424 |
+| tt, sample 9 | 16 17 18 19 20 | 15.4, 14.1 | 20: +1.19; 19: +0.34 | 1.19 | -2.39 | 0.934 | -29.0 | 0.61 | 29.4 | 0.72 | 1.86 | 252.3 |  | 526 |
+| tt, sample 10 | 16 15 14 13 12 13 | 15.3, 14.2 | 13: -0.09; 12: -1.04 | 1.04 | +1.88 | 0.930 | +11.3 | 0.74 | 29.6 | 0.28 | 2.03 | 252.3 |  | 436 |
+| ss_hot, -40 C | 16 17 18 19 20 | 26.6, 24.4 | 20: +5.80; 19: +4.32 | 5.80 | -0.24 | 0.779 | -334.4 | 1.69 | 50.1 | 4.82 | 1.64 | 252.3 |  | 484 |
+| ss_hot, 27 C | 16 17 18 | 25.0, 23.4 | 18: +2.81; 17: +1.22 | 2.81 | -0.29 | 0.993 | -190.2 | 1.33 | 59.6 | 2.31 | 2.61 | 168.3 |  | 382 |
+| ss_hot, 125 C | 16 17 18 | 20.7, 19.0 | 18: +2.18; 17: +0.72 | 2.18 | -0.66 | 1.204 | -80.8 | 0.95 | 35.3 | 1.66 | 3.22 | 168.3 |  | 335 |
+| ff_cold, -40 C | 16 17 | 9.1, 8.8 | held code 17 for twelve strobes without a run of two equal signs |  |  |  |  |  |  |  |  | gave up at 216.3 |  | 526 |
+| ff_cold, 27 C | 16 17 | 8.9, 8.7 | 17: +0.12; 16: -0.34 | 0.34 | -0.34 | 0.981 | +1.1 | 0.77 | 16.4 | 0.07 | 1.68 | 108.3 |  | 290 |
+| ff_cold, 125 C | 16 15 16 | 8.7, 8.3 | 16: -0.72; 15: -1.03 | 1.03 | -0.72 | 1.074 | +16.6 | 1.00 | 13.5 | 0.91 | 2.11 | 120.3 |  | 277 |
 
-The skew case at tt and 27 C placed 0.39 fF on CLK_Q for +0.055 ps (null at code 16.148, step 1.134 ps). The null landed 0.084 step above code 16, the search loaded 16 17 and settled on 17, the worse code of its pair, and skew_error_deg is 0.75 (17: +0.75, 16: -0.07).
+The skew case at tt and 27 C placed 2.41 fF on CLK_Q for +0.342 ps (null at code 16.366, step 1.284 ps). The null landed 0.016 step above code 16, the search loaded 16 17 and settled on 17, the worse code of its pair, and skew_error_deg is 0.91 (17: +0.91, 16: -0.01).
+
+signoff judged the rows as follows: quad_trimmed_mismatch met (0.57 to 1.55 degree over the ten samples, worst at sample 3), quad_skew_trimmed met (0.91 degree), and quad_trimmed, quad_untrimmed and quad_detector_asymmetry not measured, because ff_cold -40 C gave no value. Of the other eight points, quad_trimmed holds at tt and ff_cold (0.34 to 1.03 degree) and fails at ss_hot (2.18 to 5.80 degree), and quad_detector_asymmetry holds at tt 27 and 125 C and ff_cold 27 C (0.07 to 0.17 degree) and fails at the other five (0.21 to 4.82 degree).
 
 What the figures show:
 
-- Both capture registers start on their wrong codes and both take code 16 at the first load in every run: CLK_I moves by 8.7 to 26.1 ps over 13 codes and CLK_Q by 8.2 to 24.4 ps over 12 codes, in step with the mean step of each corner.
-- At the three tt points and at ff_cold -40 and 27 C the loop moves once (16 to 17) and reverses, and error_deg is 0.37 to 0.78 degree. The untrimmed error is 0.04 to 0.37 degree there, and the detector's common mode 0.82 to 1.09 V.
-- At ss_hot the detector reads -75 to -274 mV at the null, so the loop walks the Q code up by two or three steps. It settles 2.90 and 3.29 degrees from quadrature at 125 and 27 C and gives up at -40 C with code 19 at 4.90 degrees, although the untrimmed error is under 0.2 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V, and is 0.77 to 0.79 V at ss_hot -40 C (read from that run's record at codes 16 to 18).
-- At ff_cold 125 C the loop walked 16, 15, 14 and then read alternating signs at 14 until the 200 ns backstop. The rerun with the strobe count gave up at 168.3 ns with the same codes and start shifts.
-- With mismatch the six samples that settled read -46.4 to +32.5 mV at the null and error_deg 0.52 to 1.64 degree. Samples 2, 8, 9 and 10 walked 16, 15, 14, 13 and gave up, with the detector still reading +6 to +52 mV at code 14, where Q already led by 0.2 to 0.5 degree in three of them. In those samples the 16 to 15 step is only 0.14 to 0.33 degree, the small carry step of row pi_step_uniform_low, so the loop needs one move more to cross the offset.
-- The detector's figure at tt moved from -21.2 to -8.2 mV when both first poles were started at mid-supply, so the asymmetry read at the end of the first code's 45 ns window still carries some of the start. The row quad_detector_asymmetry is judged on it as read.
+- Both capture registers start on their wrong codes and both take code 16 at the first load in every run: CLK_I moves by 8.7 to 26.6 ps over 13 codes and CLK_Q by 8.3 to 24.4 ps over 12 codes, in step with the mean step of each corner.
+- With five moves allowed, every sample settles. Sample 10 walked four codes down (16 to 12) and settled on 13 with error_deg 1.04, and samples 2 and 3 settled on 14. Samples 6, 7 and 9 walked three or four codes up. The untrimmed error of the samples is 0.51 to 2.39 degree, and the loop brings all ten to 0.57 to 1.55 degree.
+- At ss_hot the detector reads -81 to -334 mV at the null, so the loop walks the Q code up by two to four codes and settles 2.18 to 5.80 degrees from quadrature, although the untrimmed error is under 0.7 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V.
+- At ff_cold -40 C the loop moved to 17 and then read alternating signs. The detector's difference before each strobe alternated between +0.9 and -0.8 mV in step with the previous decision, from 90 ns to the end, so the comparator's own decision moves the detector by about 1.7 mV and holds a null within that band in a limit cycle. The wrapper gave up after twelve strobes at 17.
+- The longest comparator resolution is 3.22 ns, at ss_hot 125 C, within the 5.8 ns that the 6 ns clock leaves before the sampling edge.
+- The detector's slope between the pair's codes is 13.5 to 60 mV/ps, against 14.4 mV/ps for an ideal detector at 1.8 V, so detector_error_deg at the measured slope is 0.24 to 0.6 of the figure at the ideal slope at tt and ss_hot, and about the same at ff_cold.
 
 ## Open problems
 
-- The bench is over its budget as run: 271 to 533 CPU s a run under a load of 7 to 10 on 8 cores, 136 minutes in all against 95. A run that settles costs 108 ns of simulation, and the six that did not settle cost 168 to 200 ns each, about a third of the total. A detector within its budget would let those runs settle. A strobe faster than 12 ns or a step limit above 10 ps would shorten every run, but the first departs from the plan's bench and reads a less settled detector, and the second moves the error by 0.13 degree or more.
-- The detector's offset decides where the loop stops at ss_hot and in the mismatch samples, and row quad_detector_asymmetry is open at every point but ff_cold 27 C (doc/notes/quaddet.md).
-- The small 15 to 16 carry step of the interpolator (row pi_step_uniform_low) costs the samples that walk down from 16 one more move.
+- The bench is over its budget: 7909 CPU s (131.8 minutes) against 95 minutes, with 277 to 526 s a run at a load of 4 to 7 on 8 cores. The runs that need two to four moves cost most of the excess, and a detector within its budget would let them settle after one move. A faster clk_sys needs a detector that has left its start behind first (see Run time). A step limit above 10 ps moves the error by 0.13 degree or more.
+- The detector's difference carries the start for the first 40 to 80 ns: the decisions at code 16 read -45 and -28 mV at tt and 27 C, against -18.5 mV at the end of that hold, so the first counted decisions lean towards a move up.
+- At ff_cold -40 C the comparator's decision moves the detector by about 1.7 mV, and a null inside that band holds the loop in alternating decisions, so it never settles. The chip strobes every 32 ns instead of 12 ns, which leaves less of each kick at the next strobe, but the band stays. This is for the clkcomp and quaddet notes.
+- The detector's offset decides where the loop stops at ss_hot and in the mismatch samples, and row quad_detector_asymmetry fails at five of the nine points (doc/notes/quaddet.md).
 
 ## Earlier runs
+
+The sweep of commit b02454f, with the divider as a schematic, a search given up at its third move or thirteen strobes after the first load, and detector_error_deg at the ideal slope, settled at the three tt points with error_deg 0.66 to 0.78 degree, at ff_cold -40 and 27 C with 0.47 and 0.37 degree, and at ss_hot 27 and 125 C with 3.29 and 2.90 degree. ss_hot -40 C gave up at its third move (16 17 18 19), ff_cold 125 C read alternating signs at code 14 until the 200 ns backstop, and samples 2, 8, 9 and 10 gave up at their third move (16 15 14 13), while the other six read 0.52 to 1.64 degree. Its nine points and ten samples took 8153 CPU s (136 minutes) at a load of 7 to 10.
 
 The first version of the bench started Q at code 28 through a QLOAD toggle during reset and I at its power-up code, stopped 14 ns after settled or at 200 ns, and ran with reltol 1e-3. On the interpolator before the R22 repair it settled at the tt points with error_deg 0.76 to 0.98 degree, at ff_cold -40 and 27 C with 0.27 and 1.00 degree, and not in 200 ns at ff_cold 125 C and at ss_hot 125 C, and the tt samples gave 0.49 to 2.29 degree with two samples not settled. On the repaired interpolator it gave 0.36 degree at tt and 27 C (detector asymmetry -2.3 mV), 3.43 and 2.87 degree at ss_hot 27 and 125 C with the detector at -170 and -75 mV at the null, and did not settle at ss_hot -40 C. Those runs took 300 to 1,385 CPU s each. The commit history of this file holds their tables.
 
@@ -177,3 +198,5 @@ The first version of the bench started Q at code 28 through a QLOAD toggle durin
 - Reset released before the first clock edge left the logic unknown. The pins stayed low and the run went to 200 ns and failed with "QLOAD never toggles". We take it that d_cosim gives Icarus no falling edge of rst_n at time zero, so the asynchronous reset never ran. Reset is now held over the first edge, where the flip-flops take it synchronously.
 - With Q started at code 28 and I at code 3, the detector charged to several hundred millivolts before the first load, and the bench's first decisions read that start (see Start state).
 - With only AVGP and AVGN set at the operating point, the detector's first poles start at the rails, because the operating point holds the gate outputs there, and the ladder's slow mode then needs about 50 ns. Both first poles now start at mid-supply as well.
+- At ss_hot and 125 C the Q unit took code 16 from its pins at 2.5 ns, before the first load, after a false toggle of its LOAD synchroniser as CLK_Q started, and the run failed the start check. The wrapper now puts the start code on the pins until the loop starts (see Start state).
+- The old limit of two moves ended four samples and ss_hot -40 C without a figure in the sweep of commit b02454f, and its count of thirteen strobes from the first load ended ff_cold 125 C in the rerun. The wrapper now allows five moves and counts strobes from the last load.
