@@ -41,10 +41,12 @@ figure is from the schematics.
        the mean step at tt, so these rows are pending). Comparator offset sigma 2.09 mV from ten
        fixed-seed samples (``clkcomp_offset.sp``, tt, schematic). The ``quad`` bench measures the error
        from the outputs' fundamentals at the settled code and at the worse code of the final dither
-       pair, and its own row ``quad_skew_trimmed`` puts the null 0.084 step above code 16 with 0.39 fF
-       on CLK_Q: the loop settles on 17, the worse code, at 0.75 deg (tt, 27 C, schematic, run outside
-       CI). ``quad_trimmed`` reads 0.37 to 0.78 deg at tt and ff_cold and 2.90 to 3.29 deg at ss_hot,
-       where the detector's offset (R26) decides it. Covered, and unmet at ss_hot.
+       pair, and its own row ``quad_skew_trimmed`` puts the null 0.016 step above code 16 with 2.41 fF
+       on CLK_Q: the loop settles on 17, the worse code, at 0.91 deg (tt, 27 C, schematic with the
+       divider extracted, the bench's sweep of nine points and ten samples with ``signoff sim``; the
+       bench is in CI). ``quad_trimmed`` reads 0.34 to 1.03 deg at tt and ff_cold (no settled code at
+       ff_cold, -40 C) and 2.18 to 5.80 deg at ss_hot, where the detector's offset (R26) decides it;
+       ``quad_trimmed_mismatch`` reads 0.57 to 1.55 deg in ten samples. Covered, and unmet at ss_hot.
    * - R3
      - Holding the tank at 0.8 V left the pair at 0.35 V overdrive, and gm Rp / 2 fell to about 1 at
        ss_hot.
@@ -121,9 +123,11 @@ figure is from the schematics.
      - CPU seconds printed by every bench (``cpu_s``) and the wall time of ``.ci/run``, recorded in the
        README. The last run's figures are in the README's CI section. The ``quad`` bench (looser
        tolerances checked against a finer run, first load at 12.3 ns, the run ending when the held code
-       is in both units) took 8,153 CPU s for its nine points and ten samples on the schematics, 136
-       minutes against 95, at 271 to 533 s a run on a loaded machine, so it is not in CI yet
-       (``bench-quad`` on the pending list).
+       is in both units) took 7,909 CPU s for its nine points and ten samples on the schematics with the
+       divider extracted, 132 minutes against 95, at 272 to 537 s a run, and is in CI over its
+       budget. A 4 ns clk_sys with three settle decisions saved 21 % but moved the detector's
+       asymmetry from -6.9 to -11.6 mV, because the detector still carries its start, so it was not
+       kept (quad note). Over budget.
    * - R12
      - A one-bit detector reads "too late" on both sides once the null drifts below the settled upper
        code, so a loop that holds that code freezes while the null moves 3.6 steps away.
@@ -142,8 +146,11 @@ figure is from the schematics.
      - ``logic`` bench starts both capture registers at wrong codes (I 3, Q 28) and passes. Covered in
        the logic. The ``quad`` bench starts the I unit's register at code 3 and the Q unit's at 4 by
        ``.ic`` on the units' register nets (quadcore ties I's code pins to 16, so no port can), checks
-       that each output moves by at least 0.4 ps a code at the first load, and both units take code 16
-       in all 19 runs (schematic, run outside CI). Covered on transistors.
+       that each output moves by at least 0.4 ps a code at the first load. The Q code pins carry Q's
+       start code until the loop's first cycle, because at ss_hot, 125 C the Q unit's LOAD
+       synchroniser toggled once as CLK_Q started. Both units take code 16 in all 19 runs of the
+       bench's sweep (schematic with the divider extracted); the bench is in CI. Covered on
+       transistors.
    * - R14
      - The model uses Kvco at the lock point, but tracking lets VCTRL cross the whole window, where the
        slope can be 30 % lower and the bandwidth below 1.5 MHz.
@@ -161,9 +168,13 @@ figure is from the schematics.
        degrees; one search per point shows only where the null happens to fall.
      - breaks ``quad_trimmed``
      - limit the largest single step to 1.44 ps and measure all 31 steps at every corner
-     - own row ``pi_step_max`` on the ``pi`` bench, every corner. Covered, and unmet: the carry is 1.65
-       ps at tt, 3.71 ps at ss_hot and 1.89 ps at ff_cold (schematic), so the row is on the pending
-       list.
+     - own row ``pi_step_max`` on the ``pi`` bench, every corner. Covered, and unmet: the largest step
+       is 1.41 ps at tt, 2.14 ps at ss_hot and 0.84 ps at ff_cold (pi bench, schematic, cgm_bias), so
+       the row is on the pending list. The step follows the unit capacitor (to a power of 1.1 to 1.6)
+       and the switching devices, and hardly the bias current (twice the current moves it by -6 to +1
+       % at tt), because the starve devices' drains act as rails during an edge. A current referenced
+       to the unit capacitor (``capbias``, design deck) still gives 2.15 ps at ss_hot (phaseinterp
+       note).
    * - R16
      - The ten-cycle run counts oscillator periods per FB period, which is 32 at any tank frequency, so
        an oscillator 15 MHz off lock still passes.
@@ -226,8 +237,11 @@ figure is from the schematics.
        34 CPU minutes a corner with the chip's warm-up, over its 25-minute budget. The drawn interpolator
        has each bit's units as separate unit capacitors on their shared bottom-plate net with one
        multi-finger switch, and ``layout/merge_parallel.py`` writes its extraction back with m, so its
-       device count matches the schematic's. On that extraction the code moves the delay by under 2 ps
-       (pi bench, tt), so the benches keep the schematic (layout note).
+       device count matches the schematic's. On that extraction the code path never takes a word,
+       because its clock and enable nets carry 10 to 90 fF of wiring against drivers sized for their
+       gates; sized for that wiring and drawn again, the selects move up to 471 ps after their middle
+       nodes fall and the unit loses edges (pi bench, tt and ss_hot), so the benches keep the
+       schematic (layout and phaseinterp notes).
    * - R22
      - At ss_hot the Q unit takes almost none of its code (only bit 3), so the trim range is about 10
        ps; the pi bench biased the units from ideal sources.
@@ -273,10 +287,13 @@ figure is from the schematics.
        before, with ripple at most 0.81 mV. The asymmetry is not repaired: a second design deck
        (``quaddet_pi_tb.sp``) drives the cell through the interpolator's last stages and the lane spine
        load, and reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt over -40 to
-       125 C, with the common mode at 1.12 V at ss_hot, 125 C, above the comparator's range. Once the
-       edges are slow the offset follows the input duty cycle at 0.1 to 0.6 ps per percent; fourteen
-       redesigns (static gates, current-steering cells, bleed resistors) are in the quaddet note, and
-       none held at the nine points. Open.
+       125 C, with the common mode at 1.12 V at ss_hot, 125 C, above the comparator's range. The offset
+       comes from the slow, unequal edges at the pins and not from their duty cycle (near -95 mV from
+       44 to 56 % duty at ss_hot, 27 C). Twenty-one redesigns are in the quaddet note. The best, a
+       restoring front end biased from its own output, reads -0.50 to +0.57 ps in the interpolator
+       deck at nine points, but draws 1.6 to 2.6 mW and spreads 1.39 ps (sigma, ten samples) against
+       0.55 ps, so it was not kept. In the quad bench the offset gives 2.18 to 5.80 deg at ss_hot.
+       Open.
    * - R27
      - A 64-cycle count is uncertain by one count, two to three band steps, so band search could not
        undo a wrong coarse decision (73 % of starts off the best band).
