@@ -67,6 +67,7 @@ module easyquad_logic (
   logic [15:0] track_hold_off;
   logic [3:0]  quad_run_length;
   logic [7:0]  quad_settle;
+  logic [3:0]  quad_hold_runs;
   logic [15:0] quad_trial_interval;
   logic        lock_lost_sticky, track_limit_sticky;
 
@@ -107,7 +108,8 @@ module easyquad_logic (
 
   quad_loop quadrature (
     .clk_sys, .rst_n(rst_sys_n), .enable(quad_enable && locked), .restart(recalibrate),
-    .run_length(quad_run_length), .settle(quad_settle), .trial_interval(quad_trial_interval),
+    .run_length(quad_run_length), .settle(quad_settle), .hold_runs(quad_hold_runs),
+    .trial_interval(quad_trial_interval),
     .override(qcode_override), .override_code(qcode_override_code), .q_sign(q_sign_sync),
     .strobe_q, .qcode, .qload, .settled(quad_settled)
   );
@@ -137,6 +139,7 @@ module easyquad_logic (
       track_hold_off      <= 16'd1250;
       quad_run_length     <= 4'd4;
       quad_settle         <= 8'd4;
+      quad_hold_runs      <= 4'd3;
       quad_trial_interval <= 16'd256;
       lock_lost_sticky    <= 1'b0;
       track_limit_sticky  <= 1'b0;
@@ -173,6 +176,7 @@ module easyquad_logic (
           end
           QUAD_CONFIG: begin
             quad_run_length     <= pwdata[3:0];
+            quad_hold_runs      <= pwdata[7:4];
             quad_settle         <= pwdata[15:8];
             quad_trial_interval <= pwdata[31:16];
           end
@@ -194,7 +198,7 @@ module easyquad_logic (
         QCODE:         prdata = {15'd0, qcode_override, 3'd0, qcode_override_code, 3'd0, qcode};
         SEARCH_CONFIG: prdata = {6'd0, last_count, 12'd0, tolerance};
         TRACK_CONFIG:  prdata = {track_hold_off, 4'd0, track_run_length, track_strobe_period};
-        QUAD_CONFIG:   prdata = {quad_trial_interval, quad_settle, 4'd0, quad_run_length};
+        QUAD_CONFIG:   prdata = {quad_trial_interval, quad_settle, quad_hold_runs, quad_run_length};
         default:       prdata = '0;
       endcase
     end

@@ -6,6 +6,7 @@ module quad_loop (
   input  logic        restart,         // pulse: load code 16 again before the loop runs
   input  logic [3:0]  run_length,      // equal signs before a move
   input  logic [7:0]  settle,          // decisions ignored after each load
+  input  logic [3:0]  hold_runs,       // runs' worth of decisions without a move that settle a code
   input  logic [15:0] trial_interval,  // decisions between trials of the code below
   input  logic        override,
   input  logic [4:0]  override_code,
@@ -35,6 +36,8 @@ module quad_loop (
   logic        decision;
   logic        decided;       // a run of equal signs just completed
   logic        decided_down;
+  logic [7:0]  held;          // counted decisions in SEARCH since the last load
+  logic        held_out;      // the code has been held long enough without a run
 
   // STROBE
   // A register toggling on clk_sys strobes every 32 ns, so each decision is sampled exactly
@@ -46,6 +49,12 @@ module quad_loop (
                    ((run != 0 && run_sign == q_sign) ? (run + 4'd1 >= run_length)
                                                      : (run_length <= 4'd1));
   assign decided_down = q_sign;
+
+  // HELD CODE
+  // A null inside the comparator's own kick on the detector reads alternating signs and never
+  // completes a run, so a code held for hold_runs runs' worth of decisions settles as well.
+  assign held_out = decision && wait_count == 0 && !decided && hold_runs != 0 &&
+                    held + 8'd1 >= hold_runs * run_length;
 
   always_ff @(posedge clk_sys or negedge rst_n) begin
     if (!rst_n) begin
@@ -59,6 +68,7 @@ module quad_loop (
       moved        <= 1'b0;
       moved_down   <= 1'b0;
       trial_timer  <= '0;
+      held         <= '0;
       qcode        <= 5'd16;
       qload        <= 1'b0;
       settled      <= 1'b0;
@@ -73,6 +83,11 @@ module quad_loop (
         wait_count   <= settle;
         run          <= '0;
       end
+
+      if (load_pending || state != SEARCH)
+        held <= '0;
+      else if (decision && wait_count == 0 && held != 8'hff)
+        held <= held + 8'd1;
 
       if (decision) begin
         if (wait_count != 0) begin
@@ -117,6 +132,11 @@ module quad_loop (
               moved        <= 1'b1;
               moved_down   <= decided_down;
             end
+          end else if (held_out) begin
+            // no run at this code: hold it, and the code before it is the other of the pair
+            settled     <= 1'b1;
+            trial_timer <= trial_interval;
+            state       <= HOLD;
           end
 
           // upper code held; a rising null shows as a run of up, a falling one only on trial

@@ -124,6 +124,22 @@ class Codes(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.code_windows(time, bits, np.zeros_like(time), 1.8, 3e-9, time[-1])
 
+    def test_final_pair_is_the_last_two_loads(self):
+        held_up = [(16, 11e-9, 55e-9), (17, 55e-9, 150e-9)]
+        held_down = [(16, 11e-9, 55e-9), (15, 55e-9, 150e-9)]
+        reversed_up = [(16, 11e-9, 55e-9), (15, 55e-9, 95e-9), (16, 95e-9, 96e-9)]
+        self.assertEqual(measure.final_pair(held_up), [17, 16])
+        self.assertEqual(measure.final_pair(held_down), [15, 16])
+        self.assertEqual(measure.final_pair(reversed_up), [16, 15])
+
+    def test_final_pair_of_one_code_or_codes_apart_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.final_pair([(16, 11e-9, 150e-9)])
+        with self.assertRaises(measure.MeasureError):
+            measure.final_pair([(16, 11e-9, 55e-9), (18, 55e-9, 150e-9)])
+        with self.assertRaises(measure.MeasureError):
+            measure.final_pair([])
+
     def test_worst_in_both_orders(self):
         self.assertEqual(measure.worst([(16, 0.4), (15, -1.1)]), (15, -1.1))
         self.assertEqual(measure.worst([(15, -1.1), (16, 0.4)]), (15, -1.1))

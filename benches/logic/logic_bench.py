@@ -16,7 +16,7 @@ EXPECTED = (
     ["search_fails_offset600mhz", "search_fails_offset-600mhz", "no_feedback_from_reset",
      "no_feedback_stop_at_3.00us", "no_feedback_stop_at_6.50us", "lock_from_reset",
      "band_steps_16_phases", "quad_start_from_wrong_codes", "quad_null_drift_both_ways",
-     "quad_null_fast_drift_both_ways",
+     "quad_null_fast_drift_both_ways", "quad_held_code_after_a_move", "quad_held_first_code",
      "tracking_follows_drift", "relock_before_override", "override_5mhz_off_flags"]
     + [f"search_corner{corner}_phase{32.0 * index / 8.0 + 0.37 * corner:.1f}"
        for corner in range(3) for index in range(8)]

@@ -221,7 +221,7 @@ module logic_tb;
           $sformatf("first load at code %0d, I unit %0d, Q unit %0d, null %0.2f, settled after %0.2f us",
                     quad.first_load_code, quad.code_i, quad.code_q, quad.null_code(), settle_wait));
 
-    apb_write(QUAD_CONFIG, {16'd64, 8'd4, 4'd0, 4'd4});
+    apb_write(QUAD_CONFIG, {16'd64, 8'd4, 4'd3, 4'd4});
     apb_write(STATUS, 32'h2);
     start_band = band;
     steps_seen = 0;
@@ -280,6 +280,35 @@ module logic_tb;
                     worst, quad.null_code(), quad.code_q));
   endtask
 
+  // A null inside the comparator's kick reads alternating signs at one code, so no run completes
+  // there. The loop must settle on that code and stay on it through two trials of the code below.
+  task automatic quad_held_code_case(input real null_at, input integer expected, input integer moves,
+                                     input string name);
+    real waited;
+    integer loads_at_settle;
+    logic settled_then;
+    start_run(0, 11.0, 0.0, 1'b0);
+    quad.code_i = 3;
+    quad.code_q = 28;
+    quad.step_ps = loop.pi_step_ps;
+    quad.skew_ps = (16.0 - null_at) * loop.pi_step_ps;
+    quad.drift_ps_per_us = 0.0;
+    quad.noise_ps = 0.0;
+    quad.kick_ps = 0.1 * loop.pi_step_ps;
+    quad.loads = 0;
+    quad.first_load_code = -1;
+    wait_status(32'h1 << QUAD_SETTLED, 40.0, waited);
+    settled_then = status_bit(QUAD_SETTLED);
+    loads_at_settle = quad.loads;
+    #(20.0e6);
+    check(settled_then && dut.quad_settled && loads_at_settle == moves + 1 && quad.first_load_code == 16 &&
+          quad.code_q == expected && dut.qcode == 5'(expected),
+          name, $sformatf("%0s %0.2f us from reset after %0d loads, Q %0d 20 us later, null %0.2f, kick %0.3f ps",
+                          settled_then ? "settled" : "not settled", waited, loads_at_settle, quad.code_q,
+                          quad.null_code(), quad.kick_ps));
+    quad.kick_ps = 0.0;
+  endtask
+
   // a band the loop can't reach by 5 MHz at the top of VCTRL
   task automatic override_offset_case;
     real start, waited, window_us;
@@ -316,6 +345,8 @@ module logic_tb;
     tracking_and_quad_case();
     quad_fast_drift_case();
     override_offset_case();
+    quad_held_code_case(17.04, 17, 1, "quad_held_code_after_a_move");
+    quad_held_code_case(16.04, 16, 0, "quad_held_first_code");
     $display("searches_on_best_band = %0d", exact_best);
     $display("lock_time_us = %0.3f", lock_time_us);
     $display("checks = %0d", checks);

@@ -22,7 +22,7 @@ CLK_PERIOD = 6e-9                # clk_sys, strobe every two cycles
 CLK_EDGE = 100e-12
 CLK_DELAY = 0.2e-9               # the first rising edge falls in reset, the second starts the loop
 RESET_END = 0.5e-9
-LOOP = {"RUN_LENGTH": 2, "SETTLE": 2, "MOVES": 5, "ROUNDS": 3}    # the wrapper's parameters (see notes)
+LOOP = {"RUN_LENGTH": 2, "SETTLE": 2, "HOLD_RUNS": 3, "MOVES": 5, "ROUNDS": 3}    # the wrapper's parameters (see notes)
 STOP = 450e-9                    # backstop; the wrapper ends every run before it
 MAX_STEP = 10e-12
 RELTOL = float(os.environ.get("QUAD_RELTOL", "2e-3"))    # the finer run of the notes sets 1e-3 and 1e-14
@@ -143,7 +143,7 @@ def search(data, vdd):
         elif len(windows) > LOOP["MOVES"] + 1:
             reason = f"asked for a move past the {LOOP['MOVES']}th"
         else:
-            reason = f"held code {windows[-1][0]} for {LOOP['ROUNDS']} rounds of strobes without a run of equal signs"
+            reason = f"held code {windows[-1][0]} for {LOOP['ROUNDS']} rounds of strobes without a move or a settle"
         raise BenchError(f"the search did not settle: it {reason}; codes loaded: " +
                          " ".join(str(window[0]) for window in windows))
     settled = measure.code_at(time, bits, time[-1], vdd)
@@ -190,7 +190,7 @@ def skew(env, vvp, data, pair):
     skewed = simulate(env, "quad_skew", vvp, f"Cskew clk_{side} 0 {load * 1e15:.3f}f")
     windows, settled = search(skewed, env["vdd"])
     print("skew case codes loaded: " + " ".join(str(window[0]) for window in windows))
-    errors = errors_of(skewed, windows, [settled, settled - 1])
+    errors = errors_of(skewed, windows, measure.final_pair(windows))
     for code, error in errors:
         print(f"skew case code {code}: {error:+.4f} deg")
     skewed_null, _ = measure.null_code(errors)
@@ -235,7 +235,7 @@ def main():
     print(f"error_untrimmed_ps = {untrimmed / 360 * PERIOD * 1e12:.4f}")
 
     # TRIMMED: the settled code and the other code of the final pair
-    pair = errors_of(data, windows, [settled, settled - 1])
+    pair = errors_of(data, windows, measure.final_pair(windows))
     worst_code, worst_error = measure.worst(pair)
     for code, error in pair:
         print(f"code {code}: {error:+.4f} deg, {error / 360 * PERIOD * 1e12:+.4f} ps")

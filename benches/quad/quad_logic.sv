@@ -3,6 +3,7 @@
 module quad_logic #(
   parameter int RUN_LENGTH = 2,   // equal signs before a move
   parameter int SETTLE     = 2,   // decisions ignored after each load
+  parameter int HOLD_RUNS  = 3,   // runs' worth of decisions without a move that settle a code
   parameter int MOVES      = 5,   // moves allowed after code 16
   parameter int ROUNDS     = 3,   // rounds of strobes that one code may hold without a move
   parameter int START_CODE = 4    // Q unit's start code, on the pins until the loop starts
@@ -19,9 +20,9 @@ module quad_logic #(
   output logic qload,
   output logic settled,
   output logic done,           // bench only: settled, and the held code is in both units
-  output logic gave_up         // bench only: a move past MOVES, or a code held too long unsettled
+  output logic gave_up         // bench only: a move past MOVES, or a code held ROUNDS rounds unsettled
 );
-  localparam int HOLD = ROUNDS * (SETTLE + RUN_LENGTH);
+  localparam int LAST_STROBE = ROUNDS * (SETTLE + RUN_LENGTH);
 
   logic       q_sign_sync;
   logic [4:0] qcode;
@@ -36,7 +37,8 @@ module quad_logic #(
 
   quad_loop quadrature (
     .clk_sys, .rst_n, .enable(1'b1), .restart(1'b0),
-    .run_length(4'(RUN_LENGTH)), .settle(8'(SETTLE)), .trial_interval(16'd256),
+    .run_length(4'(RUN_LENGTH)), .settle(8'(SETTLE)), .hold_runs(4'(HOLD_RUNS)),
+    .trial_interval(16'd256),
     .override(1'b0), .override_code(5'd16), .q_sign(q_sign_sync),
     .strobe_q, .qcode, .qload, .settled
   );
@@ -54,8 +56,9 @@ module quad_logic #(
   assign {qcode4, qcode3, qcode2, qcode1, qcode0} = started ? qcode : 5'(START_CODE);
 
   // LOAD AND STROBE COUNTS
-  // Loads are counted from the first, and strobes from the last load. A run whose signs keep
-  // alternating at one code ends after ROUNDS rounds there.
+  // Loads are counted from the first, and strobes from the last load. The loop settles on a code
+  // held for HOLD_RUNS runs, well inside ROUNDS rounds, so a run that neither moves nor settles
+  // there ends as a failure.
   always_ff @(posedge clk_sys or negedge rst_n) begin
     if (!rst_n) begin
       qload_before  <= 1'b0;
@@ -80,5 +83,5 @@ module quad_logic #(
   // A reversal upward loads the upper code after settled rises, and done waits for it: one cycle
   // after the toggle, which covers the capture and several output periods.
   assign done    = settled && qcode == loaded && qload == qload_before;
-  assign gave_up = !settled && (loads > MOVES + 1 || strobes >= HOLD);
+  assign gave_up = !settled && (loads > MOVES + 1 || strobes >= LAST_STROBE);
 endmodule

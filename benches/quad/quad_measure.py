@@ -114,6 +114,17 @@ def longest_window(windows, code):
     return max(found, key=lambda window: window[2] - window[1])
 
 
+def final_pair(windows):
+    """The settled code and the code loaded before it. A reversal and a code held without a run both
+    end on these two, so a search that never moved has no pair."""
+    if len(windows) < 2:
+        raise MeasureError("the search settled on its first code, so it has no pair")
+    held, before = windows[-1][0], windows[-2][0]
+    if abs(held - before) != 1:
+        raise MeasureError(f"the last two codes loaded, {before} and {held}, are not adjacent")
+    return [held, before]
+
+
 def worst(errors):
     """The error of largest magnitude among (code, error) pairs, and its code."""
     if not errors:

@@ -13,6 +13,7 @@ module quad_model (
   real    skew_ps;                    // Q path delay less a quarter period at equal codes
   real    drift_ps_per_us;            // moves skew_ps while the bench runs
   real    noise_ps;                   // comparator noise, peak of a uniform draw
+  real    kick_ps;                    // the last decision moves the next reading against itself
   real    drift_time;
   integer code_i, code_q;             // captured codes, any value from power-up
   integer seed;
@@ -38,6 +39,7 @@ module quad_model (
     skew_ps = 0.0;
     drift_ps_per_us = 0.0;
     noise_ps = 0.0;
+    kick_ps = 0.0;
     drift_time = 0.0;
     seed = 1;
     loads = 0;
@@ -56,6 +58,6 @@ module quad_model (
     real noise;
     drift_to_now();
     noise = noise_ps * (2.0 * ($unsigned($random(seed)) % 1000001) / 1000000.0 - 1.0);
-    q_sign <= #(DECISION) (phase_error_ps() + noise > 0.0);
+    q_sign <= #(DECISION) (phase_error_ps() + noise + (q_sign === 1'b1 ? -kick_ps : kick_ps) > 0.0);
   end
 endmodule
