@@ -16,8 +16,8 @@ domain, with an APB slave on clk_sys for the registers.
 | `rtl/sync_bit.sv` | two-flop synchroniser |
 | `rtl/files.f` | the file list in compile order |
 
-Yosys with read_slang synthesises the block without a latch (`make logic-synth`, 337 flip-flops
-and 2114 generic cells before mapping to sky130_fd_sc_hd). Verilator lints it clean with -Wall
+Yosys with read_slang synthesises the block without a latch (`make logic-synth`, 349 flip-flops
+and 2248 generic cells before mapping to sky130_fd_sc_hd). Verilator lints it clean with -Wall
 (`make logic-lint`).
 
 ## Ports
@@ -110,6 +110,12 @@ The sign-sign loop then works as follows:
   while the detector settles.
 - When a move reverses the previous one, the loop holds the upper code of the pair, which makes the
   result repeatable.
+- When no run completes at one code for three runs' worth of counted decisions (the hold, 12
+  decisions at a run length of four), the loop also settles and holds that code. The comparator's
+  decision kicks the detector, and a null inside that kick reads alternating signs, so no run ever
+  completes there. The final pair is then the held code and the code the loop came from, both
+  visited. A loop that holds its first code without a move has only that code. A hold of zero
+  turns this rule off.
 - At the upper code the comparator says "lags" whether the null sits just below the code or several
   codes below it, so a null that drifts down can't be seen from there. Every 256 decisions the loop
   therefore tries the code below. It returns if the sign reverses, and otherwise keeps stepping
@@ -135,7 +141,7 @@ Both codes of the final pair must hold quadrature within 2 degrees, which the qu
 | 0x0c | QCODE | 4:0 qcode driven (read only), 12:8 override code (16), 16 override enable (0) |
 | 0x10 | SEARCH_CONFIG | 3:0 search tolerance in counts (2), 25:16 last window count (read only) |
 | 0x14 | TRACK_CONFIG | 7:0 strobe period in cycles (62), 11:8 run length (3), 31:16 hold-off in cycles (1250) |
-| 0x18 | QUAD_CONFIG | 3:0 run length (4), 15:8 settle decisions (4), 31:16 trial interval in decisions (256) |
+| 0x18 | QUAD_CONFIG | 3:0 run length (4), 7:4 hold in runs (3), 15:8 settle decisions (4), 31:16 trial interval in decisions (256) |
 
 Lock time-out is set when 63 lock-declaration windows pass without lock. The logic keeps trying, and
 the bring-up code decides. Writing run low holds the analog part powered down. Sequencer states are
@@ -154,7 +160,8 @@ The models under `rtl/models/` are for simulation only:
 - `window_model.sv` compares VCTRL with VLO and VHI on each strobe_w edge.
 - `quad_model.sv` holds the captured codes of both units (any value from power-up), captures on each
   qload toggle, and gives the comparator's sign of (Q code less I code) times the step plus a skew
-  that the bench drifts, with a small uniform noise.
+  that the bench drifts, with a small uniform noise. A kick, zero unless a case sets it, moves each
+  reading against the previous decision.
 
 The logic bench takes its parameters from `rtl/models/pll_params.svh`, which
 `rtl/models/make_params.py` writes from the bench tables in `rtl/models/figures/` (`make model-params`).
@@ -188,6 +195,7 @@ reset test `benches/logic/reset_tb.sv`. It prints `failures` (row logic_bench) a
 | lock from reset at tt | lock declared |
 | band override steps at 16 phases of REF, alternately up and down | no loss of lock |
 | both units starting at wrong codes (I 3, Q 28) | first qload toggle at code 16, I at 16, Q on the upper code of the null's pair |
+| null 0.04 step above code 17, and above code 16, with each decision kicking the next reading by 0.1 step against itself | settled after one move (16 17), and without a move (16), on that code and still there 20 us later, after two trials of the code below |
 | quadrature null drifting 0.1 code/us down for 20 us, then up for 40 us, and again at 0.2 code/us | Q code within 1.5 codes of the null at every microsecond |
 | oscillator drifting 80 MHz slow over 80 us | band stepped down, VCTRL back in the window, no loss of lock |
 | band override to a band whose top is 5 MHz short of the target | loss of lock within two windows after the one running |
@@ -212,13 +220,14 @@ schematics.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Logic bench failures | 0 of 37 | | | logic bench |
+| Logic bench failures | 0 of 39 | | | logic bench |
 | Searches on the nearest band | 8 of 8 | 8 of 8 | 0 of 8, all one band further (band 11 at -12.1 MHz for band 10 at +8.2 MHz) | logic bench, corner's own temperature |
 | Search time from reset | 8.6 to 17.5 us | 8.6 to 13.0 us | 8.6 to 15.3 us | logic bench |
 | Unknown outputs after reset | 0 | | | reset test, Icarus |
 | Lock from reset | 17.9 us | | | logic bench |
 | Loss of lock with 5 MHz pinned | 1.10 us after the override | | | logic bench |
 | Worst Q code distance from a drifting null, 0.1 and 0.2 code/us | 1.00 and 1.20 codes | | | logic bench |
+| Settle on a held code, after a move and at code 16 | 20.75 and 20.49 us from reset, on 17 and 16 | | | logic bench |
 | Band after an 80 MHz slow drift | 11 to 10, VCTRL 1.015 V | | | logic bench |
 | Lock from reset | 15.6 us | 17.8 us | 13.2 us | ramp bench |
 | Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
@@ -237,8 +246,8 @@ forced through the override.
 
 The lock case of the logic bench starts at one FB phase at tt. The same bench cut down to that case
 and run from 16 FB phases at each corner (a design run, not committed) locked in 11.7 to 17.9 us at
-tt, 11.1 to 15.5 us at ss_hot and 11.1 to 17.8 us at ff_cold. The logic bench takes 22 CPU seconds.
-The ramp bench takes 98 s at tt, 95 s at ss_hot and 96 s at ff_cold (user and system time of
+tt, 11.1 to 15.5 us at ss_hot and 11.1 to 17.8 us at ff_cold. The logic bench takes 34 CPU
+seconds (`signoff sim`, at a load average near 6). The ramp bench takes 98 s at tt, 95 s at ss_hot and 96 s at ff_cold (user and system time of
 `signoff sim`), of which about 30 s are the Icarus run.
 
 On the first-cut oscillator the logic bench put 24 of 24 searches on the nearest band and locked in
@@ -265,6 +274,14 @@ On the first-cut oscillator the logic bench put 24 of 24 searches on the nearest
   The 0.2 code/us case stays in the bench, where it reads 1.20 codes in the final run, so it passes
   with little margin and depends on the noise draw. A case at 0.1 code/us reads 1.00 code. The ramp
   moves the null about 0.003 code/us.
+
+- **No settle on a held code.** In the quad bench at ff_cold and -40 C the loop moved from 16 to 17
+  and then read alternating signs at 17 for twelve strobes, until the bench gave up. The
+  comparator's decision moves the detector by about 1.7 mV, and the null lay inside that band, so
+  no run of equal signs completed. The loop held the right code but never flagged settled, so
+  its trials of the code below (design review R12) never began and the status never reported the
+  quadrature loop settled. The loop now
+  also settles on a code held for the hold without a run (Quadrature loop).
 
 ## Open points
 

@@ -28,24 +28,46 @@ Until the loop's first cycle after reset (6.2 ns), a cycle before the first load
 
 ## How the loop acts
 
-The logic runs in the transient itself. clk_sys is a 6 ns clock in the bench, so the strobe toggles every cycle and the comparator is strobed every 12 ns. The wrapper sets the loop's configuration inputs to a run length of two, two settle decisions and a trial interval of 256 decisions, and ties enable high and override low. The synchroniser delays each decision by two cycles, so the loop reads the strobe of three cycles earlier. Two ignored decisions therefore cover the strobe that sees the old code and the one at the load itself, and the counted decisions read the strobes 12 and 24 ns after the load. A code can move every 48 ns. The wrapper's parameters (`LOOP` in quad.py) are passed to Icarus at compile time.
+The logic runs in the transient itself. clk_sys is a 6 ns clock in the bench, so the strobe toggles every cycle and the comparator is strobed every 12 ns. The wrapper sets the loop's configuration inputs to a run length of two, two settle decisions, a hold of three runs (six counted decisions) and a trial interval of 256 decisions, and ties enable high and override low. The synchroniser delays each decision by two cycles, so the loop reads the strobe of three cycles earlier. Two ignored decisions therefore cover the strobe that sees the old code and the one at the load itself, and the counted decisions read the strobes 12 and 24 ns after the load. A code can move every 48 ns. The wrapper's parameters (`LOOP` in quad.py) are passed to Icarus at compile time.
 
 The run goes as follows:
 
 - Reset is held over the first clock edge (0.2 ns) and released at 0.5 ns. The loop loads code 16 into both units with its first toggle (12.3 ns), as in every start.
-- The loop then searches with runs of two equal signs and flags settled when a move reverses the previous one, holding the upper code of the pair.
+- The loop then searches with runs of two equal signs and flags settled when a move reverses the previous one, holding the upper code of the pair, or when six counted decisions at one code complete no run, holding that code.
 - ngspice stops when the wrapper's `done` rises: settled, and the held code on the pins is the one last loaded, one clk_sys cycle after its toggle. A reversal downward holds the current code, so the run ends at the decision itself.
-- The wrapper gives up when the loop asks for a sixth move without settling, or when one code has been held for twelve strobes (three rounds) without a move (`gave_up`), and the bench then fails. Five moves and the reversal that settle the loop reach a null up to five codes from 16, and such a run ends at 300 to 312 ns. A run that asks for a sixth move ends at 312 ns. The strobe count ends a run whose signs keep alternating, so that no run of two equal signs comes. A stop at 450 ns remains as a backstop.
+- The wrapper gives up when the loop asks for a sixth move without settling, or when one code has been held for twelve strobes (three rounds) without a move or a settle (`gave_up`), and the bench then fails. Five moves and the reversal that settle the loop reach a null up to five codes from 16, and such a run ends at 300 to 312 ns. A run that asks for a sixth move ends at 312 ns. The loop settles on a held code about seven strobes after its load, so the strobe count now ends only a run in which the logic fails to do so. A stop at 450 ns remains as a backstop.
 
 | Setting | Bench | Chip |
 |---|---|---|
 | clk_sys | 6 ns | 16 ns (62.5 MHz) |
 | Strobe interval | 12 ns | 32 ns |
-| Run length, settle decisions | 2, 2 | 4, 4 (reset values) |
+| Run length, settle decisions, hold in runs | 2, 2, 3 | 4, 4, 3 (reset values) |
 | First counted decision after a load | 12 ns | about 100 ns |
 | Start | registers at I 3, Q 4 from the operating point, loop from reset | registers at their power-up codes, loop after calibration |
 | Code pins before the loop's first cycle | Q's start code, 4 | the loop's reset code, 16 |
 | End | at `done`, or at the give-up count (five moves, or twelve strobes at one code) | runs on (tracking, trial of the code below) |
+
+## Settle on a held code
+
+In the sweep of the Results, the loop at ff_cold and -40 C loaded 16 and 17 and then read alternating signs at 17 until the wrapper gave up at 216.3 ns, so the point had no value. The detector's difference before each strobe alternated between +0.9 and -0.8 mV in step with the previous decision. The comparator's own decision kicks the detector, and a null within that band gives no run of equal signs. The loop held the right code but never flagged settled, so on the chip it would never have begun its trials of the code below (design review R12), and the status would never have reported the loop settled.
+
+The logic now also settles on a code at which no run completes for the hold, three runs' worth of counted decisions (six in this bench, twelve on the chip, doc/logic.md). The final pair is then the held code and the code the loop came from, so `error_deg` is still the worse of two visited codes. The wrapper's give-up count is unchanged and now ends only a run in which the logic neither moves nor settles.
+
+Both points were rerun on commit 7b0bd21 (`signoff sim signoff/easyquad.toml quad --corner ff_cold --at temp=-40 --samples 0 -j 1` and `--corner tt --at temp=27 --samples 0 -j 1`, at the same time, schematics with the divider extracted, load average near 6).
+
+| Figure | ff_cold, -40 C | tt, 27 C |
+|---|---|---|
+| Codes loaded | 16 17 | 16 17 |
+| Signs at 17 from 90 ns | 1 0 1 0 1 0 (detector +0.2, -0.8, +0.9, -0.7, +0.9, -0.7 mV) | 1 1, a reversal |
+| Settled (ns) | 156.3, on the held code | 120.3 |
+| Error of the pair's codes (deg) | 17: -0.14; 16: -0.53 | 17: +0.59; 16: -0.34 |
+| error_deg | 0.53 (quad_trimmed met) | 0.59 (met) |
+| Detector asymmetry, ripple (mV), slope (mV/ps) | +2.8, 0.78, 18.5 | -6.9, 0.51, 30.8 |
+| detector_error_deg | 0.12 (met) | 0.17 (met) |
+| Comparator resolution (ns) | 2.05 | 1.57 |
+| CPU (s) | 477 | 247 main run, 537 with the skew case |
+
+At tt and 27 C the loop settled by a reversal, exactly as in the sweep, and every figure is unchanged (the skew case again gave 0.91 degree). At ff_cold and -40 C the loop settled 60 ns before the old give-up, and the run took 477 CPU s instead of 526. A search that settles on code 16 without a move has no pair, and the run then fails without a figure. No run has done so yet, but the skew case puts the null near a code, where that can happen.
 
 ## Measurements
 
@@ -53,7 +75,7 @@ Every figure comes from the waveforms. The code in effect is the word on QS4..QS
 
 - The error of a code is the lag of CLK_Q's fundamental behind CLK_I's, less 90 degrees. Both fundamentals are taken by one DFT at 2 GHz over the whole periods that fit in the code's longest hold (at least four), on a uniform resampling of the record. A reversal upward loads the upper code again one cycle before the end, so that short last hold is not used.
 - `error_untrimmed_deg` is the error during the first hold of code 16, with both units at 16 (the signed value and the value in ps are printed beside it). `error_at_start_deg` is the error in the start window.
-- `error_deg` is the worse of the settled code and the code below it, which are the two codes of the final dither pair. Both are always visited. `settled_code` and each code's error are printed.
+- `error_deg` is the worse of the two codes of the final dither pair, which are the last two codes loaded. After a reversal they are the settled code and the code below it, and after a settle on a held code they are the held code and the code the loop came from. Both are always visited. A run that settles on code 16 without a move has no pair and fails. `settled_code` and each code's error are printed.
 - The detector is read over the 1 ns before the last strobe of each code's longest hold. `detector_asymmetry_mv` is AVGP-AVGN at zero skew, interpolated between the pair's two codes against their measured errors, and `detector_slope_mv_per_ps` is the slope between them. `detector_common_mode_v` is the mean of AVGP and AVGN there, and `detector_ripple_mv` the larger peak-to-peak difference.
 - `detector_error_deg` is the asymmetry plus half the ripple, divided by the measured slope, in degrees of the 500 ps period. A slope that is not positive fails the run. Row quad_detector_asymmetry holds it to the 0.2 degree share of the budget. Up to commit 8af417d it was divided by an ideal detector's slope (14.4 mV/ps at 1.8 V, 13.7 mV/ps at 1.71 V). The measured slope is 13.5 to 60 mV/ps in the Results, so the figures at the ideal slope were up to four times the present ones at ss_hot and about the same at ff_cold.
 - `comparator_resolution_max_ns` is the longest time from a rising strobe to a toggle of q_sign, and `comparator_late_decisions` counts the toggles that came after the clk_sys edge that samples them. Such a decision is read one strobe late. Decisions that do not toggle q_sign can't be timed.
@@ -132,9 +154,9 @@ Where the CPU goes:
 - A run that settles after one move ends at 108.3 ns, or at 120.3 ns after an extra round, and took 272 to 373 s. Each further move adds 48 ns, about 145 s at 3 s/ns.
 - Fourteen of the 19 runs needed two to four moves (156.3 to 252.3 ns), because the detector's offset moves the null from code 16. With the earlier limit of two moves, the seven that needed three or four would have given up at 168 ns with no figure.
 - The skew case repeats the whole search once, 265 s at tt and 27 C.
-- ff_cold -40 C held code 17 for twelve strobes with alternating signs and gave up at 216.3 ns (526 s).
+- ff_cold -40 C held code 17 for twelve strobes with alternating signs and gave up at 216.3 ns (526 s). With the held-code settle it settles at 156.3 ns (477 s, Settle on a held code).
 
-`minutes = 45` bounds the wall time of one run. A run that uses all five moves ends at 300 to 312 ns, and one that alternates for twelve strobes at its last code at about 410 ns, 1,200 CPU s at 3 s/ns, so even that run fits with room for a CI machine running eight jobs.
+`minutes = 45` bounds the wall time of one run. A run that uses all five moves ends at 300 to 312 ns, and one that alternates at its last code until it settles there at about 345 ns, 1,050 CPU s at 3 s/ns, so even that run fits with room for a CI machine running eight jobs.
 
 ## Results
 
@@ -158,20 +180,20 @@ All figures below are from one run of `signoff sim signoff/easyquad.toml quad -j
 | ss_hot, -40 C | 16 17 18 19 20 | 26.6, 24.4 | 20: +5.80; 19: +4.32 | 5.80 | -0.24 | 0.779 | -334.4 | 1.69 | 50.1 | 4.82 | 1.64 | 252.3 |  | 484 |
 | ss_hot, 27 C | 16 17 18 | 25.0, 23.4 | 18: +2.81; 17: +1.22 | 2.81 | -0.29 | 0.993 | -190.2 | 1.33 | 59.6 | 2.31 | 2.61 | 168.3 |  | 382 |
 | ss_hot, 125 C | 16 17 18 | 20.7, 19.0 | 18: +2.18; 17: +0.72 | 2.18 | -0.66 | 1.204 | -80.8 | 0.95 | 35.3 | 1.66 | 3.22 | 168.3 |  | 335 |
-| ff_cold, -40 C | 16 17 | 9.1, 8.8 | held code 17 for twelve strobes without a run of two equal signs |  |  |  |  |  |  |  |  | gave up at 216.3 |  | 526 |
+| ff_cold, -40 C | 16 17 | 9.1, 8.8 | held code 17 for twelve strobes without a run of two equal signs (for the rerun see Settle on a held code) |  |  |  |  |  |  |  |  | gave up at 216.3 |  | 526 |
 | ff_cold, 27 C | 16 17 | 8.9, 8.7 | 17: +0.12; 16: -0.34 | 0.34 | -0.34 | 0.981 | +1.1 | 0.77 | 16.4 | 0.07 | 1.68 | 108.3 |  | 290 |
 | ff_cold, 125 C | 16 15 16 | 8.7, 8.3 | 16: -0.72; 15: -1.03 | 1.03 | -0.72 | 1.074 | +16.6 | 1.00 | 13.5 | 0.91 | 2.11 | 120.3 |  | 277 |
 
 The skew case at tt and 27 C placed 2.41 fF on CLK_Q for +0.342 ps (null at code 16.366, step 1.284 ps). The null landed 0.016 step above code 16, the search loaded 16 17 and settled on 17, the worse code of its pair, and skew_error_deg is 0.91 (17: +0.91, 16: -0.01).
 
-signoff judged the rows as follows: quad_trimmed_mismatch met (0.57 to 1.55 degree over the ten samples, worst at sample 3), quad_skew_trimmed met (0.91 degree), and quad_trimmed, quad_untrimmed and quad_detector_asymmetry not measured, because ff_cold -40 C gave no value. Of the other eight points, quad_trimmed holds at tt and ff_cold (0.34 to 1.03 degree) and fails at ss_hot (2.18 to 5.80 degree), and quad_detector_asymmetry holds at tt 27 and 125 C and ff_cold 27 C (0.07 to 0.17 degree) and fails at the other five (0.21 to 4.82 degree).
+signoff judged the rows as follows: quad_trimmed_mismatch met (0.57 to 1.55 degree over the ten samples, worst at sample 3), quad_skew_trimmed met (0.91 degree), and quad_trimmed, quad_untrimmed and quad_detector_asymmetry not measured, because ff_cold -40 C gave no value. Of the other eight points, quad_trimmed holds at tt and ff_cold (0.34 to 1.03 degree) and fails at ss_hot (2.18 to 5.80 degree), and quad_detector_asymmetry holds at tt 27 and 125 C and ff_cold 27 C (0.07 to 0.17 degree) and fails at the other five (0.21 to 4.82 degree). The rerun of ff_cold -40 C with the held-code settle (Settle on a held code) gives 0.53 degree for quad_trimmed and 0.12 degree for quad_detector_asymmetry there, both met, so with it quad_trimmed fails at ss_hot only and quad_detector_asymmetry at four of the nine points.
 
 What the figures show:
 
 - Both capture registers start on their wrong codes and both take code 16 at the first load in every run: CLK_I moves by 8.7 to 26.6 ps over 13 codes and CLK_Q by 8.3 to 24.4 ps over 12 codes, in step with the mean step of each corner.
 - With five moves allowed, every sample settles. Sample 10 walked four codes down (16 to 12) and settled on 13 with error_deg 1.04, and samples 2 and 3 settled on 14. Samples 6, 7 and 9 walked three or four codes up. The untrimmed error of the samples is 0.51 to 2.39 degree, and the loop brings all ten to 0.57 to 1.55 degree.
 - At ss_hot the detector reads -81 to -334 mV at the null, so the loop walks the Q code up by two to four codes and settles 2.18 to 5.80 degrees from quadrature, although the untrimmed error is under 0.7 degree. The common mode reaches 1.20 V at ss_hot 125 C, above the comparator's 1.1 V.
-- At ff_cold -40 C the loop moved to 17 and then read alternating signs. The detector's difference before each strobe alternated between +0.9 and -0.8 mV in step with the previous decision, from 90 ns to the end, so the comparator's own decision moves the detector by about 1.7 mV and holds a null within that band in a limit cycle. The wrapper gave up after twelve strobes at 17.
+- At ff_cold -40 C the loop moved to 17 and then read alternating signs. The detector's difference before each strobe alternated between +0.9 and -0.8 mV in step with the previous decision, from 90 ns to the end, so the comparator's own decision moves the detector by about 1.7 mV and holds a null within that band in a limit cycle. The wrapper gave up after twelve strobes at 17. With the held-code settle the rerun settles there (Settle on a held code).
 - The longest comparator resolution is 3.22 ns, at ss_hot 125 C, within the 5.8 ns that the 6 ns clock leaves before the sampling edge.
 - The detector's slope between the pair's codes is 13.5 to 60 mV/ps, against 14.4 mV/ps for an ideal detector at 1.8 V, so detector_error_deg at the measured slope is 0.24 to 0.6 of the figure at the ideal slope at tt and ss_hot, and about the same at ff_cold.
 
@@ -179,7 +201,7 @@ What the figures show:
 
 - The bench is over its budget: 7909 CPU s (131.8 minutes) against 95 minutes, with 277 to 526 s a run at a load of 4 to 7 on 8 cores. The runs that need two to four moves cost most of the excess, and a detector within its budget would let them settle after one move. A faster clk_sys needs a detector that has left its start behind first (see Run time). A step limit above 10 ps moves the error by 0.13 degree or more.
 - The detector's difference carries the start for the first 40 to 80 ns: the decisions at code 16 read -45 and -28 mV at tt and 27 C, against -18.5 mV at the end of that hold, so the first counted decisions lean towards a move up.
-- At ff_cold -40 C the comparator's decision moves the detector by about 1.7 mV, and a null inside that band holds the loop in alternating decisions, so it never settles. The chip strobes every 32 ns instead of 12 ns, which leaves less of each kick at the next strobe, but the band stays. This is for the clkcomp and quaddet notes.
+- At ff_cold -40 C the comparator's decision moves the detector by about 1.7 mV, and a null inside that band holds the loop in alternating decisions. The loop now settles on that code, but the kick remains. The chip strobes every 32 ns instead of 12 ns, which leaves less of each kick at the next strobe, but the band stays. This is for the clkcomp and quaddet notes.
 - The detector's offset decides where the loop stops at ss_hot and in the mismatch samples, and row quad_detector_asymmetry fails at five of the nine points (doc/notes/quaddet.md).
 
 ## Earlier runs
