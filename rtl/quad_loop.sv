@@ -133,7 +133,7 @@ module quad_loop (
               moved_down   <= decided_down;
             end
           end else if (held_out) begin
-            // no run at this code: hold it, and the code before it is the other of the pair
+            // held without a run, so settle on this code
             settled     <= 1'b1;
             trial_timer <= trial_interval;
             state       <= HOLD;
