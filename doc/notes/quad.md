@@ -67,7 +67,7 @@ Both points were rerun on commit 7b0bd21 (`signoff sim signoff/easyquad.toml qua
 | Comparator resolution (ns) | 2.05 | 1.57 |
 | CPU (s) | 477 | 247 main run, 537 with the skew case |
 
-At tt and 27 C the loop settled by a reversal, exactly as in the sweep, and every figure is unchanged (the skew case again gave 0.91 degree). At ff_cold and -40 C the loop settled 60 ns before the old give-up, and the run took 477 CPU s instead of 526. A search that settles on code 16 without a move has no pair, and the run then fails without a figure. No run has done so yet, but the skew case puts the null near a code, where that can happen.
+At tt and 27 C the loop settled by a reversal as in the sweep, and every figure from the waveforms is the same (the skew case again gave 0.91 degree). Only the CPU differs, at a different load. At ff_cold and -40 C the loop settled 60 ns before the old give-up, and the run took 477 CPU s instead of 526. A search that settles on code 16 without a move has no pair, and the run then fails without a figure. No run has done so yet, but the skew case puts the null near a code, where that can happen.
 
 ## Measurements
 
