@@ -135,8 +135,13 @@ figure is from the schematics.
      - from the settled code, try the code below at a fixed interval and follow the sign
      - ``logic`` bench: the null drifting both ways at 0.1 and 0.2 code/us is followed within 1.00 and
        1.20 codes (check 1.5 codes, little margin at the faster drift); ``ramp`` bench moves the null 3
-       codes. Covered in the logic. The ``quad`` bench stops once the search settles, so neither
-       tracking nor the trial of the code below runs on transistors: not yet.
+       codes. The quad bench found a null inside the comparator's kick band at ff_cold, -40 C, where
+       the signs alternated at code 17 and the loop never settled, so it never reached its trials.
+       The loop now also settles on a code held for ``hold_runs`` times the run length of decisions
+       without a move (QUAD_CONFIG[7:4], reset 3), and two new logic bench cases (held after a move,
+       held at code 16) settle and stay through two trials, where the old logic never settled. Covered
+       in the logic. The ``quad`` bench stops once the search settles, so neither tracking nor the
+       trial of the code below runs on transistors: not yet.
    * - R13
      - The I unit's LOAD was tied to a level, so it never takes code 16 and keeps its power-up code; Q
        is undefined until the first toggle.
