@@ -24,14 +24,19 @@ GAP = 0.8               # between neighbouring devices
 ROW_GAP = 0.5           # between a device row and the channel
 FINGER_MAX = 13.0       # widest finger of a long-channel bank, for the latch-up distance to its tap strip
 FOLD = 3.0              # widest finger of a short-channel device, for short gate bars and drain strips
+BAR_DEPTH = 1.2         # between the two bar levels over a row
+
+# Cells whose devices are folded less: the converter's swing nodes take their pins where they stand,
+# so fewer and longer strips carry less wiring than folded ones.
+FOLD_OF = {"cml2cmos": 12.0}
 
 # Cells drawn as two mirror halves, so that the true and complement paths get equal wiring: the
 # untwinned group first, then the left half in order and each left element's twin in reverse order.
 # The keepers that cross between the halves meet in the middle.
 MIRRORED = {
     "cml2cmos": {
-        "left": ["XC1", "XR1", "XMa5", "XMa1", "XMa2", "XMa3", "XMa4", "XMa6", "XMa7", "XMa10", "XMa11",
-                 "XMK3p", "XMK3n", "XMK1p", "XMK1n"],
+        "left": ["XC1", "XR1", "XMa5", "XMa1", "XMa2", "XMa3", "XMa4", "XMK3p", "XMK3n", "XMa6", "XMa7",
+                 "XMa10", "XMa11", "XMK1p", "XMK1n"],
         "centre": ["XR3", "XR4"],
         "twin": {"XC1": "XC2", "XR1": "XR2", "XMK1p": "XMK2p", "XMK1n": "XMK2n", "XMK3p": "XMK4p",
                  "XMK3n": "XMK4n", "XMa": "XMb"},
@@ -49,6 +54,13 @@ STAGED = {"phaseinterp": {"core": ("mid", "bot", "dum"), "bank": ("xp", "xn")}}
 # Differential pairs whose tracks run side by side over the same length, next to the row that feeds
 # them, so that both nets of a pair get nearly the same wiring.
 PAIRED = {"cmldiv2": [("IP", "IN"), ("QP", "QN")]}
+
+# Nets that get no channel track: a metal4 bar over each row takes their pins where they are, and a
+# metal4 joint crosses the channel at the outer end of the net. Each row has a bar level at the pins
+# and one deeper into the row. Of each pair, the first net uses the P row's pin level and the N row's
+# deep level, and the second the reverse, so that the two carry the same wiring and neither joint
+# crosses a bar of the other.
+BARRED = {"cml2cmos": ("net7", "net11")}
 
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -100,7 +112,7 @@ def number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def classify(words):
+def classify(words, fold=FOLD):
     """One schematic element as (kind, generator parameters, terminal nets)."""
     name = words[0]
     if name[0] in "Cc":
@@ -122,11 +134,11 @@ def classify(words):
             total = width * fingers
             fingers = math.ceil(total / FINGER_MAX)
             width = total / fingers
-        # Wide switching devices are folded into fingers of at most 3 um: their gate bars and drain
-        # strips are the wiring of the nodes they drive.
-        elif length < 0.5 and width > FOLD:
+        # Wide switching devices are folded into fingers of at most the cell's fold width (3 um
+        # unless listed): their gate bars and drain strips are the wiring of the nodes they drive.
+        elif length < 0.5 and width > fold:
             total = width * fingers
-            fingers = math.ceil(total / FOLD)
+            fingers = math.ceil(total / fold)
             width = total / fingers
         params = {"w": snap(width), "l": length, "nf": fingers}
         return (model, params, {"d": drain, "g": gate, "s": source, "b": body})
@@ -236,6 +248,15 @@ class Cell:
         self.paint(row, "metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.paint(row, "metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.paint(row, "via2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def bar_via(self, row, x, y):
+        # minimum vias from metal2 to metal4, narrow enough to sit between the stubs of neighbouring
+        # strips; the metal3 island is stretched to its minimum area
+        self.paint(row, "metal2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.paint(row, "metal3", x - 0.165, y - 0.375, x + 0.165, y + 0.375)
+        self.paint(row, "via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+        self.paint(row, "via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.paint(row, "metal4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
     def via3(self, row, x, y):
         self.paint(row, "metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -467,6 +488,11 @@ def mirror_order(items, plan):
 
     left = [by_name[e] for e in plan["left"]]
     right = [by_name[twin_of(e)] for e in plan["left"]]
+    # A twin resistor whose ends are named the other way round is drawn turned, so that the end
+    # climbing past the body carries the twin of the same net on both sides.
+    for index, (a, b) in enumerate(zip(left, right)):
+        if set(b[3]) >= {"a", "b"} and (a[3]["a"] == b[3]["b"] or a[3]["b"] == b[3]["a"]):
+            right[index] = (*b[:3], {**b[3], "a": b[3]["b"], "b": b[3]["a"]})
     centre = [by_name[e] for e in plan["centre"]]
     if len(left) + len(right) + len(centre) != len(items):
         sys.exit("the mirror plan does not hold every element")
@@ -491,7 +517,7 @@ def place_leaf(name, spice, workdir, push=None, cache={}):
     ports, elements = read_subckt(spice, name)
     items = []
     for words in elements:
-        item = classify(words)
+        item = classify(words, FOLD_OF.get(name, FOLD))
         if item:
             items.append((words[0], *item))
     variants = []
@@ -584,7 +610,7 @@ def place_leaf(name, spice, workdir, push=None, cache={}):
     return cell, ports, x, well_end, [item[0] for item in items]
 
 
-def stub_clashes(cell, track_y):
+def stub_clashes(cell, ends):
     """Pairs of an N-row and a P-row pin whose metal2 stubs would meet, or of one net would pass
     closer than the spacing rule without lining up."""
     clashes = []
@@ -597,7 +623,7 @@ def stub_clashes(cell, track_y):
         low = bisect.bisect_left(xs, nx - 0.55)
         high = bisect.bisect_right(xs, nx + 0.55)
         for (px, _, pnet, _, _), powner in upper[low:high]:
-            if track_y[nnet] + 0.6 > track_y[pnet] and (pnet != nnet or abs(px - nx) > 0.001):
+            if ends[nnet]["n"] + 0.6 > ends[pnet]["p"] and (pnet != nnet or abs(px - nx) > 0.001):
                 clashes.append((nowner, powner))
     return clashes
 
@@ -624,8 +650,11 @@ def route_leaf(cell, ports, well_end):
     # are packed left to right and then sorted so that nets fed mostly from one row lie near it.
     tracks = []                                    # last x end of each track
     members = []
+    barred = BARRED.get(cell.name, ())
+    if set(barred) & set(ports):
+        sys.exit(f"{cell.name}: a port cannot be barred")
     for net in sorted(spans, key=lambda n: spans[n][0]):
-        if net in ("VSS", "VDD"):
+        if net in ("VSS", "VDD") or net in barred:
             continue
         low, high = spans[net]
         twin = getattr(cell, "twins", {}).get(net)
@@ -657,16 +686,40 @@ def route_leaf(cell, ports, well_end):
     track_of = {net: index for index, group in enumerate(members) for net in group if net in spans}
     height = (len(tracks) + 1) * TRACK_PITCH
     track_y = {net: (i + 1) * TRACK_PITCH for net, i in track_of.items()}
-    cell.track_y = track_y
+    ends = {net: {"n": y, "p": y} for net, y in track_y.items()}
+    if barred:
+        pin_y = {row: [p[1] + (height if row == "p" else 0.0) for p in cell.pins if p[2] in barred and p[3] == row]
+                 for row in ("n", "p")}
+        levels = {"n": (max(pin_y["n"]), max(pin_y["n"]) - BAR_DEPTH),
+                  "p": (min(pin_y["p"]), min(pin_y["p"]) + BAR_DEPTH)}
+        for index, net in enumerate(barred):
+            first = index % 2 == 0
+            ends[net] = {"n": levels["n"][1 if first else 0], "p": levels["p"][0 if first else 1]}
+    cell.ends = ends
     for net, (low, high) in spans.items():
+        if net in barred:
+            continue
         y = track_y[net]
         cell.paint("c", "metal1", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2, y + TRACK_WIDTH / 2)
+    for index, net in enumerate(barred):
+        low, high = spans[net]
+        joint = low - 0.8 if index % 2 == 0 else high + 0.8
+        for row in ("n", "p"):
+            xs = [p[0] for p in cell.pins if p[2] == net and p[3] == row] + [joint]
+            y = ends[net][row]
+            cell.paint("c", "metal4", min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+        cell.paint("c", "metal4", joint - 0.15, ends[net]["n"] - 0.15, joint + 0.15, ends[net]["p"] + 0.15)
     offsets = {"n": 0.0, "c": 0.0, "p": height}
     for px, py, net, row, has_via in cell.pins:
         y_pin = py + offsets[row]
-        y = track_y[net]
+        y = ends[net][row]
         if has_via:
             cell.via1("c", px, y_pin)
+        if net in barred:
+            # one rectangle over both pads and the jog between them leaves no notch in metal2
+            cell.bar_via("c", px, y)
+            cell.paint("c", "metal2", px - 0.14, min(y, y_pin) - 0.185, px + 0.14, max(y, y_pin) + 0.185)
+            continue
         cell.via1("c", px, y)
         cell.paint("c", "metal2", px - STUB_WIDTH / 2, min(y, y_pin), px + STUB_WIDTH / 2, max(y, y_pin))
     top = height + cell.top["p"] + 1.0
@@ -692,7 +745,7 @@ def write_leaf(name, spice, workdir):
     for attempt in range(400):
         cell, ports, _, well_end, order = place_leaf(name, spice, workdir, push)
         offsets = route_leaf(cell, ports, well_end)
-        clashes = stub_clashes(cell, cell.track_y)
+        clashes = stub_clashes(cell, cell.ends)
         if not clashes:
             break
         a, b = clashes[0]
