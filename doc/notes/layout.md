@@ -24,25 +24,26 @@ The nets between the cells run in metal3 above the row, one track each, and the 
 
 | Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) | Devices compared by netgen |
 |---|---|---|---|---|---|
-| cml2cmos | 106.3 | 88.4 | 9,403 | 392 | 38 |
+| cml2cmos | 98.1 | 87.7 | 8,606 | 364 | 38 |
 | cmldiv2 | 169.2 | 49.4 | 8,365 | 653 | 32 |
 | phaseinterp | 1,243.6 | 50.6 | 62,964 | 6,542 | 325 |
-| quadcore | 3,117.7 | 111.9 | 348,919 | 16,239 | 793 |
+| quadcore | 3,084.8 | 111.9 | 345,230 | 16,106 | 793 |
 
-The figures are from `signoff run signoff/quadcore.toml -j 2` on the present script and schematics (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only). All four cells pass DRC and LVS, and the layout fault is caught. The run ends OPEN, because no bench measures quadcore itself and its one row, the area, is reported only. The run took 4.4 CPU minutes (user and system) and 3.1 minutes of wall time.
+The figures are from `signoff run signoff/quadcore.toml -j 1` on the present script and schematics (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance only). All four cells pass DRC and LVS, and the layout fault is caught. The run ends OPEN, because no bench measures quadcore itself and its one row, the area, is reported only. The run took 4.2 CPU minutes (user and system) and 4.1 minutes of wall time.
 
-The drawing is the same from one build to the next. Three builds of the present script (`make layout`, then `layout/draw.py` with PYTHONHASHSEED at 7 and at 99) wrote identical .mag files, timestamps aside, and the areas above. The single-row drawing that came before read the nets of each device from a set, so its annealed order followed Python's string hashing and quadcore's area moved between 437,540 and 519,999 um2.
+The drawing is the same from one build to the next. Three builds of the present script (`make layout`, then `layout/draw.py` with PYTHONHASHSEED at 7 and at 99) wrote identical .mag files for all four cells, timestamps aside. The single-row drawing that came before read the nets of each device from a set, so its annealed order followed Python's string hashing and quadcore's area moved between 437,540 and 519,999 um2.
 
 ## What is drawn how
 
 - Transistors are generated without guard rings, with gate contacts on the channel side. The generator still alternates them between both ends on short gates. The gate fingers are strapped in metal1 above and below the device and joined on its right, where the gate pin is. Each source and drain strip gets its own via to metal2.
 - Every transistor has a substrate (N row) or well (P row) contact strip along its far side, tied to its own track, so every finger lies within the latch-up distance of a tap. The rows also carry taps at their ends, and every 5 um along them in all cells but cml2cmos.
 - Long-channel banks (current sources with L of 0.5 um and eight or more fingers) are drawn as fewer, wider fingers of the same total width, at most 13 um each. The interpolator's starve banks (77 and 27 fingers of 10 um) become 60 and 21 fingers of 12.8 um, because Magic extracts every finger as its own device.
-- Short-channel devices wider than 3 um are folded into fingers of at most 3 um of the same total width (cml2cmos's 12 um output pfet becomes four fingers of 3 um). Their gate bars and drain strips are part of the wiring of the nodes they drive.
+- Short-channel devices wider than 3 um are folded into fingers of at most 3 um of the same total width in cmldiv2 and phaseinterp. Their gate bars and drain strips are part of the wiring of the nodes they drive. cml2cmos keeps every device whole (its 12 um output pfet is one finger), because its swing nodes take their pins where they stand, and there fewer and longer strips carry less wiring than folded ones.
 - Resistors are the kit's res_high_po generators, standing in the N row. The lower end leaves sideways and climbs past the body in metal2.
 - The MIM capacitors are arrays of the kit's unit. The schematic's element with mult = N becomes N units in one generator array, each its own device, on shared plates: the top plates join in metal4 below the array, the bottom plates in metal4 above it. Each bit of phaseinterp is therefore 2^k separate 1 um x 1 um units on its own bottom-plate net, with its one multi-finger switch, as the schematic has it.
 - The device order along the row is found by annealing on the summed span of every net, from the schematic's order with a fixed seed. The interpolator's stage nodes (mid, bot, dum, in, xp, xn) count ten times as much as other nets, and the supplies a twentieth. In phaseinterp each stage is then gathered into one group in signal order where its first device stood: the devices on its mid, bot and dum nets (inverter pair, unit arrays, switches, clamps and the next stage's input inverter) and after them its two starve banks.
-- cml2cmos is drawn as two mirror halves, the true path on the left and the complement path on the right, with its gate-bias divider at the left end. The cross-coupled keepers of both halves meet in the middle. Each net of one half shares its track with its twin in the other, and OUT's riser has an unlabelled twin on OUTB.
+- cml2cmos is drawn as two mirror halves, the true path on the left and the complement path on the right, with its gate-bias divider at the left end. In each half the output keepers stand between the mirror and the first inverter, and the cross-coupled keepers of both halves meet in the middle. Each net of one half shares its track with its twin in the other, and OUT's riser has an unlabelled twin on OUTB. The twin resistor XR2 is drawn turned, so that the end climbing past its body carries net3 as XR1's carries net2.
+- The converter's swing nodes net7 and net11 have no channel track. Each has a metal4 bar over each row, one at the height of the row's pins and one 1.2 um deeper into the row, and every pin reaches its bar through a short metal2 jog and stacked minimum vias. A metal4 joint crosses the channel at the net's outer end, left of the first inverter for net7 and right of it for net11. net7 takes the pin level of the P row and the deep level of the N row, and net11 the reverse, so the two carry the same wiring and neither joint crosses a bar of the other.
 - The device rows stand 0.5 um from the channel.
 - The divider's outputs are differential pairs (IP and IN, QP and QN). Each pair gets two tracks side by side next to the N row, which feeds them, and both tracks run over the union of the two nets' spans, so the two nets of a pair carry wiring within 0.7 fF of each other.
 - LVS compares each cell with its netlist less the schematic's ideal capacitors (`tools/lvs_netlist.py`, called by `make layout`), because LVS refuses ideal elements. cmldiv2 has none left. cml2cmos and phaseinterp keep their wire estimates, because the benches still simulate their schematics.
@@ -59,15 +60,16 @@ Wiring below is the extracted capacitance from a node to every other net, summed
 
 | Cell | Node | Single row (fF) | Present (fF) |
 |---|---|---|---|
-| cml2cmos | net2, net3 (pair gates) | 37.1, 33.5 | 31.9, 29.6 |
-| cml2cmos | net7, net11 (swing nodes) | 27.8, 26.8 | 20.0, 19.2 |
-| cml2cmos | net12, OUT (outputs) | 21.8, 21.6 | 17.5, 17.1 |
+| cml2cmos | net2, net3 (pair gates) | 37.1, 33.5 | 30.6, 29.7 |
+| cml2cmos | net5, net9 (pair outputs) | | 7.9, 7.5 |
+| cml2cmos | net7, net11 (swing nodes) | 27.8, 26.8 | 11.8, 11.6 |
+| cml2cmos | net12, OUT (outputs) | 21.8, 21.6 | 18.2, 18.4 |
 | cmldiv2 | IP, IN, QP, QN | | 29.7, 29.1, 27.0, 27.7 |
 | cmldiv2 | CKP, CKN | | 19.4, 18.5 |
 | phaseinterp | mid1 to mid5 | 55 to 78 | 48.9, 54.5, 55.1, 58.4, 56.2 |
 | phaseinterp | bot1 | 37 | 34.7 |
 
-The converter's swing nodes need about 10 fF to switch at ss_hot (see the open points), and the interpolator's middle nodes carry sixteen to nineteen times the schematic's 3 fF estimate.
+The converter's swing nodes were thought to need about 10 fF to switch at ss_hot (see the open points), and the interpolator's middle nodes carry sixteen to nineteen times the schematic's 3 fF estimate.
 
 ## Benches on the extracted cells
 
@@ -97,7 +99,17 @@ The spur bench on the extracted divider (`signoff sim signoff/easyquad.toml spur
 
 ### cml2cmos
 
-Conv bench on the extracted divider and converters (`signoff sim CONFIG conv --corner C -j 2`). The tt and ss_hot rows are from the present drawing. The ff_cold row is from the drawing before the divider's output pairs were balanced, with the same converter.
+Conv bench on the extracted divider and converters (`signoff sim CONFIG conv --corner C -j 1`, where CONFIG is a copy of signoff/easyquad.toml with a layout key for cml2cmos), present drawing with the swing nodes at 11.8 and 11.6 fF. Each figure is the output farthest from 50 %, at ff_cold including the smallest swing.
+
+| Corner | -40 C | 27 C | 125 C | 20 samples | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 49.31 % | 50.22 % | 50.72 % | 44.23 to 54.46 %, 13 outside | 401 |
+| ss_hot | 4 rising edges | 47.86 % | 49.36 % | 26.08 to 77.98 %, 1 with no edges | 341 |
+| ff_cold | 49.50 % | 50.40 % | 50.79 % | 46.67 to 53.06 %, 2 with unequal periods (494.4 to 500.3 ps) | 522 |
+
+Row duty is missed at ss_hot only, at -40 C, where the outputs stop after four rising edges, and at 27 C (47.86 % at the Q converter). Row duty_mismatch is missed at tt, where the samples spread with a standard deviation of 1.6 to 2.2 % per output against 0.5 to 0.7 % on the schematic. A point takes 10.8 to 32.8 CPU seconds and a sample 10.1 to 28.0 s, so the three corner runs took 21.1 CPU minutes (user and system) against 9 in the plan. The four converters draw 12.7 mW at tt and 27 C.
+
+The drawing before (one channel track for each net, devices folded to 3 um, swing nodes at 20.0 and 19.2 fF, pair gates at 31.9 and 29.6 fF) gave the figures below, with `-j 2`. Its ff_cold row is from the drawing before the divider's output pairs were balanced.
 
 | Corner | -40 C | 27 C | 125 C | 20 samples | CPU (s) |
 |---|---|---|---|---|---|
@@ -105,7 +117,22 @@ Conv bench on the extracted divider and converters (`signoff sim CONFIG conv --c
 | ss_hot | no edges | 48.71 % | 52.01 % | 8 of 20 with no edges | 407 |
 | ff_cold | 49.43 % | 50.27 % | 50.70 % | 2 of 20 with unequal periods (494.7 to 500.4 ps) | 636 |
 
-Row duty is missed at ss_hot, at -40 C (no edges) and at 125 C (52.01 % at the dummy converter). Row duty_mismatch is missed at tt, where the samples spread with a standard deviation of 2.0 to 2.7 % per output against 0.5 to 0.7 % on the schematic. A point takes 15 to 27 CPU seconds and a sample 18 to 27 s. At ss_hot and 27 C the unbalanced divider gave 41.38 % at the I converter and 49.95 % at the Q converter, and the balanced one gives 51.27 % and 48.71 %, so near its stopping point the converter's duty follows small changes of the wiring on its inputs. The four converters draw 13.1 mW at tt and 27 C against 10.1 mW with the divider alone extracted, most likely because the slower swing nodes hold both devices of the output inverters on for longer. cml2cmos is not keyed and keeps its schematic and its wire estimates.
+The redraw therefore brought ss_hot 125 C inside the row, cut the ss_hot samples that stop from 8 to 1 and the spread at tt by about a fifth, but ss_hot -40 C still stops. The four converters drew 13.1 mW at tt and 27 C on that drawing.
+
+To see which nodes carry the spread, tt sample 5 (44.23 % at the dummy converter) was rerun in plain ngspice on a copy of the bench's deck, with the extracted capacitors on some nets of cml2cmos set to zero. Duty was read from the deck's output table with the bench's own `conv_measure.duty_cycle`, from 10 ns over six periods.
+
+| Capacitors set to zero | I (%) | Feedback (%) | Q (%) | Dummy (%) |
+|---|---|---|---|---|
+| none | 48.16 | 50.82 | 52.73 | 44.23 |
+| net7, net11 | 48.64 | 50.66 | 52.08 | 46.23 |
+| net4, net5, net8, net9 | 49.11 | 50.90 | 52.17 | 47.12 |
+| net2, net3 | 48.90 | 50.48 | 51.41 | 47.32 |
+| OUT, net12 | 48.74 | 50.77 | 51.68 | 45.57 |
+| net6, net10 | 48.55 | 50.92 | 52.57 | 45.41 |
+| all, halved | 49.06 | 50.69 | 51.56 | 47.33 |
+| all | 49.48 | 50.54 | 50.78 | 48.35 |
+
+No single node carries the spread. Each group takes a part of it, and with every extracted capacitor halved the sample is still outside the row. Note that the random draws follow the order of the devices in the netlist, so sample 5 of the extraction is not the same draw as sample 5 of the schematic. cml2cmos is not keyed and keeps its schematic and its wire estimates.
 
 ### phaseinterp
 
@@ -123,7 +150,7 @@ The middle nodes carry 49 to 58 fF of wiring on top of the units and gates of th
 
 ## Layout fault
 
-The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch) leaves out the vias between the drains of cml2cmos's output pfet and the OUT track, so OUT rises through its keeper alone. The output pfet is folded into four fingers of 3 um, so the patch picks it by its four fingers. Because no bench simulates the extracted converter, the fault is aimed at the LVS check of signoff/quadcore.toml (`fails = "lvs:cml2cmos"`), where the open drains are a net mismatch. It is caught there, in 77 s of the run above.
+The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch) leaves out the via between the drain of cml2cmos's output pfet and the OUT track, so OUT rises through its keeper alone. The output pfet is one finger of 12 um, the only pfet of that width on OUT, so the patch picks it by its width. Because no bench simulates the extracted converter, the fault is aimed at the LVS check of signoff/quadcore.toml (`fails = "lvs:cml2cmos"`), where the open drain is a net mismatch. It is caught there, in 82 s of the run above.
 
 ## Failures met on the way
 
@@ -138,10 +165,14 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 - With the N and P rows sharing columns, a P-row stub came 0.08 um from an N-row stub of the same net, which Magic flags as metal2 spacing (met2.2) in phaseinterp. The stub check now also moves a device whose stub would pass one of its own net without lining up.
 - The annealed order depended on Python's string hashing, because the nets of each device were read from a set, so two runs could draw different cells. They are now read in sorted order.
 - Wider track pitches (1.1 and 1.5 um) and 2 um fingers raised the swing nodes' wiring, because the stubs grew longer. A 0.5 um pitch left net7 at 20.4 fF and raised the pair gates by 3 fF, so the pitch stays at 0.7 um. Moving the rows from 1 um to 0.5 um from the channel took 0.7 fF off net7.
+- Taking net1, net2, net3 and NBIAS out of the converter's channel into metal3 tracks over it brought net7 and net11 only to 19.0 and 18.2 fF, and raised net2 and net3 to 35.8 and 33.7 fF. With net7's track and stubs left out of the drawing, net7 still carried 9.6 fF (5.4 fF of it to VDD), and alone the 12 um pfet in four fingers carried 1.9 fF on its gate and the 7 um pfet in three fingers 1.8 fF on its drains. About 9 fF of the swing node is therefore in its devices, their straps and their pads, wherever the node is routed. These three figures are from Magic's extraction of trial drawings with signoff's settings (flat, capacitance only, no threshold), run outside signoff.
+- The swing nodes then got bars instead of a track. Bars in metal3 over the supply tracks at the channel's edges gave 17.2 and 17.1 fF, and bars at the pins 16.2 and 15.8 fF. With the output keepers moved out of the middle they carried 14.8 and 14.9 fF, in metal4 14.3 and 14.4 fF, and with fingers of at most 4, 6, 8 and 12 um 12.9, 12.5, 13.1 and 11.7 fF on net7. The present order, which puts the first inverter ahead of the output inverter, gives 11.8 and 11.6 fF with about 0.4 fF less on net5 and net9. With the output keepers back in the middle the swing nodes carry 12.8 and 12.5 fF and the outputs 16.5 and 16.4 fF instead of 18.4 and 18.2 fF. All of these are from `signoff extract signoff/quadcore.toml cml2cmos`.
+- net2 carried 2.3 to 2.7 fF more than net3, because XR1's climbing end carried net2 and XR2's carried net1. Turning XR2 brought the pair within 0.9 fF. Tracks for net2 and net3 side by side over the same span, as for the divider's outputs, raised both by about 6 fF and left them 2.3 fF apart, and the bias divider split between both ends of the cell changed nothing.
+- The first minimum vias under the bars failed metal2 spacing (met2.2) in 20 places, in notches between a pin's via1 pad and a via2 pad a few tens of nanometres away. One rectangle over both pads and the jog between them removed the notches. A metal3 island of 0.33 um square under a via3 failed the minimum area (met3.6), so it is 0.75 um tall. Bar levels 0.8 um apart instead of 1.2 um brought the vias of the two bars within the metal3 spacing and saved nothing.
 
 ## Open points
 
-- The extracted converters stop at ss_hot, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved, the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The swing nodes therefore need about 10 fF, against 20.0 and 19.2 fF now. The channel of cml2cmos holds ten tracks (7 um), and six of them carry nets that span the whole cell (net1, net2, net3, NBIAS and the supplies). net7's nine pins reach their track through 45 um of metal2 stubs beside the stubs of the neighbouring strips, and its track is 17 um long. Taking the long nets out of the channel (over the P row in metal3), or sizing the converter for its wiring, are the next steps. Neither was tried.
+- The extracted converters still miss both duty rows, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved (about 10 fF), the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The redrawn swing nodes carry 11.8 and 11.6 fF, and about 9 fF of that is in the devices themselves, so the drawing alone cannot bring them much lower. At 11.8 fF the converter still stops at ss_hot -40 C, and the rerun of one tt sample shows the spread coming from the wiring of every node together. Sizing the converter for its extracted wiring is the next step. It changes the schematic and was not tried.
 - Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,244 um long, and quadcore's aspect ratio is 28 to 1. Several shorter rows, each stage with its own channel, were not tried.
-- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.94 pF of its 16.2 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
+- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.91 pF of its 16.1 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
 - Antenna rules were not run.
