@@ -48,6 +48,63 @@ At ff_cold the bench adds the oscillator's smallest swing, 0.34 V peak per side 
 
 The conv bench takes 9.4 CPU seconds a point on average (0.16 minutes) and 7.4 s a mismatch sample, 3.9 CPU minutes in all for nine points and 20 samples. The design deck `cml2cmos_tb.sp` still uses a stand-in bias and an inverter as the next stage, and it reads 50.15 % (I) and 50.12 % (Q) at tt.
 
+## On its extraction
+
+The converter is drawn (doc/notes/layout.md) but not keyed, because the conv bench on its extraction misses both duty rows. We looked for the cause of the spread at tt, 27 C, in plain ngspice reruns of the bench's own deck (as `signoff sim` writes it), with signoff's `.spiceinit`, the kit's mismatch switch on and seeds 1 to 20. These reruns reproduce the bench's figures on the extraction (44.23 to 54.46 %). The divider is extracted in every case.
+
+| Converters | σ I, feedback, Q, dummy (%) | Range (%) |
+|---|---|---|
+| schematic, 5 fF estimates | 0.76, 0.66, 0.61, 0.57 | 48.11 to 51.28 |
+| extracted devices, no extracted capacitors | 0.85, 0.81, 0.67, 0.86 | 48.30 to 52.01 |
+| schematic devices with the extracted capacitors | 1.82, 1.73, 1.62, 1.40 | 44.67 to 53.06 |
+| extracted | 2.00, 1.92, 1.61, 2.16 | 44.23 to 54.46 |
+
+The extracted devices have the schematic's W and L. The pairs and mirrors (W = 4 um, nf = 2) come out as two devices of 2 um, and each tail (W = 10 um, m = 3) as three devices of 10 um, every one with its own draw. The kit scales the threshold mismatch with 1/sqrt(l·w·mult), where w is the total width and nf does not enter, so two fingers of 2 um average to the σ of one 4 um device. Only the nfet's narrow-device factors differ, which gives 7.9 mV for the two fingers against 6.9 mV for the whole pair device. The resistors come out as res_high_po_0p35 of the same lengths, and no device is split or has another length. The draws therefore add about a fifth to the spread, and the extracted capacitance multiplies it by about 2.5.
+
+To see where, each gate of the I converter was moved by 10 mV in turn (nominal tt, 27 C). The pairs and mirrors carry 87 % of the variance on the extraction, and the duty moves by 0.94 % for 10 mV on the true-path pair device (both fingers) against 0.34 % on the schematic. The differential signal at the pair gates crosses at 8.1 mV/ps on the extraction against 12.4 mV/ps on the schematic, and the divider's outputs at 9.1 against 13.2 mV/ps. By our estimate each converter input loads its divider output with about 28 fF instead of about 10 fF, because net2 and net3 carry about 20 fF of wiring besides the 10.5 fF to INP and INN (7 fF of it to VSS). The slower input explains a factor of 1.5. The rest comes from the slower stages behind it: the pair output crosses the first inverter's threshold at 8 to 11 mV/ps instead of 16 to 19 mV/ps, and OUT follows the input crossing by about 270 ps instead of 190 ps, more than half a period, which leaves the nodes no time to settle between edges.
+
+The same reruns weigh the input wiring, as the duty change for 10 mV on the true-path pair of the trial k3t5 below: 0.66 % as extracted, 0.55 % with the extracted capacitors on net2 and net3 halved and 0.45 % with them removed. Removing the 2 fF between OUT and net2 leaves it at 0.65 % and lowers the duty by 0.3 %.
+
+### Resize trials
+
+Each trial was drawn by layout/draw.py and extracted by `signoff extract signoff/quadcore.toml cml2cmos` (DRC zero), then run in the reruns above: ss_hot at -40 C, tt at 27 C, both nominal, and the duty change of the I converter for 10 mV on its true-path pair. Ten seeds give the pooled σ of the four outputs where it was run.
+
+| Trial | Change | ss_hot -40 C (%) | tt 27 C (%) | 10 mV on the pair (%) | σ, 10 seeds (%) |
+|---|---|---|---|---|---|
+| present | | stops | 49.78 to 50.22 | 0.94 | 1.78 |
+| t4 | four tail units | switches | 49.83 to 50.08 | | 1.57 |
+| p8 | pairs 8 um in four fingers | stops | 50.38 to 50.78 | | 2.25 |
+| m8 | mirrors 8/0.3 | stops | 49.96 to 50.47 | | 3.23 |
+| k3 | swing keepers 3/1 | switches | 49.42 to 49.73 | | 1.48 |
+| k3t4 | k3 and four tail units | 46.28 to 46.53 | 49.03 to 49.31 | 0.79 | 1.23 |
+| k1t4 | swing keepers 1/0.42, four tail units | 43.83 to 44.41 | 48.15 to 48.48 | 0.77 | |
+| k3t4s | k3t4 with pairs and mirrors 2 um | stops | 46.03 to 46.51 | 0.90 | |
+| k3t5 | k3 and five tail units | 45.95 to 46.14 | 48.66 to 48.94 | 0.66 | |
+| i10t4 | first inverters 10/3, four tail units | 46.98 to 47.04 | 49.59 to 49.79 | 0.78 | |
+| k45t4 | swing keepers 4.5/1.5, four tail units | 47.01 to 47.25 | 49.55 to 49.77 | 0.75 | |
+| k45t5 | swing keepers 4.5/1.5, five tail units | 47.14 to 47.32 | 49.41 to 49.59 | 0.85 | |
+| k45t4, turned MIMs | net2 and net3 on the top plates | 47.03 to 47.22 | 49.57 to 49.79 | 0.74 | |
+| k45t4, 98 fF MIMs | MIMs 7 um x 7 um | 47.37 to 47.63 | 49.50 to 49.84 | 0.84 | |
+| k45t4p6 | k45t4 with pairs of 6 um | 47.55 to 48.03 | 49.82 to 50.03 | 0.77 | |
+| k45t5p6 | k45t4p6 with five tail units | 48.11 to 48.74 | 49.65 to 49.85 | 0.74 | 1.26 |
+| k45t5p8 | k45t5 with pairs of 8 um in two fingers | 67.68 to 67.96 | 49.84 to 50.05 | 0.81 | |
+
+Where the ss_hot -40 C column says only "switches", that run read its duty at 0.9 V instead of VDD/2 and its figure is not given. We did not look into why k45t5p8 reads 68 % at ss_hot -40 C. Larger pairs or mirrors slow the stage and widen the spread. Weaker swing keepers and more tail current make the converter switch at ss_hot -40 C and narrow the spread, but the weaker keepers average the two paths less, and ss_hot -40 C reaches 48 % only with wider pairs and five tail units (k45t5p6). Turning the MIMs moves their plate wiring from net2 to INP and changes nothing, and smaller MIMs lower the load but also the signal at the gates.
+
+Trial k45t4 was run in the whole conv bench on the extraction (a copy of signoff/easyquad.toml with a layout key for cml2cmos, `signoff sim COPY conv --corner C -j 1`).
+
+| Corner | -40 C | 27 C | 125 C | 20 samples |
+|---|---|---|---|---|
+| tt | 49.07 % | 49.50 % | 50.29 % | 46.74 to 52.36 %, 11 outside, σ 1.29 to 1.55 % |
+| ss_hot | 47.01 % | 48.03 % | 49.02 % | 40.84 to 55.96 %, 19 outside, σ 3.05 to 3.77 % |
+| ff_cold | 49.26 % | 49.73 % | 50.48 % | 2 of 20 with 6 rising edges after 18 ns |
+
+It misses duty at ss_hot -40 C and duty_mismatch at tt and ss_hot, and two ff_cold samples give no value, so the schematic keeps its sizes. Against the present drawing it switches at ss_hot -40 C and in every ss_hot sample, and the tt samples narrow from σ 1.6 to 2.2 % to 1.3 to 1.5 %. On the schematic the same trial gave 48.84 % at ss_hot -40 C against 49.32 % (conv bench, ss_hot, schematic). The four converters draw 12.9 mW at tt and 27 C on the extraction (9.8 to 17.5 mW over the nine points). The corner runs took 291 (tt), 311 (ss_hot) and 320 (ff_cold) CPU seconds, user and system, 15.4 minutes in all against 9 in the plan.
+
+The last trial, k45t5p6, holds the duty row at the nine points on the extraction (conv bench as above with `--samples 0`): 48.11 % at ss_hot -40 C to 50.45 % at ff_cold 125 C. Its four converters draw 14.5 mW at tt and 27 C (13.3 to 19.9 mW over the nine points). Its ten seeds at tt spread from 46.88 to 52.10 % (σ 0.88 to 1.41 % per output, 2 of 10 samples outside), so it misses duty_mismatch as well and was not run on the schematic.
+
+Resizing alone does not reach the duty_mismatch row. The input-referred offset of the pairs and mirrors would have to fall to about half at an unchanged input capacitance, or the signal at the gates would have to cross about twice as fast. The options left are a converter input that loads the divider less than the AC-coupled pair with its bias resistor and about 20 fF of wiring, or a trimmed duty, as the quadrature loop trims the phase.
+
 ## Design failures met on the way
 
 The conv bench figures in this list were measured from 2 ns, before the bench waited out the start-up offset.
@@ -57,6 +114,7 @@ The conv bench figures in this list were measured from 2 ns, before the bench wa
 - That version then read 48.4 % at ss −40 C. The keepers make OUT cross OUTB at the same moment, but with a weak pfet that crossing sits below VDD/2. Output inverters of 12/4 instead of 6/2.4 steepen the edges and brought it to 49.4 %.
 - With the first-cut sizes (first inverters 3.5/1, keepers 3/1, 0.2 mA tails) ten mismatch samples at tt spread from 48.6 to 51.6 %, and the version with output keepers still fell to 48.2 % in one of six. I and the feedback converter read the same divider output and still differed by up to 2.2 % in one sample, so the converters were the source. Doubling the first inverters and keepers, and a third tail unit, brought the deviation to 0.5 to 0.7 %. Larger pairs and mirrors (8/0.3) did not help, probably because their larger capacitance slows the stage node.
 - Keepers of 7/2 against first inverters of 3.5/1 latch, and the divider's outputs no longer reach OUT.
+- On its extraction the converter spread three times as wide as on the schematic at tt (σ 1.6 to 2.2 %). The extracted fingers have their own draws, which adds about a fifth. The rest is the wiring, which slows the signal at the pair gates from 12.4 to 8.1 mV/ps and the stages behind them. The resize trials narrow it to σ 0.9 to 1.5 % at best (see "On its extraction").
 
 ## Open points
 
