@@ -172,7 +172,7 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 
 ## Open points
 
-- The extracted converters still miss both duty rows, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved (about 10 fF), the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The redrawn swing nodes carry 11.8 and 11.6 fF, and about 9 fF of that is in the devices themselves, so the drawing alone cannot bring them much lower. The spread at tt comes from the wiring and not from the draws of the extracted fingers. The pair gates' wiring (about 20 fF each besides the coupling to INP and INN) slows the signal at the gates from 12.4 to 8.1 mV/ps, and the slower stages behind them add to it. Of the resize trials in doc/notes/cml2cmos.md, the best (swing keepers 4.5/1.5, four tail units) switches at ss_hot -40 C but reads 47.01 % there and 46.74 to 52.36 % over the tt samples, so resizing alone does not meet the rows. An interleaved row (true and complement devices side by side in signal order) was drawn as a trial and took only 2 and 4 fF off net2 and net3, left them 2.9 fF apart and raised the swing nodes to 13.0 and 13.6 fF, so the mirror halves stay.
+- The extracted converters still miss both duty rows, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved (about 10 fF), the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The redrawn swing nodes carry 11.8 and 11.6 fF, and about 9 fF of that is in the devices themselves, so the drawing alone cannot bring them much lower. The spread at tt comes from the wiring and not from the draws of the extracted fingers. The pair gates' wiring (about 20 fF each besides the coupling to INP and INN) slows the signal at the gates from 12.4 to 8.1 mV/ps, and the slower stages behind them add to it. Of the resize trials in doc/notes/cml2cmos.md, one (swing keepers 4.5/1.5, 6 um pairs, five tail units) holds duty at the nine points, but none brings the tt samples inside duty_mismatch (46.88 to 52.10 % at best), so resizing alone does not meet the rows. An interleaved row (true and complement devices side by side in signal order) was drawn as a trial and took only 2 and 4 fF off net2 and net3, left them 2.9 fF apart and raised the swing nodes to 13.0 and 13.6 fF, so the mirror halves stay.
 - Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,244 um long, and quadcore's aspect ratio is 28 to 1. Several shorter rows, each stage with its own channel, were not tried.
 - The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.91 pF of its 16.1 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench, which will simulate quadcore whole, is not built.
 - Antenna rules were not run.
