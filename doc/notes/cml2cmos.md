@@ -99,7 +99,7 @@ Trial k45t4 was run in the whole conv bench on the extraction (a copy of signoff
 | ss_hot | 47.01 % | 48.03 % | 49.02 % | 40.84 to 55.96 %, 19 outside, σ 3.05 to 3.77 % |
 | ff_cold | 49.26 % | 49.73 % | 50.48 % | 2 of 20 with 6 rising edges after 18 ns |
 
-It misses duty at ss_hot -40 C and duty_mismatch at tt and ss_hot, and two ff_cold samples give no value, so the schematic keeps its sizes. Against the present drawing it switches at ss_hot -40 C and in every ss_hot sample, and the tt samples narrow from σ 1.6 to 2.2 % to 1.3 to 1.5 %. On the schematic the same trial gave 48.84 % at ss_hot -40 C against 49.32 % (conv bench, ss_hot, schematic). The four converters draw 12.9 mW at tt and 27 C on the extraction (9.8 to 17.5 mW over the nine points). The corner runs took 291 (tt), 311 (ss_hot) and 320 (ff_cold) CPU seconds, user and system, 15.4 minutes in all against 9 in the plan.
+It misses duty at ss_hot -40 C and duty_mismatch at tt, where the row binds, so the schematic keeps its sizes. Its samples also spread widely at ss_hot, and two ff_cold samples give no value. Against the present drawing it switches at ss_hot -40 C and in every ss_hot sample, and the tt samples narrow from σ 1.6 to 2.2 % to 1.3 to 1.5 %. On the schematic the same trial gave 48.84 % at ss_hot -40 C against 49.32 % (conv bench, ss_hot, schematic). The four converters draw 12.9 mW at tt and 27 C on the extraction (9.8 to 17.5 mW over the nine points). The corner runs took 291 (tt), 311 (ss_hot) and 320 (ff_cold) CPU seconds, user and system, 15.4 minutes in all against 9 in the plan.
 
 The last trial, k45t5p6, holds the duty row at the nine points on the extraction (conv bench as above with `--samples 0`): 48.11 % at ss_hot -40 C to 50.45 % at ff_cold 125 C. Its four converters draw 14.5 mW at tt and 27 C (13.3 to 19.9 mW over the nine points). Its ten seeds at tt spread from 46.88 to 52.10 % (σ 0.88 to 1.41 % per output, 2 of 10 samples outside), so it misses duty_mismatch as well and was not run on the schematic.
 
