@@ -6,164 +6,10 @@ S {}
 E {}
 C {devices/iopin.sym} -920 -520 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -920 -490 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -1760 -240 0 0 {name=p3 lab=CLKI}
-C {devices/ipin.sym} -1760 200 0 0 {name=p4 lab=CLKQ}
+C {devices/ipin.sym} -920 -240 0 0 {name=p3 lab=CLKI}
+C {devices/ipin.sym} -920 200 0 0 {name=p4 lab=CLKQ}
 C {devices/opin.sym} 1060 -40 0 0 {name=p5 lab=AVGP}
 C {devices/opin.sym} 1060 400 0 0 {name=p6 lab=AVGN}
-T {RESTORER I} -1740 -440 0 0 0.3 0.3 {}
-T {biased at the average of its own output, so y_i holds near 50 % duty} -1740 -410 0 0 0.15 0.15 {}
-N -1760 -240 -1690 -240 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1660 -240 1 0 {name=CCI model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-T {CCI 4.4x4.4} -1700 -310 0 0 0.18 0.18 {}
-T {about 40 fF, light load on the pin} -1700 -292 0 0 0.15 0.15 {}
-N -1630 -240 -1600 -240 {lab=x_i}
-C {devices/lab_pin.sym} -1620 -240 0 0 {name=l201 sig_type=std_logic lab=x_i}
-N -1600 -240 -1560 -240 {lab=x_i}
-C {sky130_fd_pr/pfet_01v8.sym} -1540 -300 0 0 {name=MI5 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1540 -180 0 0 {name=MI6 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1560 -300 -1560 -240 {lab=x_i}
-N -1560 -240 -1560 -180 {lab=x_i}
-N -1520 -330 -1520 -350 {}
-C {devices/lab_pin.sym} -1520 -350 0 0 {name=l202 sig_type=std_logic lab=VDD}
-N -1520 -300 -1500 -300 {}
-C {devices/lab_pin.sym} -1500 -300 0 0 {name=l203 sig_type=std_logic lab=VDD}
-N -1520 -150 -1520 -130 {}
-C {devices/lab_pin.sym} -1520 -130 0 0 {name=l204 sig_type=std_logic lab=VSS}
-N -1520 -180 -1500 -180 {}
-C {devices/lab_pin.sym} -1500 -180 0 0 {name=l205 sig_type=std_logic lab=VSS}
-T {MI5 4.0/0.15, MI6 2.0/0.15} -1490 -380 0 0 0.18 0.18 {}
-T {small, keeps the pin load low} -1490 -362 0 0 0.15 0.15 {}
-N -1520 -270 -1520 -240 {lab=y_i}
-N -1520 -240 -1520 -210 {lab=y_i}
-N -1520 -240 -1460 -240 {lab=y_i}
-N -1460 -240 -1400 -240 {lab=y_i}
-C {devices/lab_pin.sym} -1430 -240 0 0 {name=l206 sig_type=std_logic lab=y_i}
-N -1400 -240 -1320 -240 {lab=y_i}
-C {devices/capa.sym} -1400 -210 0 0 {name=CWI5 m=1 value=3f}
-N -1400 -180 -1400 -160 {}
-C {devices/lab_pin.sym} -1400 -160 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {wire estimate 3f} -1390 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -1600 -150 0 0 {name=RBI W=1.0 L=28.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1620 -150 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {RBI 1/28.4} -1740 -110 0 0 0.18 0.18 {}
-T {10 k, x settles in about 6 ns} -1740 -92 0 0 0.15 0.15 {}
-N -1600 -240 -1600 -180 {lab=x_i}
-N -1600 -120 -1600 -90 {lab=m_i}
-N -1600 -90 -1530 -90 {lab=m_i}
-N -1530 -90 -1460 -90 {lab=m_i}
-C {devices/lab_pin.sym} -1500 -90 0 0 {name=l209 sig_type=std_logic lab=m_i}
-C {sky130_fd_pr/res_high_po.sym} -1460 -150 0 0 {name=RFI W=1.0 L=28.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1480 -150 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {RFI 1/28.4} -1440 -140 0 0 0.18 0.18 {}
-T {10 k, averages y_i with CMI} -1440 -122 0 0 0.15 0.15 {}
-N -1460 -240 -1460 -180 {lab=y_i}
-N -1460 -120 -1460 -90 {lab=m_i}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1530 -60 0 0 {name=CMI model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
-N -1530 -30 -1530 -10 {}
-C {devices/lab_pin.sym} -1530 -10 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {CMI 5x5} -1440 -70 0 0 0.18 0.18 {}
-T {about 50 fF, 0.5 ns with RFI} -1440 -52 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 -300 0 0 {name=MI7 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 -180 0 0 {name=MI8 W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1320 -300 -1320 -240 {lab=y_i}
-N -1320 -240 -1320 -180 {lab=y_i}
-N -1280 -330 -1280 -350 {}
-C {devices/lab_pin.sym} -1280 -350 0 0 {name=l212 sig_type=std_logic lab=VDD}
-N -1280 -300 -1260 -300 {}
-C {devices/lab_pin.sym} -1260 -300 0 0 {name=l213 sig_type=std_logic lab=VDD}
-N -1280 -150 -1280 -130 {}
-C {devices/lab_pin.sym} -1280 -130 0 0 {name=l214 sig_type=std_logic lab=VSS}
-N -1280 -180 -1260 -180 {}
-C {devices/lab_pin.sym} -1260 -180 0 0 {name=l215 sig_type=std_logic lab=VSS}
-T {MI7 10.0/0.15, MI8 5.0/0.15} -1250 -380 0 0 0.18 0.18 {}
-T {full-swing edges into the splitter} -1250 -362 0 0 0.15 0.15 {}
-N -1280 -270 -1280 -240 {lab=r_i}
-N -1280 -240 -1280 -210 {lab=r_i}
-N -1280 -240 -1180 -240 {lab=r_i}
-N -1180 -240 -1060 -240 {lab=r_i}
-N -1060 -240 -920 -240 {lab=r_i}
-C {devices/capa.sym} -1180 -210 0 0 {name=CWI6 m=1 value=3f}
-N -1180 -180 -1180 -160 {}
-C {devices/lab_pin.sym} -1180 -160 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {wire estimate 3f} -1170 -220 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -1060 -240 0 0 {name=l217 sig_type=std_logic lab=r_i}
-T {RESTORER Q} -1740 0 0 0 0.3 0.3 {}
-T {biased at the average of its own output, so y_q holds near 50 % duty} -1740 30 0 0 0.15 0.15 {}
-N -1760 200 -1690 200 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1660 200 1 0 {name=CCQ model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-T {CCQ 4.4x4.4} -1700 130 0 0 0.18 0.18 {}
-T {about 40 fF, light load on the pin} -1700 148 0 0 0.15 0.15 {}
-N -1630 200 -1600 200 {lab=x_q}
-C {devices/lab_pin.sym} -1620 200 0 0 {name=l218 sig_type=std_logic lab=x_q}
-N -1600 200 -1560 200 {lab=x_q}
-C {sky130_fd_pr/pfet_01v8.sym} -1540 140 0 0 {name=MQ5 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1540 260 0 0 {name=MQ6 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1560 140 -1560 200 {lab=x_q}
-N -1560 200 -1560 260 {lab=x_q}
-N -1520 110 -1520 90 {}
-C {devices/lab_pin.sym} -1520 90 0 0 {name=l219 sig_type=std_logic lab=VDD}
-N -1520 140 -1500 140 {}
-C {devices/lab_pin.sym} -1500 140 0 0 {name=l220 sig_type=std_logic lab=VDD}
-N -1520 290 -1520 310 {}
-C {devices/lab_pin.sym} -1520 310 0 0 {name=l221 sig_type=std_logic lab=VSS}
-N -1520 260 -1500 260 {}
-C {devices/lab_pin.sym} -1500 260 0 0 {name=l222 sig_type=std_logic lab=VSS}
-T {MQ5 4.0/0.15, MQ6 2.0/0.15} -1490 60 0 0 0.18 0.18 {}
-T {small, keeps the pin load low} -1490 78 0 0 0.15 0.15 {}
-N -1520 170 -1520 200 {lab=y_q}
-N -1520 200 -1520 230 {lab=y_q}
-N -1520 200 -1460 200 {lab=y_q}
-N -1460 200 -1400 200 {lab=y_q}
-C {devices/lab_pin.sym} -1430 200 0 0 {name=l223 sig_type=std_logic lab=y_q}
-N -1400 200 -1320 200 {lab=y_q}
-C {devices/capa.sym} -1400 230 0 0 {name=CWQ5 m=1 value=3f}
-N -1400 260 -1400 280 {}
-C {devices/lab_pin.sym} -1400 280 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {wire estimate 3f} -1390 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -1600 290 0 0 {name=RBQ W=1.0 L=28.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1620 290 0 1 {name=l225 sig_type=std_logic lab=VSS}
-T {RBQ 1/28.4} -1740 330 0 0 0.18 0.18 {}
-T {10 k, x settles in about 6 ns} -1740 348 0 0 0.15 0.15 {}
-N -1600 200 -1600 260 {lab=x_q}
-N -1600 320 -1600 350 {lab=m_q}
-N -1600 350 -1530 350 {lab=m_q}
-N -1530 350 -1460 350 {lab=m_q}
-C {devices/lab_pin.sym} -1500 350 0 0 {name=l226 sig_type=std_logic lab=m_q}
-C {sky130_fd_pr/res_high_po.sym} -1460 290 0 0 {name=RFQ W=1.0 L=28.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1480 290 0 1 {name=l227 sig_type=std_logic lab=VSS}
-T {RFQ 1/28.4} -1440 300 0 0 0.18 0.18 {}
-T {10 k, averages y_q with CMQ} -1440 318 0 0 0.15 0.15 {}
-N -1460 200 -1460 260 {lab=y_q}
-N -1460 320 -1460 350 {lab=m_q}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1530 380 0 0 {name=CMQ model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
-N -1530 410 -1530 430 {}
-C {devices/lab_pin.sym} -1530 430 0 0 {name=l228 sig_type=std_logic lab=VSS}
-T {CMQ 5x5} -1440 370 0 0 0.18 0.18 {}
-T {about 50 fF, 0.5 ns with RFQ} -1440 388 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 140 0 0 {name=MQ7 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 260 0 0 {name=MQ8 W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1320 140 -1320 200 {lab=y_q}
-N -1320 200 -1320 260 {lab=y_q}
-N -1280 110 -1280 90 {}
-C {devices/lab_pin.sym} -1280 90 0 0 {name=l229 sig_type=std_logic lab=VDD}
-N -1280 140 -1260 140 {}
-C {devices/lab_pin.sym} -1260 140 0 0 {name=l230 sig_type=std_logic lab=VDD}
-N -1280 290 -1280 310 {}
-C {devices/lab_pin.sym} -1280 310 0 0 {name=l231 sig_type=std_logic lab=VSS}
-N -1280 260 -1260 260 {}
-C {devices/lab_pin.sym} -1260 260 0 0 {name=l232 sig_type=std_logic lab=VSS}
-T {MQ7 10.0/0.15, MQ8 5.0/0.15} -1250 60 0 0 0.18 0.18 {}
-T {full-swing edges into the splitter} -1250 78 0 0 0.15 0.15 {}
-N -1280 170 -1280 200 {lab=r_q}
-N -1280 200 -1280 230 {lab=r_q}
-N -1280 200 -1180 200 {lab=r_q}
-N -1180 200 -1060 200 {lab=r_q}
-N -1060 200 -920 200 {lab=r_q}
-C {devices/capa.sym} -1180 230 0 0 {name=CWQ6 m=1 value=3f}
-N -1180 260 -1180 280 {}
-C {devices/lab_pin.sym} -1180 280 0 0 {name=l233 sig_type=std_logic lab=VSS}
-T {wire estimate 3f} -1170 220 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -1060 200 0 0 {name=l234 sig_type=std_logic lab=r_q}
 T {PHASE SPLITTER I} -880 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -300 0 0 {name=MI1 W=10.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -680 -300 -660 -300 {}
