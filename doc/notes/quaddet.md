@@ -147,16 +147,63 @@ Against the present cell, 20c brings the slow deck from between -3.40 and +1.05 
 
 We kept the present schematic, because attempt 20c is not better at every point of both decks and draws two to three times the power of the present cell. It is the first variant that brings the interpolator deck near the budget at ss_hot with the present slope, gates and ladders.
 
+### Attempt 20c as the schematic, in the quad bench
+
+Attempt 20c was drawn into xschem/quaddet.sch (commit 08546e4) and taken out again in the next commit. Each clock passes through a restorer ahead of its splitter. The pin drives a MIM capacitor (4.4 x 4.4 um) into node x_i, x_i is biased through R_B (res_high_po 1 x 28.4 um) from m_i, and m_i averages the first inverter's output y_i through R_F (1 x 28.4 um) with a MIM capacitor (5 x 5 um) to VSS. The first inverter is p 4 / n 2, and a second inverter (p 10 / n 5) drives the present splitter from node r_i. Wire estimates of 3 fF are placed on y_i and r_i. Ports, splitter, gates and ladders are as before.
+
+The schematic's netlist gives the figures of the 20c table in both decks (same headers, plain ngspice, one thread). At ss_hot, 27 C the slow deck reads +15.3 mV (+0.57 ps) at 27.0 mV/ps and 1.70 mW, and the fast deck -2.9 mV (-0.12 ps) at 25.5 mV/ps and 1.77 mW. At tt, 27 C the fast deck reads -2.3 mV (-0.12 ps) and 2.11 mW, against 0.88 mW for the cell without the front end.
+
+The quad bench then ran on that commit with `signoff sim signoff/easyquad.toml quad --corner ss_hot --samples 0 -j 3`, `--corner tt -j 4` (three points and ten samples) and `--corner ff_cold --samples 0 -j 3`, schematics with the divider extracted. The present cell's figures are those of the sweep in doc/notes/quad.md (commit e4e1663). Errors are in degrees, and CPU is the bench's own `cpu_s` of each point, which at tt, 27 C includes the skew case.
+
+| Point | Codes loaded, 20c | error_deg, present / 20c | detector_error_deg, present / 20c | Untrimmed (signed), present / 20c | Settled code, present / 20c | Asymmetry (mV), slope (mV/ps), 20c | Common mode (V), 20c | CPU (s), present / 20c |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -40 C | 16 17 | 0.76 / 0.74 | 0.21 / 0.02 | -0.14 / -0.15 | 17 / 17 | -0.39, 19.65 | 0.84 | 373 / 418 |
+| tt, 27 C | 16 17 | 0.59 / 0.58 | 0.17 / 0.08 | -0.34 / -0.34 | 17 / 17 | +1.92, 19.29 | 0.91 | 537 / 652 |
+| tt, 125 C | 16 17 | 0.89 / 0.75 | 0.13 / 0.35 | -0.77 / -0.75 | 18 / 17 | +9.49, 20.22 | 1.02 | 337 / 240 |
+| tt, sample 1 | 16 17 18 | 0.57 / 0.50 | 0.12 / 0.36 | -1.19 / -1.26 | 18 / 18 | -9.90, 20.24 | 0.91 | 312 / 393 |
+| tt, sample 2 | 16 15 14 15 | 0.72 / 1.32 | 0.23 / 0.40 | +1.34 / +1.39 | 14 / 15 | -10.09, 18.87 | 0.90 | 429 / 412 |
+| tt, sample 3 | 16 15 14 13 12 13 | 1.55 / 2.26 | 1.08 / 1.30 | +0.51 / +0.66 | 14 / 13 | +33.41, 18.75 | 0.90 | 438 / 508 |
+| tt, sample 4 | 16 17 18 | 0.78 / 0.75 | 0.06 / 0.04 | -1.65 / -1.61 | 18 / 18 | -1.01, 20.67 | 0.91 | 422 / 414 |
+| tt, sample 5 | 16 17 | 0.71 / 1.14 | 0.46 / 0.46 | -1.09 / -1.14 | 18 / 17 | +12.83, 20.46 | 0.92 | 395 / 262 |
+| tt, sample 6 | 16 17 18 19 | 0.91 / 1.04 | 0.10 / 0.25 | -1.87 / -1.74 | 19 / 19 | -6.11, 18.70 | 0.90 | 452 / 426 |
+| tt, sample 7 | 16 17 18 | 1.05 / 0.67 | 0.57 / 0.03 | -1.76 / -1.57 | 19 / 18 | +0.48, 19.48 | 0.91 | 520 / 341 |
+| tt, sample 8 | 16 17 | 1.05 / 0.75 | 0.07 / 0.68 | -0.71 / -0.75 | 18 / 17 | +16.50, 17.78 | 0.90 | 424 / 402 |
+| tt, sample 9 | 16 17 18 | 1.19 / 1.56 | 0.72 / 0.76 | -2.39 / -2.42 | 20 / 18 | +20.44, 19.56 | 0.90 | 526 / 327 |
+| tt, sample 10 | 16 15 14 13 14 | 1.04 / 0.79 | 0.28 / 0.77 | +1.88 / +1.83 | 13 / 14 | -19.65, 18.72 | 0.90 | 436 / 402 |
+| ss_hot, -40 C | 16 15 14 13 14 | 5.80 / 2.71 | 4.82 / 0.88 | -0.24 / -0.44 | 20 / 14 | +40.99, 34.07 | 0.79 | 484 / 444 |
+| ss_hot, 27 C | 16 15 14 15 | 2.81 / 1.24 | 2.31 / 0.72 | -0.29 / -0.46 | 18 / 15 | +27.98, 28.17 | 0.90 | 382 / 441 |
+| ss_hot, 125 C | 16 17 | 2.18 / 0.72 | 1.66 / 0.15 | -0.66 / -0.72 | 18 / 17 | -5.33, 27.76 | 1.06 | 335 / 261 |
+| ff_cold, -40 C | 16 17 | no value / 0.45 | no value / 0.17 | no value / -0.45 | gave up at 17 / 17 | +3.47, 16.79 | 0.91 | 526 / 319 |
+| ff_cold, 27 C | 16 17 | 0.34 / 0.31 | 0.07 / 0.06 | -0.34 / -0.31 | 17 / 17 | +0.94, 14.83 | 0.97 | 290 / 282 |
+| ff_cold, 125 C | 16 17 | 1.03 / 0.65 | 0.91 / 0.14 | -0.72 / -0.65 | 16 / 17 | +2.19, 13.45 | 1.04 | 277 / 313 |
+
+signoff judged the rows as follows. quad_trimmed is met at eight of the nine points (0.31 to 1.24 degree) and missed at ss_hot, -40 C (2.71 degree). The present cell meets it at five. quad_trimmed_mismatch is missed (0.50 to 2.26 degree over the ten samples, worst at sample 3). quad_detector_asymmetry is met at tt -40 and 27 C, ss_hot 125 C and the three ff_cold points (0.02 to 0.17 degree) and missed at tt 125 C (0.35 degree) and ss_hot -40 and 27 C (0.88 and 0.72 degree). quad_skew_trimmed is met (0.92 degree).
+
+What the runs show:
+
+- At ss_hot the detector's difference at the null is -5 to +41 mV against -81 to -334 mV, and the loop now walks down by up to three codes at -40 and 27 C instead of up by two to four. quad_trimmed is met at 27 and 125 C (1.24 and 0.72 degree) and missed at -40 C (2.71 degree), where the detector reads +41.0 mV at 34.1 mV/ps (+1.2 ps). The pair there spans 1.58 degree, so even a detector without offset leaves about 0.8 degree at ss_hot.
+- The signs at ss_hot, 27 and -40 C follow the interpolator deck (+0.57 and +0.39 ps there, +1.0 and +1.2 ps here).
+- At tt the spread over the ten samples grows. detector_error_deg reads 0.03 to 1.30 degree against 0.06 to 1.08, and sample 3 walks four codes down to 12 and settles on 13 with 2.26 degree (the detector at +33.4 mV, +1.8 ps), against 14 and 1.55 degree before. quad_trimmed_mismatch is therefore missed. The other nine samples read 0.50 to 1.56 degree. The front end changes the instance order of the cell, so a sample of the same number does not draw the same values in the two sweeps.
+- At ff_cold every point settles after one move, including -40 C, where the present cell held code 17 in alternating decisions until the bench gave up. The detector reads +0.9 to +3.5 mV at the null there.
+- The detector's common mode stays within 0.79 to 1.06 V at every point, against up to 1.20 V at ss_hot, 125 C before.
+- The skew case at tt, 27 C placed 2.76 fF on CLK_Q for +0.349 ps (null at code 16.372), loaded 16 15 14 15 and gave skew_error_deg 0.92 (15: +0.06, 14: -0.92).
+
+CPU of the three runs (user and system of the whole `signoff sim`): ss_hot 1150 s (19.2 minutes, 7.5 minutes of wall time), tt 5208 s (86.8 minutes, 24.8 minutes of wall time), ff_cold 918 s (15.3 minutes, 5.4 minutes of wall time), with other helpers' simulations beside them at a load average of 5 to 7.
+
+We did not keep the front end. It meets quad_trimmed at three more points than the present cell, but sample 3 fails quad_trimmed_mismatch, which the present cell meets. Its power at tt, 27 C is 2.11 mW in the design deck against 0.88 mW. Added to the 44.8 mW of the loop bench's power row, about 1.2 mW more would leave that row (60 mW at tt) met. This is arithmetic, not a run of the loop bench.
+
+We take the larger spread to come from the front end's own devices. The bias loop holds m_i at the average of y_i, but it corrects only part of a threshold offset of the first inverter, and the second inverter's offset moves the duty cycle at the gates without correction. With both inverters of the front end at twice the width (p 8 / n 4, then p 20 / n 10), ten samples of the slow deck at tt, 27 C (tt_mm section, seeds 11 to 20) read a mean of +0.31 ps and a standard deviation of 0.91 ps (-1.77 to +1.26 ps) at 2.53 mW, against 1.39 ps for 20c. The instance order of that netlist is the schematic's, not that of the 20c variant, so the two sets do not share their draws. One sigma is still above the 0.28 ps share, and this variant has not been run in the quad bench.
+
 ### Rising edges only
 
 A detector on the rising edges alone (a latch set by I and reset by Q) carries one pulse of width phi per period, against the two of an XOR, so its average moves by VDD/T per unit of skew, 3.6 mV/ps at 1.8 V. Compared with a third of the complementary average (a ratio of matched resistors), which keeps the common mode near VDD/2, AVGP-AVGN moves 4.8 mV/ps. That is a third of the slope that the comparator's budget assumes, so we did not simulate it. This is arithmetic, not a run.
 
 ## Open problems
 
-- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. On the repaired interpolator the quad bench read -194 and -75 mV at the null at ss_hot, 27 and 125 C, and -274 mV at code 16 at ss_hot, -40 C, where its search did not settle (quad bench, schematic, run outside CI; doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets. The offset of the present cell comes from the slow, unequal edges at its pins. The nearest variant, attempt 20c (restoring front end biased from its own output), reads within 0.57 ps in the interpolator deck and 0.83 ps in the design deck at the nine points, at about twice the power.
+- Offset with the interpolator's edges (own row quad_detector_asymmetry). The present cell reads -80 to -107 mV (-3.2 to -3.4 ps) at ss_hot and +11 to +29 mV at tt in the interpolator deck (table above), and its common mode reaches 1.12 V at ss_hot, 125 C. On the repaired interpolator the quad bench read -194 and -75 mV at the null at ss_hot, 27 and 125 C, and -274 mV at code 16 at ss_hot, -40 C, where its search did not settle (quad bench, schematic, run outside CI; doc/notes/quad.md). No variant above holds 0.2 degree at every point with both edge sets. The offset of the present cell comes from the slow, unequal edges at its pins. The nearest variant, attempt 20c (restoring front end biased from its own output), reads within 0.57 ps in the interpolator deck and 0.83 ps in the design deck at the nine points, at about twice the power. As the schematic in the quad bench it met quad_trimmed at ss_hot 27 and 125 C and read 2.71 degree at -40 C, but failed quad_trimmed_mismatch at one of ten samples (2.26 degree), so it was not kept (Attempt 20c as the schematic, in the quad bench).
 - The quad bench divides the asymmetry by an ideal detector's slope, not by the measured one. A detector with a lower slope than 14.4 mV/ps then reads better in degrees than it is.
 - Slope and power. Any replacement must keep a slope near 14 mV/ps for the comparator's budget, which the steering cells do not reach with the loads to VDD, and the cell's power near 1 mW.
 - Power of a restoring front end. Restoring the edges inside the cell moves the charging of the splitter and gate inputs from the interpolator's driver into the detector, which costs 0.9 to 1.5 mW at the present gate sizes. Narrower gates and a higher-impedance ladder brought attempt 21 to 1.03 mW but gave back the offset (-2.25 ps), so a front end within about 1 mW needs the gates and ladder redesigned together.
 - Start of a front end. Any front end that is not at its final state when the clocks start pushes the two ladders apart, and their slow mode then takes tens of ns to recover. A feedback front end with an amplifier starts from a rail and slews (attempts 15 to 18). The passive loop of attempt 20 settles in about 6 ns but still kicks the ladders by about 90 mV.
 - Duty cycle of the interpolator outputs. The architecture aims for 49 to 51 % at every corner, and the taps in the interpolator deck, which reproduces the quad bench, carry 40.5 to 48.9 %.
-- Mismatch of the detector. Over ten mismatch samples at tt, 27 C in the interpolator deck the offset of the present cell has a standard deviation of 0.55 ps and that of attempt 20c 1.39 ps, both above the 0.28 ps (0.2 degree) share of ripple and asymmetry and the 0.21 ps (0.15 degree) of path mismatch in the quadrature budget. A front end ahead of the gates makes it larger.
+- Mismatch of the detector. Over ten mismatch samples at tt, 27 C in the interpolator deck the offset of the present cell has a standard deviation of 0.55 ps and that of attempt 20c 1.39 ps, both above the 0.28 ps (0.2 degree) share of ripple and asymmetry and the 0.21 ps (0.15 degree) of path mismatch in the quadrature budget. A front end ahead of the gates makes it larger. Twice the inverter width in the front end brought the slow deck's spread to 0.91 ps at 2.53 mW.
