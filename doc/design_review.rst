@@ -297,8 +297,10 @@ figure is from the schematics.
        44 to 56 % duty at ss_hot, 27 C). Twenty-one redesigns are in the quaddet note. The best, a
        restoring front end biased from its own output, reads -0.50 to +0.57 ps in the interpolator
        deck at nine points, but draws 1.6 to 2.6 mW and spreads 1.39 ps (sigma, ten samples) against
-       0.55 ps, so it was not kept. In the quad bench the offset gives 2.18 to 5.80 deg at ss_hot.
-       Open.
+       0.55 ps. Drawn as the schematic and run in the quad bench, it brought ``quad_trimmed`` at ss_hot
+       to 2.71, 1.24 and 0.72 deg (-40, 27, 125 C) but tt mismatch sample 3 to 2.26 deg, which fails
+       ``quad_trimmed_mismatch``, so it was not kept. With the present cell the offset gives 2.18 to
+       5.80 deg at ss_hot (quad bench, schematic with the divider extracted). Open.
    * - R27
      - A 64-cycle count is uncertain by one count, two to three band steps, so band search could not
        undo a wrong coarse decision (73 % of starts off the best band).
