@@ -451,16 +451,18 @@ def order_items(items, widths, critical=(), steps=40000, fixed=()):
     return [items[i] for i in order]
 
 
+def stage_of(nets, prefixes):
+    """The stage number of the first net named by one of prefixes and a number, or None."""
+    for net in nets.values():
+        match = re.fullmatch(r"([a-z]+)(\d+)", net)
+        if match and match.group(1) in prefixes:
+            return int(match.group(2))
+    return None
+
+
 def stage_order(items, plan):
     """The annealed order with each stage's core and bank gathered where its first core device
     stood: the core first, in annealed order, then the bank."""
-    def stage_of(nets, prefixes):
-        for net in nets.values():
-            match = re.fullmatch(r"([a-z]+)(\d+)", net)
-            if match and match.group(1) in prefixes:
-                return int(match.group(2))
-        return None
-
     groups = {}
     for item in items:
         core = stage_of(item[3], plan["core"])
@@ -487,13 +489,6 @@ def home_order(items, widths, plan):
     """The staged order with the code path cut into pieces, each placed just ahead of the stage whose
     clock or select it uses. A device with neither goes with most of the devices it shares a net
     with, and one that no such vote reaches leads the row."""
-    def stage_of(nets, prefixes):
-        for net in nets.values():
-            match = re.fullmatch(r"([a-z]+)(\d+)", net)
-            if match and match.group(1) in prefixes:
-                return int(match.group(2))
-        return None
-
     order = stage_order(items, plan)
     staged = {item[0] for item in order if stage_of(item[3], plan["core"] + plan["bank"]) is not None}
     home = {}

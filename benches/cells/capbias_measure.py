@@ -3,24 +3,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parents[1] / "pi")]
+from pi_measure import checked_trace  # noqa: E402
 from spicebench import MeasureError  # noqa: E402
-
-
-def _checked(time, value):
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("a sample is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must increase")
-    return time, value
 
 
 def window(time, value, start, stop):
     """Samples from start to stop; fails on a window outside the record or without samples."""
-    time, value = _checked(time, value)
+    time, value = checked_trace(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     inside = (time >= start) & (time <= stop)
@@ -43,7 +33,7 @@ def ripple(time, value, start, stop):
 
 def settle_time(time, value, final, tolerance):
     """Time after which the value stays within tolerance of final; fails if it never gets there."""
-    time, value = _checked(time, value)
+    time, value = checked_trace(time, value)
     if not tolerance > 0:
         raise MeasureError("the tolerance must be positive")
     outside = np.nonzero(np.abs(value - final) > tolerance)[0]

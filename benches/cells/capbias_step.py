@@ -53,16 +53,21 @@ def cell_bias(levels):
     ])
 
 
-def settle(point, temp, folder):
-    """Power-up of capbias: settled levels, settling times, power and ripple."""
+def prepare(point, temp, folder, cells):
+    """Run folder with the corner's header and the cells' netlists."""
     process, passives, vdd = point
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(crossings.SPICEINIT)
     header = folder / "header.spice"
     header.write_text(crossings.header(process, passives, temp, vdd))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
-                               for cell in ("capbias",)))
+    netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in cells))
+    return header, netlist, vdd
+
+
+def settle(point, temp, folder):
+    """Power-up of capbias: settled levels, settling times, power and ripple."""
+    header, netlist, vdd = prepare(point, temp, folder, ("capbias",))
     table_file = folder / "settle.txt"
     if table_file.exists():
         table_file.unlink()
@@ -106,14 +111,7 @@ def code_delays(data, slots, vdd):
 
 
 def run_point(point, temp, folder, bias_text):
-    process, passives, vdd = point
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(crossings.SPICEINIT)
-    header = folder / "header.spice"
-    header.write_text(crossings.header(process, passives, temp, vdd))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
-                               for cell in ("phaseinterp", "capbias")))
+    header, netlist, vdd = prepare(point, temp, folder, ("phaseinterp", "capbias"))
     env = {"folder": folder}
     slots = schedule()
     cycles = pi_bench.LEAD + len(slots) * pi_bench.SLOT + pi_bench.TAIL

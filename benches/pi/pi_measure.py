@@ -9,12 +9,8 @@ from spicebench import MeasureError, read_table  # noqa: E402,F401
 
 # EDGES
 
-def edges(time, value, level, band):
-    """Rising and falling crossings of level, by linear interpolation.
-
-    A crossing counts only once the signal has gone past level + band (rising) or level - band
-    (falling) since the last opposite edge, so ringing near the threshold gives one edge.
-    """
+def checked_trace(time, value):
+    """Time and value as arrays, after checking that they form one trace."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 2:
         raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
@@ -22,6 +18,16 @@ def edges(time, value, level, band):
         raise MeasureError("a sample is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must increase")
+    return time, value
+
+
+def edges(time, value, level, band):
+    """Rising and falling crossings of level, by linear interpolation.
+
+    A crossing counts only once the signal has gone past level + band (rising) or level - band
+    (falling) since the last opposite edge, so ringing near the threshold gives one edge.
+    """
+    time, value = checked_trace(time, value)
     if not band > 0:
         raise MeasureError("the hysteresis band must be positive")
 
