@@ -25,9 +25,12 @@ synthesisable SystemVerilog on clk_sys with real-number models of the loop aroun
 and `model/` holds the loop model with its noise budget (doc/notes/model.md). quadcore is drawn in
 Magic by `layout/draw.py` and checked by `signoff/quadcore.toml` (doc/notes/layout.md). The benches
 simulate the divider (cmldiv2) from its extraction; the converters and interpolator units keep their
-schematics with wire estimates, because their extractions do not hold their rows yet. The quad bench (`benches/quad/`) runs quadcore, quaddet and clkcomp with
-the logic's quadrature loop in the transient, but it is over its CPU budget and not in CI yet
-(doc/notes/quad.md). The bring-up code and the logic's OpenROAD flow are not in this state yet.
+schematics with wire estimates, because their extractions do not hold their rows yet. The quad bench
+(`benches/quad/`) runs quadcore, quaddet and clkcomp with the logic's quadrature loop in the transient,
+in CI and over its CPU budget (doc/notes/quad.md). `capbias` is a design-only cell, a bias current
+referenced to the interpolator's unit capacitor, that no level uses; `make capbias-step` repeats the
+runs that showed it does not set the interpolator's step (doc/notes/phaseinterp.md). The bring-up code
+and the logic's OpenROAD flow are not in this state yet.
 
 ## Results
 
@@ -100,6 +103,7 @@ make ramp       # the ramp bench at tt
 make crossings  # the cells' design decks at the crossings of the ranges (outside CI)
 make layout     # quadcore drawn in Magic into build/layout, and the LVS netlists
 make layout-png # the layout picture in doc/
+make capbias-step # the interpolator unit on capbias at nine points (outside CI)
 .ci/run         # everything CI does: build, tests, signoff run on every configuration, the pending list
 ```
 
