@@ -43,10 +43,10 @@ figure is from the schematics.
        from the outputs' fundamentals at the settled code and at the worse code of the final dither
        pair, and its own row ``quad_skew_trimmed`` puts the null 0.016 step above code 16 with 2.41 fF
        on CLK_Q: the loop settles on 17, the worse code, at 0.91 deg (tt, 27 C, schematic with the
-       divider extracted, the bench's sweep of nine points and ten samples with ``signoff sim``; the
-       bench is in CI). ``quad_trimmed`` reads 0.34 to 1.03 deg at tt and ff_cold (no settled code at
-       ff_cold, -40 C) and 2.18 to 5.80 deg at ss_hot, where the detector's offset (R26) decides it;
-       ``quad_trimmed_mismatch`` reads 0.57 to 1.55 deg in ten samples. Covered, and unmet at ss_hot.
+       divider extracted, last CI run). ``quad_trimmed`` reads 0.34 to 1.03 deg at tt and ff_cold and
+       2.18 to 5.80 deg at ss_hot, where the detector's offset (R26) decides it;
+       ``quad_trimmed_mismatch`` reads 0.57 to 1.55 deg in ten samples (last CI run). Covered, and
+       unmet at ss_hot.
    * - R3
      - Holding the tank at 0.8 V left the pair at 0.35 V overdrive, and gm Rp / 2 fell to about 1 at
        ss_hot.
@@ -123,9 +123,9 @@ figure is from the schematics.
      - CPU seconds printed by every bench (``cpu_s``) and the wall time of ``.ci/run``, recorded in the
        README. The last run's figures are in the README's CI section. The ``quad`` bench (looser
        tolerances checked against a finer run, first load at 12.3 ns, the run ending when the held code
-       is in both units) took 7,909 CPU s for its nine points and ten samples on the schematics with the
-       divider extracted, 132 minutes against 95, at 272 to 537 s a run, and is in CI over its
-       budget. A 4 ns clk_sys with three settle decisions saved 21 % but moved the detector's
+       is in both units) took 134.7 CPU minutes for its nine points and ten samples in the last CI run
+       (schematics with the divider extracted), against 95, at 229 to 744 s a run, and is in CI over
+       its budget. A 4 ns clk_sys with three settle decisions saved 21 % but moved the detector's
        asymmetry from -6.9 to -11.6 mV, because the detector still carries its start, so it was not
        kept (quad note). Over budget.
    * - R12

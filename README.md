@@ -34,7 +34,7 @@ and the logic's OpenROAD flow are not in this state yet.
 
 ## Results
 
-Every figure below names its bench. The figures of the osc, conv, spur, model, ramp, loop and wake benches are from the last CI run, in which every cell but the divider (cmldiv2, extracted) is simulated from its schematic; the quad figures are from runs outside CI. The benches run through `signoff`
+Every figure below names its bench. The figures of the osc, conv, spur, model, ramp, loop and wake benches are from the last CI run, in which every cell but the divider (cmldiv2, extracted) is simulated from its schematic. The benches run through `signoff`
 at tt, ss_hot and ff_cold, and the rows marked in the specification at -40, 27 and 125 C at each.
 The report of the last CI run gives every point, and the rows still open are in `signoff/pending`.
 
@@ -67,18 +67,18 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Temperature ramp, -40 to 125 C in 1 ms and back (rows ramp_no_lol, ramp_no_slip) | no loss of lock, no slip | ramp, three corners, model with the logic |
 | Phase after a band step (row ramp_band_step) | 0.39 to 0.54 rad | ramp, three corners |
 | Lock from reset (stretch row lock_from_reset) | 11.0 to 16.1 us | ramp, three corners |
-| Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 37 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
+| Logic bench (row logic_bench) and reset test (row logic_reset) | 0 failures of 39 checks, 0 unknown outputs | logic, Icarus, real-number models of the three corners |
 | Interpolator largest step (own row pi_step_max) | 1.41 ps at tt, 2.14 ps at ss_hot (unmet, listed), 0.84 ps at ff_cold | pi, three corners, fed by cgm_bias |
 | Interpolator carry against the mean step (own rows pi_step_uniform_low, pi_step_uniform_high) | 0.32, -1.26 and 0.61 at tt, ss_hot and ff_cold (unmet, listed) | pi, three corners |
 | Interpolator span either side of code 16 (own row pi_span_side) | 16.9 ps at tt, 24.3 ps at ss_hot, 9.08 ps at ff_cold (unmet, listed) | pi, three corners |
 | Interpolator coherent update (own row pi_coherent_update, design review R1) | 0 edges of 96 updates outside the window at tt and ff_cold, 4 at ss_hot (unmet, listed) | pi, three corners |
 | Power of one interpolator unit with its driver (own row pi_power) | 7.16 mW (unmet, listed) | pi, tt |
-| Quadrature error after trim (row quad_trimmed) | 0.37 to 0.78 deg at tt and ff_cold; 2.90 and 3.29 deg at ss_hot 125 and 27 C, and no settled code at ss_hot -40 C and ff_cold 125 C (unmet, listed) | quad, nine points, run outside CI |
-| Quadrature error before trim, both units at code 16 | 0.04 to 0.37 deg | quad, tt and ff_cold, run outside CI |
-| Quadrature error with mismatch (row quad_trimmed_mismatch) | 0.52 to 1.64 deg in six samples; four samples did not settle (unmet, listed) | quad, tt, ten samples, run outside CI |
-| Detector offset at the null (own row quad_detector_asymmetry) | 0.17 to 0.43 deg at tt and ff_cold, 4.01 and 10.25 deg at ss_hot (unmet, listed) | quad, run outside CI |
-| Null 0.084 step above a code (own row quad_skew_trimmed, design review R2) | 0.75 deg, settled on the worse code | quad, tt, 27 C, run outside CI |
-| Area of the drawn quadcore (stretch row area) | 348,919 um2, the same in every build | signoff run of signoff/quadcore.toml, drawn layout |
+| Quadrature error after trim (row quad_trimmed) | 0.59 to 0.89 deg at tt, 0.34 to 1.03 deg at ff_cold; 2.18, 2.81 and 5.80 deg at ss_hot 125, 27 and -40 C (unmet, listed) | quad, nine points |
+| Quadrature error before trim, both units at code 16 (stretch row quad_untrimmed) | 0.14 to 0.77 deg | quad, nine points |
+| Quadrature error with mismatch (row quad_trimmed_mismatch) | 0.57 to 1.55 deg; before trim 0.51 to 2.39 deg | quad, tt, ten samples |
+| Detector offset at the null, at the measured slope (own row quad_detector_asymmetry) | 0.07 to 0.17 deg at tt 27 and 125 C and ff_cold -40 and 27 C; 0.21 deg at tt -40 C, 0.91 deg at ff_cold 125 C, 1.66 to 4.82 deg at ss_hot (unmet, listed) | quad, nine points |
+| Null near a code (own row quad_skew_trimmed, design review R2) | 0.91 deg, settled on the worse code of its pair | quad, tt, 27 C |
+| Area of the drawn quadcore (stretch row area) | 328,003 um2, the same in every build | signoff run of signoff/quadcore.toml, drawn layout |
 
 ![Settling run](doc/loop_settling.png)
 
@@ -141,26 +141,26 @@ committed bench tables, and `make model-figures` runs those benches again first.
 
 ## CI time
 
-CI ran from a clean clone with an empty HOME in 3788 s (63.1 minutes) of wall time on 8 cores, and
-printed SIGNOFF OPEN for both configurations. The spec check took 3111 s, the three faults of the chip
-468 s and the quadcore configuration about 3 minutes. Two layout runs and a model run outside CI shared
-the machine during that run (load 8 to 13), so both the wall time and the CPU minutes are above what CI
-alone takes. The CPU minutes of each bench below are summed over its corners and samples from the
-`cpu_s` line that each bench prints, by `tools/bench_cpu.py`, which `.ci/run` calls. The quad bench is
-not in CI yet; its nine points and ten samples took 136 CPU minutes outside CI against 95.
+CI ran from a clean clone with an empty HOME in 3689 s (61.5 minutes) of wall time on 8 cores, and
+printed SIGNOFF OPEN for both configurations. The spec check took 3008 s, the three faults of the chip
+443 s, and the quadcore configuration's checks 23 to 88 s each. Nothing else ran on the machine. The CPU minutes
+of each bench below are summed over its corners and samples from the `cpu_s` line that each bench
+prints, by `tools/bench_cpu.py`, which `.ci/run` calls.
 
 | Bench | CPU minutes | Budget in the plan |
 |---|---|---|
-| loop | 137.2 | 75 |
-| model | 55.0 | 18 |
-| osc | 41.9 | 18 |
-| spur | 26.5 | 13 |
-| pi | 23.3 | 21 |
-| wake | 13.6 | 5 |
-| conv | 9.0 | 9 |
-| ramp | 6.9 | 6 |
-| logic | 0.5 | 11 (with firmware and flow) |
-| all | 313.8 | |
+| quad | 134.7 | 95 |
+| loop | 104.1 | 75 |
+| model | 47.2 | 18 |
+| spur | 25.0 | 13 |
+| osc | 24.5 | 18 |
+| pi | 17.3 | 21 |
+| wake | 10.6 | 5 |
+| ramp | 6.3 | 6 |
+| conv | 5.1 | 9 |
+| logic | 0.6 | 11 (with firmware and flow) |
+| all | 375.4 | |
 
-The loop, model, osc, spur, pi, wake and ramp benches are over their budgets in this run. The loop bench's ten-cycle runs
-on the whole chip take most of its time.
+The quad, loop, model, spur, osc, wake and ramp benches are over their budgets in this run. The quad
+bench's runs take 229 to 744 CPU s, the longest where a mismatch sample walks four codes, and the loop
+bench's ten-cycle runs on the whole chip take most of its time.

@@ -216,7 +216,7 @@ change within 3 us of any band step) and lock_time_us.
 
 The logic bench ran on the include of `rtl/models/figures/` (osc bench and ramp bench block runs on
 the schematics with the repaired oscillator), and the ramp bench on its own block runs of the same
-schematics.
+schematics with the divider extracted. The ramp bench figures are from the last CI run.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -229,14 +229,14 @@ schematics.
 | Worst Q code distance from a drifting null, 0.1 and 0.2 code/us | 1.00 and 1.20 codes | | | logic bench |
 | Settle on a held code, after a move and at code 16 | 20.75 and 20.49 us from reset, on 17 and 16 | | | logic bench |
 | Band after an 80 MHz slow drift | 11 to 10, VCTRL 1.015 V | | | logic bench |
-| Lock from reset | 15.6 us | 17.8 us | 13.2 us | ramp bench |
+| Lock from reset | 15.6 us | 11.0 us | 16.1 us | ramp bench |
 | Loss-of-lock flags over the ramp | 0 | 0 | 0 | ramp bench |
 | Cycle slips over the ramp | 0 | 0 | 0 | ramp bench |
-| Largest phase change after a band step | 0.48 rad | 0.59 rad | 0.41 rad | ramp bench |
-| VCTRL over the ramp | 0.654 to 0.902 V | 0.639 to 0.848 V | 0.668 to 1.003 V | ramp bench |
-| Band nearest 4.0 GHz at VMID | 13 | 12 | 12 | ramp bench, schematic, 8 ns points |
-| Band at VMID, -40 / 27 / 125 C | 3981.6 / 3986.9 / 4002.9 MHz | 3981.5 / 3982.9 / 3994.9 MHz | 3994.1 / 4006.1 / 4029.9 MHz | ramp bench, schematic, 8 ns points |
-| Pump up current, -40 / 27 / 125 C | 149.0 / 148.0 / 142.8 uA | 123.1 / 122.7 / 119.0 uA | 184.8 / 182.9 / 175.5 uA | ramp bench, schematic |
+| Largest phase change after a band step | 0.45 rad | 0.54 rad | 0.39 rad | ramp bench |
+| VCTRL over the ramp | 0.697 to 0.949 V | 0.679 to 0.890 V | 0.616 to 0.948 V | ramp bench |
+| Band nearest 4.0 GHz at VMID | 12 | 11 | 11 | ramp bench, schematic, 8 ns points |
+| Band at VMID, -40 / 27 / 125 C | 3995.5 / 4001.0 / 4017.2 MHz | 4000.0 / 4001.3 / 4013.5 MHz | 4004.6 / 4016.8 / 4041.1 MHz | ramp bench, schematic, 8 ns points |
+| Pump up current, -40 / 27 / 125 C | 160.1 / 159.0 / 153.5 uA | 132.2 / 131.9 / 127.9 uA | 198.6 / 196.5 / 188.6 uA | ramp bench, schematic |
 | Filter R, -40 / 27 / 125 C | 9.73 / 10.00 / 10.60 kohm | 10.98 / 11.30 / 11.98 kohm | 8.36 / 8.60 / 9.12 kohm | ramp bench, schematic |
 
 The oscillator moves by 13 to 36 MHz at VMID over the temperature range (at most 1.8 band steps, at
