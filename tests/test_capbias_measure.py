@@ -17,22 +17,6 @@ def settling(tau=100 * NS, final=0.7, start=1.8, stop=2000 * NS):
     return time, value
 
 
-class Average(unittest.TestCase):
-    def test_known_mean_of_a_ramp(self):
-        time = np.linspace(0, 10 * NS, 101)
-        self.assertAlmostEqual(measure.average(time, 2 * time / NS, 2 * NS, 6 * NS), 8.0, places=9)
-
-    def test_uneven_steps_weigh_by_length(self):
-        time = np.array([0, 1, 1.1, 10]) * NS
-        value = np.array([0.0, 0.0, 1.0, 1.0])
-        self.assertAlmostEqual(measure.average(time, value, 0, 10 * NS), (0.05 + 8.9) / 10, places=9)
-
-    def test_window_outside_the_record_fails(self):
-        time = np.linspace(0, 10 * NS, 101)
-        with self.assertRaises(measure.MeasureError):
-            measure.average(time, time, 5 * NS, 11 * NS)
-
-
 class Ripple(unittest.TestCase):
     def test_peak_to_peak_of_the_clock_ripple(self):
         time, value = settling()

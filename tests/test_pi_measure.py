@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "pi"))
 import pi_measure as measure  # noqa: E402
 
 PS = 1e-12
+NANO = 1e-9
 
 
 def clock(edges_at, stop, edge=30 * PS, step=1 * PS, high=1.8):
@@ -223,6 +224,34 @@ class Tables(unittest.TestCase):
             measure.read_table(self.write("time v(clkin)\n0 0\n1e-12 0.1\n"), ["v(clkout)"])
         with self.assertRaises(measure.MeasureError):
             measure.read_table(self.write("time v(clkin)\n0 0\n1e-12 0.1 0.2\n"), ["v(clkin)"])
+
+
+class Average(unittest.TestCase):
+    def test_known_mean_of_a_ramp(self):
+        time = np.linspace(0, 10 * NANO, 101)
+        self.assertAlmostEqual(measure.average(time, 2 * time / NANO, 2 * NANO, 6 * NANO), 8.0, places=9)
+
+    def test_uneven_steps_weigh_by_length(self):
+        time = np.array([0, 1, 1.1, 10]) * NANO
+        value = np.array([0.0, 0.0, 1.0, 1.0])
+        self.assertAlmostEqual(measure.average(time, value, 0, 10 * NANO), (0.05 + 8.9) / 10, places=9)
+
+    def test_window_outside_the_record_fails(self):
+        time = np.linspace(0, 10 * NANO, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.average(time, time, 5 * NANO, 11 * NANO)
+
+    def test_supply_current_keeps_its_sign(self):
+        time = np.linspace(0, 10 * NANO, 101)
+        current = np.where(time < 5 * NANO, -2e-3, -6e-3)
+        self.assertAlmostEqual(measure.average(time, current, 0, 10 * NANO), -4e-3, delta=5e-5)
+
+    def test_garbled_current_fails(self):
+        time = np.linspace(0, 10 * NANO, 101)
+        current = np.full_like(time, -4e-3)
+        current[50] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.average(time, current, 0, 10 * NANO)
 
 
 if __name__ == "__main__":

@@ -4,25 +4,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parents[1] / "pi")]
-from pi_measure import checked_trace  # noqa: E402
+from pi_measure import average, checked_trace, window  # noqa: E402,F401
 from spicebench import MeasureError  # noqa: E402
-
-
-def window(time, value, start, stop):
-    """Samples from start to stop; fails on a window outside the record or without samples."""
-    time, value = checked_trace(time, value)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than two samples in the window")
-    return time[inside], value[inside]
-
-
-def average(time, value, start, stop):
-    """Time average over the window, trapezoidal, so uneven steps weigh by their length."""
-    t, v = window(time, value, start, stop)
-    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
 
 
 def ripple(time, value, start, stop):

@@ -118,20 +118,19 @@ def run_point(point, temp, folder, bias_text):
     table_file = folder / "edges.txt"
     if table_file.exists():
         table_file.unlink()
-    text = spicebench.ngspice(env, "capbias_step", spicebench.render(HERE / "capbias_step.sp", {
+    spicebench.ngspice(env, "capbias_step", spicebench.render(HERE / "capbias_step.sp", {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS,
         "CLOCK_DELAY": f"{pi_bench.CLOCK_DELAY * 1e12:g}p", "PERIOD": f"{pi_bench.PERIOD * 1e12:g}p",
         "BIAS": bias_text,
         "CONTROL": pi_bench.control_sources(slots, vdd),
         "STOP": f"{pi_bench.edge_time(cycles) * 1e9:.3f}n", "MAX_STEP": f"{pi_bench.MAX_STEP * 1e12:g}p",
         "TABLE": table_file,
-        "POWER_FROM": f"{pi_bench.edge_time(pi_bench.LEAD) * 1e9:.3f}n",
-        "POWER_TO": f"{pi_bench.edge_time(cycles - 1) * 1e9:.3f}n",
     }))
-    data = measure.read_table(table_file, ["v(clkin)", "v(clkout)"])
+    data = measure.read_table(table_file, ["v(clkin)", "v(clkout)", "i(vdut)", "i(vbias)"])
     table = code_delays(data, slots, vdd)
-    power_unit = -spicebench.printed(text, "idut")[-1] * vdd
-    power_bias = -spicebench.printed(text, "ibias")[-1] * vdd
+    start, stop = pi_bench.edge_time(pi_bench.LEAD), pi_bench.edge_time(cycles - 1)
+    power_unit = -measure.average(data["time"], data["i(vdut)"], start, stop) * vdd
+    power_bias = -measure.average(data["time"], data["i(vbias)"], start, stop) * vdd
     return table, power_unit, power_bias
 
 

@@ -44,8 +44,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata @TABLE@ v(clkin) v(clkout) v(nflat) v(pflat)
-meas tran idut avg i(vdut) from=@POWER_FROM@ to=@POWER_TO@
-meas tran ibias avg i(vbias) from=@POWER_FROM@ to=@POWER_TO@
+wrdata @TABLE@ v(clkin) v(clkout) v(nflat) v(pflat) i(vdut) i(vbias)
 .endc
 .end

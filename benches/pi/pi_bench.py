@@ -38,10 +38,6 @@ def render(template, values):
     return spicebench.render(HERE / template, values)
 
 
-def printed(text, name):
-    return spicebench.printed(text, name)[-1]
-
-
 # SCHEDULE
 
 def schedule():
@@ -157,18 +153,17 @@ def main():
     table = env["folder"] / "pi_edges.txt"
     if table.exists():
         table.unlink()
-    text = ngspice(env, "pi_tb", render("pi_tb.sp", {
+    ngspice(env, "pi_tb", render("pi_tb.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "STDCELLS": env["stdcells"],
         "CLOCK_DELAY": f"{CLOCK_DELAY * 1e12:g}p", "PERIOD": f"{PERIOD * 1e12:g}p",
         "CONTROL": control_sources(slots, env["vdd"]),
         "STOP": f"{edge_time(cycles) * 1e9:.3f}n", "MAX_STEP": f"{MAX_STEP * 1e12:g}p",
         "TABLE": table,
-        "POWER_FROM": f"{edge_time(LEAD + 2 * SLOT) * 1e9:.3f}n",
-        "POWER_TO": f"{edge_time(LEAD + 32 * SLOT) * 1e9:.3f}n",
     }))
-    power = -printed(text, "idut") * env["vdd"]
 
-    data = measure.read_table(table, ["v(clkin)", "v(clkout)"])
+    data = measure.read_table(table, ["v(clkin)", "v(clkout)", "i(vdut)"])
+    power = -measure.average(data["time"], data["i(vdut)"], edge_time(LEAD + 2 * SLOT),
+                             edge_time(LEAD + 32 * SLOT)) * env["vdd"]
     rising, falling = delays_by_edge(data, env["vdd"])
     result, table_rise, table_fall = figures(slots, rising, falling)
     print_table(table_rise, table_fall)

@@ -40,7 +40,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata @TABLE@ v(clkin) v(clkout)
-meas tran idut avg i(vdut) from=@POWER_FROM@ to=@POWER_TO@
+wrdata @TABLE@ v(clkin) v(clkout) i(vdut)
 .endc
 .end
