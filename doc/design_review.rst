@@ -123,9 +123,10 @@ figure is from the schematics.
      - CPU seconds printed by every bench (``cpu_s``) and the wall time of ``.ci/run``, recorded in the
        README. The last run's figures are in the README's CI section. The ``quad`` bench (looser
        tolerances checked against a finer run, first load at 12.3 ns, the run ending when the held code
-       is in both units) took 134.7 CPU minutes for its nine points and ten samples in the last CI run
-       (schematics with the divider extracted), against 95, at 229 to 744 s a run, and is in CI over
-       its budget. A 4 ns clk_sys with three settle decisions saved 21 % but moved the detector's
+       is in both units) took 78.8 CPU minutes for its nine points and ten samples in the last CI run
+       (schematics with the divider extracted), against 95, at 151 to 337 s a run, and 134.7 minutes
+       (229 to 744 s a run) in the CI run before it with identical figures, so it is in CI and inside
+       its budget only on a lightly loaded machine. A 4 ns clk_sys with three settle decisions saved 21 % but moved the detector's
        asymmetry from -6.9 to -11.6 mV, because the detector still carries its start, so it was not
        kept (quad note). Over budget.
    * - R12

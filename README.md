@@ -141,26 +141,27 @@ committed bench tables, and `make model-figures` runs those benches again first.
 
 ## CI time
 
-CI ran from a clean clone with an empty HOME in 3689 s (61.5 minutes) of wall time on 8 cores, and
-printed SIGNOFF OPEN for both configurations. The spec check took 3008 s, the three faults of the chip
-443 s, and the quadcore configuration's checks 23 to 88 s each. Nothing else ran on the machine. The CPU minutes
-of each bench below are summed over its corners and samples from the `cpu_s` line that each bench
-prints, by `tools/bench_cpu.py`, which `.ci/run` calls.
+CI ran from a clean clone with an empty HOME in 3148 s (52.5 minutes) of wall time on 8 cores, and
+printed SIGNOFF OPEN for both configurations. The spec check took 2403 s, the three faults of the chip
+506 s, and the quadcore configuration's checks 27 to 96 s each. Nothing else ran on the machine. The
+CPU minutes of each bench below are summed over its corners and samples from the `cpu_s` line that
+each bench prints, by `tools/bench_cpu.py`, which `.ci/run` calls.
 
 | Bench | CPU minutes | Budget in the plan |
 |---|---|---|
-| quad | 134.7 | 95 |
-| loop | 104.1 | 75 |
-| model | 47.2 | 18 |
-| spur | 25.0 | 13 |
-| osc | 24.5 | 18 |
-| pi | 17.3 | 21 |
-| wake | 10.6 | 5 |
-| ramp | 6.3 | 6 |
-| conv | 5.1 | 9 |
-| logic | 0.6 | 11 (with firmware and flow) |
-| all | 375.4 | |
+| loop | 99.9 | 75 |
+| quad | 78.8 | 95 |
+| model | 32.5 | 18 |
+| spur | 21.5 | 13 |
+| osc | 20.6 | 18 |
+| pi | 16.9 | 21 |
+| wake | 9.4 | 5 |
+| ramp | 5.5 | 6 |
+| conv | 3.4 | 9 |
+| logic | 0.5 | 11 (with firmware and flow) |
+| all | 288.9 | |
 
-The quad, loop, model, spur, osc, wake and ramp benches are over their budgets in this run. The quad
-bench's runs take 229 to 744 CPU s, the longest where a mismatch sample walks four codes, and the loop
-bench's ten-cycle runs on the whole chip take most of its time.
+The loop, model, spur, osc and wake benches are over their budgets in this run. The quad bench's runs
+took 151 to 337 CPU s; in the CI run before it, with the same figures, they took 229 to 744 s and the
+bench 134.7 minutes, so its CPU time moves with the machine's load. The loop bench's ten-cycle runs on
+the whole chip take most of its time.

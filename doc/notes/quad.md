@@ -147,6 +147,8 @@ Fewer vectors are saved as well: v(ckp), which no figure uses, left the record.
 
 ## Budget
 
+In CI the bench took 134.7 CPU minutes (229 to 744 s a run) in one run and 78.8 minutes (151 to 337 s a run) in the next, with every figure the same, so on a lightly loaded machine it fits its 95 minutes and on a loaded one it does not. The sweep below is from before the bench was in CI.
+
 The nine points and ten samples of the Results took 7909 CPU s in all (131.8 minutes, user and system of the whole `signoff sim signoff/easyquad.toml quad -j 3`, 46.9 minutes of wall time at three runs at a time, with the machine's load average at 4 to 7 on its 8 cores). That is 39 % over the architecture's 95 minutes for the bench. A run took 277 to 526 s, and the tt, 27 C point 537 s with its skew case (272 s for the main run). The bench is in the configuration's [[bench]] list all the same, as the loop bench is, so that CI judges the quadrature rows.
 
 Where the CPU goes:
@@ -199,7 +201,7 @@ What the figures show:
 
 ## Open problems
 
-- The bench is over its budget: 7909 CPU s (131.8 minutes) against 95 minutes, with 277 to 526 s a run at a load of 4 to 7 on 8 cores. The runs that need two to four moves cost most of the excess, and a detector within its budget would let them settle after one move. A faster clk_sys needs a detector that has left its start behind first (see Run time). A step limit above 10 ps moves the error by 0.13 degree or more.
+- In that sweep the bench was over its budget: 7909 CPU s (131.8 minutes) against 95 minutes, with 277 to 526 s a run at a load of 4 to 7 on 8 cores. The runs that need two to four moves cost most of the excess, and a detector within its budget would let them settle after one move. A faster clk_sys needs a detector that has left its start behind first (see Run time). A step limit above 10 ps moves the error by 0.13 degree or more.
 - The detector's difference carries the start for the first 40 to 80 ns: the decisions at code 16 read -45 and -28 mV at tt and 27 C, against -18.5 mV at the end of that hold, so the first counted decisions lean towards a move up.
 - At ff_cold -40 C the comparator's decision moves the detector by about 1.7 mV, and a null inside that band holds the loop in alternating decisions. The loop now settles on that code, but the kick remains. The chip strobes every 32 ns instead of 12 ns, which leaves less of each kick at the next strobe, but the band stays. This is for the clkcomp and quaddet notes.
 - The detector's offset decides where the loop stops at ss_hot and in the mismatch samples, and row quad_detector_asymmetry fails at five of the nine points (doc/notes/quaddet.md). A restoring front end in quaddet (attempt 20c) brought the ss_hot points to 2.71, 1.24 and 0.72 degree, but tt sample 3 to 2.26 degree, so it was not kept. Its sweep is in the quaddet note.
