@@ -41,7 +41,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Figure | Value | Run |
 |---|---|---|
 | Settling runs, phase step 1 ns and frequency step 60 mV (rows lock_settle_typical, lock_settle) | settle in 1.59 and 2.40 us at tt, 1.51 to 3.30 us at every corner | loop, every corner, transistor PFD, pump and filter with the fitted oscillator and dividers |
-| Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.44 MHz from 4.000 GHz, charge ratio 0.85 (REF late) and 1.31 (early), span change within 17.8 % of the model; met at ss_hot (span change within 17.4 %, charge ratio 0.81 and 1.37); unmet at ff_cold (warm-up drift 8.48 mV, early-REF span 38.6 %), listed | loop, every corner, divider extracted |
+| Ten cycles on transistors (rows lock_hold_typical, lock_hold) | met at tt: 32 oscillator periods in every FB period, baseline 1.44 MHz from 4.000 GHz, charge ratio 0.85 (REF late) and 1.31 (early), span change within 17.8 % of the model; met at ss_hot with the schematic converters and interpolators (span change within 17.4 %, charge ratio 0.81 and 1.37); fails at ss_hot with the drawn quadcore, whose lane and feedback clocks lose edges there; unmet at ff_cold (warm-up drift 8.48 mV, early-REF span 38.6 %), listed | loop, every corner, divider extracted; the drawn quadcore in a whole-chip transient with every quadcore cell extracted, ss_hot, outside the benches |
 | Three cycles on transistors (own row wake_wiring) | charge ratio 0.95, FB moves 15.8 ps against 13.7 ps in the model | wake, tt, divider extracted |
 | Power with the outputs loaded (row power) | 44.8 mW | loop, tt, ten-cycle run, divider extracted |
 | Model against the settling runs (row model_agreement) | 3.8 to 8.1 % | loop, every corner, model and schematic with the divider extracted |
@@ -73,7 +73,7 @@ The report of the last CI run gives every point, and the rows still open are in 
 | Interpolator span either side of code 16 (own row pi_span_side) | 16.9 ps at tt, 24.3 ps at ss_hot, 9.08 ps at ff_cold (unmet, listed) | pi, three corners |
 | Interpolator coherent update (own row pi_coherent_update, design review R1) | 0 edges of 96 updates outside the window at tt and ff_cold, 4 at ss_hot (unmet, listed) | pi, three corners |
 | Power of one interpolator unit with its driver (own row pi_power) | 7.16 mW (unmet, listed) | pi, tt |
-| Quadrature error after trim (row quad_trimmed) | 0.59 to 0.89 deg at tt, 0.34 to 1.03 deg at ff_cold; 2.18, 2.81 and 5.80 deg at ss_hot 125, 27 and -40 C (unmet, listed) | quad, nine points |
+| Quadrature error after trim (row quad_trimmed) | with the schematic interpolator units: 0.59 to 0.89 deg at tt, 0.34 to 1.03 deg at ff_cold; 2.18, 2.81 and 5.80 deg at ss_hot 125, 27 and -40 C (unmet, listed). The row fails at every corner on the drawn quadcore, whose interpolators take no code word | quad, nine points, converters and interpolator units on their schematics, divider extracted; the drawn quadcore in a whole-chip transient with every quadcore cell extracted, at tt, ss_hot and ff_cold, outside the benches |
 | Quadrature error before trim, both units at code 16 (stretch row quad_untrimmed) | 0.14 to 0.77 deg | quad, nine points |
 | Quadrature error with mismatch (row quad_trimmed_mismatch) | 0.57 to 1.55 deg; before trim 0.51 to 2.39 deg | quad, tt, ten samples |
 | Detector offset at the null, at the measured slope (own row quad_detector_asymmetry) | 0.07 to 0.17 deg at tt 27 and 125 C and ff_cold -40 and 27 C; 0.21 deg at tt -40 C, 0.91 deg at ff_cold 125 C, 1.66 to 4.82 deg at ss_hot (unmet, listed) | quad, nine points |

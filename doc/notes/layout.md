@@ -200,6 +200,6 @@ The fault `output_pfet_without_via` (tests/faults/output_pfet_without_via.patch)
 
 - The extracted converters still miss both duty rows, so cml2cmos keeps its schematic. In a plain ngspice copy of the ss_hot deck on an earlier drawing, with the extracted capacitance of net7 and net11 halved (about 10 fF), the converter switched at 27 C and -40 C, and at three quarters of it net7 stayed above 0.85 V. The redrawn swing nodes carry 11.8 and 11.6 fF, and about 9 fF of that is in the devices themselves, so the drawing alone cannot bring them much lower. The spread at tt comes from the wiring and not from the draws of the extracted fingers. The pair gates' wiring (about 20 fF each besides the coupling to INP and INN) slows the signal at the gates from 12.4 to 8.1 mV/ps, and the slower stages behind them add to it. Of the resize trials in doc/notes/cml2cmos.md, one (swing keepers 4.5/1.5, 6 um pairs, five tail units) holds duty at the nine points, but none brings the tt samples inside duty_mismatch (46.88 to 52.10 % at best), so resizing alone does not meet the rows. An interleaved row (true and complement devices side by side in signal order) was drawn as a trial and took only 2 and 4 fF off net2 and net3, left them 2.9 fF apart and raised the swing nodes to 13.0 and 13.6 fF, so the mirror halves stay.
 - Every source and drain strip still reaches a channel track through its own metal2 stub, and every net has one track. phaseinterp is 1,234 um long, and quadcore's aspect ratio is 29 to 1. Several shorter rows, each stage with its own channel, were not tried.
-- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.98 pF of its 14.6 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench simulates quadcore's schematic level with the extracted divider, so it does not see them either.
+- The benches simulate the leaves' own extracted netlists and the wire estimates of quadcore's schematic, so the metal3 buses of the drawn quadcore (about 0.98 pF of its 14.6 pF of wiring, the block's wiring less that of its seven cells) are in no bench. The quad bench simulates quadcore's schematic level with the extracted divider, so it does not see them either. QLOAD's bus runs beside the buses of the divider outputs and crosses their risers, and couples 17.6 fF onto DIV_QP, 17.5 fF onto DIV_IN and 3.4 fF onto DIV_QN (`signoff extract signoff/quadcore.toml quadcore`, present drawing), so each QLOAD toggle moves the lane-clock edges.
 - The extracted interpolator's code path does not work at tt, because its nets carry 10 to 90 fF of wiring (ckf 57 fF, ck1 51 fF, cen 75 fF, sel1 89 fF, h1_2 91 fF). Sized for that wiring, it takes the word, but each stage's tap, clock inverter, latch and select driver then take longer than the stage's low phase, and the unit loses output edges through the coupling of the code path to the stage nets. The extracted stages take 127 to 155 ps each at tt, twice the schematic's. The stage nets also share the channel with the code path (in1 has 47.4 fF to code path nets). Each stage's latches, select driver and switches drawn together with short clocks, no code path track beside a stage net, and middle nodes with less wiring are the next steps (phaseinterp note).
 - Antenna rules were not run.
