@@ -74,7 +74,7 @@ figure is from the schematics.
        cubic fit, local slope
      - ``loop`` bench: sweep, fit, and an lcvco run at the fitted voltage (own row ``lock_point_fit``,
        at most 3 MHz); ten-cycle run counts 32 per FB period. Covered: the fitted lock voltage gives
-       4.000 GHz within 0.03 to 0.05 MHz on the oscillator deck at the three corners (loop bench,
+       4.000 GHz within 0.022 to 0.048 MHz on the oscillator deck at the three corners (loop bench,
        schematic). The whole chip runs 14 to 21 MHz below that fit after its warm-up, because the deck
        measures each point before the tank's bias has settled; the ten-cycle run now places its
        snapshot at the chip's own lock voltage (R16).
@@ -189,8 +189,9 @@ figure is from the schematics.
        printed; the change of the span judged against the model's prediction for the same start
      - ``loop`` bench: the pump-off baseline's ten FB periods span 80 ns within 28 ps at tt and 18 ps
        at ss_hot and 3.6 ps at ff_cold, each cycle's FB-REF error printed, span change against the
-       model within 18.4 and 4.2 % at tt. Covered; met at tt, the late-REF gap is 23.5 % at ss_hot (on
-       the pending list). The whole chip sits 14 to 21 MHz below the oscillator deck's fit, so the
+       model within 18.4 and 4.2 % at tt. Covered; met at tt and ss_hot, where the late-REF gap is
+       17.8 and 17.4 % in the last CI run with the divider extracted (23.5 % at ss_hot on the schematic
+       divider). The whole chip sits 14 to 21 MHz below the oscillator deck's fit, so the
        snapshot is placed at the chip's own lock voltage.
    * - R17
      - The correction's sign was read from the pump's switch currents, so no judged figure exercised
@@ -237,7 +238,7 @@ figure is from the schematics.
      - ``.options klu`` in transient decks (never in .noise); each bit's unit elements as one instance
        with mult; whole-chip runs of a corner in parallel
      - phaseinterp merged (256 device lines against 469, the same 469 devices counted with mult): every
-       code's delay at tt within 2e-6 ps of the separate units, pi bench 347 to 184 CPU s at tt
+       code's delay at tt within 3.0e-6 ps of the separate units, pi bench 347 to 184 CPU s at tt
        (schematic). Ten-cycle run at tt before and after the merge with KLU: FB edges within 2e-5 ps,
        charge identical, 604 to 329 CPU s. The loop bench runs its restarts in parallel and takes 33 to
        34 CPU minutes a corner with the chip's warm-up, over its 25-minute budget. The drawn interpolator
@@ -322,6 +323,12 @@ figure is from the schematics.
        enabled without a kick; the osc bench measures the VCTRL kick of a band step
      - ``loop`` bench: warm start from a snapshot of every node and both coil currents, filter placed
        at rest at the chip's own lock voltage, VCTRL over the baseline before the pump acts within 0.2
-       mV, warm-up drift 0.99 mV at tt and 1.98 mV at ss_hot (7.66 mV at ff_cold, where the warm-up
-       still pulls in, on the pending list). Covered. ``osc`` bench: a one-code band step moves VCTRL
+       mV, warm-up drift 0.99 mV at tt and 1.98 mV at ss_hot (loop note, run at the chip's own lock
+       voltage) and 8.48 mV at ff_cold, where the warm-up still pulls in (last CI run, on the pending
+       list). Covered. ``osc`` bench: a one-code band step moves VCTRL
        by 0.01 to 0.30 mV through the wells at nine points (schematic).
+   * - R29
+     - The drawing script anneals and routes, and the drawn interpolator takes no code word.
+     - breaks the quadrature rows on the drawn block
+     - hand placement list, code path beside stage 1; not built
+     - ``pi`` bench on the extraction, three corners. Not yet.

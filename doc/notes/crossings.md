@@ -68,7 +68,7 @@ The deck loads codes 0, 1, 2, 4, 8, 15, 16 and 31 in turn and measures the delay
 
 Delay at code 16 is 746, 593, 719 and 474 ps at the four crossings (605 ps at tt). Power is 5.4, 5.7 and 5.5 mW at ss_cold, ff_hot_low and ss_low_rc. At ff_high_rc the operating point needed true gmin stepping after dynamic gmin stepping failed, and the transient then ran normally.
 
-Both slow crossings fail the same way as ss_hot (design review R22): the path from LOAD to the capture latch is too slow, so the captured word loses bits. The trim range then collapses to one or two bits, so the quadrature loop cannot work there. Both fast crossings show the carry step of the trim through the input buffer growing with fast transistors, as at ff_cold. Neither is a small change, and both belong to the rework of the code path and the carry (rows pi_coherent_update and pi_step_max), so we left the cell as it is.
+Both slow crossings fail the same way as ss_hot (design review R22): the path from LOAD to the capture latch is too slow, so the captured word loses bits. The trim range then collapses to one or two bits, so the quadrature loop cannot work there. Both fast crossings show the carry step of the trim through the input buffer growing with fast transistors, as at ff_cold. Neither is a small change, and both belong to the rework of the code path and the carry (rows pi_coherent_update and pi_step_max), so we left the cell as it is. Every figure of this section is of the unit before the R22 repair of its code path, and these crossings were not rerun on the repaired unit; the pi bench at ss_hot -40 C (ss, 1.71 V) takes every bit since the repair (signoff/pending, row crossings).
 
 ## tspcdiv16
 

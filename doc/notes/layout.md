@@ -1,6 +1,6 @@
 # Layout
 
-quadcore is drawn in Magic by `layout/draw.py` (`make layout`), which writes each cell's .mag and GDS to build/layout. The script reads each leaf's schematic netlist (build/spice/CELL.spice) and draws every element with the kit's own device procedures from sky130A.tcl (`sky130::sky130_fd_pr__nfet_01v8_draw` and its kin), one generated cell for each distinct size. It then places the devices, joins them in metal and labels the ports. No router, generator library or schematic writer is used. Every run starts from empty cells, and the GDS and extraction output are never committed.
+quadcore is drawn in Magic by `layout/draw.py` (`make layout`), which writes each cell's .mag and GDS to build/layout. The script reads each leaf's schematic netlist (build/spice/CELL.spice) and draws every element with the kit's own device procedures from sky130A.tcl (`sky130::sky130_fd_pr__nfet_01v8_draw` and its kin), one generated cell for each distinct size. It then places the devices, joins them in metal and labels the ports. The script is a placer and channel router, not the hand placement list with straight wires that the plan asks for (design review R29, open): the device order is annealed with a fixed seed (40,000 steps, and 150,000 more for the interpolator's code path), a vote pass places each code path device with the stage it shares most nets with, up to 400 re-placements clear stub clashes, and each net's channel track is packed by the left-edge rule. No generator library or schematic writer is used. Every run starts from empty cells, and the GDS and extraction output are never committed.
 
 The cells are cml2cmos, cmldiv2 and phaseinterp, each drawn as its own cell, and quadcore, which places them.
 
@@ -104,7 +104,7 @@ The divider is therefore keyed in signoff/easyquad.toml, so the conv, loop, ramp
 
 The ramp bench on the extracted divider (`signoff sim signoff/easyquad.toml ramp -j 2`, three corners) meets its rows ramp_no_lol, ramp_no_slip, ramp_band_step (0.39 to 0.54 rad) and lock_from_reset (11.0 to 16.1 us). It took 6.8 CPU minutes by the bench's own count (126.7, 125.6 and 154.4 s), against 6 minutes in the plan and 5.0 minutes in the last CI run on the schematic. The machine carried a load of 6 to 9 busy cores during the run, which lengthens CPU times, so the two figures are not strictly comparable.
 
-The loop bench at ss_hot on the extracted divider (`signoff sim signoff/easyquad.toml loop --corner ss_hot -j 2`) meets every row it prints there, lock_hold included: the late-REF run's span change is 17.4 % above the model's (78.4 ps against 66.8 ps, limit 20 %), where the schematic gave 23.5 %. It took 2,246 CPU seconds by the bench's own count. The loop bench was not run at tt or ff_cold on the extracted divider.
+The loop bench at ss_hot on the extracted divider (`signoff sim signoff/easyquad.toml loop --corner ss_hot -j 2`) meets every row it prints there, lock_hold included: the late-REF run's span change is 17.4 % above the model's (78.4 ps against 66.8 ps, limit 20 %), where the schematic gave 23.5 %. It took 2,246 CPU seconds by the bench's own count. At tt and ff_cold the loop bench on the extracted divider ran first in the CI runs after the keying, whose figures are in the README.
 
 The spur bench on the extracted divider (`signoff sim signoff/easyquad.toml spur -j 2`, nine points and ten samples at tt) meets ref_spur (-104.6 to -85.5 dBc), ref_spur_mismatch (-105.6 to -87.9 dBc), comparator_range (no failures at the nine points) and window_strobe_time (0.007 to 0.046 ps). It took 1,504 CPU seconds (user and system, 25 minutes) under the same load, against 19.1 minutes in the last CI run on the schematic and 13 minutes in the plan.
 
